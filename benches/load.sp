@@ -1,0 +1,34 @@
+* ldo load regulation bench
+.param istep=0
+Vin vin 0 {vdd}
+Vref vref 0 0.5
+Xdut vin vout vout vref 0 ldo
+
+* Sink the row's current from VOUT. The sink folds back below 0 V so that the solver
+* can't drive VOUT negative while it ramps the sources. At 1 V it draws the set
+* current to 2 parts in 1e9.
+Vil il 0 {istep}
+Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))
+Cl vout 0 50p
+
+* Find each operating point by ramping the sources, because plain Newton iteration can
+* land in the negative-resistance region that the kit's poly resistor model has at
+* thousands of volts. rshunt puts 1e14 Ohm on every node, and reltol resolves
+* regulation well below 1 mV.
+.option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14
+.nodeset v(vout)=1 v(xdut.vfb)=0.5
+
+.control
+op
+let vout_0_v = v(vout)
+alterparam istep=4m
+reset
+op
+let vout_4m_v = v(vout)
+let vreg_4m_v = v(xdut.vreg)
+let vg_4m_v = v(xdut.vg)
+let load_reg_mv = abs(op1.vout_0_v - vout_4m_v) * 1e3
+echo "vout_0_v = $&op1.vout_0_v"
+print vout_4m_v vreg_4m_v vg_4m_v load_reg_mv
+.endc
+.end

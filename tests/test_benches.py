@@ -1,0 +1,170 @@
+"""Bench decks on a linear stand-in, held against hand calculation."""
+
+import cmath
+import math
+
+import pytest
+
+from benchrun import ROOT, errors, run
+
+STANDIN = ROOT / "tests" / "cases" / "standin_ldo.spice"
+CL = 50e-12
+RDIV = 2e6
+BETA = 0.5
+
+# Stand-in values: amplifier gain 1000 with a pole at 100 Hz, output stage gain 10 into 10 kOhm
+BASE = {"s_rq": 1e6, "s_gm1": 1e-3, "s_r1": 1e6, "s_c1": 1.5915e-9, "s_vset": 1.0, "s_gm2": 1e-3,
+        "s_ro": 1e4, "s_gline": 0.0}
+
+
+def standin(**changes):
+    values = dict(BASE)
+    values.update(changes)
+    return values
+
+
+def dc_vout(p, vin, iload):
+    """Solve the stand-in's one DC equation for VOUT."""
+    loop = p["s_gm2"] * p["s_gm1"] * p["s_r1"] * BETA
+    drive = p["s_gm2"] * p["s_vset"] + p["s_gm2"] * p["s_gm1"] * p["s_r1"] * 0.5 - p["s_gline"] * vin - iload
+    return drive / (1 / p["s_ro"] + 1 / RDIV + loop)
+
+
+def dc_iq(p, vin, iload):
+    vout = dc_vout(p, vin, iload)
+    vg = p["s_gm1"] * p["s_r1"] * (BETA * vout - 0.5)
+    return vin / p["s_rq"] + p["s_gm2"] * (p["s_vset"] - vg) - iload
+
+
+def loop_gain(p, f):
+    s = 2j * math.pi * f
+    z1 = 1 / (1 / p["s_r1"] + s * p["s_c1"])
+    zout = 1 / (1 / p["s_ro"] + s * CL + 1 / RDIV)
+    return BETA * p["s_gm1"] * z1 * p["s_gm2"] * zout
+
+
+def unity_crossing(p):
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(p, middle)) > 1 else (low, middle)
+    return low
+
+
+def phase_margin(p, f):
+    # Both poles lie on the real axis, so the phase is the sum of the two arctangents
+    s_pole = 1 / (2 * math.pi * p["s_r1"] * p["s_c1"])
+    o_pole = (1 / p["s_ro"] + 1 / RDIV) / (2 * math.pi * CL)
+    return 180 - math.degrees(math.atan(f / s_pole)) - math.degrees(math.atan(f / o_pole))
+
+
+def psrr_db(p, f):
+    s = 2j * math.pi * f
+    zout = 1 / (1 / p["s_ro"] + s * CL + 1 / RDIV)
+    return 20 * math.log10(abs(-p["s_gline"] * zout / (1 + loop_gain(p, f))))
+
+
+def test_dc_figures_match_hand_calculation():
+    print("dc bench on the stand-in, VOUT above 1 V")
+    p = standin(s_vset=1.2)
+    figures, log = run("dc", STANDIN, p)
+    assert not errors(log), errors(log)
+    vout = dc_vout(p, 1.7, 0)
+    assert vout > 1.0
+    assert figures["vout_error_mv"] == pytest.approx((vout - 1) * 1e3, rel=1e-3)
+    assert figures["vout_abs_error_mv"] == pytest.approx(abs(vout - 1) * 1e3, rel=1e-3)
+    assert figures["iq_ua"] == pytest.approx(dc_iq(p, 1.7, 0) * 1e6, rel=1e-3)
+
+
+def test_dc_error_keeps_its_sign_below_1v():
+    print("dc bench on the stand-in, VOUT below 1 V and a load of 1 mA")
+    p = standin(s_vset=0.9)
+    figures, log = run("dc", STANDIN, p | {"iload": 1e-3})
+    assert not errors(log), errors(log)
+    vout = dc_vout(p, 1.7, 1e-3)
+    assert vout < 1.0
+    assert figures["vout_error_mv"] == pytest.approx((vout - 1) * 1e3, rel=1e-3)
+    assert figures["vout_abs_error_mv"] == pytest.approx((1 - vout) * 1e3, rel=1e-3)
+    # The load current is taken off, so Iq is the stand-in's own draw
+    assert figures["iq_ua"] == pytest.approx(dc_iq(p, 1.7, 1e-3) * 1e6, rel=1e-3)
+
+
+def test_loop_figures_match_hand_calculation():
+    print("loop bench on the stand-in")
+    p = standin()
+    figures, log = run("loop", STANDIN, p | {"iload": 1e-3})
+    assert not errors(log), errors(log)
+    ugf = unity_crossing(p)
+    print(f"hand: ugf {ugf:.4g} Hz, pm {phase_margin(p, ugf):.2f} deg; bench: {figures}")
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(phase_margin(p, ugf), abs=1.0)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(loop_gain(p, 10))), abs=0.1)
+
+
+def test_loop_margin_moves_the_right_way():
+    print("loop bench on the stand-in with a ten times larger output pole")
+    p = standin(s_ro=1e3, s_gm2=1e-2)
+    figures, log = run("loop", STANDIN, p)
+    assert not errors(log), errors(log)
+    ugf = unity_crossing(p)
+    assert phase_margin(p, ugf) > 60
+    assert figures["pm_deg"] == pytest.approx(phase_margin(p, ugf), abs=1.0)
+
+
+def test_loop_without_a_crossing_prints_no_margin():
+    print("loop bench on a stand-in whose loop gain never reaches 0 dB")
+    p = standin(s_gm1=1e-7)
+    figures, log = run("loop", STANDIN, p)
+    assert abs(loop_gain(p, 1)) < 1
+    assert "pm_deg" not in figures and "ugf_hz" not in figures
+    assert "failed" in log
+
+
+def test_psrr_matches_hand_calculation():
+    print("psrr bench on the stand-in with a supply path of 1 uS")
+    p = standin(s_gline=1e-6)
+    figures, log = run("psrr", STANDIN, p)
+    assert not errors(log), errors(log)
+    assert figures["psrr_1k_db"] == pytest.approx(psrr_db(p, 1e3), abs=0.1)
+    assert figures["psrr_100k_db"] == pytest.approx(psrr_db(p, 1e5), abs=0.1)
+
+
+def test_load_regulation_matches_hand_calculation():
+    print("load bench on the stand-in")
+    p = standin()
+    figures, log = run("load", STANDIN, p)
+    assert not errors(log), errors(log)
+    expected = (dc_vout(p, 1.7, 0) - dc_vout(p, 1.7, 4e-3)) * 1e3
+    assert expected > 0
+    assert figures["load_reg_mv"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_line_regulation_in_both_directions(sign):
+    print(f"line bench on the stand-in, VOUT {'falls' if sign > 0 else 'rises'} with VIN")
+    p = standin(s_gline=sign * 2e-5)
+    figures, log = run("line", STANDIN, p)
+    assert not errors(log), errors(log)
+    points = [dc_vout(p, vin, 4e-3) for vin in (1.5, 1.7, 1.9)]
+    assert (points[2] - points[0]) * sign < 0
+    assert figures["line_reg_mv"] == pytest.approx((max(points) - min(points)) * 1e3, rel=1e-3)
+
+
+def test_line_regulation_takes_the_corner_point_when_it_is_widest():
+    print("line bench at a corner VIN outside 1.5 V to 1.9 V")
+    p = standin(s_gline=2e-5)
+    figures, log = run("line", STANDIN, p, vdd=2.1)
+    assert not errors(log), errors(log)
+    points = [dc_vout(p, vin, 4e-3) for vin in (1.5, 2.1, 1.9)]
+    assert figures["line_reg_mv"] == pytest.approx((max(points) - min(points)) * 1e3, rel=1e-3)
+    assert figures["line_reg_mv"] > abs(dc_vout(p, 1.9, 4e-3) - dc_vout(p, 1.5, 4e-3)) * 1e3
+
+
+@pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line"])
+def test_bench_without_the_circuit_fails(bench, tmp_path):
+    print(f"{bench} bench with an empty stand-in file")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    figures, log = run(bench, empty, BASE)
+    assert errors(log)
+    assert not {"iq_ua", "pm_deg", "psrr_1k_db", "load_reg_mv", "line_reg_mv"} & set(figures)

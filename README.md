@@ -1,0 +1,54 @@
+# Godwit
+
+Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device, and a Miller capacitor with a series resistor compensates the loop. The whole block draws about 6 uA at no load.
+
+| port | function |
+|---|---|
+| VIN | unregulated input, 1.5 V to 1.9 V |
+| VOUT | regulated output, 1.0 V, 0 to 4 mA |
+| VSENSE | top of the feedback divider, tied to VOUT at the load |
+| VREF | 0.5 V reference input |
+| VSS | ground and substrate |
+
+## Getting started
+
+Build the netlist and the layout of the regulator on the default kit (sky130) and sign them off:
+
+```
+make signoff
+```
+
+Run the tests:
+
+```
+make test
+```
+
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+
+## Tools
+
+You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/pdk`):
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners and mismatch |
+| xschem | schematics and the LVS netlist |
+| Magic | layout generation |
+| ngspice | the benches |
+| netgen, KLayout | called by `signoff` |
+| Python 3.11 with pytest | the package and its tests (`pip install -e ".[test]"`) |
+
+`.ci/run` installs the project, builds everything from source, runs the tests and the sign-off, and prints the open items.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `design/sky130/` | xschem schematics and symbols (`make netlist` writes `ldo.spice` here) |
+| `layout/sky130/` | the Magic layout generator |
+| `benches/` | ngspice testbenches, each printing `name = value` lines |
+| `signoff/` | sign-off configuration, the locked specification and the open items |
+| `godwit/` | the Python package |
+| `doc/` | notes on the design and the design review |
+| `tests/` | pytest tests, their inputs in `tests/cases/` |
