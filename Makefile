@@ -25,7 +25,7 @@ design/sky130/ldo.spice: $(SKY130_SCH)
 # Draw the layout with Magic from the netlist's sizes
 layout: build/sky130/ldo.gds
 
-build/sky130/ldo.gds: design/sky130/ldo.spice layout/sky130/ldo.tcl
+build/sky130/ldo.gds: design/sky130/ldo.spice $(wildcard layout/sky130/*.tcl)
 	mkdir -p build/sky130
 	LDO_NETLIST=design/sky130/ldo.spice LDO_GDS=$@ \
 	  magic -dnull -noconsole -rcfile $(KIT_MAGICRC) layout/sky130/ldo.tcl < /dev/null

@@ -55,6 +55,10 @@ The offset shares add to sqrt(1.09^2 + 0.80^2 + 0.98^2) = 1.67 mV at the input, 
 
 VG can fall only as far as the output branch stays in saturation, so the floor is V(FB) + VDSAT(M3B). At ss, 85 C, VIN = 1.5 V and 4 mA the operating point gives V(FB) = 0.274 V and VDSAT(M3B) = 0.070 V, so the floor is 0.344 V. MP was sized at this floor, as in the table above. At 4 mA the loop holds VG at 0.377 V in that corner.
 
+## Start-up
+
+A start-up transient was run by hand on the schematic netlist (ngspice 45, tt, 37 C, VIN ramped from 0 V to 1.7 V in 10 us, 0 A, 50 pF). NRDY falls at 7.0 us, when VIN is near 1.19 V, and VOUT first reaches 0.99 V at 9.4 us. VOUT then peaks at 1.111 V at 11.3 us, 111 mV over its final value, against the 50 mV of the stretch row. At 5 us VG is at 0.32 V, not at VREG, because MH is a thick-oxide PMOS with a threshold near 1 V and can't hold VG while VREG is below about 1 V. The start-up bench and the study of the three ramps are later work, and this is the first case for them.
+
 ## Results on the schematic
 
 These figures come from `signoff sim signoff/ldo_sky130.toml BENCH --schematic` on the xschem netlist, before layout. The extracted figures are in the sign-off report that `.ci/run` prints.
