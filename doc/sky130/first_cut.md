@@ -73,3 +73,18 @@ These figures come from `signoff sim signoff/ldo_sky130.toml BENCH --schematic` 
 | line_reg_mv at 4 mA | at most 5 | 0.21 | 0.27 | 0.20 |
 
 Over 40 mismatch samples at tt the VOUT error has a three-sigma spread of 11.2 mV and a worst sample of 11.0 mV, against 15 mV for both rows.
+
+## Results after extraction
+
+These figures come from `signoff run signoff/ldo_sky130.toml`, run by `.ci/run` on a fresh clone with an empty HOME on two cores (signoff 1.6c, verdict SIGNOFF PASS, 161 s in all). They hold for the netlist that Magic extracts from `build/sky130/ldo.gds` with wiring capacitance.
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| iq_ua at 0 A | at most 10 | 5.74 | 5.26 | 6.29 |
+| pm_deg, worst of 10 uA to 4 mA | at least 45 | 58.5 | 62.6 | 54.6 |
+| pm_deg at 0 A (stretch) | at least 45 | 10.7 | 11.4 | 11.0 |
+| psrr_1k_db at 4 mA | at most -40 | -46.6 | -42.6 | -48.8 |
+| load_reg_mv | at most 5 | 0.40 | 0.95 | 0.30 |
+| line_reg_mv at 4 mA | at most 5 | 0.20 | 0.26 | 0.19 |
+
+Over 40 mismatch samples at tt the three-sigma spread of the VOUT error is 11.3 mV and the worst sample is 7.8 mV, against 15 mV for both rows. The layout measures 163.8 um by 173.4 um (28427 um2, stretch limit 40000 um2).
