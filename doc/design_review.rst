@@ -51,7 +51,7 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - With VOUT joined to the divider inside the block, a probe at the VOUT pin sees no loop.
      - serious
      - A VSENSE port at the top of R1. Every testbench ties it to VOUT, and the loop bench breaks the loop there.
-     - The loop bench, which places its Tian probe between VOUT and VSENSE. Its measurement is held against a hand calculation in ``tests/test_benches.py``. The Cc fault is later work.
+     - The loop bench, which places its Tian probe between VOUT and VSENSE. Its measurement is held against a hand calculation on a linear stand-in in the bench tests. The Cc fault is later work.
    * - F9
      - A follower rail for the amplifier and bias sits far below the headroom they need at ss, -20 C.
      - serious

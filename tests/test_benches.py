@@ -1,6 +1,5 @@
 """Bench decks on a linear stand-in, held against hand calculation."""
 
-import cmath
 import math
 
 import pytest
