@@ -153,11 +153,7 @@ proc item::draw {item} {
     foreach shape [dict get $item vias] {
         lassign $shape kind x0 y0 x1 y1
         setbox $x0 $y0 $x1 $y1
-        if {$kind eq "mcon"} {
-            sky130::mcon_draw
-        } else {
-            sky130::${kind}_draw
-        }
+        sky130::${kind}_draw
     }
     foreach entry [dict get $item labels] {
         lassign $entry text layer x y

@@ -19,7 +19,7 @@ The currents come from the operating point of the schematic at tt, VIN = 1.7 V, 
 
 ## Devices
 
-Sizes are in um. A device of nf fingers has W in total.
+Sizes are in um. A device of nf fingers has W in total. Where a line quotes the operating point, the figure comes from an ngspice 45 run on the schematic netlist, made by hand during design at the corner named (tt, 37 C, VIN = 1.7 V where none is named).
 
 | device | model | W / L, nf | hand calculation |
 |---|---|---|---|
@@ -53,7 +53,7 @@ The offset shares add to sqrt(1.09^2 + 0.80^2 + 0.98^2) = 1.67 mV at the input, 
 
 ## Floor of the output stack
 
-VG can fall only as far as the output branch stays in saturation, so the floor is V(FB) + VDSAT(M3B). At ss, 85 C, VIN = 1.5 V and 4 mA the operating point gives V(FB) = 0.274 V and VDSAT(M3B) = 0.070 V, so the floor is 0.344 V. MP was sized at this floor, as in the table above. At 4 mA the loop holds VG at 0.377 V in that corner.
+VG can fall only as far as the output branch stays in saturation, so the floor is V(FB) + VDSAT(M3B). At ss, 85 C, VIN = 1.5 V and 4 mA an operating point of the schematic netlist (ngspice 45, run by hand during design) gives V(FB) = 0.274 V and VDSAT(M3B) = 0.070 V, so the floor is 0.344 V. MP was sized at this floor, as in the table above. At 4 mA the loop holds VG at 0.377 V in that corner.
 
 ## Start-up
 
