@@ -77,3 +77,33 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - minor
      - At most 10 MB, ratios in float16.
      - Not yet. The tables are later work.
+
+Cases found after the first cut
+-------------------------------
+
+A second reading of the plan raised three more cases. Cases G1 and G3 were confirmed by a transient probe of the first-cut schematic netlist at ss_hot (ngspice 45, ideal current load, 50 pF, 100 ns edges, run by hand outside sign-off): VOUT rose 501 mV when 4 mA fell to 0, up to VREG, and first came back to 1.0 V about 57 us later. It then rang, 52 mV below and 27 mV above its final value, and was still 10 mV away 80 us after the step. It dipped 662 mV when 0.4 mA rose to 4 mA. Case G2 concerns the SG13G2 port, which is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - When 4 mA falls to 0 in 100 ns, VOUT rises by several hundred millivolts, and afterwards only the divider and the slow amplifier bring it back. No bench looked at it.
+     - serious
+     - An ``unload`` bench with the project's own binding rows ``unload_overshoot`` (at most 200 mV) and ``unload_recovery`` (at most 20 us), and a path that discharges VOUT after a release.
+     - Not built yet. The bench, its rows and the discharge path stand in ``signoff/pending`` as ``godwit:benches:unload``.
+   * - G2
+     - Without a limiter on SG13G2, a 100 ns VIN ramp from a discharged state can put 1.9 V across a thin input device and a thin sink before the bias starts. A check of the settled operating point misses it.
+     - serious
+     - The SOA check reads every time point of the start-up ramps and load steps, not only the operating point. Where a rating is exceeded, the device is made thick or the tail is held off until the sinks conduct.
+     - Not built yet. The SOA check and the SG13G2 port stand in ``signoff/pending`` (``godwit:soa:*``, ``ldo_sg13g2:*``). On SKY130 the limiter keeps VREG below VIN, so a thin device sees at most 1.9 V against its 1.95 V rating unless a transient couples a node above VREG. Only the SOA check over transients can show that none does.
+   * - G3
+     - A 0.4 mA to 4 mA step in 100 ns dips VOUT by several hundred millivolts, because the 1 uA amplifier moves the gate of MP by only tens of millivolts in that time.
+     - serious
+     - A fast path to VG that acts only during a step, within the Iq row.
+     - Not built yet. The step bench and its stretch rows ``step_droop`` and ``settling`` stand in ``signoff/pending`` as ``godwit:benches:step``.

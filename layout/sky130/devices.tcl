@@ -322,7 +322,7 @@ proc power_item {follower pass rows trunk_width} {
     item::add $moved
     lassign [power_array $first $f_drain $f_source [expr {$in_x0 + 0.2}] $ground_x1] a_straps a_rings
 
-    # Trunks and collectors
+    # Trunks and collectors. Every strap is doubled on metal 3 to cut the drop along the rows.
     set rows_top [expr {max($ay0 + $rows * [dict get $first pitch], $by0 + $rows * [dict get $second pitch])}]
     set bottom [expr {min($ay0, $by0) - 0.6}]
     set top [expr {$rows_top + 1.6}]
@@ -334,22 +334,28 @@ proc power_item {follower pass rows trunk_width} {
         if {$net eq $f_drain} {
             lappend in_straps [list $y0 $y1]
             item::rect m2 $in_x1 $y0 $ax0 $y1
+            item::rect m3 $in_x1 $y0 $ax1 $y1
         } else {
             lappend reg_straps [list $y0 $y1]
             item::rect m2 $ax1 $y0 $reg_x0 $y1
+            item::rect m3 $ax0 $y0 $reg_x0 $y1
         }
         item::rect m2 $ax0 $y0 $ax1 $y1
+        item::via via2 [expr {$ax0 + 0.1}] [expr {$y0 + 0.05}] [expr {$ax1 - 0.1}] [expr {$y1 - 0.05}]
     }
     foreach strap $b_straps {
         lassign $strap net y0 y1
         if {$net eq $p_source} {
             lappend reg_straps [list $y0 $y1]
             item::rect m2 $reg_x1 $y0 [expr {$bx0 + $shift}] $y1
+            item::rect m3 $reg_x1 $y0 [expr {$bx1 + $shift}] $y1
         } else {
             lappend out_straps [list $y0 $y1]
             item::rect m2 [expr {$bx1 + $shift}] $y0 $out_x0 $y1
+            item::rect m3 [expr {$bx0 + $shift}] $y0 $out_x0 $y1
         }
         item::rect m2 [expr {$bx0 + $shift}] $y0 [expr {$bx1 + $shift}] $y1
+        item::via via2 [expr {$bx0 + $shift + 0.1}] [expr {$y0 + 0.05}] [expr {$bx1 + $shift - 0.1}] [expr {$y1 - 0.05}]
     }
     set a_gates {}
     for {set r 0} {$r < $rows} {incr r} {

@@ -88,3 +88,31 @@ These figures come from `signoff run signoff/ldo_sky130.toml`, run by `.ci/run` 
 | line_reg_mv at 4 mA | at most 5 | 0.20 | 0.26 | 0.19 |
 
 Over 40 mismatch samples at tt the three-sigma spread of the VOUT error is 11.3 mV and the worst sample is 7.8 mV, against 15 mV for both rows. The layout measures 163.8 um by 173.4 um (28427 um2, stretch limit 40000 um2).
+
+## Wire resistance
+
+Sign-off extracts the block with wiring capacitance only (`parasitics = "c"`). To see what the wire resistance of the 4 mA paths costs, you can run the whole sign-off on a scratch copy of `signoff/ldo_sky130.toml` with `parasitics = "rc"` on the ldo cell. That was done twice, each time beside a run of the unchanged configuration on the same layout (signoff 1.6c, 8 cores, the sparse solver that ngspice uses by default). A row counts as moved when its worst figure changes by more than a tenth of its margin to the limit.
+
+The first run was made on the first-cut layout. PSRR moved by 0.31 dB, more than a tenth of its 2.58 dB margin, and no other row moved by more than a tenth. To find the cause, the psrr run at ss_hot was repeated by hand on the extracted netlist with the wires of one net at a time set to 1 mOhm. The VREG wires gave 0.21 dB of the move and the VIN wires 0.08 dB. An operating point at ss_hot and 4 mA put 2.75 mV of drop along VREG, 1.63 mV along VIN and 1.72 mV along VOUT, most of it along the metal 2 straps of the M00 and MP rows.
+
+Every strap of the two power arrays is therefore doubled on metal 3, with via2 along its length, and joins its metal 3 trunk directly. The block keeps its outline. The drops at ss_hot and 4 mA fell to 1.75 mV on VREG, 0.92 mV on VIN and 1.36 mV on VOUT, and the second run was made on this layout.
+
+| row | limit | first cut, c | first cut, rc | widened, c | widened, rc | a tenth of the margin |
+|---|---|---|---|---|---|---|
+| iq_ua, ff_cold | at most 10 | 6.286 | 6.285 | 6.286 | 6.285 | 0.37 |
+| pm_deg, ff_cold at 10 uA | at least 45 | 54.62 | 54.60 | 54.64 | 54.62 | 0.96 |
+| psrr_1k_db, ss_hot | at most -40 | -42.58 | -42.27 | -42.58 | -42.37 | 0.26 |
+| load_reg_mv, ss_hot | at most 5 | 0.954 | 0.976 | 0.954 | 0.969 | 0.40 |
+| line_reg_mv, ss_hot | at most 5 | 0.263 | 0.280 | 0.263 | 0.274 | 0.47 |
+| mc_3sigma, mV | at most 15 | 11.34 | 11.30 | 11.34 | 11.30 | 0.37 |
+| mc_every_sample, mV | at most 15 | 7.82 | 7.85 | 7.82 | 7.85 | 0.72 |
+| pm_deg at 0 A (stretch) | at least 45 | 10.66 | 10.66 | 10.65 | 10.65 | |
+
+| run | wiring capacitance | wire resistors | wall time | CPU time |
+|---|---|---|---|---|
+| first cut, c | 3030 fF | none | 29 s | 3.0 min |
+| first cut, rc | 3030 fF | 35046 | 27 min 18 s | 179 min |
+| widened, c | 3107 fF | none | 40 s | 3.8 min |
+| widened, rc | 3107 fF | 36150 | 31 min 28 s | 198 min |
+
+After widening, PSRR moves by 0.20 dB, within a tenth of its margin, and every other row by far less. CI therefore keeps `parasitics = "c"`, and the rc run stays a record. Repeat it whenever the power arrays or their metal change. An rc sign-off does not fit CI's 60 minutes on two cores. With the sparse solver, `signoff sim` took 103 s for one dc run and 7 minutes for one loop run, even with the loop sweep cut to 20 points a decade up to 100 MHz (two runs at a time, each including its extraction of about 25 s). The fifteen loop runs alone would take about 50 minutes of two cores, and the 40 mismatch samples about 25 minutes more. ngspice's KLU solver ran the same decks about seven times faster, but it can't be trusted on these netlists. The first-cut rc decks were rerun by hand with KLU, and 2 of 67 runs settled at an operating point far from regulation (VOUT 0.22 V high with MP off). Other pivot and shunt settings moved the failures to other runs without removing them. On the c netlist, KLU put VFB at -1.7 kV in 3 of 67 runs at ss_hot and 4 mA, where the kit's poly resistor model turns negative. The sparse solver gave a regulating operating point in every run of the four sign-offs above.
