@@ -76,13 +76,13 @@ Over 40 mismatch samples at tt the VOUT error has a three-sigma spread of 11.2 m
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml`, run by `.ci/run` on a fresh clone with an empty HOME on two cores (signoff 1.6c, verdict SIGNOFF PASS, 161 s in all). They hold for the netlist that Magic extracts from `build/sky130/ldo.gds` with wiring capacitance.
+These figures come from `signoff run signoff/ldo_sky130.toml`, run by `.ci/run` on a fresh clone with an empty HOME on two cores (signoff 1.6c, verdict SIGNOFF PASS, 130 s in all), on the layout with the metal 3 straps described under wire resistance. They hold for the netlist that Magic extracts from `build/sky130/ldo.gds` with wiring capacitance.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | iq_ua at 0 A | at most 10 | 5.74 | 5.26 | 6.29 |
 | pm_deg, worst of 10 uA to 4 mA | at least 45 | 58.5 | 62.6 | 54.6 |
-| pm_deg at 0 A (stretch) | at least 45 | 10.7 | 11.4 | 11.0 |
+| pm_deg at 0 A (stretch) | at least 45 | 10.7 | 11.3 | 11.0 |
 | psrr_1k_db at 4 mA | at most -40 | -46.6 | -42.6 | -48.8 |
 | load_reg_mv | at most 5 | 0.40 | 0.95 | 0.30 |
 | line_reg_mv at 4 mA | at most 5 | 0.20 | 0.26 | 0.19 |
