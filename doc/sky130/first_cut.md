@@ -93,9 +93,9 @@ Over 40 mismatch samples at tt the three-sigma spread of the VOUT error is 11.3 
 
 Sign-off extracts the block with wiring capacitance only (`parasitics = "c"`). To see what the wire resistance of the 4 mA paths costs, you can run the whole sign-off on a scratch copy of `signoff/ldo_sky130.toml` with `parasitics = "rc"` on the ldo cell. That was done twice, each time beside a run of the unchanged configuration on the same layout (signoff 1.6c, 8 cores, the sparse solver that ngspice uses by default). A row counts as moved when its worst figure changes by more than a tenth of its margin to the limit.
 
-The first run was made on the first-cut layout. PSRR moved by 0.31 dB, more than a tenth of its 2.58 dB margin, and no other row moved by more than a tenth. To find the cause, the psrr run at ss_hot was repeated by hand on the extracted netlist with the wires of one net at a time set to 1 mOhm. The VREG wires gave 0.21 dB of the move and the VIN wires 0.08 dB. An operating point at ss_hot and 4 mA put 2.75 mV of drop along VREG, 1.63 mV along VIN and 1.72 mV along VOUT, most of it along the metal 2 straps of the M00 and MP rows.
+The first run was made on the first-cut layout. PSRR moved by 0.31 dB, more than a tenth of its 2.58 dB margin, and no other row moved by more than a tenth. To find the cause, the psrr run at ss_hot was repeated by hand on the extracted netlist with the wires of one net at a time set to 1 mOhm. The VREG wires gave 0.21 dB of the move and the VIN wires 0.08 dB. An operating point of the same extracted psrr deck at ss_hot and 4 mA, run by hand in ngspice, put 2.75 mV of drop along VREG, 1.63 mV along VIN and 1.72 mV along VOUT, most of it along the metal 2 straps of the M00 and MP rows.
 
-Every strap of the two power arrays is therefore doubled on metal 3, with via2 along its length, and joins its metal 3 trunk directly. The block keeps its outline. The drops at ss_hot and 4 mA fell to 1.75 mV on VREG, 0.92 mV on VIN and 1.36 mV on VOUT, and the second run was made on this layout.
+Every strap of the two power arrays is therefore doubled on metal 3, with via2 along its length, and joins its metal 3 trunk directly. The block keeps its outline. In the same run on the rc netlist of the second sign-off below, the drops fell to 1.75 mV on VREG, 0.92 mV on VIN and 1.36 mV on VOUT, and the second run was made on this layout.
 
 | row | limit | first cut, c | first cut, rc | widened, c | widened, rc | a tenth of the margin |
 |---|---|---|---|---|---|---|
