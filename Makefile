@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout tables tables-check plots test signoff clean
 
 all: netlist layout
 
@@ -29,6 +29,18 @@ build/sky130/ldo.gds: design/sky130/ldo.spice $(wildcard layout/sky130/*.tcl)
 	mkdir -p build/sky130
 	LDO_NETLIST=design/sky130/ldo.spice LDO_GDS=$@ \
 	  magic -dnull -noconsole -rcfile $(KIT_MAGICRC) layout/sky130/ldo.tcl < /dev/null
+
+# Sweep every device of both kits into tables/
+tables:
+	$(PYTHON) -m godwit.cli tables
+
+# Sweep one slice of each kit again and compare it with tables/
+tables-check:
+	$(PYTHON) -m godwit.cli tables --check
+
+# Draw the table plots into doc/tables/
+plots:
+	$(PYTHON) -m godwit.plots
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,59 @@
+"""Godwit command line."""
+
+import argparse
+import os
+import shlex
+import sys
+import time
+from pathlib import Path
+
+from godwit import kits, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _tables(arguments):
+    begin = time.monotonic()
+    out = Path(arguments.out)
+    work = Path(arguments.work)
+    kit_names = arguments.kit or list(kits.KITS)
+    if arguments.check:
+        failures = []
+        for kit_name in kit_names:
+            failures += [f"{kit_name}: {line}" for line in tables.check_slice(kit_name, out, work)]
+        for line in failures:
+            print(f"tables: {line}", file=sys.stderr)
+        print(f"tables: slice check {'failed' if failures else 'passed'} in {time.monotonic() - begin:.0f} s")
+        return 1 if failures else 0
+    command = shlex.join(["godwit", "tables", *arguments.given])
+    written = tables.build(kit_names, arguments.device, out, work, arguments.jobs, command)
+    size = sum(path.stat().st_size for path in out.rglob("*.npz"))
+    print(f"tables: {len(written)} tables written in {time.monotonic() - begin:.0f} s, "
+          f"{size / 1e6:.2f} MB under {out}")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="godwit")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sweep = commands.add_parser("tables", help="sweep the device tables in batch ngspice")
+    sweep.add_argument("--kit", action="append", help="kit to sweep (default: every kit)")
+    sweep.add_argument("--device", action="append", help="device to sweep (default: every device of the kit)")
+    sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
+    sweep.add_argument("--out", default=str(ROOT / "tables"), help="folder of the tables")
+    sweep.add_argument("--work", default=str(ROOT / "build" / "tables"), help="folder of the worker runs")
+    sweep.add_argument("--check", action="store_true",
+                       help="sweep one small slice of each kit again and compare it with the tables")
+    arguments = parser.parse_args(argv)
+    arguments.given = argv[1:]
+    try:
+        return _tables(arguments)
+    except (kits.KitError, tables.TableBuildError) as error:
+        print(f"godwit: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

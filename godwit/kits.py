@@ -1,0 +1,194 @@
+"""Process kits and their devices."""
+
+import json
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(Exception):
+    """A kit or a device that this machine does not have."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kit: str
+    polarity: str
+    subckt: str
+    inner: str
+    current: str
+    body_gm: str
+    lengths: tuple
+    vgs: tuple
+    vds: tuple
+    vsb: tuple
+    width: float
+    breaks: tuple = ()
+
+    @property
+    def sign(self):
+        return 1.0 if self.polarity == "n" else -1.0
+
+    def op_path(self, instance):
+        """The ngspice path of the model device inside one instance."""
+        return f"{self.inner[0]}.{instance}.{self.inner}"
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    folder: str
+    corners: tuple
+    temperatures: tuple
+    devices: dict
+
+    @property
+    def root(self):
+        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.folder
+
+    def device(self, name):
+        if name not in self.devices:
+            raise KitError(f"kit {self.name} has no device '{name}' (it has {', '.join(self.devices)})")
+        return self.devices[name]
+
+    def check(self):
+        for path in self.model_files():
+            if not path.is_file():
+                raise KitError(f"kit {self.name}: model file {path} is missing")
+
+    def model_files(self):
+        models = self.root / "libs.tech"
+        if self.name == "sky130":
+            return [models / "combined" / "sky130.lib.spice"]
+        return [models / "ngspice" / "models" / "cornerMOSlv.lib", models / "ngspice" / "models" / "cornerMOShv.lib",
+                models / "ngspice" / ".spiceinit"]
+
+    def library(self, corner, mismatch=False):
+        """Deck lines that load the transistor models of one corner."""
+        if corner not in self.corners:
+            raise KitError(f"kit {self.name} has no corner '{corner}'")
+        if self.name == "sky130":
+            section = f"{corner}_mm" if mismatch else corner
+            return [f".lib {self.model_files()[0]} {section}"]
+        section = f"mos_{corner}_mismatch" if mismatch else f"mos_{corner}"
+        return [f".lib cornerMOSlv.lib {section}", f".lib cornerMOShv.lib {section}"]
+
+    def spiceinit(self):
+        """The .spiceinit text that every deck of this kit runs with."""
+        common = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        if self.name == "sky130":
+            return "set ngbehavior=hsa\n" + common
+        kit_init = (self.root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+        return kit_init + common
+
+    def environment(self):
+        env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(self.root.parent), PDK=self.folder)
+        return env
+
+    def run(self, folder, text, marker, seconds, error):
+        """Run one deck in its own folder with one ngspice process, raising error unless it prints marker."""
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sweep.sp").write_text(text)
+        (folder / ".spiceinit").write_text(self.spiceinit())
+        try:
+            done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+                                  timeout=seconds, env=dict(self.environment(), SPICE_USERINIT_DIR=str(folder)))
+        except subprocess.TimeoutExpired:
+            raise error(f"{folder}: ngspice did not finish in {seconds} s")
+        except OSError as failure:
+            raise error(f"{folder}: ngspice could not start ({failure})")
+        (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or marker not in done.stdout:
+            raise error(f"{folder}: ngspice failed (exit {done.returncode}), see ngspice.log")
+        return done.stdout
+
+    def instance(self, name, drain, gate, source, body, device, length):
+        """One transistor of the given length at the table width, as an instance line."""
+        if self.name == "sky130":
+            return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g} w={device.width:g} nf=1"
+        return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g}u w={device.width:g}u ng=1"
+
+    def version(self):
+        """What identifies the installed kit: a commit or a version line."""
+        if self.name == "sky130":
+            info = self.root / ".config" / "nodeinfo.json"
+            if info.is_file():
+                commit = json.loads(info.read_text()).get("commit", {}).get("open_pdks")
+                if commit:
+                    return f"open_pdks {commit}"
+            return "sky130A (no version record)"
+        changes = self.root / "CHANGELOG.md"
+        if changes.is_file():
+            for line in changes.read_text().splitlines():
+                if line.startswith("## "):
+                    return f"ihp-sg13g2 CHANGELOG {line[3:].strip()}"
+        return "ihp-sg13g2 (no version record)"
+
+
+THIN_VDS = (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.8)
+THICK_VDS = (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.3, 2.0)
+LOW_VDS = (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.1, 1.5)
+LONGER = (0.25, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
+
+
+def _sky130(name, polarity, lengths, breaks, vgs, vds, vsb=(0.0, 0.4, 0.8)):
+    return Device(name=name, kit="sky130", polarity=polarity, subckt=f"sky130_fd_pr__{name}",
+                  inner=f"msky130_fd_pr__{name}", current="id", body_gm="gmbs", lengths=lengths, vgs=vgs,
+                  vds=vds, vsb=vsb, width=5.0, breaks=breaks)
+
+
+def _sg13g2(name, polarity, lmin, vgs, vds):
+    lengths = (lmin,) + tuple(length for length in LONGER if length > lmin * 1.25)
+    return Device(name=name, kit="ihp-sg13g2", polarity=polarity, subckt=name, inner=f"n{name}", current="ids",
+                  body_gm="gmb", lengths=lengths, vgs=vgs, vds=vds, vsb=(0.0, 0.4, 0.8), width=5.0)
+
+
+# The SKY130 models are binned in length, and the lookup interpolates only inside one bin, so the grids hold
+# every bin edge at W = 5 um with points between them
+THIN = (0.15, 0.18, 0.25, 0.35, 0.5, 0.6, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
+THIN_BREAKS = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0)
+LVT = (0.35, 0.42, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
+LVT_BREAKS = (0.35, 0.5, 1.0, 1.5, 2.0, 4.0)
+THICK = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.5, 2.0, 3.0, 4.0)
+THICK_BREAKS = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0)
+
+# The native device has model cards for 0.5 um to 0.908 um only
+NATIVE = (0.5, 0.55, 0.6, 0.75, 0.9)
+NATIVE_BREAKS = (0.5, 0.6, 0.908)
+
+# Thick devices are swept to 2.0 V, above the highest VIN of either regulator, because their full ratings at
+# 25 mV steps would not fit the 10 MB that the tables may take
+SKY130 = Kit(
+    name="sky130", folder="sky130A", corners=("tt", "ss", "ff"), temperatures=(-20.0, 37.0, 85.0),
+    devices={device.name: device for device in (
+        _sky130("nfet_01v8", "n", THIN, THIN_BREAKS, (0.0, 1.8), THIN_VDS),
+        _sky130("pfet_01v8", "p", THIN, THIN_BREAKS, (0.0, 1.8), THIN_VDS),
+        _sky130("nfet_01v8_lvt", "n", THIN, THIN_BREAKS, (0.0, 1.8), THIN_VDS),
+        _sky130("pfet_01v8_lvt", "p", LVT, LVT_BREAKS, (0.0, 1.8), THIN_VDS),
+        _sky130("nfet_g5v0d10v5", "n", THICK, THICK_BREAKS, (0.0, 2.0), THICK_VDS),
+        _sky130("pfet_g5v0d10v5", "p", THICK, THICK_BREAKS, (0.0, 2.0), THICK_VDS),
+        _sky130("nfet_03v3_nvt", "n", NATIVE, NATIVE_BREAKS, (-0.8, 2.0), THICK_VDS, vsb=(0.0, 0.9, 1.8)),
+    )})
+
+SG13G2 = Kit(
+    name="ihp-sg13g2", folder="ihp-sg13g2", corners=("tt", "ss", "ff"), temperatures=(-20.0, 37.0, 85.0),
+    devices={device.name: device for device in (
+        _sg13g2("sg13_lv_nmos", "n", 0.13, (0.0, 1.5), LOW_VDS),
+        _sg13g2("sg13_lv_pmos", "p", 0.13, (0.0, 1.5), LOW_VDS),
+        _sg13g2("sg13_hv_nmos", "n", 0.45, (0.0, 2.0), THICK_VDS),
+        _sg13g2("sg13_hv_pmos", "p", 0.4, (0.0, 2.0), THICK_VDS),
+    )})
+
+KITS = {SKY130.name: SKY130, SG13G2.name: SG13G2}
+
+
+def kit(name):
+    if name not in KITS:
+        raise KitError(f"no process kit '{name}' on this machine (there are {', '.join(KITS)})")
+    return KITS[name]
+
+
+def device(kit_name, device_name):
+    return kit(kit_name).device(device_name)

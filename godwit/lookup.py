@@ -1,0 +1,224 @@
+"""Interpolation in the device tables."""
+
+import json
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from godwit import kits
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "tables"
+FORMAT = "godwit device table 1"
+QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_gm", "cgg_w", "cgd_w", "vth")
+LOGARITHMIC = ("id_w", "gds_id")
+# Empty below the gm/ID peak of each curve
+SMALL_SIGNAL = ("id_w", "gm_id", "gds_id", "gmb_gm")
+AXES = ("corner", "temperature", "length", "vsb", "vds", "vgs")
+SLACK = 1e-9
+ORDER = 3
+
+
+class TableError(Exception):
+    """A table that is missing, garbled or asked for a point outside its range."""
+
+
+@dataclass
+class Table:
+    path: Path
+    meta: dict
+    corners: list
+    temperatures: np.ndarray
+    lengths: np.ndarray
+    vsb: np.ndarray
+    vds: np.ndarray
+    vgs: np.ndarray
+    raw: dict
+    values: dict
+
+    @property
+    def device(self):
+        return self.meta["device"]
+
+    @property
+    def pelgrom(self):
+        return self.meta["pelgrom"]
+
+    def at(self, corner, temp, l, vds, vsb=0.0, vgs=None, gm_id=None):
+        """Every quantity at one point, given either VGS or gm/ID. Lengths are in um, voltages in V."""
+        if (vgs is None) == (gm_id is None):
+            raise TableError(f"{self.path}: give exactly one of vgs and gm_id")
+        if corner not in self.corners:
+            raise TableError(f"{self.path}: no corner '{corner}' (the table has {', '.join(self.corners)})")
+        _check(self.temperatures, temp, "temperature", "C", self.path)
+        _check(self.lengths, l, "length", "um", self.path)
+        _check(self.vsb, vsb, "vsb", "V", self.path)
+        _check(self.vds, vds, "vds", "V", self.path)
+
+        # Interpolate in log L and log VDS, along which the quantities bend least
+        breaks = np.log(np.asarray(self.meta.get("length_breaks", []), dtype=float))
+        stencils = (_stencil(self.temperatures, temp), _stencil(np.log(self.lengths), np.log(l), breaks),
+                    _stencil(self.vsb, vsb), _stencil(np.log(self.vds), np.log(vds)))
+        corner_index = self.corners.index(corner)
+        curves = {name: _blend(self.values[name][corner_index], stencils) for name in QUANTITIES}
+
+        if vgs is None:
+            vgs = _solve_gm_id(self.vgs, curves["gm_id"], gm_id, self.path)
+        _check(self.vgs, vgs, "vgs", "V", self.path)
+        indices, weights = _stencil(self.vgs, vgs)
+        point = {"vgs": float(vgs)}
+        for name, curve in curves.items():
+            value = float(np.dot(weights, curve[indices]))
+            if np.isnan(value):
+                raise TableError(f"{self.path}: vgs = {vgs:g} V lies below the table's range at this point "
+                                 f"(under the gm/ID peak, where leakage sets the drain current), so it holds no {name}")
+            point[name] = float(np.exp(value)) if name in LOGARITHMIC else float(value)
+        return point
+
+
+def _check(axis, x, name, unit, path):
+    if not np.isfinite(x) or x < axis[0] - SLACK or x > axis[-1] + SLACK:
+        raise TableError(f"{path}: {name} = {x:g} {unit} is outside the table's {axis[0]:g} to {axis[-1]:g} {unit}")
+
+
+def _stencil(axis, x, breaks=()):
+    """Grid indices and Lagrange weights of the cubic (or lower, on a short axis) through x, inside one bin."""
+    if len(breaks):
+        low = max([b for b in breaks if b <= x + SLACK], default=axis[0])
+        high = min([b for b in breaks if b >= x - SLACK and b > low], default=axis[-1])
+        inside = np.nonzero((axis >= low - SLACK) & (axis <= high + SLACK))[0]
+        indices, weights = _stencil(axis[inside], x)
+        return inside[indices], weights
+    count = min(ORDER + 1, len(axis))
+    if count == 1:
+        return np.array([0]), np.array([1.0])
+    nearest = np.nonzero(np.abs(axis - x) <= SLACK)[0]
+    if len(nearest):
+        return nearest[:1], np.array([1.0])
+    above = int(np.searchsorted(axis, x))
+    first = int(np.clip(above - count // 2, 0, len(axis) - count))
+    indices = np.arange(first, first + count)
+    points = axis[indices]
+    weights = np.array([np.prod([(x - points[m]) / (points[j] - points[m]) for m in range(count) if m != j])
+                        for j in range(count)])
+    return indices, weights
+
+
+def _blend(values, stencils):
+    """Interpolate over the leading axes in turn, leaving the remaining ones."""
+    block = values
+    for indices, weights in stencils:
+        block = np.tensordot(weights, block[indices], axes=(0, 0))
+    return block
+
+
+def _solve_gm_id(vgs, curve, target, path):
+    """VGS at which gm/ID falls to the target, on the branch above the curve's peak."""
+    if np.all(np.isnan(curve)):
+        raise TableError(f"{path}: the table holds no gm/ID at this point")
+    peak = int(np.nanargmax(curve))
+    if target > curve[peak]:
+        raise TableError(f"{path}: gm/ID = {target:g} /V is above the table's largest, "
+                         f"{curve[peak]:.4g} /V at vgs = {vgs[peak]:g} V")
+    below = np.nonzero(curve[peak:] <= target)[0]
+    if not len(below):
+        raise TableError(f"{path}: gm/ID = {target:g} /V is below the table's smallest, "
+                         f"{curve[-1]:.4g} /V at vgs = {vgs[-1]:g} V")
+    upper = peak + int(below[0])
+    if upper == peak:
+        return float(vgs[peak])
+
+    # Refine between the two grid points on the cubic through the neighbours
+    low, high = float(vgs[upper - 1]), float(vgs[upper])
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        indices, weights = _stencil(vgs, middle)
+        value = float(np.dot(weights, curve[indices]))
+        if np.isnan(value) or value > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def _unpack(planes, shape, path, name):
+    size = int(np.prod(shape))
+    if planes.dtype != np.uint8 or planes.shape != (2, size):
+        raise TableError(f"{path}: {name} holds {planes.shape} bytes, expected {(2, size)}")
+    steps = planes.T.copy().view(np.int16).reshape(shape)
+    return np.cumsum(steps, axis=-1, dtype=np.int16).view(np.float16).astype(float)
+
+
+def read(path, kit_name=None, device_name=None):
+    """One table file, checked whole."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no table for {device_name or 'this device'} (make tables builds it)")
+    if path.stat().st_size == 0:
+        raise TableError(f"{path}: the table file is empty")
+    try:
+        with np.load(path, allow_pickle=False) as content:
+            stored = {key: content[key] for key in content.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: not a readable table ({error})")
+
+    missing = [key for key in ("meta", "id_w_scale") + AXES + QUANTITIES if key not in stored]
+    if missing:
+        raise TableError(f"{path}: the table has no {', '.join(missing)}")
+    try:
+        meta = json.loads(str(stored["meta"]))
+    except json.JSONDecodeError as error:
+        raise TableError(f"{path}: unreadable header ({error})")
+    if meta.get("format") != FORMAT:
+        raise TableError(f"{path}: format '{meta.get('format')}' is not '{FORMAT}'")
+    for key, expected in (("kit", kit_name), ("device", device_name)):
+        if expected and meta.get(key) != expected:
+            raise TableError(f"{path}: the table is for {key} '{meta.get(key)}', not '{expected}'")
+
+    axes = {name: np.asarray(stored[name], dtype=float) for name in AXES[1:]}
+    for name, axis in axes.items():
+        if axis.ndim != 1 or not len(axis) or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+            raise TableError(f"{path}: axis {name} is not a rising list of numbers")
+    corners = [str(corner) for corner in stored["corner"]]
+    shape = (len(corners),) + tuple(len(axes[name]) for name in AXES[1:])
+    scale = np.asarray(stored["id_w_scale"], dtype=float)
+    if scale.shape != shape[:-1] or not np.all(np.isfinite(scale) & (scale > 0)):
+        raise TableError(f"{path}: id_w_scale is not {shape[:-1]} positive numbers")
+    raw, values = {}, {}
+    for name in QUANTITIES:
+        raw[name] = _unpack(stored[name], shape, path, name)
+        if name == "id_w":
+            raw[name] = raw[name] * scale[..., None]
+        data = raw[name].copy()
+        empty = np.isnan(data) if name in SMALL_SIGNAL else np.zeros(shape, dtype=bool)
+        if not np.all(np.isfinite(data) | empty):
+            raise TableError(f"{path}: {name} holds values that are not finite")
+        if np.any(empty[..., 1:] > empty[..., :-1]):
+            raise TableError(f"{path}: {name} has empty points above filled ones on the vgs axis")
+        if name in LOGARITHMIC:
+            if np.any(data[~empty] <= 0):
+                raise TableError(f"{path}: {name} holds values that are not positive")
+            data = np.log(data)
+        values[name] = data
+    return Table(path=path, meta=meta, corners=corners, temperatures=axes["temperature"], lengths=axes["length"],
+                 vsb=axes["vsb"], vds=axes["vds"], vgs=axes["vgs"], raw=raw, values=values)
+
+
+_loaded = {}
+
+
+def load(kit_name, device_name, folder=None):
+    """The table of one device of one kit, read once."""
+    kits.device(kit_name, device_name)
+    path = Path(folder or TABLES) / kit_name / f"{device_name}.npz"
+    key = (path.resolve(), path.stat().st_mtime_ns if path.is_file() else None)
+    if key not in _loaded:
+        _loaded[key] = read(path, kit_name, device_name)
+    return _loaded[key]
+
+
+def at(kit_name, device_name, **point):
+    """Every quantity of one device at one point, see Table.at."""
+    return load(kit_name, device_name).at(**point)

@@ -1,0 +1,271 @@
+"""Device tables and their lookup."""
+
+import math
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from godwit import kits, lookup, tables
+from godwit.kits import KitError
+from godwit.lookup import TableError
+
+ROOT = lookup.ROOT
+TABLES = ROOT / "tables"
+BOLTZMANN = 8.617333e-5
+DEVICES = [(kit.name, name) for kit in kits.KITS.values() for name in kit.devices]
+
+
+def table(kit_name, device_name):
+    return lookup.load(kit_name, device_name)
+
+
+# Committed tables
+
+@pytest.mark.parametrize("kit_name, device_name", DEVICES)
+def test_table_holds_its_grid(kit_name, device_name):
+    device = kits.device(kit_name, device_name)
+    found = table(kit_name, device_name)
+    print(f"{kit_name} {device_name}: {found.meta['command']}")
+    assert found.meta["kit"] == kit_name and found.meta["device"] == device_name
+    assert found.meta["command"].startswith("godwit tables")
+    assert found.meta["kit_version"]
+    assert found.corners == ["tt", "ss", "ff"]
+    assert found.temperatures.tolist() == [-20.0, 37.0, 85.0]
+    assert found.lengths.tolist() == list(device.lengths)
+    assert found.vsb.tolist() == list(device.vsb) and found.vds.tolist() == list(device.vds)
+    assert np.allclose(np.diff(found.vgs), 0.025)
+    assert len(found.vds) >= 8 and np.sum(found.vds <= 0.3) >= 4
+    assert len(found.lengths) >= 5 and len(found.vsb) == 3
+    assert found.pelgrom["avt_mv_um"] > 0 and found.pelgrom["abeta_pct_um"] >= 0
+
+
+def test_tables_fit_ten_megabytes():
+    size = sum(path.stat().st_size for path in TABLES.rglob("*.npz"))
+    print(f"tables: {size / 1e6:.2f} MB")
+    assert len(list(TABLES.rglob("*.npz"))) == len(DEVICES)
+    assert size <= 10e6
+
+
+@pytest.mark.parametrize("kit_name, device_name", DEVICES)
+def test_weak_inversion_limit(kit_name, device_name):
+    """The largest gm/ID at each temperature lies between 1/(2 UT) and 1/UT."""
+    found = table(kit_name, device_name)
+    for index, temperature in enumerate(found.temperatures):
+        thermal = BOLTZMANN * (temperature + 273.15)
+        largest = np.nanmax(found.raw["gm_id"][:, index])
+        print(f"{device_name} at {temperature:g} C: largest gm/ID {largest:.2f} /V, 1/UT {1 / thermal:.2f} /V")
+        assert 0.5 / thermal < largest < 1.0 / thermal
+
+
+def test_bins_match_the_kit():
+    """Every length bin edge of the kit's model cards at the table width is a break of the table."""
+    text = (kits.SKY130.root / "libs.tech" / "combined" / "continuous" / "models_fet.spice").read_text()
+    for device in kits.SKY130.devices.values():
+        body = re.search(rf"\.subckt\s+{device.subckt}\s.*?\n\.ends", text, re.S)[0]
+        edges = set()
+        for card in re.split(r"\n\.model ", body)[1:]:
+            limits = {key: float(re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", card)[1]) * 1e6
+                      for key in ("lmin", "lmax", "wmin", "wmax")}
+            if limits["wmin"] <= device.width < limits["wmax"]:
+                edges |= {round(limits["lmin"], 3), round(limits["lmax"], 3)}
+        inside = {edge for edge in edges if device.lengths[0] <= edge <= max(device.lengths[-1], device.breaks[-1])}
+        assert inside == set(device.breaks), device.name
+        assert min(edges) <= device.lengths[0] and device.lengths[-1] <= max(edges)
+
+
+# Second simulation at a point off the grid
+
+OFF_GRID = {
+    ("sky130", "nfet_01v8"): dict(vgs=0.5625, vds=0.5, vsb=0.2, l=1.25),
+    ("sky130", "pfet_01v8"): dict(vgs=0.9125, vds=0.5, vsb=0.2, l=1.25),
+    ("ihp-sg13g2", "sg13_lv_nmos"): dict(vgs=0.4125, vds=0.5, vsb=0.2, l=1.25),
+    ("ihp-sg13g2", "sg13_lv_pmos"): dict(vgs=0.4625, vds=0.5, vsb=0.2, l=1.25),
+}
+
+
+def direct(kit_name, device_name, folder, corner="tt", temp=37.0, vgs=0.5, vds=0.5, vsb=0.0, l=1.0):
+    """An operating point and a 1 MHz AC run of one transistor, written without the table code."""
+    kit = kits.kit(kit_name)
+    device = kit.device(device_name)
+    sign = 1 if device.polarity == "n" else -1
+    width = 5.0
+    if kit_name == "sky130":
+        models = [f".lib {kit.root}/libs.tech/combined/sky130.lib.spice {corner}"]
+        line = "x{0} d{0} g{0} 0 b sky130_fd_pr__{1} l={2} w={3} nf=1"
+        probe = f"@m.xone.msky130_fd_pr__{device_name}"
+    else:
+        models = [f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerMOShv.lib mos_{corner}"]
+        line = "x{0} d{0} g{0} 0 b {1} l={2}u w={3}u ng=1"
+        probe = f"@n.xone.n{device_name}"
+    deck = ["* direct operating point", *models, f".option temp={temp}", f"vb b 0 {-sign * vsb}",
+            f"vgone gone 0 {sign * vgs}", f"vdone done 0 {sign * vds}",
+            f"vgtwo gtwo 0 dc {sign * vgs} ac 1", f"vdtwo dtwo 0 {sign * vds}",
+            f"vgthree gthree 0 {sign * vgs}", f"vdthree dthree 0 dc {sign * vds} ac 1"]
+    deck += [line.format(name, device_name, l, width) for name in ("one", "two", "three")]
+    current = "id" if kit_name == "sky130" else "ids"
+    body = "gmbs" if kit_name == "sky130" else "gmb"
+    deck += [".control", "op",
+             f"print {probe}[{current}] {probe}[gm] {probe}[gds] {probe}[{body}]",
+             "ac lin 1 1e6 1e6", "print imag(i(vgtwo)) imag(i(vgthree))", ".endc", ".end", ""]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "direct.sp").write_text("\n".join(deck))
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=dict(kit.environment(), SPICE_USERINIT_DIR=str(folder)))
+    numbers = [float(value) for value in re.findall(r"[\])] = (\S+)\s*$", done.stdout, re.M)]
+    if len(numbers) != 6:
+        raise AssertionError(f"direct run printed {numbers}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    drain, gm, gds, gmb, gate_ac, gate_from_drain = numbers
+    omega = 2 * math.pi * 1e6
+
+    # The sources deliver the gate current, so it enters the gate with the opposite sign
+    return {"id_w": abs(drain) / width, "gm_id": gm / abs(drain), "gds_id": gds / abs(drain), "gmb_gm": gmb / gm,
+            "cgg_w": -gate_ac / omega / width * 1e15, "cgd_w": gate_from_drain / omega / width * 1e15}
+
+
+@pytest.mark.parametrize("kit_name, device_name", list(OFF_GRID))
+def test_lookup_agrees_with_a_direct_run(kit_name, device_name, tmp_path):
+    point = OFF_GRID[(kit_name, device_name)]
+    found = table(kit_name, device_name)
+    for axis, name in ((found.vgs, "vgs"), (found.vds, "vds"), (found.vsb, "vsb"), (found.lengths, "l")):
+        assert point[name] not in axis.tolist()
+    looked = found.at("tt", 37.0, **point)
+    measured = direct(kit_name, device_name, tmp_path, **point)
+    for name, value in measured.items():
+        error = looked[name] / value - 1
+        print(f"{device_name} {name}: table {looked[name]:.4g}, direct {value:.4g}, {100 * error:+.2f}%")
+        assert abs(error) < 0.02, name
+
+
+# Lookup by gm/ID
+
+def test_gm_id_lookup_returns_its_target():
+    found = table("sky130", "nfet_01v8")
+    for target in (8.0, 15.0, 22.0):
+        point = found.at("ss", 85.0, 1.7, 0.7, 0.3, gm_id=target)
+        again = found.at("ss", 85.0, 1.7, 0.7, 0.3, vgs=point["vgs"])
+        assert again["gm_id"] == pytest.approx(target, rel=1e-3)
+        assert point["vgs"] == pytest.approx(again["vgs"])
+
+
+@pytest.mark.parametrize("peak", [3, 7])
+def test_gm_id_solver_takes_the_branch_above_the_peak(peak):
+    vgs = np.arange(12) * 0.025
+    curve = np.concatenate([np.linspace(5.0, 30.0, peak + 1), np.linspace(29.0, 2.0, 11 - peak)])
+    found = lookup._solve_gm_id(vgs, curve, 20.0, "case")
+    assert found > vgs[peak]
+    indices, weights = lookup._stencil(vgs, found)
+    assert np.dot(weights, curve[indices]) == pytest.approx(20.0, abs=1e-6)
+    with pytest.raises(TableError, match="above the table's largest"):
+        lookup._solve_gm_id(vgs, curve, 31.0, "case")
+    with pytest.raises(TableError, match="below the table's smallest"):
+        lookup._solve_gm_id(vgs, curve, 1.0, "case")
+
+
+# Queries outside the table
+
+LIMITS = [
+    ("temp", -20.01, "temperature = -20.01"), ("temp", 85.01, "temperature = 85.01"),
+    ("l", 0.149, "length = 0.149"), ("l", 4.001, "length = 4.001"),
+    ("vds", 0.024, "vds = 0.024"), ("vds", 1.801, "vds = 1.801"),
+    ("vsb", -0.001, "vsb = -0.001"), ("vsb", 0.801, "vsb = 0.801"),
+    ("vgs", 1.801, "vgs = 1.801"), ("vgs", -0.001, "vgs = -0.001"),
+]
+
+
+@pytest.mark.parametrize("axis, value, says", LIMITS)
+def test_query_just_past_each_limit_fails(axis, value, says):
+    found = table("sky130", "nfet_01v8")
+    point = dict(corner="tt", temp=37.0, l=1.0, vds=0.6, vsb=0.0, vgs=0.7)
+    found.at(**point)
+    point[axis] = value
+    with pytest.raises(TableError, match=re.escape(says)):
+        found.at(**point)
+
+
+def test_query_at_each_limit_passes():
+    found = table("sky130", "nfet_01v8")
+    for temp, l, vds, vsb, vgs in ((-20.0, 0.15, 0.025, 0.0, 1.8), (85.0, 4.0, 1.8, 0.8, 1.8)):
+        assert found.at("tt", temp, l, vds, vsb, vgs=vgs)["id_w"] > 0
+
+
+def test_other_bad_queries_fail():
+    found = table("sky130", "nfet_01v8")
+    with pytest.raises(TableError, match="no corner 'sf'"):
+        found.at("sf", 37.0, 1.0, 0.6, vgs=0.7)
+    with pytest.raises(TableError, match="exactly one"):
+        found.at("tt", 37.0, 1.0, 0.6, vgs=0.7, gm_id=10.0)
+    with pytest.raises(TableError, match="above the table's largest"):
+        found.at("tt", 37.0, 1.0, 0.6, gm_id=60.0)
+    corner, temp, length, vsb, vds = np.argwhere(np.isnan(found.raw["gm_id"][..., 0]))[0]
+    with pytest.raises(TableError, match="under the gm/ID peak"):
+        found.at(found.corners[corner], found.temperatures[temp], found.lengths[length], found.vds[vds],
+                 found.vsb[vsb], vgs=found.vgs[0])
+
+
+# Missing, empty and garbled tables
+
+def test_unknown_kit_and_device_fail():
+    with pytest.raises(KitError, match="no process kit 'nokit'"):
+        lookup.load("nokit", "nfet_01v8")
+    with pytest.raises(KitError, match="no device 'nfet_5v0'"):
+        lookup.load("sky130", "nfet_5v0")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match=r"nfet_01v8\.npz: no table"):
+        lookup.load("sky130", "nfet_01v8", tmp_path)
+
+
+def test_empty_table_fails(tmp_path):
+    (tmp_path / "sky130").mkdir()
+    (tmp_path / "sky130" / "nfet_01v8.npz").write_bytes(b"")
+    with pytest.raises(TableError, match="empty"):
+        lookup.load("sky130", "nfet_01v8", tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["text", "truncated", "other_device", "short_axis", "bytes"])
+def test_garbled_table_fails(tmp_path, damage):
+    path = tmp_path / "sky130" / "nfet_01v8.npz"
+    path.parent.mkdir()
+    source = TABLES / "sky130" / "nfet_01v8.npz"
+    if damage == "text":
+        path.write_text("vgs gm_id\n0.1 20\n")
+    elif damage == "truncated":
+        path.write_bytes(source.read_bytes()[: source.stat().st_size // 2])
+    else:
+        with np.load(source) as content:
+            stored = {key: content[key] for key in content.files}
+        if damage == "other_device":
+            stored = {key: value for key, value in np.load(TABLES / "sky130" / "pfet_01v8.npz").items()}
+        elif damage == "short_axis":
+            stored["vds"] = stored["vds"][:-1]
+        else:
+            stored["gm_id"] = stored["gm_id"][:, :-3]
+        np.savez_compressed(path, **stored)
+    with pytest.raises(TableError, match=re.escape(str(path))):
+        lookup.load("sky130", "nfet_01v8", tmp_path)
+
+
+# Rebuilt slices
+
+@pytest.mark.parametrize("kit_name", list(kits.KITS))
+def test_rebuilt_slice_matches_the_committed_table(kit_name, tmp_path):
+    assert tables.check_slice(kit_name, TABLES, tmp_path) == []
+
+
+def test_changed_table_fails_the_slice_check(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(TABLES / "sky130", folder / "sky130")
+    path = folder / "sky130" / "nfet_01v8.npz"
+    with np.load(path) as content:
+        stored = {key: content[key] for key in content.files}
+    scale = stored["id_w_scale"].copy()
+    scale[0, 1] *= 1.01
+    stored["id_w_scale"] = scale
+    np.savez_compressed(path, **stored)
+    differences = tables.check_slice("sky130", folder, tmp_path / "work")
+    assert any(line.startswith("id_w") for line in differences)

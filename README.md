@@ -24,6 +24,13 @@ Run the tests:
 make test
 ```
 
+Sweep the device tables of both kits, which the sizing engine reads, and draw their plots (`doc/tables.md` describes them):
+
+```
+make tables
+make plots
+```
+
 The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Tools
@@ -37,7 +44,8 @@ You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/p
 | Magic | layout generation |
 | ngspice | the benches |
 | netgen, KLayout | called by `signoff` |
-| Python 3.11 with pytest | the package and its tests (`pip install -e ".[test]"`) |
+| Python 3.11 with NumPy and pytest | the package and its tests (`pip install -e ".[test]"`) |
+| matplotlib | the table plots only (`pip install -e ".[plot]"`) |
 
 `.ci/run` installs the project, builds everything from source, runs the tests and the sign-off, and prints the open items.
 
@@ -49,6 +57,7 @@ You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/p
 | `layout/sky130/` | the Magic layout generator |
 | `benches/` | ngspice testbenches, each printing `name = value` lines |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
-| `godwit/` | the Python package |
+| `godwit/` | the Python package and its `godwit` command |
+| `tables/` | device tables that `make tables` writes, committed |
 | `doc/` | notes on the design and the design review |
 | `tests/` | pytest tests, their inputs in `tests/cases/` |
