@@ -3,11 +3,13 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 KIT_XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 KIT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+SKY130_XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SG13G2_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: all netlist layout tables tables-check plots test signoff clean
+.PHONY: all netlist agreement-netlist agreement agreement-check layout tables tables-check plots test signoff clean
 
 all: netlist layout
 
@@ -21,6 +23,27 @@ design/sky130/ldo.spice: $(SKY130_SCH)
 	  -o $(CURDIR)/build/xschem -N ldo.spice design/sky130/ldo.sch
 	$(PYTHON) -m godwit.netlist build/xschem/ldo.spice
 	cp build/xschem/ldo.spice $@
+
+# Netlist the open-loop agreement amplifier of both kits
+agreement-netlist: design/sky130/agreement.spice design/sg13g2/agreement.spice
+
+# SKY130 agreement amplifier
+design/sky130/agreement.spice: design/sky130/agreement.sch
+	mkdir -p $(HOME)/.xschem build/xschem/sky130
+	PDK_ROOT=$(PDK_ROOT) PDK=sky130A xschem -n -s -q -x --rcfile $(SKY130_XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set undo_type memory" \
+	  -o $(CURDIR)/build/xschem/sky130 -N agreement.spice $<
+	$(PYTHON) -m godwit.netlist build/xschem/sky130/agreement.spice
+	cp build/xschem/sky130/agreement.spice $@
+
+# SG13G2 agreement amplifier
+design/sg13g2/agreement.spice: design/sg13g2/agreement.sch
+	mkdir -p $(HOME)/.xschem build/xschem/sg13g2
+	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(SG13G2_XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set undo_type memory" \
+	  -o $(CURDIR)/build/xschem/sg13g2 -N agreement.spice $<
+	$(PYTHON) -m godwit.netlist build/xschem/sg13g2/agreement.spice
+	cp build/xschem/sg13g2/agreement.spice $@
 
 # Draw the layout with Magic from the netlist's sizes
 layout: build/sky130/ldo.gds
@@ -38,6 +61,14 @@ tables:
 tables-check:
 	$(PYTHON) -m godwit.cli tables --check
 
+# Hold the loop equations against ngspice on both kits and write the table into doc/agreement.md
+agreement: agreement-netlist
+	$(PYTHON) -m godwit.agreement --write doc/agreement.md
+
+# Hold the loop equations against ngspice on both kits
+agreement-check: agreement-netlist
+	$(PYTHON) -m godwit.agreement
+
 # Draw the table plots into doc/tables/
 plots:
 	$(PYTHON) -m godwit.plots
@@ -49,4 +80,4 @@ signoff: netlist layout
 	signoff run signoff/ldo_sky130.toml
 
 clean:
-	rm -rf build design/sky130/ldo.spice
+	rm -rf build design/sky130/ldo.spice design/*/agreement.spice

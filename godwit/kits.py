@@ -26,6 +26,7 @@ class Device:
     vsb: tuple
     width: float
     breaks: tuple = ()
+    fingers: tuple = (2.0, 12.5)
 
     @property
     def sign(self):
@@ -133,10 +134,10 @@ LOW_VDS = (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.1, 1.5)
 LONGER = (0.25, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
 
 
-def _sky130(name, polarity, lengths, breaks, vgs, vds, vsb=(0.0, 0.4, 0.8)):
+def _sky130(name, polarity, lengths, breaks, vgs, vds, vsb=(0.0, 0.4, 0.8), fingers=(5.0, 7.0)):
     return Device(name=name, kit="sky130", polarity=polarity, subckt=f"sky130_fd_pr__{name}",
                   inner=f"msky130_fd_pr__{name}", current="id", body_gm="gmbs", lengths=lengths, vgs=vgs,
-                  vds=vds, vsb=vsb, width=5.0, breaks=breaks)
+                  vds=vds, vsb=vsb, width=5.0, breaks=breaks, fingers=fingers)
 
 
 def _sg13g2(name, polarity, lmin, vgs, vds):
@@ -146,7 +147,8 @@ def _sg13g2(name, polarity, lmin, vgs, vds):
 
 
 # The SKY130 models are binned in length, and the lookup interpolates only inside one bin, so the grids hold
-# every bin edge at W = 5 um with points between them
+# every bin edge at W = 5 um with points between them. A finger must lie in the width bin of the tables' 5 um
+# (fingers) to be read from them, and on SG13G2, whose models are not binned, within a factor of 2.5.
 THIN = (0.15, 0.18, 0.25, 0.35, 0.5, 0.6, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
 THIN_BREAKS = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0)
 LVT = (0.35, 0.42, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
@@ -168,8 +170,9 @@ SKY130 = Kit(
         _sky130("nfet_01v8_lvt", "n", THIN, THIN_BREAKS, (0.0, 1.8), THIN_VDS),
         _sky130("pfet_01v8_lvt", "p", LVT, LVT_BREAKS, (0.0, 1.8), THIN_VDS),
         _sky130("nfet_g5v0d10v5", "n", THICK, THICK_BREAKS, (0.0, 2.0), THICK_VDS),
-        _sky130("pfet_g5v0d10v5", "p", THICK, THICK_BREAKS, (0.0, 2.0), THICK_VDS),
-        _sky130("nfet_03v3_nvt", "n", NATIVE, NATIVE_BREAKS, (-0.8, 2.0), THICK_VDS, vsb=(0.0, 0.9, 1.8)),
+        _sky130("pfet_g5v0d10v5", "p", THICK, THICK_BREAKS, (0.0, 2.0), THICK_VDS, fingers=(3.0, 7.0)),
+        _sky130("nfet_03v3_nvt", "n", NATIVE, NATIVE_BREAKS, (-0.8, 2.0), THICK_VDS, vsb=(0.0, 0.9, 1.8),
+                fingers=(4.0, 101.0)),
     )})
 
 SG13G2 = Kit(

@@ -12,10 +12,11 @@ from godwit import kits
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "tables"
 FORMAT = "godwit device table 1"
-QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_gm", "cgg_w", "cgd_w", "vth")
-LOGARITHMIC = ("id_w", "gds_id")
+QUANTITIES = ("id_w", "gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w", "vth")
+# Quantities interpolated in ln(value + offset), because they span decades. The offset lets gdb/ID reach zero.
+LOGARITHMIC = {"id_w": 0.0, "gds_id": 0.0, "gdb_id": 1e-7}
 # Empty below the gm/ID peak of each curve
-SMALL_SIGNAL = ("id_w", "gm_id", "gds_id", "gmb_gm")
+SMALL_SIGNAL = ("id_w", "gm_id", "gds_id", "gdb_id", "gmb_gm")
 AXES = ("corner", "temperature", "length", "vsb", "vds", "vgs")
 SLACK = 1e-9
 ORDER = 3
@@ -46,10 +47,10 @@ class Table:
     def pelgrom(self):
         return self.meta["pelgrom"]
 
-    def at(self, corner, temp, l, vds, vsb=0.0, vgs=None, gm_id=None):
-        """Every quantity at one point, given either VGS or gm/ID. Lengths are in um, voltages in V."""
-        if (vgs is None) == (gm_id is None):
-            raise TableError(f"{self.path}: give exactly one of vgs and gm_id")
+    def at(self, corner, temp, l, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None):
+        """Every quantity at one point, given one of VGS, gm/ID or ID/W. Lengths are in um, voltages in V."""
+        if sum(given is not None for given in (vgs, gm_id, id_w)) != 1:
+            raise TableError(f"{self.path}: give exactly one of vgs, gm_id and id_w")
         if corner not in self.corners:
             raise TableError(f"{self.path}: no corner '{corner}' (the table has {', '.join(self.corners)})")
         _check(self.temperatures, temp, "temperature", "C", self.path)
@@ -64,8 +65,10 @@ class Table:
         corner_index = self.corners.index(corner)
         curves = {name: _blend(self.values[name][corner_index], stencils) for name in QUANTITIES}
 
-        if vgs is None:
+        if gm_id is not None:
             vgs = _solve_gm_id(self.vgs, curves["gm_id"], gm_id, self.path)
+        elif id_w is not None:
+            vgs = _solve_id_w(self.vgs, curves["id_w"], id_w, self.path)
         _check(self.vgs, vgs, "vgs", "V", self.path)
         indices, weights = _stencil(self.vgs, vgs)
         point = {"vgs": float(vgs)}
@@ -74,7 +77,7 @@ class Table:
             if np.isnan(value):
                 raise TableError(f"{self.path}: vgs = {vgs:g} V lies below the table's range at this point "
                                  f"(under the gm/ID peak, where leakage sets the drain current), so it holds no {name}")
-            point[name] = float(np.exp(value)) if name in LOGARITHMIC else float(value)
+            point[name] = float(np.exp(value)) - LOGARITHMIC[name] if name in LOGARITHMIC else float(value)
         return point
 
 
@@ -114,6 +117,20 @@ def _blend(values, stencils):
     return block
 
 
+def _refine(vgs, curve, upper, short):
+    """Bisect between grid points upper - 1 and upper on the cubic through their neighbours."""
+    low, high = float(vgs[upper - 1]), float(vgs[upper])
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        indices, weights = _stencil(vgs, middle)
+        value = float(np.dot(weights, curve[indices]))
+        if np.isnan(value) or short(value):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def _solve_gm_id(vgs, curve, target, path):
     """VGS at which gm/ID falls to the target, on the branch above the curve's peak."""
     if np.all(np.isnan(curve)):
@@ -130,17 +147,23 @@ def _solve_gm_id(vgs, curve, target, path):
     if upper == peak:
         return float(vgs[peak])
 
-    # Refine between the two grid points on the cubic through the neighbours
-    low, high = float(vgs[upper - 1]), float(vgs[upper])
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        indices, weights = _stencil(vgs, middle)
-        value = float(np.dot(weights, curve[indices]))
-        if np.isnan(value) or value > target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return _refine(vgs, curve, upper, lambda value: value > target)
+
+
+def _solve_id_w(vgs, curve, target, path):
+    """VGS at which ln ID/W reaches the target, on the rising part of the curve."""
+    filled = np.nonzero(~np.isnan(curve))[0]
+    if not target > 0 or not len(filled):
+        raise TableError(f"{path}: no VGS gives ID/W = {target:g} A/um at this point")
+    logarithm = np.log(target)
+    if logarithm < curve[filled[0]] or logarithm > curve[-1]:
+        raise TableError(f"{path}: ID/W = {target:g} A/um is outside the table's {np.exp(curve[filled[0]]):.3g} "
+                         f"to {np.exp(curve[-1]):.3g} A/um at this point")
+    upper = filled[0] + int(np.argmax(curve[filled[0]:] >= logarithm))
+    if upper == filled[0]:
+        return float(vgs[upper])
+
+    return _refine(vgs, curve, upper, lambda value: value < logarithm)
 
 
 def _unpack(planes, shape, path, name):
@@ -198,9 +221,10 @@ def read(path, kit_name=None, device_name=None):
         if np.any(empty[..., 1:] > empty[..., :-1]):
             raise TableError(f"{path}: {name} has empty points above filled ones on the vgs axis")
         if name in LOGARITHMIC:
-            if np.any(data[~empty] <= 0):
+            offset = LOGARITHMIC[name]
+            if np.any(data[~empty] <= 0) and not offset:
                 raise TableError(f"{path}: {name} holds values that are not positive")
-            data = np.log(data)
+            data = np.log(np.maximum(data, 0.0) + offset)
         values[name] = data
     return Table(path=path, meta=meta, corners=corners, temperatures=axes["temperature"], lengths=axes["length"],
                  vsb=axes["vsb"], vds=axes["vds"], vgs=axes["vgs"], raw=raw, values=values)

@@ -3,6 +3,7 @@
 import re
 import sys
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
 
@@ -16,6 +17,7 @@ class Device:
     model: str
     nodes: list
     params: dict
+    kit: str = ""
 
 
 @dataclass
@@ -28,6 +30,14 @@ class Subckt:
 
 KIT_PREFIX = "sky130_fd_pr__"
 SIZES = {"nfet": ("W", "L", "nf"), "pfet": ("W", "L", "nf"), "res": ("L",), "cap": ("W", "L")}
+
+# SG13G2 cells carry no kit prefix, so they are known by name
+SG13G2_PREFIX = "sg13_"
+SG13G2_PASSIVES = ("rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim")
+
+# Powers of ten that take an SG13G2 size in metres, with its SPICE scale suffix, to um
+SCALES = {"": 6, "t": 18, "g": 15, "meg": 12, "k": 9, "m": 3, "u": 0, "n": -3, "p": -6, "f": -9, "a": -12}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 
 
 def _logical_lines(text):
@@ -56,6 +66,15 @@ def _params(words, where):
 def _split(line):
     # Keep quoted expressions such as ad='int((nf+1)/2) * W/nf * 0.29' in one word
     return re.findall(r"""\S+?='[^']*'|\S+?="[^"]*"|\S+""", line)
+
+
+def _kit_cell(cell):
+    """The kit and model of a kit device cell, or None for a subcircuit of the design."""
+    if cell.startswith(KIT_PREFIX):
+        return "sky130", cell[len(KIT_PREFIX):]
+    if cell.startswith(SG13G2_PREFIX) or cell in SG13G2_PASSIVES:
+        return "ihp-sg13g2", cell
+    return None
 
 
 def parse(path):
@@ -89,8 +108,9 @@ def parse(path):
                 raise NetlistError(f"{where}: instance {words[0]} outside any .subckt")
             split = next((i for i, word in enumerate(words) if "=" in word), len(words))
             cell, nodes = words[split - 1], words[1:split - 1]
-            if cell.startswith(KIT_PREFIX):
-                current.devices.append(Device(words[0], cell[len(KIT_PREFIX):], nodes, _params(words[split:], where)))
+            if kit_cell := _kit_cell(cell):
+                kit, model = kit_cell
+                current.devices.append(Device(words[0], model, nodes, _params(words[split:], where), kit))
             else:
                 if split != len(words):
                     raise NetlistError(f"{where}: {words[0]} passes parameters to its own cell {cell}")
@@ -109,17 +129,51 @@ def parse(path):
                 raise NetlistError(f"{path}: {cell.name}.{instance.name} has {len(instance.nodes)} nodes for the "
                                    f"{len(subckts[instance.model].ports)} ports of {instance.model}")
         for device in cell.devices:
-            needed = SIZES.get(device.model.split("_")[0], ())
-            if missing := [key for key in needed if not _number(device.params.get(key))]:
+            if missing := [key for key in _sizes(device) if not _size(device, key)]:
                 raise NetlistError(f"{path}: {cell.name}.{device.name} ({device.model}) has no numeric {', '.join(missing)}")
     return subckts
 
 
-def _number(text):
-    try:
-        return float(text) > 0
-    except (TypeError, ValueError):
-        return False
+def _sizes(device):
+    if device.kit == "sky130":
+        return SIZES.get(device.model.split("_")[0], ())
+    if device.model.startswith(SG13G2_PREFIX) and device.model.endswith("mos"):
+        return ("w", "l", "ng")
+    if device.model in SG13G2_PASSIVES:
+        return ("w", "l")
+    return ()
+
+
+def _size(device, key):
+    """One size of a kit device as a positive float, or None. SG13G2 widths and lengths come back in um."""
+    text = device.params.get(key)
+    if text is None:
+        return None
+    if device.kit == "sky130" or key == "ng":
+        try:
+            value = float(text)
+        except ValueError:
+            return None
+    else:
+        if not (match := SPICE_NUMBER.fullmatch(text)):
+            return None
+        value = float(Decimal(match[1]).scaleb(SCALES[(match[2] or "").lower()]))
+    return value if value > 0 else None
+
+
+def size_um(device):
+    """Width and length of a kit device of either kit in um, as floats."""
+    if not device.kit:
+        raise NetlistError(f"{device.name} is an instance of {device.model}, not a kit device")
+    keys = ("W", "L") if device.kit == "sky130" else ("w", "l")
+    sizes = []
+    for key in keys:
+        if key not in device.params:
+            raise NetlistError(f"{device.name} ({device.model}) has no {key}")
+        if (value := _size(device, key)) is None:
+            raise NetlistError(f"{device.name} ({device.model}) has {key}={device.params[key]}, not a size")
+        sizes.append(value)
+    return tuple(sizes)
 
 
 def flatten(subckts, top):

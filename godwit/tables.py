@@ -13,8 +13,8 @@ from godwit import kits, lookup, pelgrom
 from godwit.lookup import AXES, FORMAT, QUANTITIES
 
 ROOT = Path(__file__).resolve().parents[1]
-RATIOS = ("gm_id", "gds_id", "gmb_gm", "cgg_w", "cgd_w")
-UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "gmb_gm": "1", "cgg_w": "fF/um", "cgd_w": "fF/um",
+RATIOS = ("gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w")
+UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "gdb_id": "1/V", "gmb_gm": "1", "cgg_w": "fF/um", "cgd_w": "fF/um",
          "vth": "V", "temperature": "C", "length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 FLOOR = 1e-9
 
@@ -60,7 +60,7 @@ def deck(grid):
     for k, vsb in enumerate(grid.vsb):
         lines.append(f"vb{k} b{k} 0 dc {-sign * vsb:g}")
 
-    # Set a drives the gate for Cgg, set c drives the drain for Cgd
+    # Set a drives the gate for Cgg, set c drives the drain for Cgd and the drain-to-body conductance
     saves, ammeters = [], []
     for i, length in enumerate(grid.lengths):
         for k in range(len(grid.vsb)):
@@ -68,10 +68,11 @@ def deck(grid):
             lines.append(f"vsa{name} g ga{name} 0")
             lines.append(kit.instance(f"xa{name}", "d", f"ga{name}", "0", f"b{k}", device, length))
             lines.append(f"vsc{name} gx gc{name} 0")
-            lines.append(kit.instance(f"xc{name}", "dx", f"gc{name}", "0", f"b{k}", device, length))
+            lines.append(f"vbc{name} b{k} bc{name} 0")
+            lines.append(kit.instance(f"xc{name}", "dx", f"gc{name}", "0", f"bc{name}", device, length))
             path = device.op_path(f"xa{name}")
             saves += [f"@{path}[{p}]" for p in (device.current, "gm", "gds", device.body_gm, "vth")]
-            ammeters += [f"vsa{name}#branch", f"vsc{name}#branch"]
+            ammeters += [f"vsa{name}#branch", f"vsc{name}#branch", f"vbc{name}#branch"]
 
     low, step = grid.vgs[0], 0.025
     gates = " ".join(f"{sign * vgs:g}" for vgs in grid.vgs)
@@ -133,7 +134,7 @@ def parse(grid, folder):
     device = grid.device
     count = len(grid.vgs)
     shape = (len(grid.temperatures), len(grid.lengths), len(grid.vsb), len(grid.vds), count)
-    current, gm, gds, gmb, cgg, cgd, vth = (np.zeros(shape) for _ in range(7))
+    current, gm, gds, gdb, gmb, cgg, cgd, vth = (np.zeros(shape) for _ in range(8))
     omega = 2 * np.pi * FREQUENCY
     # Both kits report a PMOS current and threshold as magnitudes
     for t in range(shape[0]):
@@ -156,14 +157,18 @@ def parse(grid, folder):
                     # wrdata writes a complex vector as real and imaginary columns under one name
                     gate = [j for j, word in enumerate(ac_header) if word.lower() == f"vsa{name}#branch"]
                     drain = [j for j, word in enumerate(ac_header) if word.lower() == f"vsc{name}#branch"]
-                    if len(gate) != 2 or len(drain) != 2:
-                        raise TableBuildError(f"{ac_path}: no complex gate current of instance {name}")
+                    body = [j for j, word in enumerate(ac_header) if word.lower() == f"vbc{name}#branch"]
+                    if len(gate) != 2 or len(drain) != 2 or len(body) != 2:
+                        raise TableBuildError(f"{ac_path}: no complex gate and body currents of instance {name}")
                     cgg[cell] = ac_data[:, gate[1]] / omega
                     cgd[cell] = -ac_data[:, drain[1]] / omega
-    return _ratios(grid, current, gm, gds, gmb, cgg, cgd, vth)
+
+                    # Impact ionisation carries drain current out through the body, rising with |VDS|
+                    gdb[cell] = -ac_data[:, body[0]]
+    return _ratios(grid, current, gm, gds, gdb, gmb, cgg, cgd, vth)
 
 
-def _ratios(grid, current, gm, gds, gmb, cgg, cgd, vth):
+def _ratios(grid, current, gm, gds, gdb, gmb, cgg, cgd, vth):
     where = f"{grid.device.kit} {grid.device.name} {grid.corner}"
     gm_id = gm / current
 
@@ -178,13 +183,15 @@ def _ratios(grid, current, gm, gds, gmb, cgg, cgd, vth):
         if bad.any():
             raise TableBuildError(f"{where}: {name} is not positive at {int(bad.sum())} points, "
                                   f"first at index {tuple(int(x) for x in np.argwhere(bad)[0])}")
-    if not np.all(np.isfinite(cgd)):
-        raise TableBuildError(f"{where}: Cgd is not finite at {int((~np.isfinite(cgd)).sum())} points")
+    for name, values in (("Cgd", cgd), ("gdb", gdb)):
+        if not np.all(np.isfinite(values)):
+            raise TableBuildError(f"{where}: {name} is not finite at {int((~np.isfinite(values)).sum())} points")
     width = grid.device.width
     result = {
         "id_w": current / width,
         "gm_id": gm_id,
         "gds_id": gds / current,
+        "gdb_id": gdb / current,
         "gmb_gm": gmb / gm,
         "cgg_w": cgg / width * 1e15,
         "cgd_w": cgd / width * 1e15,
@@ -232,7 +239,7 @@ def ngspice_version():
     done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     for line in done.stdout.splitlines():
         if "ngspice-" in line:
-            return line.strip("* ").strip()
+            return line.strip("* ").split()[0]
     raise TableBuildError("ngspice -v printed no version")
 
 

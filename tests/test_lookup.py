@@ -61,16 +61,19 @@ def test_weak_inversion_limit(kit_name, device_name):
 
 
 def test_bins_match_the_kit():
-    """Every length bin edge of the kit's model cards at the table width is a break of the table."""
+    """Every length bin edge of the kit's model cards at the table width is a break of the table, and the
+    width bin of the table width is the finger range that the engine accepts."""
     text = (kits.SKY130.root / "libs.tech" / "combined" / "continuous" / "models_fet.spice").read_text()
     for device in kits.SKY130.devices.values():
         body = re.search(rf"\.subckt\s+{device.subckt}\s.*?\n\.ends", text, re.S)[0]
-        edges = set()
+        edges, widths = set(), set()
         for card in re.split(r"\n\.model ", body)[1:]:
             limits = {key: float(re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", card)[1]) * 1e6
                       for key in ("lmin", "lmax", "wmin", "wmax")}
             if limits["wmin"] <= device.width < limits["wmax"]:
                 edges |= {round(limits["lmin"], 3), round(limits["lmax"], 3)}
+                widths.add((round(limits["wmin"], 3), round(limits["wmax"], 3)))
+        assert widths == {device.fingers}, device.name
         inside = {edge for edge in edges if device.lengths[0] <= edge <= max(device.lengths[-1], device.breaks[-1])}
         assert inside == set(device.breaks), device.name
         assert min(edges) <= device.lengths[0] and device.lengths[-1] <= max(edges)

@@ -68,7 +68,7 @@ def test_failed_ngspice_run_fails(tmp_path):
 
 def quantities(current):
     ones = np.ones_like(current)
-    return current, 20 * current, 0.1 * current, 2 * current, ones * 1e-14, ones * 1e-15, ones * 0.4
+    return current, 20 * current, 0.1 * current, 1e-4 * current, 2 * current, ones * 1e-14, ones * 1e-15, ones * 0.4
 
 
 def test_ratios_refuse_a_current_that_is_not_positive():

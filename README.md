@@ -31,6 +31,12 @@ make tables
 make plots
 ```
 
+Hold the loop equations of the sizing engine against ngspice on the agreement amplifier of both kits (`doc/agreement.md`):
+
+```
+make agreement
+```
+
 The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Tools
@@ -54,6 +60,7 @@ You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/p
 | folder | contents |
 |---|---|
 | `design/sky130/` | xschem schematics and symbols (`make netlist` writes `ldo.spice` here) |
+| `design/sg13g2/` | the SG13G2 agreement amplifier |
 | `layout/sky130/` | the Magic layout generator |
 | `benches/` | ngspice testbenches, each printing `name = value` lines |
 | `signoff/` | sign-off configuration, the locked specification and the open items |

@@ -6,21 +6,21 @@ The sizing engine reads every transistor from a table rather than from a square 
 
 | kit | device | type | L (um), points | VGS (V) | VSB (V) | A_VT (mV um) | A_beta (% um) | file (kB) |
 |---|---|---|---|---|---|---|---|---|
-| sky130 | nfet_01v8 | n | 0.15 to 4, 12 | 0 to 1.8 | 0, 0.4, 0.8 | 5.18 | 0.12 | 891 |
-| sky130 | pfet_01v8 | p | 0.15 to 4, 12 | 0 to 1.8 | 0, 0.4, 0.8 | 8.78 | 0.24 | 898 |
-| sky130 | nfet_01v8_lvt | n | 0.15 to 4, 12 | 0 to 1.8 | 0, 0.4, 0.8 | 7.94 | 0.21 | 905 |
-| sky130 | pfet_01v8_lvt | p | 0.35 to 4, 9 | 0 to 1.8 | 0, 0.4, 0.8 | 15.85 | 1.71 | 739 |
-| sky130 | nfet_g5v0d10v5 | n | 0.5 to 4, 10 | 0 to 2.0 | 0, 0.4, 0.8 | 11.94 | 0.12 | 657 |
-| sky130 | pfet_g5v0d10v5 | p | 0.5 to 4, 10 | 0 to 2.0 | 0, 0.4, 0.8 | 17.99 | 0.52 | 707 |
-| sky130 | nfet_03v3_nvt | n | 0.5 to 0.9, 5 | -0.8 to 2.0 | 0, 0.9, 1.8 | 12.32 | 0.77 | 459 |
-| ihp-sg13g2 | sg13_lv_nmos | n | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 5.66 | 0.95 | 591 |
-| ihp-sg13g2 | sg13_lv_pmos | p | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 3.19 | 0.77 | 581 |
-| ihp-sg13g2 | sg13_hv_nmos | n | 0.45 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 10.15 | 0.96 | 509 |
-| ihp-sg13g2 | sg13_hv_pmos | p | 0.4 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 6.52 | 0.84 | 473 |
+| sky130 | nfet_01v8 | n | 0.15 to 4, 12 | 0 to 1.8 | 0, 0.4, 0.8 | 5.18 | 0.12 | 1016 |
+| sky130 | pfet_01v8 | p | 0.15 to 4, 12 | 0 to 1.8 | 0, 0.4, 0.8 | 8.78 | 0.24 | 1032 |
+| sky130 | nfet_01v8_lvt | n | 0.15 to 4, 12 | 0 to 1.8 | 0, 0.4, 0.8 | 7.94 | 0.21 | 1021 |
+| sky130 | pfet_01v8_lvt | p | 0.35 to 4, 9 | 0 to 1.8 | 0, 0.4, 0.8 | 15.85 | 1.71 | 824 |
+| sky130 | nfet_g5v0d10v5 | n | 0.5 to 4, 10 | 0 to 2.0 | 0, 0.4, 0.8 | 11.94 | 0.12 | 734 |
+| sky130 | pfet_g5v0d10v5 | p | 0.5 to 4, 10 | 0 to 2.0 | 0, 0.4, 0.8 | 17.99 | 0.52 | 832 |
+| sky130 | nfet_03v3_nvt | n | 0.5 to 0.9, 5 | -0.8 to 2.0 | 0, 0.9, 1.8 | 12.32 | 0.77 | 509 |
+| ihp-sg13g2 | sg13_lv_nmos | n | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 5.66 | 0.95 | 628 |
+| ihp-sg13g2 | sg13_lv_pmos | p | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 3.19 | 0.77 | 631 |
+| ihp-sg13g2 | sg13_hv_nmos | n | 0.45 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 10.15 | 0.96 | 559 |
+| ihp-sg13g2 | sg13_hv_pmos | p | 0.4 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 6.52 | 0.84 | 525 |
 
 Voltages are in the device's own sense, so a PMOS row means VSG, VSD and VBS. Every table covers the corners tt, ss and ff at -20, 37 and 85 C, VGS in steps of 25 mV, and ten VDS points, five of them at or below 0.3 V (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, then 1.2 and 1.8 for the 1.8 V devices, 1.1 and 1.5 for the SG13G2 low-voltage devices, 1.3 and 2.0 for the thick devices). The device is one finger of W = 5 um, and every quantity is given per um of width.
 
-The thick devices are swept to 2.0 V in VGS and VDS, which is above the highest VIN of both regulators (1.9 V) but below their ratings of 3.3 V and 5 V. At 25 mV steps their full ratings would need about 10.3 MB for all eleven tables (scaled from the file sizes above by the number of VGS points), over the 10 MB that `tables/` may take. The SG13G2 low-voltage devices are swept to 1.5 V, their rating in this project. The native nfet_03v3_nvt stops at L = 0.9 um because the kit's model cards for it end at 0.908 um.
+The thick devices are swept to 2.0 V in VGS and VDS, which is above the highest VIN of both regulators (1.9 V) but below their ratings of 3.3 V and 5 V. At 25 mV steps their full ratings would need about 11.6 MB for all eleven tables (scaled from the file sizes above by the number of VGS points), over the 10 MB that `tables/` may take. The SG13G2 low-voltage devices are swept to 1.5 V, their rating in this project. The native nfet_03v3_nvt stops at L = 0.9 um because the kit's model cards for it end at 0.908 um.
 
 ## Quantities
 
@@ -29,6 +29,7 @@ The thick devices are swept to 2.0 V in VGS and VDS, which is above the highest 
 | `id_w` | A/um | drain current of the operating point over W |
 | `gm_id` | 1/V | gm over ID |
 | `gds_id` | 1/V | gds over ID |
+| `gdb_id` | 1/V | drain-to-body conductance over ID, the real part of the body current of the AC run with the drain driven |
 | `gmb_gm` | 1 | gmb over gm |
 | `cgg_w` | fF/um | gate current of a 1 MHz AC run with the gate driven, over omega and W |
 | `cgd_w` | fF/um | gate current of a 1 MHz AC run with the drain driven, over minus omega and W |
@@ -36,11 +37,13 @@ The thick devices are swept to 2.0 V in VGS and VDS, which is above the highest 
 
 The capacitances come from AC runs rather than from the operating point, because the two kits' models report the overlap capacitance apart from the intrinsic part, and in different ways. Cgd can dip slightly below zero in saturation, as it does at L = 0.15 um on the SKY130 PMOS, and the table keeps the model's value.
 
-Below the peak of gm/ID on each VGS curve the drain current is set by junction and gate-induced leakage, and there gm can even turn negative. The table holds no ID/W, gm/ID, gds/ID or gmb/gm at those points, and a lookup there stops with an error.
+The drain-to-body conductance comes from impact ionisation and the drain junction. It bypasses a cascode, so it sets the output resistance of a cascode where it exceeds gds divided by the cascode's gain, as it does on the SKY130 PMOS with 1 V across it. Values under about 1e-7 /V are stored as zero.
+
+Below the peak of gm/ID on each VGS curve the drain current is set by junction and gate-induced leakage, and there gm can even turn negative. The table holds no ID/W, gm/ID, gds/ID, gdb/ID or gmb/gm at those points, and a lookup there stops with an error.
 
 ## Building the tables
 
-Run `make tables` to sweep every device of both kits. It runs one ngspice process per device and corner, each with one thread and in its own folder under `build/tables/`, with as many workers as the machine has cores, and it prints each run as it finishes. Each device also gets its mismatch runs (below). On this machine (8 cores) the `make tables` run that made the committed tables took 92 s and wrote 7.41 MB.
+Run `make tables` to sweep every device of both kits. It runs one ngspice process per device and corner, each with one thread and in its own folder under `build/tables/`, with as many workers as the machine has cores, and it prints each run as it finishes. Each device also gets its mismatch runs (below). On this machine (8 cores) the `make tables` run that made the committed tables took 95 s and wrote 8.32 MB.
 
 Run `make tables-check` to sweep one small slice of each kit again (the kit's first NMOS at tt and 37 C, one length, VSB = 0, three VDS points) and compare it with the committed table. The test suite runs the same check, so CI catches a table that no longer matches the kit or the sweep.
 
@@ -54,7 +57,7 @@ point = pair.at("ss", 85.0, l=4.0, vds=0.3, vsb=0.0, gm_id=20.0)
 print(point["vgs"], point["id_w"], point["gds_id"])
 ```
 
-`at()` takes the corner, the temperature in C, L in um, VDS and VSB in V, and either VGS or gm/ID, and returns every quantity with VGS. Given gm/ID, the lookup solves for VGS on the branch of the curve above its peak. Between grid points the lookup fits a cubic through the four nearest points (fewer where the axis is shorter), in log L and log VDS, and in ln ID/W and ln gds/ID. The SKY130 models are binned in length, and their quantities bend sharply at a bin edge, so on SKY130 the lookup interpolates in L only inside one bin. The bin edges are stored with each table, and a test compares them with the kit's model cards.
+`at()` takes the corner, the temperature in C, L in um, VDS and VSB in V, and either VGS or gm/ID, and returns every quantity with VGS. Given gm/ID, the lookup solves for VGS on the branch of the curve above its peak. Between grid points the lookup fits a cubic through the four nearest points (fewer where the axis is shorter), in log L and log VDS, and in ln ID/W, ln gds/ID and ln(gdb/ID + 1e-7 /V). The SKY130 models are binned in length, and their quantities bend sharply at a bin edge, so on SKY130 the lookup interpolates in L only inside one bin. The bin edges are stored with each table, and a test compares them with the kit's model cards.
 
 Nothing is extrapolated. These stop with an error that names the file or the value:
 
