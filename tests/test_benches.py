@@ -159,11 +159,75 @@ def test_line_regulation_takes_the_corner_point_when_it_is_widest():
     assert figures["line_reg_mv"] > abs(dc_vout(p, 1.9, 4e-3) - dc_vout(p, 1.5, 4e-3)) * 1e3
 
 
-@pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line"])
+# Transient benches with the loop held open (gm1 = 0), so that only CL and the divider act: after an edge
+# VOUT moves exponentially with tau = RDIV CL, which at the edges' 100 ns is dV = dI t / CL.
+TAU = RDIV * CL
+
+
+def open_loop_vout(start, end, since):
+    return end + (start - end) * math.exp(-since / TAU)
+
+
+def test_step_figures_match_hand_calculation():
+    print("step bench on the stand-in with the loop open, 1 uA to 1.25 uA")
+    ilow, ihigh = 1e-6, 1.25e-6
+    p = standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=ilow * 1e6 + 0.5)
+    figures, log = run("step", STANDIN, p | {"ilow": ilow, "ihigh": ihigh}, seconds=120)
+    assert not errors(log), errors(log)
+
+    # The edges are ramps of 100 ns, taken at their middles
+    low = 1.0 - (ihigh - ilow) * RDIV
+    high = open_loop_vout(1.0, low, 59.9e-6 - 20.05e-6)
+    dip = open_loop_vout(1.0, low, 60.05e-6 - 20.05e-6)
+    back = open_loop_vout(dip, 1.0, 100e-6 - 60.05e-6)
+    band = 0.01 * high
+    settle = -TAU * math.log((high - low + band) / (1.0 - low)) + 0.05e-6
+    print(f"hand: droop {(1 - dip) * 1e3:.2f} mV, settle {settle * 1e6:.2f} us, rise {(back - high) * 1e3:.2f} mV; "
+          f"bench {figures}")
+    assert figures["droop_mv"] == pytest.approx((1.0 - dip) * 1e3, rel=0.01)
+    assert figures["settle_us"] == pytest.approx(settle * 1e6, rel=0.01)
+    assert figures["rise_mv"] == pytest.approx((back - high) * 1e3, rel=0.01)
+
+
+def test_step_droop_is_the_charge_lost_over_cl():
+    print("step bench on the stand-in with the loop open and no divider drift, short window")
+    ilow, ihigh = 1e-6, 1.1e-6
+    p = standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=ilow * 1e6 + 0.5)
+    figures, _ = run("step", STANDIN, p | {"ilow": ilow, "ihigh": ihigh}, seconds=120)
+
+    # Over 40 us the divider takes back about a fifth of the charge, so dI t / CL bounds the dip from above
+    bound = (ihigh - ilow) * (60.05e-6 - 20.05e-6) / CL * 1e3
+    assert 0.75 * bound < figures["droop_mv"] < bound
+
+
+def test_unload_figures_match_hand_calculation():
+    print("unload bench on the stand-in with the loop open, 0.1 uA to 0")
+    ihigh = 0.1e-6
+    p = standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=ihigh * 1e6 + 0.5)
+    figures, log = run("unload", STANDIN, p | {"ihigh": ihigh}, seconds=120)
+    assert not errors(log), errors(log)
+    top = 1.0 + ihigh * RDIV
+    final = open_loop_vout(1.0, top, 199.9e-6 - 20.05e-6)
+    recovery = -TAU * math.log((top - final + 0.01) / (top - 1.0)) + 0.05e-6
+    print(f"hand: overshoot {(final - 1) * 1e3:.2f} mV, recovery {recovery * 1e6:.2f} us; bench {figures}")
+    assert figures["unload_overshoot_mv"] == pytest.approx((final - 1.0) * 1e3, rel=0.01)
+    assert figures["unload_recovery_us"] == pytest.approx(recovery * 1e6, rel=0.01)
+
+
+def test_transient_benches_report_zero_inside_the_band():
+    print("step and unload benches on the stand-in with a stiff loop")
+    p = standin(s_ro=1e12, s_gm1=1e-2, s_c1=1e-15)
+    figures, log = run("unload", STANDIN, p | {"ihigh": 1e-6}, seconds=120)
+    assert not errors(log), errors(log)
+    assert figures["unload_recovery_us"] == 0.0 and figures["unload_overshoot_mv"] < 1.0
+
+
+@pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line", "step", "unload"])
 def test_bench_without_the_circuit_fails(bench, tmp_path):
     print(f"{bench} bench with an empty stand-in file")
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     figures, log = run(bench, empty, BASE)
     assert errors(log)
-    assert not {"iq_ua", "pm_deg", "psrr_1k_db", "load_reg_mv", "line_reg_mv"} & set(figures)
+    assert not {"iq_ua", "pm_deg", "psrr_1k_db", "load_reg_mv", "line_reg_mv", "droop_mv", "settle_us", "rise_mv",
+                "unload_overshoot_mv", "unload_recovery_us"} & set(figures)
