@@ -96,7 +96,7 @@ A second reading of the plan raised three more cases. Cases G1 and G3 were confi
      - When 4 mA falls to 0 in 100 ns, VOUT rises by several hundred millivolts, and afterwards only the divider and the slow amplifier bring it back. No bench looked at it.
      - serious
      - An ``unload`` bench with the project's own binding rows ``unload_overshoot`` (at most 200 mV) and ``unload_recovery`` (at most 20 us), and a path that discharges VOUT after a release.
-     - Not built yet. The bench, its rows and the discharge path stand in ``signoff/pending`` as ``godwit:benches:unload``.
+     - ``benches/unload.sp`` with the binding rows ``unload_overshoot`` and ``unload_recovery`` at every corner. The second cut meets them after extraction (142 mV to 182 mV, 8.0 us to 9.3 us) with a capacitor on the PMOS cascode source, a release booster on VG and a 2 uA minimum load (``doc/sky130/transient.md``).
    * - G2
      - Without a limiter on SG13G2, a 100 ns VIN ramp from a discharged state can put 1.9 V across a thin input device and a thin sink before the bias starts. A check of the settled operating point misses it.
      - serious
@@ -106,4 +106,4 @@ A second reading of the plan raised three more cases. Cases G1 and G3 were confi
      - A 0.4 mA to 4 mA step in 100 ns dips VOUT by several hundred millivolts, because the 1 uA amplifier moves the gate of MP by only tens of millivolts in that time.
      - serious
      - A fast path to VG that acts only during a step, within the Iq row.
-     - Not built yet. The step bench and its stretch rows ``step_droop`` and ``settling`` stand in ``signoff/pending`` as ``godwit:benches:step``.
+     - ``benches/step.sp`` with the stretch rows ``step_droop`` and ``settling``. A capacitor on the NMOS cascode source cut the extracted dip from 490 mV to 659 mV down to 230 mV to 286 mV, so ``step_droop`` is still missed and stands as ``godwit:stretch:step_droop``. ``settling`` is met (1.7 us to 2.8 us).

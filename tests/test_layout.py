@@ -24,7 +24,7 @@ def netlist():
     return NETLIST.read_text()
 
 
-@pytest.mark.parametrize("device,size", [("XM1A", "W"), ("XMP", "L"), ("XR2B", "L"), ("XCC", "W")])
+@pytest.mark.parametrize("device,size", [("XM1A", "W"), ("XMP", "L"), ("XR2B", "L"), ("XCR", "W")])
 def test_missing_size_stops_the_layout(netlist, tmp_path, device, size):
     print(f"layout of a netlist where {device} has no {size}")
     text, count = re.subn(rf"(?m)^({device} [^\n]*?) {size}=\S+", r"\1", netlist)

@@ -56,18 +56,6 @@ N 450 -120 450 -100 {lab=VSS}
 C {lab_pin.sym} 450 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 430 -150 390 -150 {lab=VSS}
 C {lab_pin.sym} 390 -150 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 -350 0 0 {name=RC L=30 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-N 700 -380 700 -400 {lab=VOUT}
-C {lab_pin.sym} 700 -400 0 1 {name=l26 sig_type=std_logic lab=VOUT}
-N 700 -320 700 -300 {lab=VC}
-C {lab_pin.sym} 700 -300 0 1 {name=l27 sig_type=std_logic lab=VC}
-N 680 -350 640 -350 {lab=VSS}
-C {lab_pin.sym} 640 -350 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -150 0 0 {name=CC model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X}
-N 700 -180 700 -200 {lab=VC}
-C {lab_pin.sym} 700 -200 0 1 {name=l29 sig_type=std_logic lab=VC}
-N 700 -120 700 -100 {lab=VG}
-C {lab_pin.sym} 700 -100 0 1 {name=l30 sig_type=std_logic lab=VG}
 C {ldo_amp.sym} -100 100 0 0 {name=xamp}
 N -160 100 -200 100 {lab=VREG}
 C {lab_pin.sym} -200 100 0 0 {name=l31 sig_type=std_logic lab=VREG}
@@ -111,3 +99,37 @@ N 640 140 600 140 {lab=NRDY}
 C {lab_pin.sym} 600 140 0 0 {name=l49 sig_type=std_logic lab=NRDY}
 N 640 160 600 160 {lab=VG}
 C {lab_pin.sym} 600 160 0 0 {name=l50 sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=5 spiceprefix=X}
+N 700 -380 700 -400 {lab=FB}
+C {lab_pin.sym} 700 -400 0 1 {name=l201 sig_type=std_logic lab=FB}
+N 700 -320 700 -300 {lab=VOUT}
+C {lab_pin.sym} 700 -300 0 1 {name=l202 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X}
+N 850 -380 850 -400 {lab=PB}
+C {lab_pin.sym} 850 -400 0 1 {name=l203 sig_type=std_logic lab=PB}
+N 850 -320 850 -300 {lab=VOUT}
+C {lab_pin.sym} 850 -300 0 1 {name=l204 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -350 0 0 {name=CR model=cap_mim_m3_1 W=10.8 L=10.8 MF=16 spiceprefix=X}
+N 1000 -380 1000 -400 {lab=BX}
+C {lab_pin.sym} 1000 -400 0 1 {name=l205 sig_type=std_logic lab=BX}
+N 1000 -320 1000 -300 {lab=VOUT}
+C {lab_pin.sym} 1000 -300 0 1 {name=l206 sig_type=std_logic lab=VOUT}
+N -160 280 -200 280 {lab=FB}
+C {lab_pin.sym} -200 280 0 0 {name=l207 sig_type=std_logic lab=FB}
+N -160 300 -200 300 {lab=PB}
+C {lab_pin.sym} -200 300 0 0 {name=l208 sig_type=std_logic lab=PB}
+C {ldo_boost.sym} 1100 100 0 0 {name=xboost}
+N 1040 100 1000 100 {lab=VREG}
+C {lab_pin.sym} 1000 100 0 0 {name=l209 sig_type=std_logic lab=VREG}
+N 1040 120 1000 120 {lab=VSS}
+C {lab_pin.sym} 1000 120 0 0 {name=l210 sig_type=std_logic lab=VSS}
+N 1040 140 1000 140 {lab=VBP}
+C {lab_pin.sym} 1000 140 0 0 {name=l211 sig_type=std_logic lab=VBP}
+N 1040 160 1000 160 {lab=VBN}
+C {lab_pin.sym} 1000 160 0 0 {name=l212 sig_type=std_logic lab=VBN}
+N 1040 180 1000 180 {lab=BX}
+C {lab_pin.sym} 1000 180 0 0 {name=l213 sig_type=std_logic lab=BX}
+N 1040 200 1000 200 {lab=VG}
+C {lab_pin.sym} 1000 200 0 0 {name=l214 sig_type=std_logic lab=VG}
+N 1040 220 1000 220 {lab=VOUT}
+C {lab_pin.sym} 1000 220 0 0 {name=l215 sig_type=std_logic lab=VOUT}

@@ -14,6 +14,8 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=VBP}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=VBN}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=VBNC}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=VBPC}
+C {iopin.sym} -400 -220 0 0 {name=p10 lab=FB}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=PB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MT L=8 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -330 20 -350 {lab=VREG}
 C {lab_pin.sym} 20 -350 0 1 {name=l10 sig_type=std_logic lab=VREG}

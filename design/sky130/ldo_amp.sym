@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 40 -10 40 190 {}
-L 4 40 190 -40 190 {}
-L 4 -40 190 -40 -10 {}
+L 4 40 -10 40 230 {}
+L 4 40 230 -40 230 {}
+L 4 -40 230 -40 -10 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VREG dir=inout}
 L 4 -60 0 -40 0 {}
 T {VREG} -35 -6 0 0 0.2 0.2 {}
@@ -38,5 +38,11 @@ T {VBNC} -35 134 0 0 0.2 0.2 {}
 B 5 -62.5 157.5 -57.5 162.5 {name=VBPC dir=in}
 L 4 -60 160 -40 160 {}
 T {VBPC} -35 154 0 0 0.2 0.2 {}
-T {@symname} -35 195 0 0 0.25 0.25 {}
+B 5 -62.5 177.5 -57.5 182.5 {name=FB dir=inout}
+L 4 -60 180 -40 180 {}
+T {FB} -35 174 0 0 0.2 0.2 {}
+B 5 -62.5 197.5 -57.5 202.5 {name=PB dir=inout}
+L 4 -60 200 -40 200 {}
+T {PB} -35 194 0 0 0.2 0.2 {}
+T {@symname} -35 235 0 0 0.25 0.25 {}
 T {@name} -35 -30 0 0 0.25 0.25 {}

@@ -35,10 +35,11 @@ set taken {}
 puts "ldo.tcl: drawing the pass devices"
 set power [power_item [take XM00] [take XMP] 4 3.0]
 set pair [pair_item [take xamp/XM1A] [take xamp/XM1B]]
-set mim [mim_item [take XCC] 5]
+set booster [mim_item [take XCR] 4]
+set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4]]
 set bank [bank_item [list \
     [list [take XR1A] [take XR1B] [take XR2A] [take XR2B]] \
-    [list [take XRC]] [list [take xbias/XRB]] [list [take xbias/XRN]] [list [take xbias/XRP]]] 22.0 VSS]
+    [list [take xbias/XRB]] [list [take xbias/XRN]] [list [take xbias/XRP]]] 22.0 VSS]
 
 # Draw the remaining transistors one by one
 puts "ldo.tcl: drawing the amplifier, bias and hold devices"
@@ -71,18 +72,20 @@ cellname create ldo_parts
 load ldo_parts
 units internal
 set gap 1.6
-set y [plan::row [list $power] 0 0 $gap]
+set y [plan::row [list $power $booster] 0 0 $gap]
 
 set ring_bottom [expr {$y + 1.4}]
 set y [plan::row [pick {xamp/XM2A xamp/XM3A xamp/XM3B xamp/XM2B}] 0 [expr {$ring_bottom + 1.4}] $gap]
 set y [plan::row [concat [pick {xamp/XM4A xamp/XM5A}] [list $pair] [pick {xamp/XM5B xamp/XM4B}]] \
     0 [expr {$y + 1.6}] $gap]
 set ring_top [expr {$y + 1.0}]
-set y [plan::row [pick {xbias/XMB2 xbias/XMB1 xbias/XMB7 xbias/XMS2 xbias/XMS1 xbias/XMB6 xhold/XMI2}] \
+set y [plan::row [pick {xbias/XMB2 xbias/XMB1 xbias/XMB7 xbias/XMS2 xbias/XMS1 xbias/XMB6 xhold/XMI2 xboost/XMX
+    xboost/XMY xboost/XML}] \
     0 [expr {$ring_top + 1.4}] $gap]
-set rest [pick {xamp/XMT xbias/XMB3 xbias/XMB4 xbias/XMB5 xbias/XMB8 xbias/XMS3 xhold/XMI1 xhold/XMH}]
+set rest [pick {xamp/XMT xbias/XMB3 xbias/XMB4 xbias/XMB5 xbias/XMB8 xbias/XMS3 xhold/XMI1 xhold/XMH xboost/XMI
+    xboost/XMU xboost/XMZ xboost/XMW}]
 set y [plan::row [concat $rest [dict values $items]] 0 [expr {$y + 1.6}] $gap]
-set y [plan::row [list $mim $bank] 0 [expr {$y + 1.6}] $gap]
+set y [plan::row [concat $mims [list $bank]] 0 [expr {$y + 1.6}] $gap]
 
 # Substrate ring around the amplifier rows
 set right 0

@@ -1,0 +1,64 @@
+# SKY130 regulator, load steps and load release
+
+The second cut of the SKY130 regulator keeps the amplifier, the bias cell, the limiter and the pass device of the first cut, and changes how the loop is compensated and how fast MP's gate can move. It replaces the Miller capacitor and its series resistor with two capacitors on the low-impedance nodes of the amplifier's output branch, adds a release booster that pulls the gate of MP up when the load falls away, and adds a minimum load that keeps the loop stable at no load.
+
+| part | connection | size | role |
+|---|---|---|---|
+| CCN | VOUT to FB, the source of the NMOS cascode M3B | MIM, 5 x 10.8 um x 10.8 um (1.25 pF) | compensation, and a fast pull-down of VG when VOUT dips |
+| CCP | VOUT to PB, the source of the PMOS cascode M5B | MIM, 10 x 10.8 um x 10.8 um (2.5 pF) | compensation, and a fast pull-up of VG when VOUT rises |
+| CR | VOUT to BX, the booster input | MIM, 16 x 10.8 um x 10.8 um (4 pF) | couples a fast rise of VOUT into the booster |
+| MI, MX | 0.25 uA from VBP into the nfet_01v8 diode MX at BX | 1/8, 2/1 | hold BX just above threshold |
+| MY, MU | nfet_01v8 copy of MX against a 1 uA pfet_01v8_lvt pull-up at BZ | 2/1, 4/8 | keep BZ at VREG until the coupled current passes about 0.75 uA |
+| MZ, MW | pfet_01v8_lvt mirror from BZ onto VG | 1/1, 60/1 in 6 fingers | pull VG up with 60 times the current that MY draws past MU |
+| ML | nfet_01v8 copy of the bias diode MB1 from VOUT | 12/16 in 2 fingers | 2 uA minimum load |
+
+Sizes are W / L in um. The booster and the minimum load are the subcircuit `ldo_boost`. They draw about 2.5 uA at no load, which puts Iq at 8.0 uA to 9.4 uA over the corners against the 10 uA row (the aim of 8 uA is missed at tt and ff_cold).
+
+## The dip budget by hand
+
+On a step from 0.4 mA to 4 mA in 100 ns, VOUT falls at 3.6 mA / 50 pF = 72 mV/ns once the edge is over, and during the edge it has already lost 3.6 mA x 100 ns / 2 = 180 pC if MP's current has not moved, which is 3.6 V on 50 pF. MP's current follows only as fast as its gate moves. The table of pfet_g5v0d10v5 gives, for MP (2400 um / 0.5 um) at tt and 0.6 V across it, Cgg = 2.4 pF at 0.4 mA and 2.7 pF at 4 mA, Cgd = 0.5 pF, and gm = 38 mS at 4 mA, so the 3.6 mA needs VG to fall by about 0.1 V to 0.2 V.
+
+In the first cut the gate was slewed by the amplifier's 1 uA output branch into MP's gate and the 2.5 pF Miller capacitor, about 0.2 mV/ns, so VG moved 20 mV in the edge. The Miller capacitor itself moves VG only by charge sharing: a step of VOUT moves VG by Cc / (Cc + CVG) of itself, so VG falls 0.1 V only after VOUT has fallen about 0.2 V. The first cut dipped 480 mV to 660 mV on the schematic.
+
+With a capacitor on a cascode source the charge reaches VG through the cascode rather than by sharing, and the current is Cc dVOUT/dt, 90 uA from CCN at 72 mV/ns. This halves the dip. It is still bounded by charge: VG moves by the charge Cc dVOUT, so VOUT must move by CVG / Cc times the gate's step. The booster breaks that bound on the release by amplifying the coupled current 60 times.
+
+## Options tried
+
+The runs below are of the schematic netlist with the sign-off benches (`benches/unload.sp`, `step.sp`, `loop.sp`, `psrr.sp`, `dc.sp`) at the three locked corners, made by hand outside sign-off with ideal capacitors where the table says so. Figures are tt / ss_hot / ff_cold.
+
+| option | unload overshoot (mV) | unload recovery (us) | step droop (mV) | PM at 0 A (deg) | note |
+|---|---|---|---|---|---|
+| first cut | 699 / 501 / 721 | 102 / 102 / 86 | 570 / 662 / 481 | 11.6 / 12.3 / 12.0 | Iq 5.7 uA at tt |
+| 2 uA minimum load only | 698 / 500 / 715 | 21.6 / 19.7 / 20.5 | | | |
+| CCN and CCP of 1.25 pF each, 2 uA minimum load | 445 / 477 / 391 | 17.3 / 19.6 / 13.2 | 223 / 263 / 189 | 33.1 / 30.6 / 36.0 | |
+| CCN 1.25 pF, CCP 2.5 pF, 2 uA minimum load | 359 / 398 / 318 | 12.1 / 15.4 / 10.8 | | 49.6 / 46.6 / 52.4 | PSRR -43.3 dB at ss_hot |
+| as above with CCP 5 pF | 311 / 346 / 277 | 12.6 / 14.2 / 11.1 | | | |
+| booster with MZ and MW in pfet_01v8_lvt at L = 0.35 um, CR 1 pF | 156 / 175 / 138 | 6.7 / 7.8 / 6.1 | 220 / 261 / 187 | | VOUT 48 mV low at tt, because MW leaks 0.2 uA into VG |
+| booster with MZ and MW in pfet_01v8, L = 0.15 um | 321 / 346 / 294 | 11.4 / 14.4 / 10.3 | | | no leak, but BZ must fall by a whole threshold |
+| booster in pfet_01v8_lvt at L = 1 um, CR 2 pF, MW 40 um | 192 / 200 / 161 | 8.6 / 11.2 / 7.7 | | | |
+| booster in pfet_01v8_lvt at L = 1 um, CR 4 pF, MW 60 um (chosen) | 149 / 158 / 128 | 7.8 / 9.6 / 7.1 | 227 / 268 / 192 | 49.4 / 46.9 / 51.9 | VOUT within 0.7 mV, Iq 8.4 uA at tt |
+
+The chosen option with MIM capacitors in place of the ideal ones gave 150 / 154 / 132 mV and 9.2 / 8.1 / 8.4 us on the same runs.
+
+## Results
+
+Before is the first cut and after is the second, both from `signoff run signoff/ldo_sky130.toml` on the extracted layout with wiring capacitance. The first cut's transient figures are given as the range over the three corners, because its per-corner values were not kept.
+
+| row | limit | before | after, tt | after, ss_hot | after, ff_cold |
+|---|---|---|---|---|---|
+| iq | at most 10 uA | 5.3 to 6.3 uA | 8.63 | 7.97 | 9.36 |
+| phase_margin, worst load | at least 45 deg | 54.6 deg | 65.6 | 67.9 | 63.0 |
+| psrr_1k | at most -40 dB | -42.6 to -48.8 dB | -47.1 | -42.7 | -49.3 |
+| load_reg | at most 5 mV | 0.30 to 0.95 mV | 0.35 | 0.71 | 0.25 |
+| unload_overshoot | at most 200 mV | 500 to 737 mV | 158 | 182 | 142 |
+| unload_recovery | at most 20 us | 95 to 112 us | 9.3 | 8.7 | 8.0 |
+| step_droop (stretch) | at most 200 mV | 490 to 659 mV | 258 | 286 | 230 |
+| settling (stretch) | at most 7.9 us | 2.4 to 4.2 us | 2.16 | 2.76 | 1.69 |
+| phase_margin_no_load (stretch) | at least 45 deg | 10.7 to 11.3 deg | 46.8 | 49.5 | 44.1 |
+| area (stretch) | at most 40000 um2 | 28427 um2 | 39174 | | |
+
+The mismatch rows moved from 11.3 mV to 10.8 mV (three sigma), and line regulation stays at 0.2 mV.
+
+## What is still open
+
+The step droop misses its stretch row by 30 mV to 86 mV, because only CCN and CCP act on a rising load. A booster of the opposite sense (a PMOS diode coupled from VOUT and mirrored onto an NMOS pull-down of VG) is the next step. The phase margin at no load misses 45 degrees by 0.9 degrees at ff_cold after extraction, and Iq misses its aim of 8 uA at tt and ff_cold. More minimum load would lift the margin but costs Iq, which is 0.6 uA from its row at ff_cold.
