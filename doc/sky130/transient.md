@@ -40,6 +40,8 @@ The runs below are of the schematic netlist with the sign-off benches (`benches/
 
 The chosen option with MIM capacitors in place of the ideal ones gave 150 / 154 / 132 mV and 9.2 / 8.1 / 8.4 us on the same runs.
 
+A booster of the opposite sense was tried on the chosen design: a 4 pF MIM from VOUT into a pfet_01v8_lvt diode held at 0.25 uA, mirrored into a 1 uA pull-down and onto an nfet_01v8_lvt pull-down of VG 60 times its diode. It gave a step droop of 240 / 262 / 216 mV, no better, and 0.6 uA more Iq, so it was not kept. At ss_hot VG reaches 0.38 V, the floor of the output branch, 150 ns after the step begins, and the dip bottoms out at 0.737 V during the edge itself.
+
 ## Results
 
 Before is the first cut and after is the second, both from `signoff run signoff/ldo_sky130.toml` on the extracted layout with wiring capacitance. The first cut's transient figures are given as the range over the three corners, because its per-corner values were not kept.
@@ -61,4 +63,6 @@ The mismatch rows moved from 11.3 mV to 10.8 mV (three sigma), and line regulati
 
 ## What is still open
 
-The step droop misses its stretch row by 30 mV to 86 mV, because only CCN and CCP act on a rising load. A booster of the opposite sense (a PMOS diode coupled from VOUT and mirrored onto an NMOS pull-down of VG) is the next step. The phase margin at no load misses 45 degrees by 0.9 degrees at ff_cold after extraction, and Iq misses its aim of 8 uA at tt and ff_cold. More minimum load would lift the margin but costs Iq, which is 0.6 uA from its row at ff_cold.
+The aim of at most 100 mV for both the dip and the rise, within 8 uA of Iq, is not reached. The best figures after extraction are a dip of 230 mV and a rise of 142 mV, both at ff_cold, with Iq of 8.0 uA to 9.4 uA.
+
+The step droop misses its stretch row by 30 mV to 86 mV. A faster gate does not help, because VG already reaches its floor within the edge. A lower floor of the output branch or a wider MP is needed, and both belong to the sizing of the next release. The phase margin at no load misses 45 degrees by 0.9 degrees at ff_cold after extraction, and Iq misses its aim of 8 uA at tt and ff_cold. More minimum load would lift the margin but costs Iq, which is 0.6 uA from its row at ff_cold.
