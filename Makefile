@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: all netlist agreement-netlist agreement agreement-check layout tables tables-check plots test signoff clean
+.PHONY: all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check plots test signoff clean
 
 all: netlist layout
 
@@ -68,6 +68,14 @@ agreement: agreement-netlist
 # Hold the loop equations against ngspice on both kits
 agreement-check: agreement-netlist
 	$(PYTHON) -m godwit.agreement
+
+# Hold every thin-oxide device of the regulator against its rating, settled and in transients
+soa: netlist
+	$(PYTHON) -m godwit.cli soa
+
+# Report every device of the regulator's signal path that leaves saturation
+headroom: netlist
+	$(PYTHON) -m godwit.cli headroom
 
 # Draw the table plots into doc/tables/
 plots:

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from godwit import kits, tables
+from godwit import kits, soa, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -46,6 +46,12 @@ def main(argv=None):
     sweep.add_argument("--work", default=str(ROOT / "build" / "tables"), help="folder of the worker runs")
     sweep.add_argument("--check", action="store_true",
                        help="sweep one small slice of each kit again and compare it with the tables")
+    for check, about in (("soa", "hold every thin-oxide device's terminal pairs against its rating"),
+                         ("headroom", "report every signal-path device that leaves saturation")):
+        commands.add_parser(check, help=about, add_help=False)
+    arguments, rest = parser.parse_known_args(argv)
+    if arguments.command in ("soa", "headroom"):
+        return soa.main([arguments.command, *rest])
     arguments = parser.parse_args(argv)
     arguments.given = argv[1:]
     try:

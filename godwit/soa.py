@@ -1,0 +1,302 @@
+"""Device voltages against their ratings, and saturation headroom."""
+
+import argparse
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from godwit import kits, netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+SECONDS = 900
+PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"), ("d", "b"), ("s", "b"))
+
+# Thin-oxide devices and their rating in V for every terminal pair
+RATINGS = {"sky130": {name: 1.95 for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt",
+                                              "pfet_01v8_hvt")},
+           "ihp-sg13g2": {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5}}
+
+# Devices of the signal path, by their name in the netlist
+SIGNAL_PATH = ("xamp/XM1A", "xamp/XM1B", "xamp/XM2A", "xamp/XM2B", "xamp/XM3A", "xamp/XM3B", "xamp/XM4A",
+               "xamp/XM4B", "xamp/XM5A", "xamp/XM5B", "xamp/XMT", "XMP")
+
+
+class SoaError(Exception):
+    """An operating point or waveform that is missing or cannot be read."""
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    model: str
+    nodes: tuple
+
+    def node(self, terminal):
+        return self.nodes["dgsb".index(terminal)]
+
+
+def transistors(path, top="ldo", bench=("vin", "vout", "vout", "vref", "0")):
+    """Every transistor under top with its terminals as testbench node names (xdut.xamp.fa)."""
+    cells = netlist.parse(path)
+    if top not in cells:
+        raise SoaError(f"{path}: no subcircuit {top}")
+    if len(bench) != len(cells[top].ports):
+        raise SoaError(f"{path}: {top} has {len(cells[top].ports)} ports, the bench ties {len(bench)}")
+    found = []
+
+    def walk(cell, prefix, binding):
+        def node(local):
+            return binding.get(local.lower(), f"{prefix}.{local}".lower())
+
+        for device in cell.devices:
+            if "fet" in device.model or device.model.startswith("sg13_"):
+                name = f"{prefix.split('.', 1)[1] + '/' if '.' in prefix else ''}{device.name}"
+                found.append(Transistor(name, device.model, tuple(node(n) for n in device.nodes[:4])))
+        for instance in cell.instances:
+            child = cells[instance.model]
+            inner = {port.lower(): node(outer) for port, outer in zip(child.ports, instance.nodes)}
+            walk(child, f"{prefix}.{instance.name}".lower(), inner)
+
+    walk(cells[top], "xdut", {port.lower(): net for port, net in zip(cells[top].ports, bench)})
+    return found
+
+
+def corner_lines(corner):
+    """The model lines of one locked corner, as sign-off loads them."""
+    folder = kits.SKY130.root / "libs.tech" / "combined"
+    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+    process = corner["process"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {folder}/continuous/{name}.spice" for name in (
+        f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global", "models_fet",
+        "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f".include {folder}/corners/{process}.spice", f".include {folder}/corners/{process}/specialized_cells.spice",
+              f".include {folder}/rescap/{rescap}.spice", f".include {folder}/rescap/{rescap}__lin.spice",
+              f".temp {corner['temp']:g}"]
+    return lines
+
+
+def corners(limits=ROOT / "signoff" / "ldo_sky130.limits.toml"):
+    with open(limits, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+BENCH = ["Vin vin 0 {vin}", "Vref vref 0 0.5", "Xdut vin vout vout vref 0 ldo",
+         "Vil il 0 {load}", "Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))", "Cl vout 0 50p",
+         ".option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14", ".nodeset v(vout)=1 v(xdut.vfb)=0.5"]
+
+# The states that SOA is read in: the settled point, the bias cell held off before start-up, a VIN ramp of
+# 100 ns from 0 V at no load, and the load steps of the step and release benches
+STATES = {
+    "settled": dict(vin="1.9", load="0", extra=[], analysis="op"),
+    "settled at 4 mA": dict(vin="1.9", load="4m", extra=[], analysis="op"),
+    "bias held off": dict(vin="1.9", load="0", extra=["Vholdp xdut.vbp xdut.vreg 0", "Vholdn xdut.vbn 0 0"],
+                          analysis="op"),
+    "VIN ramp in 100 ns": dict(vin="pwl(0 0 1u 0 1.1u 1.9)", load="0", extra=[], analysis="tran 5n 40u 0 5n"),
+    "load step and release": dict(vin="1.9", load="pwl(0 0.4m 5u 0.4m 5.1u 4m 25u 4m 25.1u 0 45u 0)", extra=[],
+                                  analysis="tran 5n 60u 0 20n"),
+}
+
+
+# Headroom is read at each corner's own VIN, where the slow corner has the least
+HEADROOM = {
+    "no load": dict(vin="{vdd}", load="0", extra=[], analysis="op"),
+    "4 mA": dict(vin="{vdd}", load="4m", extra=[], analysis="op"),
+}
+
+
+def deck(netlist_path, corner, state, probes=()):
+    setting = dict(STATES.get(state) or HEADROOM[state])
+    setting["vin"] = setting["vin"].format(vdd=corner["vdd"])
+    lines = [f"* soa {corner['name']} {state}", *corner_lines(corner), f".include {Path(netlist_path).resolve()}"]
+    lines += [line.format(vin=setting["vin"], load=setting["load"]) for line in BENCH] + setting["extra"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", setting["analysis"], "wrdata nodes.txt all"]
+    if probes:
+        lines.append("wrdata probes.txt " + " ".join(probes))
+    lines += ["echo soa run finished", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_nodes(path):
+    """{node: list of voltages over the run} from a wrdata file of node voltages."""
+    if not path.is_file():
+        raise SoaError(f"{path}: ngspice wrote no node voltages")
+    text = path.read_text().split("\n")
+    header = text[0].split() if text else []
+    if len(header) < 2:
+        raise SoaError(f"{path}: no header of node names")
+    # wrdata repeats the scale as a vector of its own, so a name may come twice with the same values
+    names = [name.lower() for name in header]
+    first = {name: names.index(name) for name in names}
+    columns = {name: [] for name in names}
+    for number, line in enumerate(text[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise SoaError(f"{path}:{number}: {len(words)} values under {len(header)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SoaError(f"{path}:{number}: unreadable line '{line[:60]}'")
+        for column, (name, value) in enumerate(zip(names, values)):
+            if first[name] != column:
+                if value != values[first[name]]:
+                    raise SoaError(f"{path}:{number}: two columns named {name} differ")
+                continue
+            columns[name].append(value)
+    if not columns[names[0]]:
+        raise SoaError(f"{path}: no values")
+    return columns
+
+
+def voltage(nodes, name, where):
+    if name in ("0", "gnd"):
+        return None
+    key = name if name in nodes else f"v({name})"
+    if key not in nodes:
+        raise SoaError(f"{where}: no voltage of node {name}")
+    return nodes[key]
+
+
+def worst_pairs(devices, nodes, ratings, where):
+    """For every rated device its largest terminal-pair voltage, as (device, pair, value, rating, index)."""
+    rows = []
+    for device in devices:
+        if device.model not in ratings:
+            continue
+        length = len(next(iter(nodes.values())))
+        series = {t: voltage(nodes, device.node(t), where) or [0.0] * length for t in "dgsb"}
+        best = None
+        for first, second in PAIRS:
+            for index, (a, b) in enumerate(zip(series[first], series[second])):
+                value = abs(a - b)
+                if best is None or value > best[2]:
+                    best = (device.name, f"{first}{second}", value, ratings[device.model], index)
+        rows.append(best)
+    return rows
+
+
+def check_soa(rows):
+    """The rows over their rating and the worst row, by margin."""
+    if not rows:
+        raise SoaError("no rated device to check")
+    over = [row for row in rows if row[2] > row[3]]
+    worst = max(rows, key=lambda row: row[2] - row[3])
+    return over, worst
+
+
+def run_state(netlist_path, corner, state, folder, probes=()):
+    folder = Path(folder) / f"{corner['name']}_{state.replace(' ', '_')}"
+    kits.SKY130.run(folder, deck(netlist_path, corner, state, probes), "soa run finished", SECONDS, SoaError)
+    return read_nodes(folder / "nodes.txt"), folder
+
+
+def soa(netlist_path, work, jobs=2, log=print):
+    """Every rated device in every state at every corner, with the worst pair of each."""
+    devices = transistors(netlist_path)
+    ratings = RATINGS["sky130"]
+    results = []
+    tasks = [(corner, state) for corner in corners().values() for state in STATES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_state, netlist_path, corner, state, work): (corner["name"], state)
+                   for corner, state in tasks}
+        for future, (corner_name, state) in futures.items():
+            nodes, folder = future.result()
+            rows = worst_pairs(devices, nodes, ratings, folder)
+            log(f"soa: {corner_name}, {state}: {len(rows)} thin-oxide devices read")
+            results += [(corner_name, state, *row) for row in rows]
+    return results
+
+
+def headroom(netlist_path, work, jobs=2, log=print):
+    """VDS against the model's VDSAT for every device of the signal path, at each corner's VIN, at 0 and 4 mA."""
+    devices = {device.name: device for device in transistors(netlist_path)}
+    missing = [name for name in SIGNAL_PATH if name not in devices]
+    if missing:
+        raise SoaError(f"{netlist_path}: no signal-path device {', '.join(missing)}")
+    probes = []
+    for name in SIGNAL_PATH:
+        path = op_path(name, devices[name].model)
+        probes += [f"@{path}[vds]", f"@{path}[vdsat]"]
+    rows = []
+    tasks = [(corner, state) for corner in corners().values() for state in HEADROOM]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(_headroom_state, netlist_path, corner, state, work, probes): (corner["name"], state)
+                   for corner, state in tasks}
+        for future, (corner_name, state) in futures.items():
+            values = future.result()
+            for name in SIGNAL_PATH:
+                path = op_path(name, devices[name].model)
+                vds, vdsat = values[f"@{path}[vds]"], values[f"@{path}[vdsat]"]
+                rows.append((corner_name, state, name, abs(vds), abs(vdsat), abs(vds) - abs(vdsat)))
+            log(f"soa: headroom at {corner_name}, {state} read")
+    return rows
+
+
+def _headroom_state(netlist_path, corner, state, work, probes):
+    folder = Path(work) / "headroom"
+    _, folder = run_state(netlist_path, corner, state, folder, probes)
+    table = read_nodes(folder / "probes.txt")
+    missing = [probe for probe in probes if probe.lower() not in table]
+    if missing:
+        raise SoaError(f"{folder}: no {missing[0]}")
+    return {probe: table[probe.lower()][0] for probe in probes}
+
+
+def op_path(name, model):
+    """The ngspice path of a kit device's model instance, from its netlist name (xamp/XM1A)."""
+    parts = [part.lower() for part in name.split("/")]
+    return "m." + ".".join(["xdut", *parts]) + f".msky130_fd_pr__{model}"
+
+
+def check_headroom(rows):
+    """The rows out of saturation and the row of least margin."""
+    if not rows:
+        raise SoaError("no signal-path device to check")
+    return [row for row in rows if row[5] < 0], min(rows, key=lambda row: row[5])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m godwit.soa")
+    parser.add_argument("check", choices=("soa", "headroom"))
+    parser.add_argument("--netlist", default=str(ROOT / "design" / "sky130" / "ldo.spice"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "soa"))
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    begin = time.monotonic()
+    try:
+        if arguments.check == "soa":
+            results = soa(arguments.netlist, arguments.work, arguments.jobs)
+            over, worst = check_soa([row[2:] for row in results])
+            for corner_name, state, name, pair, value, rating, index in results:
+                if (name, pair, value, rating, index) in over:
+                    print(f"soa: {name} at {corner_name}, {state}: |V{pair}| = {value:.3f} V over {rating:g} V")
+            where = next(row for row in results if row[2:] == worst)
+            print(f"soa: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V against {worst[3]:g} V "
+                  f"at {where[0]}, {where[1]}")
+            failed = bool(over)
+        else:
+            rows = headroom(arguments.netlist, arguments.work, arguments.jobs)
+            out, least = check_headroom(rows)
+            for corner_name, state, name, vds, vdsat, margin in out:
+                print(f"soa: {name} leaves saturation at {corner_name}, {state}: VDS {vds:.3f} V, "
+                      f"VDSAT {vdsat:.3f} V")
+            print(f"soa: least headroom {least[2]} at {least[0]}, {least[1]}: {1e3 * least[5]:.0f} mV")
+            failed = bool(out)
+    except (SoaError, kits.KitError, netlist.NetlistError) as error:
+        print(f"soa: {error}", file=sys.stderr)
+        return 2
+    print(f"soa: {arguments.check} {'FAIL' if failed else 'PASS'} ({time.monotonic() - begin:.0f} s)")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

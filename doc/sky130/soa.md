@@ -1,0 +1,33 @@
+# SKY130 regulator, device ratings and headroom
+
+Every thin-oxide device of the regulator (nfet_01v8, pfet_01v8 and their lvt forms) must keep each of its six terminal pairs within 1.95 V, and every device of the signal path must stay in saturation. Sign-off checks neither, so the project reads both from ngspice runs of the schematic netlist.
+
+Run `make soa` to hold the thin devices against their rating, and `make headroom` to list the signal-path devices that leave saturation. Both take the netlist `design/sky130/ldo.spice`, run at the three locked corners, print each device that fails, and end with PASS or FAIL.
+
+## Ratings
+
+`make soa` runs at VIN = 1.9 V in five states, and takes the largest voltage across any terminal pair of each device over the whole run.
+
+| state | run | worst device (tt) | worst pair |
+|---|---|---|---|
+| settled | operating point at no load | xhold/XMI2 | 1.900 V, drain to source |
+| settled at 4 mA | operating point at 4 mA | xhold/XMI2 | 1.858 V |
+| bias held off | operating point with VBP tied to VREG and VBN to VSS, the state before start-up | xbias/XMB4 | 1.898 V |
+| VIN ramp in 100 ns | VIN from 0 V to 1.9 V in 100 ns at no load, 40 us | xbias/XMB7 | 2.190 V |
+| load step and release | 0.4 mA to 4 mA and 4 mA to 0 in 100 ns | xhold/XMI2 | 1.900 V |
+
+The figures are from `pytest tests/test_soa.py -s`, and the other two corners give the same devices within 10 mV. The fast VIN ramp fails. About 0.2 us after VIN settles, the cascode bias VBPC reaches 2.19 V and the start-up node NRDY 2.12 V, both above VREG, so the thin devices on those nets see more than their rating for about 0.1 us (VBPC lies above 1.95 V from 1.20 us to 1.30 us of the run, with VIN at 1.9 V from 1.1 us). This stands in `signoff/pending` as `godwit:soa:vin_ramp`. The thick devices (g5v0d10v5 and the native nfet_03v3_nvt) are not held to the thin rating, because no node of the regulator comes near their 3.3 V and 5 V ratings.
+
+## Headroom
+
+`make headroom` reads the model's VDS and VDSAT of the twelve signal-path devices (the amplifier and MP) at each corner's own VIN, at no load and at 4 mA. Every device stays in saturation. The least margins are these:
+
+| device | margin | where |
+|---|---|---|
+| xamp/XM3B, output NMOS cascode | 33 mV | ss_hot, 4 mA, with VG at the floor of the output branch |
+| xamp/XM5B, output PMOS cascode | 94 mV | ss_hot, no load |
+| xamp/XM4A, XM4B, PMOS mirror | 98 mV | ff_cold |
+| xamp/XM2B, folding sink | 109 mV | ss_hot, 4 mA |
+| XMP, pass device | 275 mV | ss_hot, 4 mA |
+
+These figures are from `python -m godwit.soa headroom` on the committed netlist.
