@@ -37,6 +37,13 @@ Hold the loop equations of the sizing engine against ngspice on the agreement am
 make agreement
 ```
 
+Hold every thin-oxide device against its rating, settled and over the transients, and list the signal-path devices that leave saturation (`doc/sky130/soa.md`):
+
+```
+make soa
+make headroom
+```
+
 The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Tools
