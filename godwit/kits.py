@@ -147,14 +147,16 @@ def _sg13g2(name, polarity, lmin, vgs, vds):
 
 
 # The SKY130 models are binned in length, and the lookup interpolates only inside one bin, so the grids hold
-# every bin edge at W = 5 um with points between them. A finger must lie in the width bin of the tables' 5 um
+# every bin edge at W = 5 um with points between them, up to the 20 um that the regulator's longest devices
+# take. A finger must lie in the width bin of the tables' 5 um
 # (fingers) to be read from them, and on SG13G2, whose models are not binned, within a factor of 2.5.
-THIN = (0.15, 0.18, 0.25, 0.35, 0.5, 0.6, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
-THIN_BREAKS = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0)
-LVT = (0.35, 0.42, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
-LVT_BREAKS = (0.35, 0.5, 1.0, 1.5, 2.0, 4.0)
-THICK = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.5, 2.0, 3.0, 4.0)
-THICK_BREAKS = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0)
+LONG = (6.0, 8.0, 12.0, 20.0)
+THIN = (0.15, 0.18, 0.25, 0.35, 0.5, 0.6, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0) + LONG
+THIN_BREAKS = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 20.2)
+LVT = (0.35, 0.42, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0) + LONG
+LVT_BREAKS = (0.35, 0.5, 1.0, 1.5, 2.0, 4.0, 8.0, 20.2)
+THICK = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.5, 2.0, 3.0, 4.0) + LONG
+THICK_BREAKS = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0, 20.2)
 
 # The native device has model cards for 0.5 um to 0.908 um only
 NATIVE = (0.5, 0.55, 0.6, 0.75, 0.9)

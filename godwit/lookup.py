@@ -1,6 +1,7 @@
 """Interpolation in the device tables."""
 
 import json
+import lzma
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +12,7 @@ from godwit import kits
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "tables"
-FORMAT = "godwit device table 1"
+FORMAT = "godwit device table 2"
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w", "vth")
 # Quantities interpolated in ln(value + offset), because they span decades. The offset lets gdb/ID reach zero.
 LOGARITHMIC = {"id_w": 0.0, "gds_id": 0.0, "gdb_id": 1e-7}
@@ -166,11 +167,17 @@ def _solve_id_w(vgs, curve, target, path):
     return _refine(vgs, curve, upper, lambda value: value < logarithm)
 
 
-def _unpack(planes, shape, path, name):
+def _unpack(packed, shape, path, name):
     size = int(np.prod(shape))
-    if planes.dtype != np.uint8 or planes.shape != (2, size):
-        raise TableError(f"{path}: {name} holds {planes.shape} bytes, expected {(2, size)}")
-    steps = planes.T.copy().view(np.int16).reshape(shape)
+    if packed.dtype != np.uint8 or packed.ndim != 1:
+        raise TableError(f"{path}: {name} is not a packed byte string")
+    try:
+        planes = np.frombuffer(lzma.decompress(packed.tobytes()), dtype=np.uint8)
+    except lzma.LZMAError as error:
+        raise TableError(f"{path}: {name} does not unpack ({error})")
+    if planes.size != 2 * size:
+        raise TableError(f"{path}: {name} holds {planes.size} bytes, expected {2 * size}")
+    steps = planes.reshape(2, size).T.copy().view(np.int16).reshape(shape)
     return np.cumsum(steps, axis=-1, dtype=np.int16).view(np.float16).astype(float)
 
 

@@ -1,6 +1,7 @@
 """Device tables from batch ngspice sweeps."""
 
 import json
+import lzma
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -218,10 +219,12 @@ def run_grid(grid, folder, log=print):
 
 
 def pack(values):
-    """Byte planes of the float16 steps along vgs, which zlib packs far tighter than the floats."""
+    """The float16 steps along vgs in two byte planes, compressed with LZMA, which packs them far tighter than
+    the floats themselves."""
     bits = np.ascontiguousarray(values, dtype=np.float16).view(np.int16)
     steps = np.diff(bits, axis=-1, prepend=np.int16(0)).astype(np.int16)
-    return steps.ravel().view(np.uint8).reshape(-1, 2).T.copy()
+    planes = steps.ravel().view(np.uint8).reshape(-1, 2).T.copy()
+    return np.frombuffer(lzma.compress(planes.tobytes(), preset=9 | lzma.PRESET_EXTREME), dtype=np.uint8)
 
 
 def curve_scale(id_w):
@@ -278,7 +281,7 @@ def write(path, device, arrays, pelgrom, command):
         values = arrays[name] / scale[..., None] if name == "id_w" else arrays[name]
         content[name] = pack(values)
     path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez_compressed(path, **content)
+    np.savez(path, **content)
 
 
 def build(kit_names, device_names, out, work, jobs, command, log=print):

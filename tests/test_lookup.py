@@ -172,7 +172,7 @@ def test_gm_id_solver_takes_the_branch_above_the_peak(peak):
 
 LIMITS = [
     ("temp", -20.01, "temperature = -20.01"), ("temp", 85.01, "temperature = 85.01"),
-    ("l", 0.149, "length = 0.149"), ("l", 4.001, "length = 4.001"),
+    ("l", 0.149, "length = 0.149"), ("l", 20.001, "length = 20.001"),
     ("vds", 0.024, "vds = 0.024"), ("vds", 1.801, "vds = 1.801"),
     ("vsb", -0.001, "vsb = -0.001"), ("vsb", 0.801, "vsb = 0.801"),
     ("vgs", 1.801, "vgs = 1.801"), ("vgs", -0.001, "vgs = -0.001"),
@@ -191,7 +191,7 @@ def test_query_just_past_each_limit_fails(axis, value, says):
 
 def test_query_at_each_limit_passes():
     found = table("sky130", "nfet_01v8")
-    for temp, l, vds, vsb, vgs in ((-20.0, 0.15, 0.025, 0.0, 1.8), (85.0, 4.0, 1.8, 0.8, 1.8)):
+    for temp, l, vds, vsb, vgs in ((-20.0, 0.15, 0.025, 0.0, 1.8), (85.0, 20.0, 1.8, 0.8, 1.8)):
         assert found.at("tt", temp, l, vds, vsb, vgs=vgs)["id_w"] > 0
 
 
@@ -247,7 +247,7 @@ def test_garbled_table_fails(tmp_path, damage):
         elif damage == "short_axis":
             stored["vds"] = stored["vds"][:-1]
         else:
-            stored["gm_id"] = stored["gm_id"][:, :-3]
+            stored["gm_id"] = stored["gm_id"][:-3]
         np.savez_compressed(path, **stored)
     with pytest.raises(TableError, match=re.escape(str(path))):
         lookup.load("sky130", "nfet_01v8", tmp_path)
