@@ -61,17 +61,17 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - With Cc = 5 pF the loop gain at 1 kHz sits about 1 dB inside the PSRR limit.
      - minor
      - Cc at most 3 pF, and gm1 at least 2 pi x 1 kHz x Cc x 200 / beta.
-     - The psrr bench at ss_hot. Cc is 2.3 pF.
+     - The psrr bench at ss_hot. The second cut splits the compensation into CCN (1.25 pF) and CCP (2.5 pF), 3.75 pF in all, over the 3 pF of the fix, and gm1 = 8.9 uS is under the 9.4 uS that 3.75 pF asks. The psrr_1k row is still met after extraction at -42.7 dB against -40 dB, with 2.7 dB to spare, the same as the first cut's 2.6 dB.
    * - F11
      - At 0 A the second pole is low and the phase margin is near 25 degrees.
      - minor
      - A stretch row for the phase margin at 0 A.
-     - The loop bench at iload = 0. The row is not met yet.
+     - The loop bench at iload = 0. With the 2 uA minimum load and CCP on the PMOS cascode source of the second cut, the extracted margin is 46.8 degrees at tt and 49.5 at ss_hot but 44.1 at ff_cold, so the row is still missed there (``godwit:stretch:phase_margin_no_load``).
    * - F12
      - A constant-gm bias cell with cascode branches needs about 2.5 uA.
      - minor
      - Budget about 6 uA at tt with the divider, and check the row at fast and hot.
-     - The dc bench at every corner. The fast and hot crossing is later work.
+     - The dc bench at every corner. The second cut adds 2.5 uA for the minimum load and the release booster, so Iq is 8.6 uA at tt and 9.4 uA at ff_cold after extraction, within the 10 uA row but over the budget of 6 uA. The fast and hot crossing is later work.
    * - F13
      - The device tables in float32 exceed their size budget.
      - minor

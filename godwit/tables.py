@@ -15,8 +15,8 @@ from godwit.lookup import AXES, FORMAT, QUANTITIES
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIOS = ("gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w")
-UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "gdb_id": "1/V", "gmb_gm": "1", "cgg_w": "fF/um", "cgd_w": "fF/um",
-         "vth": "V", "temperature": "C", "length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
+UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "gdb_id": "1/V", "gmb_gm": "1", "cgg_w": "fF/um",
+         "cgd_w": "fF/um", "vth": "V", "temperature": "C", "length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 FLOOR = 1e-9
 
 # Relative and absolute bounds of a rebuilt slice: two float16 steps, because a rebuilt value may round to

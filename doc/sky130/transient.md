@@ -63,6 +63,8 @@ The mismatch rows moved from 11.3 mV to 10.8 mV (three sigma), and line regulati
 
 ## What is still open
 
+CCN and CCP add up to 3.75 pF, over the 3 pF budget that the design review set for Cc, and the pair's 8.9 uS is under the 9.4 uS that the budget's rule asks for 3.75 pF. The PSRR row that the budget protects is met after extraction with 2.7 dB to spare, as the first cut's was with 2.6 dB.
+
 The aim of at most 100 mV for both the dip and the rise, within 8 uA of Iq, is not reached. The best figures after extraction are a dip of 230 mV and a rise of 142 mV, both at ff_cold, with Iq of 8.0 uA to 9.4 uA.
 
 The step droop misses its stretch row by 30 mV to 86 mV. A faster gate does not help, because VG already reaches its floor within the edge. A lower floor of the output branch or a wider MP is needed, and both belong to the sizing of the next release. The phase margin at no load misses 45 degrees by 0.9 degrees at ff_cold after extraction, and Iq misses its aim of 8 uA at tt and ff_cold. More minimum load would lift the margin but costs Iq, which is 0.6 uA from its row at ff_cold.
