@@ -3,8 +3,10 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 KIT_XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 KIT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-SKY130_XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SG13G2_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KIT_FOLDER_sky130 := sky130A
+KIT_FOLDER_sg13g2 := ihp-sg13g2
+XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
@@ -27,23 +29,14 @@ design/sky130/ldo.spice: $(SKY130_SCH)
 # Netlist the open-loop agreement amplifier of both kits
 agreement-netlist: design/sky130/agreement.spice design/sg13g2/agreement.spice
 
-# SKY130 agreement amplifier
-design/sky130/agreement.spice: design/sky130/agreement.sch
-	mkdir -p $(HOME)/.xschem build/xschem/sky130
-	PDK_ROOT=$(PDK_ROOT) PDK=sky130A xschem -n -s -q -x --rcfile $(SKY130_XSCHEMRC) \
+# Agreement amplifier of one kit, with that kit's xschemrc
+design/%/agreement.spice: design/%/agreement.sch
+	mkdir -p $(HOME)/.xschem build/xschem/$*
+	PDK_ROOT=$(PDK_ROOT) PDK=$(KIT_FOLDER_$*) xschem -n -s -q -x --rcfile $(XSCHEMRC_$*) \
 	  --tcl "set top_is_subckt 1; set undo_type memory" \
-	  -o $(CURDIR)/build/xschem/sky130 -N agreement.spice $<
-	$(PYTHON) -m godwit.netlist build/xschem/sky130/agreement.spice
-	cp build/xschem/sky130/agreement.spice $@
-
-# SG13G2 agreement amplifier
-design/sg13g2/agreement.spice: design/sg13g2/agreement.sch
-	mkdir -p $(HOME)/.xschem build/xschem/sg13g2
-	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(SG13G2_XSCHEMRC) \
-	  --tcl "set top_is_subckt 1; set undo_type memory" \
-	  -o $(CURDIR)/build/xschem/sg13g2 -N agreement.spice $<
-	$(PYTHON) -m godwit.netlist build/xschem/sg13g2/agreement.spice
-	cp build/xschem/sg13g2/agreement.spice $@
+	  -o $(CURDIR)/build/xschem/$* -N agreement.spice $<
+	$(PYTHON) -m godwit.netlist build/xschem/$*/agreement.spice
+	cp build/xschem/$*/agreement.spice $@
 
 # Draw the layout with Magic from the netlist's sizes
 layout: build/sky130/ldo.gds

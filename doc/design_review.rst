@@ -61,22 +61,22 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - With Cc = 5 pF the loop gain at 1 kHz sits about 1 dB inside the PSRR limit.
      - minor
      - Cc at most 3 pF, and gm1 at least 2 pi x 1 kHz x Cc x 200 / beta.
-     - The psrr bench at ss_hot. The second cut splits the compensation into CCN (1.25 pF) and CCP (2.5 pF), 3.75 pF in all, over the 3 pF of the fix, and gm1 = 8.9 uS is under the 9.4 uS that 3.75 pF asks. The psrr_1k row is still met after extraction at -42.7 dB against -40 dB, with 2.7 dB to spare, the same as the first cut's 2.6 dB.
+     - The psrr bench at ss_hot. The second cut splits the compensation into CCN (1.25 pF) and CCP (2.5 pF), 3.75 pF in all, over the 3 pF of the fix, and gm1 = 8.9 uS is under the 9.4 uS that 3.75 pF asks. The psrr_1k row is still met after extraction (``signoff run signoff/ldo_sky130.toml`` in ``.ci/run``) at -42.7 dB against -40 dB, with 2.7 dB to spare, the same as the first cut's 2.6 dB.
    * - F11
      - At 0 A the second pole is low and the phase margin is near 25 degrees.
      - minor
      - A stretch row for the phase margin at 0 A.
-     - The loop bench at iload = 0. With the 2 uA minimum load and CCP on the PMOS cascode source of the second cut, the extracted margin is 46.8 degrees at tt and 49.5 at ss_hot but 44.1 at ff_cold, so the row is still missed there (``godwit:stretch:phase_margin_no_load``).
+     - The loop bench at iload = 0. With the 2 uA minimum load and CCP on the PMOS cascode source of the second cut, the extracted margin (``signoff run signoff/ldo_sky130.toml`` in ``.ci/run``) is 46.8 degrees at tt and 49.5 at ss_hot but 44.1 at ff_cold, so the row is still missed there (``godwit:stretch:phase_margin_no_load``).
    * - F12
      - A constant-gm bias cell with cascode branches needs about 2.5 uA.
      - minor
      - Budget about 6 uA at tt with the divider, and check the row at fast and hot.
-     - The dc bench at every corner. The second cut adds 2.5 uA for the minimum load and the release booster, so Iq is 8.6 uA at tt and 9.4 uA at ff_cold after extraction, within the 10 uA row but over the budget of 6 uA. The fast and hot crossing is later work.
+     - The dc bench at every corner. The second cut adds 2.5 uA for the minimum load and the release booster, so Iq is 8.6 uA at tt and 9.4 uA at ff_cold after extraction (the same sign-off run), within the 10 uA row but over the budget of 6 uA. The fast and hot crossing is later work.
    * - F13
      - The device tables in float32 exceed their size budget.
      - minor
      - At most 10 MB, ratios in float16.
-     - Not yet. The tables are later work.
+     - ``tables/`` holds every quantity in float16, packed with LZMA, 8.41 MB for the eleven devices (``make tables``, ``doc/tables.md``). The thick devices stop at 2.0 V to stay inside the budget (``godwit:tables:rated_range``).
 
 Cases found after the first cut
 -------------------------------
@@ -96,14 +96,14 @@ A second reading of the plan raised three more cases. Cases G1 and G3 were confi
      - When 4 mA falls to 0 in 100 ns, VOUT rises by several hundred millivolts, and afterwards only the divider and the slow amplifier bring it back. No bench looked at it.
      - serious
      - An ``unload`` bench with the project's own binding rows ``unload_overshoot`` (at most 200 mV) and ``unload_recovery`` (at most 20 us), and a path that discharges VOUT after a release.
-     - ``benches/unload.sp`` with the binding rows ``unload_overshoot`` and ``unload_recovery`` at every corner. The second cut meets them after extraction (142 mV to 182 mV, 8.0 us to 9.3 us) with a capacitor on the PMOS cascode source, a release booster on VG and a 2 uA minimum load (``doc/sky130/transient.md``).
+     - ``benches/unload.sp`` with the binding rows ``unload_overshoot`` and ``unload_recovery`` at every corner. The second cut meets them after extraction (142 mV to 182 mV, 8.0 us to 9.3 us, ``signoff run signoff/ldo_sky130.toml`` in ``.ci/run``) with a capacitor on the PMOS cascode source, a release booster on VG and a 2 uA minimum load (``doc/sky130/transient.md``).
    * - G2
      - Without a limiter on SG13G2, a 100 ns VIN ramp from a discharged state can put 1.9 V across a thin input device and a thin sink before the bias starts. A check of the settled operating point misses it.
      - serious
      - The SOA check reads every time point of the start-up ramps and load steps, not only the operating point. Where a rating is exceeded, the device is made thick or the tail is held off until the sinks conduct.
-     - ``make soa`` (``godwit soa``) reads every thin-oxide device of the SKY130 regulator in the settled point at 0 and 4 mA, with the bias cell held off, over a 100 ns VIN ramp and over the load step and release, at VIN = 1.9 V and every corner. It finds that after the VIN ramp VBPC and NRDY rise above VREG, to 2.19 V and 2.12 V, which stands as ``godwit:soa:vin_ramp``. Every other state stays within 1.95 V. The SG13G2 port is not built (``godwit:soa:sg13g2``, ``ldo_sg13g2:*``).
+     - ``make soa`` (``godwit soa``) reads every thin-oxide device of the SKY130 regulator in the settled point at 0 and 4 mA, with the bias cell held off, over a 100 ns VIN ramp and over the load step and release, at VIN = 1.9 V and every corner. On the schematic netlist it finds that after the VIN ramp VBPC and NRDY rise above VREG, to 2.19 V and 2.12 V, which stands as ``godwit:soa:vin_ramp``. Every other state stays within 1.95 V. The SG13G2 port is not built (``godwit:soa:sg13g2``, ``ldo_sg13g2:*``).
    * - G3
      - A 0.4 mA to 4 mA step in 100 ns dips VOUT by several hundred millivolts, because the 1 uA amplifier moves the gate of MP by only tens of millivolts in that time.
      - serious
      - A fast path to VG that acts only during a step, within the Iq row.
-     - ``benches/step.sp`` with the stretch rows ``step_droop`` and ``settling``. A capacitor on the NMOS cascode source cut the extracted dip from 490 mV to 659 mV down to 230 mV to 286 mV, so ``step_droop`` is still missed and stands as ``godwit:stretch:step_droop``. ``settling`` is met (1.7 us to 2.8 us).
+     - ``benches/step.sp`` with the stretch rows ``step_droop`` and ``settling``. A capacitor on the NMOS cascode source cut the extracted dip (``signoff run signoff/ldo_sky130.toml`` before and after the second cut) from 490 mV to 659 mV down to 230 mV to 286 mV, so ``step_droop`` is still missed and stands as ``godwit:stretch:step_droop``. ``settling`` is met (1.7 us to 2.8 us).

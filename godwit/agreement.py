@@ -9,14 +9,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from godwit import kits, loop, netlist, pelgrom, tables
+from godwit import kits, loop, netlist, pelgrom
 
 ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = {"gain_db": 3.0, "ugf_hz": 0.30, "pm_deg": 10.0}
 FIGURES = ("gain_db", "ugf_hz", "pm_deg")
 SECONDS = 300
 SEED = 7
-FINGERS = {"sky130": "nf", "ihp-sg13g2": "ng"}
 BEGIN = "<!-- Agreement table: written by make agreement, do not edit by hand -->"
 END = "<!-- End of the agreement table -->"
 
@@ -51,11 +50,7 @@ class Bench:
             raise AgreementError(f"{self.netlist}: no subcircuit agreement")
         sizes = {}
         for device in cell.devices:
-            width, length = netlist.size_um(device)
-            fingers = device.params.get(FINGERS[self.kit], "1")
-            if not fingers.isdigit() or int(fingers) < 1:
-                raise AgreementError(f"{self.netlist}: {device.name} has {fingers} fingers")
-            sizes[device.name.upper().lstrip("X")] = (device.model, width, length, int(fingers))
+            sizes[device.name.upper().lstrip("X")] = (device.model, *netlist.size_um(device), netlist.fingers(device))
         return loop.open_loop(self.kit, sizes, vdd=self.vdd, vref=self.vref, beta=self.beta, divider=self.divider,
                               cc=self.cc, cl=self.cl, tail=self.tail, sink=self.sink, vbnc=self.vbnc,
                               vbpc=self.vbpc)
@@ -241,7 +236,7 @@ def write(path, text, results, seconds):
         raise AgreementError(f"{path}: needs one '{BEGIN}' line and one '{END}' line after it")
     versions = ", ".join(f"{name} ({kits.kit(name).version()})" for name in results)
     run = (f"Run by `make agreement` (python -m godwit.agreement --write {path}) on "
-           f"{time.strftime('%Y-%m-%d', time.gmtime())} with {tables.ngspice_version()} and the kits {versions}, "
+           f"{time.strftime('%Y-%m-%d', time.gmtime())} with {kits.simulator_version()} and the kits {versions}, "
            f"in {seconds:.0f} s.")
     head, rest = page.split(BEGIN)
     tail = rest.split(END)[1]

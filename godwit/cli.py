@@ -48,11 +48,10 @@ def main(argv=None):
                        help="sweep one small slice of each kit again and compare it with the tables")
     for check, about in (("soa", "hold every thin-oxide device's terminal pairs against its rating"),
                          ("headroom", "report every signal-path device that leaves saturation")):
-        commands.add_parser(check, help=about, add_help=False)
-    arguments, rest = parser.parse_known_args(argv)
-    if arguments.command in ("soa", "headroom"):
-        return soa.main([arguments.command, *rest])
+        soa.add_arguments(commands.add_parser(check, help=about))
     arguments = parser.parse_args(argv)
+    if arguments.command in ("soa", "headroom"):
+        return soa.run(arguments.command, arguments)
     arguments.given = argv[1:]
     try:
         return _tables(arguments)

@@ -3,8 +3,14 @@
 import json
 import os
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ldo_sky130.limits.toml"
 
 
 class KitError(Exception):
@@ -85,8 +91,28 @@ class Kit:
         return kit_init + common
 
     def environment(self):
-        env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(self.root.parent), PDK=self.folder)
-        return env
+        return dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(self.root.parent), PDK=self.folder)
+
+    def corner_library(self, corner):
+        """Deck lines that load every model of one locked corner, with its resistor and capacitor corners, as
+        sign-off loads them."""
+        if self.name != "sky130":
+            raise KitError(f"kit {self.name} has no locked corners in this project yet")
+        folder = self.root / "libs.tech" / "combined"
+        res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
+        cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+        rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+        process = corner["process"]
+        lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                 ".param process_mc_factor=1", ".param mismatch_factor=1"]
+        lines += [f".include {folder}/continuous/{name}.spice" for name in (
+            f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
+            "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+        lines += [f".include {folder}/corners/{process}.spice",
+                  f".include {folder}/corners/{process}/specialized_cells.spice",
+                  f".include {folder}/rescap/{rescap}.spice", f".include {folder}/rescap/{rescap}__lin.spice",
+                  f".temp {corner['temp']:g}"]
+        return lines
 
     def run(self, folder, text, marker, seconds, error):
         """Run one deck in its own folder with one ngspice process, raising error unless it prints marker."""
@@ -105,11 +131,12 @@ class Kit:
             raise error(f"{folder}: ngspice failed (exit {done.returncode}), see ngspice.log")
         return done.stdout
 
-    def instance(self, name, drain, gate, source, body, device, length):
-        """One transistor of the given length at the table width, as an instance line."""
+    def instance(self, name, drain, gate, source, body, device, length, width=None):
+        """One transistor of one finger, at the table width unless another is given, as an instance line."""
+        width = device.width if width is None else width
         if self.name == "sky130":
-            return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g} w={device.width:g} nf=1"
-        return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g}u w={device.width:g}u ng=1"
+            return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g} w={width:g} nf=1"
+        return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g}u w={width:g}u ng=1"
 
     def version(self):
         """What identifies the installed kit: a commit or a version line."""
@@ -187,6 +214,49 @@ SG13G2 = Kit(
     )})
 
 KITS = {SKY130.name: SKY130, SG13G2.name: SG13G2}
+
+
+def corners(limits=LIMITS):
+    """The locked corners by name, each with its process, VIN, temperature and passive corners."""
+    with open(limits, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def simulator_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").split()[0]
+    raise KitError("ngspice -v printed no version")
+
+
+def read_wrdata(path, error):
+    """Vector names and rows of values from a file that ngspice's wrdata wrote.
+
+    Runs appended to one file repeat the header line, which is dropped. A name may stand over more than one
+    column, as the real and imaginary parts of a complex vector do, so names are returned as they come.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: ngspice wrote no output")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    header = lines[0].split() if lines else []
+    if len(header) < 2:
+        raise error(f"{path}: no header of vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if words == header:
+            continue
+        if len(words) != len(header):
+            raise error(f"{path}:{number}: {len(words)} values under {len(header)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise error(f"{path}:{number}: unreadable line '{line[:60]}'")
+    if not rows:
+        raise error(f"{path}: no values")
+    return [name.lower() for name in header], np.array(rows)
 
 
 def kit(name):

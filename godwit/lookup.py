@@ -248,8 +248,3 @@ def load(kit_name, device_name, folder=None):
     if key not in _loaded:
         _loaded[key] = read(path, kit_name, device_name)
     return _loaded[key]
-
-
-def at(kit_name, device_name, **point):
-    """Every quantity of one device at one point, see Table.at."""
-    return load(kit_name, device_name).at(**point)

@@ -7,8 +7,8 @@ import numpy as np
 
 from godwit import kits, lookup
 
-# Corner temperatures, as the locked corners pair them
-TEMPERATURES = {"tt": 37.0, "ss": 85.0, "ff": -20.0}
+# Corner temperatures, as the locked corners pair them with each process
+TEMPERATURES = {corner["process"]: float(corner["temp"]) for corner in kits.corners().values()}
 ITERATIONS = 30
 
 

@@ -176,6 +176,15 @@ def size_um(device):
     return tuple(sizes)
 
 
+def fingers(device):
+    """Finger count of a kit transistor of either kit, 1 where the netlist gives none."""
+    key = "nf" if device.kit == "sky130" else "ng"
+    text = device.params.get(key, "1")
+    if not text.isdigit() or int(text) < 1:
+        raise NetlistError(f"{device.name} ({device.model}) has {key}={text}, not a finger count")
+    return int(text)
+
+
 def flatten(subckts, top):
     """Every kit device under top, as (hierarchical name, Device)."""
     found = []

@@ -42,13 +42,6 @@ def areas_of(device):
     return NARROW_AREAS.get((device.kit, device.name), AREAS)
 
 
-def instance(name, drain, gate, source, body, device, width, length):
-    """One transistor of any width and length in um, as an instance line."""
-    if device.kit == "sky130":
-        return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g} w={width:g} nf=1"
-    return f"{name} {drain} {gate} {source} {body} {device.subckt} l={length:g}u w={width:g}u ng=1"
-
-
 def columns(device, count):
     """The vectors that sweep.txt holds after the gate voltage."""
     return ([f"vs{i}#branch" for i in range(count)]
@@ -71,7 +64,7 @@ def deck(device, width, length, count, seed):
     # Give every instance its own ammeter
     for i in range(count):
         lines.append(f"vs{i} d d{i} 0")
-        lines.append(instance(f"x{i}", f"d{i}", "g", "0", "0", device, width, length))
+        lines.append(kit.instance(f"x{i}", f"d{i}", "g", "0", "0", device, length, width))
 
     vectors = " ".join(columns(device, count))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
@@ -83,24 +76,10 @@ def deck(device, width, length, count, seed):
 def read_sweep(device, folder, count):
     """Gate voltage, drain currents and vth of count instances from sweep.txt, as ngspice signs them."""
     path = Path(folder) / "sweep.txt"
-    if not path.is_file():
-        raise MismatchError(f"{folder}: ngspice wrote no sweep.txt")
-    text = path.read_text().splitlines()
-    if not text:
-        raise MismatchError(f"{folder}: sweep.txt is empty")
-    header = [word.lower() for word in text[0].split()]
-    if header[1:] != [name.lower() for name in columns(device, count)]:
-        raise MismatchError(f"{folder}: sweep.txt has {len(header)} columns ({' '.join(header[:3])} ...), "
+    names, data = kits.read_wrdata(path, MismatchError)
+    if names[1:] != [name.lower() for name in columns(device, count)]:
+        raise MismatchError(f"{folder}: sweep.txt has {len(names)} columns ({' '.join(names[:3])} ...), "
                             f"not the gate and {count} currents and vth")
-    rows = []
-    for number, line in enumerate(text[1:], 2):
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise MismatchError(f"{folder}: sweep.txt line {number} is unreadable: '{line[:60]}'")
-        if len(rows[-1]) != len(header):
-            raise MismatchError(f"{folder}: sweep.txt line {number} has {len(rows[-1])} of {len(header)} values")
-    data = np.array(rows)
     expected = round((device.vgs[1] - device.vgs[0]) / STEP) + 1
     if data.shape[0] != expected or not np.all(np.isfinite(data)):
         raise MismatchError(f"{folder}: sweep.txt holds {data.shape[0]} of {expected} gate points "

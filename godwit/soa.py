@@ -1,10 +1,8 @@
 """Device voltages against their ratings, and saturation headroom."""
 
 import argparse
-import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -65,29 +63,6 @@ def transistors(path, top="ldo", bench=("vin", "vout", "vout", "vref", "0")):
     return found
 
 
-def corner_lines(corner):
-    """The model lines of one locked corner, as sign-off loads them."""
-    folder = kits.SKY130.root / "libs.tech" / "combined"
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
-    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
-    process = corner["process"]
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {folder}/continuous/{name}.spice" for name in (
-        f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global", "models_fet",
-        "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
-    lines += [f".include {folder}/corners/{process}.spice", f".include {folder}/corners/{process}/specialized_cells.spice",
-              f".include {folder}/rescap/{rescap}.spice", f".include {folder}/rescap/{rescap}__lin.spice",
-              f".temp {corner['temp']:g}"]
-    return lines
-
-
-def corners(limits=ROOT / "signoff" / "ldo_sky130.limits.toml"):
-    with open(limits, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-
-
 BENCH = ["Vin vin 0 {vin}", "Vref vref 0 0.5", "Xdut vin vout vout vref 0 ldo",
          "Vil il 0 {load}", "Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))", "Cl vout 0 50p",
          ".option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14", ".nodeset v(vout)=1 v(xdut.vfb)=0.5"]
@@ -115,7 +90,8 @@ HEADROOM = {
 def deck(netlist_path, corner, state, probes=()):
     setting = dict(STATES.get(state) or HEADROOM[state])
     setting["vin"] = setting["vin"].format(vdd=corner["vdd"])
-    lines = [f"* soa {corner['name']} {state}", *corner_lines(corner), f".include {Path(netlist_path).resolve()}"]
+    lines = [f"* soa {corner['name']} {state}", *kits.SKY130.corner_library(corner),
+             f".include {Path(netlist_path).resolve()}"]
     lines += [line.format(vin=setting["vin"], load=setting["load"]) for line in BENCH] + setting["extra"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", setting["analysis"], "wrdata nodes.txt all"]
     if probes:
@@ -126,34 +102,16 @@ def deck(netlist_path, corner, state, probes=()):
 
 def read_nodes(path):
     """{node: list of voltages over the run} from a wrdata file of node voltages."""
-    if not path.is_file():
-        raise SoaError(f"{path}: ngspice wrote no node voltages")
-    text = path.read_text().split("\n")
-    header = text[0].split() if text else []
-    if len(header) < 2:
-        raise SoaError(f"{path}: no header of node names")
+    names, data = kits.read_wrdata(path, SoaError)
+
     # wrdata repeats the scale as a vector of its own, so a name may come twice with the same values
-    names = [name.lower() for name in header]
-    first = {name: names.index(name) for name in names}
-    columns = {name: [] for name in names}
-    for number, line in enumerate(text[1:], 2):
-        if not line.strip():
+    columns = {}
+    for column, name in enumerate(names):
+        if name in columns:
+            if list(data[:, column]) != columns[name]:
+                raise SoaError(f"{path}: two columns named {name} differ")
             continue
-        words = line.split()
-        if len(words) != len(header):
-            raise SoaError(f"{path}:{number}: {len(words)} values under {len(header)} names")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SoaError(f"{path}:{number}: unreadable line '{line[:60]}'")
-        for column, (name, value) in enumerate(zip(names, values)):
-            if first[name] != column:
-                if value != values[first[name]]:
-                    raise SoaError(f"{path}:{number}: two columns named {name} differ")
-                continue
-            columns[name].append(value)
-    if not columns[names[0]]:
-        raise SoaError(f"{path}: no values")
+        columns[name] = list(data[:, column])
     return columns
 
 
@@ -204,7 +162,7 @@ def soa(netlist_path, work, jobs=2, log=print):
     devices = transistors(netlist_path)
     ratings = RATINGS["sky130"]
     results = []
-    tasks = [(corner, state) for corner in corners().values() for state in STATES]
+    tasks = [(corner, state) for corner in kits.corners().values() for state in STATES]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_state, netlist_path, corner, state, work): (corner["name"], state)
                    for corner, state in tasks}
@@ -227,7 +185,7 @@ def headroom(netlist_path, work, jobs=2, log=print):
         path = op_path(name, devices[name].model)
         probes += [f"@{path}[vds]", f"@{path}[vdsat]"]
     rows = []
-    tasks = [(corner, state) for corner in corners().values() for state in HEADROOM]
+    tasks = [(corner, state) for corner in kits.corners().values() for state in HEADROOM]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(_headroom_state, netlist_path, corner, state, work, probes): (corner["name"], state)
                    for corner, state in tasks}
@@ -253,8 +211,7 @@ def _headroom_state(netlist_path, corner, state, work, probes):
 
 def op_path(name, model):
     """The ngspice path of a kit device's model instance, from its netlist name (xamp/XM1A)."""
-    parts = [part.lower() for part in name.split("/")]
-    return "m." + ".".join(["xdut", *parts]) + f".msky130_fd_pr__{model}"
+    return kits.device("sky130", model).op_path(".".join(["xdut", *name.lower().split("/")]))
 
 
 def check_headroom(rows):
@@ -264,16 +221,17 @@ def check_headroom(rows):
     return [row for row in rows if row[5] < 0], min(rows, key=lambda row: row[5])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m godwit.soa")
-    parser.add_argument("check", choices=("soa", "headroom"))
+def add_arguments(parser):
     parser.add_argument("--netlist", default=str(ROOT / "design" / "sky130" / "ldo.spice"))
     parser.add_argument("--work", default=str(ROOT / "build" / "soa"))
     parser.add_argument("--jobs", type=int, default=2)
-    arguments = parser.parse_args(argv)
+
+
+def run(check, arguments):
+    """Run one check from the command line, printing every failure, and return the exit code."""
     begin = time.monotonic()
     try:
-        if arguments.check == "soa":
+        if check == "soa":
             results = soa(arguments.netlist, arguments.work, arguments.jobs)
             over, worst = check_soa([row[2:] for row in results])
             for corner_name, state, name, pair, value, rating, index in results:
@@ -294,8 +252,16 @@ def main(argv=None):
     except (SoaError, kits.KitError, netlist.NetlistError) as error:
         print(f"soa: {error}", file=sys.stderr)
         return 2
-    print(f"soa: {arguments.check} {'FAIL' if failed else 'PASS'} ({time.monotonic() - begin:.0f} s)")
+    print(f"soa: {check} {'FAIL' if failed else 'PASS'} ({time.monotonic() - begin:.0f} s)")
     return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m godwit.soa")
+    parser.add_argument("check", choices=("soa", "headroom"))
+    add_arguments(parser)
+    arguments = parser.parse_args(argv)
+    return run(arguments.check, arguments)
 
 
 if __name__ == "__main__":

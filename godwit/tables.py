@@ -101,26 +101,11 @@ def deck(grid):
 
 
 def _read_columns(path, rows):
-    """Columns of one wrdata file by vector name, with the repeated headers of appended runs removed."""
-    if not path.is_file():
-        raise TableBuildError(f"{path}: ngspice wrote no output")
-    text = path.read_text().splitlines()
-    if not text:
-        raise TableBuildError(f"{path}: empty")
-    header = text[0].split()
-    values = []
-    for number, line in enumerate(text[1:], 2):
-        words = line.split()
-        if words == header:
-            continue
-        try:
-            values.append([float(word) for word in words])
-        except ValueError:
-            raise TableBuildError(f"{path}:{number}: unreadable line '{line[:60]}'")
-    data = np.array(values)
-    if data.ndim != 2 or data.shape[1] != len(header) or data.shape[0] != rows:
-        raise TableBuildError(f"{path}: {data.shape} values, expected {rows} rows of {len(header)}")
-    return header, data
+    """Columns of one wrdata file by vector name, holding exactly the given number of rows."""
+    names, data = kits.read_wrdata(path, TableBuildError)
+    if data.shape[0] != rows:
+        raise TableBuildError(f"{path}: {data.shape[0]} rows, expected {rows}")
+    return names, data
 
 
 def _column(header, data, name, path):
@@ -238,14 +223,6 @@ def assemble(device, results):
     return {name: np.stack([results[corner][name] for corner in kit.corners]) for name in results[kit.corners[0]]}
 
 
-def ngspice_version():
-    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    for line in done.stdout.splitlines():
-        if "ngspice-" in line:
-            return line.strip("* ").split()[0]
-    raise TableBuildError("ngspice -v printed no version")
-
-
 def write(path, device, arrays, pelgrom, command):
     """Save one device's table with the command and kit that made it."""
     kit = kits.kit(device.kit)
@@ -259,7 +236,7 @@ def write(path, device, arrays, pelgrom, command):
         "width_um": device.width,
         "length_breaks": list(device.breaks),
         "command": command,
-        "simulator": ngspice_version(),
+        "simulator": kits.simulator_version(),
         "frequency_hz": FREQUENCY,
         "axes": list(AXES),
         "units": UNITS,

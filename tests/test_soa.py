@@ -91,7 +91,7 @@ def test_unreadable_node_voltages_fail(tmp_path, text, says):
 
 
 def test_missing_node_voltages_fail(tmp_path):
-    with pytest.raises(SoaError, match="no node voltages"):
+    with pytest.raises(SoaError, match="ngspice wrote no output"):
         soa.read_nodes(tmp_path / "nodes.txt")
     nodes = {"time": [0.0], "d": [1.0]}
     with pytest.raises(SoaError, match="no voltage of node g"):
@@ -109,7 +109,7 @@ def test_terminals_resolve_through_the_hierarchy(netlist_built):
 
 def test_one_device_against_a_hand_reading(netlist_built, tmp_path):
     """The worst pair of M1A from the check, against its node voltages printed by ngspice."""
-    corner = soa.corners()["tt"]
+    corner = kits.corners()["tt"]
     nodes, folder = soa.run_state(netlist_built, corner, "settled", tmp_path)
     text = soa.deck(netlist_built, corner, "settled").replace(
         "wrdata nodes.txt all", "print v(xdut.xamp.fa) v(xdut.vfb) v(xdut.xamp.vcs)")
@@ -126,7 +126,7 @@ def test_one_device_against_a_hand_reading(netlist_built, tmp_path):
 @pytest.mark.parametrize("state", ["settled", "settled at 4 mA", "bias held off", "load step and release"])
 def test_thin_devices_within_their_rating(netlist_built, tmp_path, state):
     devices = soa.transistors(netlist_built)
-    for corner in soa.corners().values():
+    for corner in kits.corners().values():
         nodes, folder = soa.run_state(netlist_built, corner, state, tmp_path)
         over, worst = soa.check_soa(soa.worst_pairs(devices, nodes, soa.RATINGS["sky130"], folder))
         print(f"{corner['name']}, {state}: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
@@ -137,7 +137,7 @@ def test_thin_devices_within_their_rating(netlist_built, tmp_path, state):
                                        "100 ns VIN ramp")
 def test_thin_devices_within_their_rating_on_a_fast_vin_ramp(netlist_built, tmp_path):
     devices = soa.transistors(netlist_built)
-    corner = soa.corners()["tt"]
+    corner = kits.corners()["tt"]
     nodes, folder = soa.run_state(netlist_built, corner, "VIN ramp in 100 ns", tmp_path)
     over, worst = soa.check_soa(soa.worst_pairs(devices, nodes, soa.RATINGS["sky130"], folder))
     print(f"tt, VIN ramp: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")

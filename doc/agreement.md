@@ -38,14 +38,14 @@ Every finger must lie in the width range that its table describes (the 5 um to 7
 - Finding F4: one folding-node resistance, ro1 parallel ro2, is used in (6) and (9), and gmb is added to the gm of both cascodes.
 - The drain-to-body conductance of impact ionisation (`gdb_id` in the tables) is placed in parallel with each drain it loads. On SKY130 it sets the output resistance of the PMOS cascode, which it bypasses. At ff, -20 C and 4 mA, with 1.02 V across M4B, it lowers that resistance from 10.8 GOhm to 1.48 GOhm, and without it the engine overstated the gain there by 3.3 dB.
 - The crossover of the loop is beta gm1 / Cc, where (13) gives gm1 / Cc for H(s) without the divider.
-- The gain, crossover and phase margin come from the network of figure 9 solved node by node at VG, PB and VOUT, with MP's gate capacitance at VG, its Cgd from VG to VOUT, half of the pair's current entering VG and half entering PB through the mirror with its pole at DA. With Cc on the cascode source the second pole is not the gm6 / CL of (12), and the closed form (14) put the margin 7 to 16 degrees away from ngspice. The engine still reports (10) to (14) as `zero_hz`, `pole1_hz`, `pole2_hz`, `w0_hz` and `pm_closed_form_deg`.
+- The gain, crossover and phase margin come from the network of figure 9 solved node by node at VG, PB and VOUT, with MP's gate capacitance at VG, its Cgd from VG to VOUT, half of the pair's current entering VG and half entering PB through the mirror with its pole at DA. With Cc on the cascode source the second pole is not the gm6 / CL of (12), and in by-hand runs of `python -m godwit.agreement` on SKY130 before the network was written, the closed form (14) put the margin 7 to 16 degrees away from ngspice. The engine still reports (10) to (14) as `zero_hz`, `pole1_hz`, `pole2_hz`, `w0_hz` and `pm_closed_form_deg`.
 
 ## Results
 
 The engine and ngspice must agree within 3 dB on DC gain, 30% on the unity-gain frequency and 10 degrees on phase margin at every corner and load. Run `make agreement` to repeat the table below and rewrite it here, or `make agreement-check` to check without writing.
 
 <!-- Agreement table: written by make agreement, do not edit by hand -->
-Run by `make agreement` (python -m godwit.agreement --write doc/agreement.md) on 2026-12-24 with ngspice-45 and the kits sky130 (open_pdks 3e0e31dcce8519a7dbb82590346db16d91b7244f), ihp-sg13g2 (ihp-sg13g2 CHANGELOG [Unreleased] - 2024-10-14), in 29 s.
+Run by `make agreement` (python -m godwit.agreement --write doc/agreement.md) on 2026-12-24 with ngspice-45 and the kits sky130 (open_pdks 3e0e31dcce8519a7dbb82590346db16d91b7244f), ihp-sg13g2 (ihp-sg13g2 CHANGELOG [Unreleased] - 2024-10-14), in 27 s.
 
 | kit | corner | load | figure | engine | ngspice | error | allowed | |
 |---|---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Run by `make agreement` (python -m godwit.agreement --write doc/agreement.md) on
 
 ## Hand calculation
 
-SKY130, tt, 37 C, RL = 100 kOhm (10 uA of load and 0.5 uA of divider). The operating point comes from the tables at the engine's node voltages (VG = 1.021 V, FB = 0.275 V, PB = 1.468 V).
+SKY130, tt, 37 C, RL = 100 kOhm (10 uA of load and 0.5 uA of divider). The operating point comes from the tables at the engine's node voltages (VG = 1.021 V, FB = 0.275 V, PB = 1.468 V), read with `godwit.loop.operating_point` in a Python session by hand.
 
 | device | ID | gm/ID | gds/ID | gmb/gm | ro |
 |---|---|---|---|---|---|

@@ -4,6 +4,8 @@ The sizing engine reads every transistor from a table rather than from a square 
 
 ## Devices
 
+The coefficients and file sizes below are those of the committed tables, from the `make tables` run named under Building the tables.
+
 | kit | device | type | L (um), points | VGS (V) | VSB (V) | A_VT (mV um) | A_beta (% um) | file (kB) |
 |---|---|---|---|---|---|---|---|---|
 | sky130 | nfet_01v8 | n | 0.15 to 20, 16 | 0 to 1.8 | 0, 0.4, 0.8 | 5.18 | 0.12 | 1103 |
@@ -78,7 +80,7 @@ The test suite compares a lookup at a point off the grid in VGS, VDS, VSB and L 
 
 The errors are held to 2%. These figures are from `pytest tests/test_lookup.py -s` on the committed tables.
 
-One axis at a time, by-hand runs on nfet_01v8 at tt (around VGS = 0.6 V, VDS = 0.6 V, VSB = 0.4 V, L = 1 um, 37 C) gave the errors below. The runs were made outside the repository while the grid was chosen, and they are not part of the tests.
+One axis at a time, by-hand runs on nfet_01v8 at tt (around VGS = 0.6 V, VDS = 0.6 V, VSB = 0.4 V, L = 1 um, 37 C) gave the errors below. The runs were made outside the repository while the grid was chosen, the last three after it grew to 20 um, and they are not part of the tests.
 
 | off-grid value | ID | gm/ID | gds/ID |
 |---|---|---|---|
