@@ -18,6 +18,7 @@ RATIOS = ("gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w")
 UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "gdb_id": "1/V", "gmb_gm": "1", "cgg_w": "fF/um",
          "cgd_w": "fF/um", "vth": "V", "temperature": "C", "length": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 FLOOR = 1e-9
+LEAKAGE = 0.5
 
 # Relative and absolute bounds of a rebuilt slice: two float16 steps, because a rebuilt value may round to
 # either neighbour
@@ -158,9 +159,15 @@ def _ratios(grid, current, gm, gds, gdb, gmb, cgg, cgd, vth):
     where = f"{grid.device.kit} {grid.device.name} {grid.corner}"
     gm_id = gm / current
 
-    # Leave ID/W and the small-signal ratios empty below the gm/ID peak, where leakage sets the drain current,
-    # and where ID/W lies nine decades under the curve's largest, which float16 cannot hold
-    leakage = np.arange(current.shape[-1]) < np.argmax(gm_id, axis=-1)[..., None]
+    # Leave ID/W and the small-signal ratios empty where leakage sets the drain current, below the highest VGS
+    # under the gm/ID peak at which gm/ID falls to half the peak, and where ID/W lies nine decades under the
+    # curve's largest, which float16 cannot hold. The peak itself can lie above weak inversion, as it does on
+    # nfet_g5v0d10v5, whose gm/ID rises from 18.7 /V to 20.3 /V up to 0.7 V.
+    index = np.arange(current.shape[-1])
+    peak = np.argmax(gm_id, axis=-1)[..., None]
+    healthy = np.isfinite(gm_id) & (gm_id >= LEAKAGE * np.take_along_axis(gm_id, peak, axis=-1))
+    edge = np.where((index < peak) & ~healthy, index, -1).max(axis=-1, keepdims=True)
+    leakage = index <= edge
     leakage |= current < current.max(axis=-1, keepdims=True) * FLOOR
     # Cgd may dip below zero, as it does in saturation at the shortest sky130 PMOS
     for name, values, region in (("ID", current, True), ("gm", gm, ~leakage), ("gds", gds, ~leakage),

@@ -93,14 +93,17 @@ def test_ratios_empty_the_leakage_region():
     current = np.tile(np.exp(np.linspace(-20, -8, len(SMALL.vgs))), (1, 2, 2, 2, 1))
     parts = list(quantities(current))
 
-    # Put the gm/ID peak at index 10 on one curve and at index 20 on another
+    # Leakage under the peak on one curve, a peak above weak inversion on another (as on nfet_g5v0d10v5), and a
+    # curve whose gm/ID falls under half its peak only at its lowest five points
     slope = np.ones_like(current) * (25 - 0.2 * np.arange(len(SMALL.vgs)))
-    slope[0, 0, 0, 0, :10] = np.linspace(5, 22, 10)
-    slope[0, 1, 1, 1, :20] = np.linspace(5, 20, 20)
+    slope[0, 0, 0, 0, :10] = np.linspace(1, 8, 10)
+    slope[0, 1, 1, 1, :20] = np.linspace(15, 20, 20)
+    slope[0, 1, 0, 1, :20] = np.concatenate([np.full(5, 2.0), np.linspace(12, 20, 15)])
     parts[1] = slope * current
     result = tables._ratios(SMALL, *parts)
     assert np.isnan(result["gm_id"][0, 0, 0, 0, :10]).all() and not np.isnan(result["gm_id"][0, 0, 0, 0, 10:]).any()
-    assert np.isnan(result["gm_id"][0, 1, 1, 1, :20]).all() and not np.isnan(result["gm_id"][0, 1, 1, 1, 20:]).any()
+    assert not np.isnan(result["gm_id"][0, 1, 1, 1]).any()
+    assert np.isnan(result["gm_id"][0, 1, 0, 1, :5]).all() and not np.isnan(result["gm_id"][0, 1, 0, 1, 5:]).any()
     assert not np.isnan(result["cgg_w"]).any()
 
 

@@ -45,7 +45,7 @@ Every finger must lie in the width range that its table describes (the 5 um to 7
 The engine and ngspice must agree within 3 dB on DC gain, 30% on the unity-gain frequency and 10 degrees on phase margin at every corner and load. Run `make agreement` to repeat the table below and rewrite it here, or `make agreement-check` to check without writing.
 
 <!-- Agreement table: written by make agreement, do not edit by hand -->
-Run by `make agreement` (python -m godwit.agreement --write doc/agreement.md) on 2026-12-24 with ngspice-45 and the kits sky130 (open_pdks 3e0e31dcce8519a7dbb82590346db16d91b7244f), ihp-sg13g2 (ihp-sg13g2 CHANGELOG [Unreleased] - 2024-10-14), in 27 s.
+Run by `make agreement` (python -m godwit.agreement --write doc/agreement.md) on 2026-12-24 with ngspice-45 and the kits sky130 (open_pdks 3e0e31dcce8519a7dbb82590346db16d91b7244f), ihp-sg13g2 (ihp-sg13g2 CHANGELOG [Unreleased] - 2024-10-14), in 22 s.
 
 | kit | corner | load | figure | engine | ngspice | error | allowed | |
 |---|---|---|---|---|---|---|---|---|

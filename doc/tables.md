@@ -8,21 +8,21 @@ The coefficients and file sizes below are those of the committed tables, from th
 
 | kit | device | type | L (um), points | VGS (V) | VSB (V) | A_VT (mV um) | A_beta (% um) | file (kB) |
 |---|---|---|---|---|---|---|---|---|
-| sky130 | nfet_01v8 | n | 0.15 to 20, 16 | 0 to 1.8 | 0, 0.4, 0.8 | 5.18 | 0.12 | 1103 |
-| sky130 | pfet_01v8 | p | 0.15 to 20, 16 | 0 to 1.8 | 0, 0.4, 0.8 | 8.78 | 0.24 | 1076 |
+| sky130 | nfet_01v8 | n | 0.15 to 20, 16 | 0 to 1.8 | 0, 0.4, 0.8 | 5.18 | 0.12 | 1104 |
+| sky130 | pfet_01v8 | p | 0.15 to 20, 16 | 0 to 1.8 | 0, 0.4, 0.8 | 8.78 | 0.24 | 1077 |
 | sky130 | nfet_01v8_lvt | n | 0.15 to 20, 16 | 0 to 1.8 | 0, 0.4, 0.8 | 7.94 | 0.21 | 1106 |
-| sky130 | pfet_01v8_lvt | p | 0.35 to 20, 13 | 0 to 1.8 | 0, 0.4, 0.8 | 15.85 | 1.71 | 964 |
-| sky130 | nfet_g5v0d10v5 | n | 0.5 to 20, 14 | 0 to 2.0 | 0, 0.4, 0.8 | 11.94 | 0.12 | 865 |
-| sky130 | pfet_g5v0d10v5 | p | 0.5 to 20, 14 | 0 to 2.0 | 0, 0.4, 0.8 | 17.99 | 0.52 | 934 |
-| sky130 | nfet_03v3_nvt | n | 0.5 to 0.9, 5 | -0.8 to 2.0 | 0, 0.9, 1.8 | 12.32 | 0.77 | 411 |
-| ihp-sg13g2 | sg13_lv_nmos | n | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 5.66 | 0.95 | 530 |
-| ihp-sg13g2 | sg13_lv_pmos | p | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 3.19 | 0.77 | 526 |
-| ihp-sg13g2 | sg13_hv_nmos | n | 0.45 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 10.15 | 0.96 | 458 |
-| ihp-sg13g2 | sg13_hv_pmos | p | 0.4 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 6.52 | 0.84 | 427 |
+| sky130 | pfet_01v8_lvt | p | 0.35 to 20, 13 | 0 to 1.8 | 0, 0.4, 0.8 | 15.85 | 1.71 | 965 |
+| sky130 | nfet_g5v0d10v5 | n | 0.5 to 20, 14 | 0 to 2.0 | 0, 0.4, 0.8 | 11.94 | 0.12 | 953 |
+| sky130 | pfet_g5v0d10v5 | p | 0.5 to 20, 14 | 0 to 2.0 | 0, 0.4, 0.8 | 17.99 | 0.52 | 935 |
+| sky130 | nfet_03v3_nvt | n | 0.5 to 0.9, 5 | -0.8 to 2.0 | 0, 0.9, 1.8 | 12.32 | 0.77 | 412 |
+| ihp-sg13g2 | sg13_lv_nmos | n | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 5.66 | 0.95 | 558 |
+| ihp-sg13g2 | sg13_lv_pmos | p | 0.13 to 4, 9 | 0 to 1.5 | 0, 0.4, 0.8 | 3.19 | 0.77 | 609 |
+| ihp-sg13g2 | sg13_hv_nmos | n | 0.45 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 10.15 | 0.96 | 524 |
+| ihp-sg13g2 | sg13_hv_pmos | p | 0.4 to 4, 7 | 0 to 2.0 | 0, 0.4, 0.8 | 6.52 | 0.84 | 508 |
 
 Voltages are in the device's own sense, so a PMOS row means VSG, VSD and VBS. Every table covers the corners tt, ss and ff at -20, 37 and 85 C, VGS in steps of 25 mV, and ten VDS points, five of them at or below 0.3 V (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, then 1.2 and 1.8 for the 1.8 V devices, 1.1 and 1.5 for the SG13G2 low-voltage devices, 1.3 and 2.0 for the thick devices). The device is one finger of W = 5 um, and every quantity is given per um of width.
 
-The thick devices are swept to 2.0 V in VGS and VDS, which is above the highest VIN of both regulators (1.9 V) but below their ratings of 3.3 V and 5 V. At 25 mV steps their full ratings would need about 11.8 MB for all eleven tables (scaled from the file sizes above by the number of VGS points), over the 10 MB that `tables/` may take. The SG13G2 low-voltage devices are swept to 1.5 V, their rating in this project. The SKY130 lengths run to 20 um, the longest device of the regulator, and the native nfet_03v3_nvt stops at L = 0.9 um because the kit's model cards for it end at 0.908 um.
+The thick devices are swept to 2.0 V in VGS and VDS, which is above the highest VIN of both regulators (1.9 V) but below their ratings of 3.3 V and 5 V. At 25 mV steps their full ratings would need about 11.7 MB for all eleven tables (scaled from the file sizes above by the number of VGS points), over the 10 MB that `tables/` may take. The SG13G2 low-voltage devices are swept to 1.5 V, their rating in this project. The SKY130 lengths run to 20 um, the longest device of the regulator, and the native nfet_03v3_nvt stops at L = 0.9 um because the kit's model cards for it end at 0.908 um.
 
 ## Quantities
 
@@ -41,11 +41,11 @@ The capacitances come from AC runs rather than from the operating point, because
 
 The drain-to-body conductance comes from impact ionisation and the drain junction. It bypasses a cascode, so it sets the output resistance of a cascode where it exceeds gds divided by the cascode's gain, as it does on the SKY130 PMOS with 1 V across it. Values under about 1e-7 /V are stored as zero.
 
-Below the peak of gm/ID on each VGS curve the drain current is set by junction and gate-induced leakage, and there gm can even turn negative. The table holds no ID/W, gm/ID, gds/ID, gdb/ID or gmb/gm at those points, and a lookup there stops with an error.
+At the bottom of each VGS curve the drain current is set by junction and gate-induced leakage, and there gm/ID falls and gm can even turn negative. The table holds no ID/W, gm/ID, gds/ID, gdb/ID or gmb/gm below the highest VGS under the gm/ID peak at which gm/ID has fallen to half the peak, and a lookup there stops with an error. The peak itself need not lie at the edge of weak inversion. On nfet_g5v0d10v5 gm/ID rises from 18.7 /V in weak inversion to 20.3 /V at VGS = 0.7 V (tt, 37 C, L = 1 um, VDS = 0.4 V, by a direct ngspice sweep), and the regulator's thick cascodes run below that peak, so the cut is made at half the peak rather than at the peak.
 
 ## Building the tables
 
-Run `make tables` to sweep every device of both kits. It runs one ngspice process per device and corner, each with one thread and in its own folder under `build/tables/`, with as many workers as the machine has cores, and it prints each run as it finishes. Each device also gets its mismatch runs (below). On this machine (8 cores) the `make tables` run that made the committed tables took 154 s and wrote 8.41 MB.
+Run `make tables` to sweep every device of both kits. It runs one ngspice process per device and corner, each with one thread and in its own folder under `build/tables/`, with as many workers as the machine has cores, and it prints each run as it finishes. Each device also gets its mismatch runs (below). On this machine (8 cores) the run that made the committed tables (`godwit tables --jobs 7`) took 171 s and wrote 8.75 MB.
 
 Run `make tables-check` to sweep one small slice of each kit again (the kit's first NMOS at tt and 37 C, one length, VSB = 0, three VDS points) and compare it with the committed table. The test suite runs the same check, so CI catches a table that no longer matches the kit or the sweep.
 
