@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check plots test signoff clean
+.PHONY: all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check plots test signoff clean
 
 all: netlist layout
 
@@ -53,6 +53,19 @@ tables:
 # Sweep one slice of each kit again and compare it with tables/
 tables-check:
 	$(PYTHON) -m godwit.cli tables --check
+
+# Measure the resistor strips and MIM unit at every corner and crossing into tables/sky130/passives.json
+passives:
+	$(PYTHON) -m godwit.passives
+
+# Size the regulator into its schematics, write the report into doc/sky130/sizing.md, then netlist and draw it
+size:
+	$(PYTHON) -m godwit.cli size --write --report doc/sky130/sizing.md
+	$(MAKE) netlist layout
+
+# Size the regulator again and fail unless its schematics hold those sizes
+size-check:
+	$(PYTHON) -m godwit.cli size --check
 
 # Hold the loop equations against ngspice on both kits and write the table into doc/agreement.md
 agreement: agreement-netlist

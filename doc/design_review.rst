@@ -21,12 +21,12 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - A pass device widened for the slow and cold case still carries 4 mA when halved, so the halved-device fault escapes.
      - serious
      - MP is sized at ss, 85 C, VIN = 1.5 V with VG at the floor of the output stack, plus 30%, and is never narrowed to catch a fault.
-     - In part. The sizing is in the first-cut notes (SKY130 first cut, pass device). The halved-device fault and the crossing study are later work.
+     - In part. ``godwit size`` sizes MP at ss_hot for 4 mA x 1.3 with VG at 0.35 V (2590 um, ``doc/sky130/sizing.md``). Its report puts the output branch's own floor at 0.446 V at ss_hot, above those 0.35 V (``godwit:sizing:f2_floor``), and shows that MP cannot carry 4 mA at the slow and cold crossing. The halved-device fault and the crossing study are later work.
    * - F3
      - Nothing computes the offset budget, and the sinks count several times over in the offset variance.
      - serious
      - Pelgrom coefficients in the device tables and an offset sum in the engine. Sinks long and in moderate inversion.
-     - In part. The dc bench runs 40 fixed-seed mismatch samples in sign-off. The tables and the engine are later work.
+     - The tables carry Pelgrom coefficients and ``godwit size`` widens the pair until its offset sum meets the budget. The model's VOUT sigma of 4.14 mV at tt agrees with the 4.13 mV of the 40 extracted samples in sign-off (``doc/sky130/sizing.md``).
    * - F4
      - Equation (9) of the paper taken as written predicts a DC gain 4 dB to 12 dB high, and the thick cascodes have a large body effect.
      - serious
@@ -61,22 +61,22 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - With Cc = 5 pF the loop gain at 1 kHz sits about 1 dB inside the PSRR limit.
      - minor
      - Cc at most 3 pF, and gm1 at least 2 pi x 1 kHz x Cc x 200 / beta.
-     - The psrr bench at ss_hot. The second cut splits the compensation into CCN (1.25 pF) and CCP (2.5 pF), 3.75 pF in all, over the 3 pF of the fix, and gm1 = 8.9 uS is under the 9.4 uS that 3.75 pF asks. The psrr_1k row is still met after extraction (``signoff run signoff/ldo_sky130.toml`` in ``.ci/run``) at -42.7 dB against -40 dB, with 2.7 dB to spare, the same as the first cut's 2.6 dB.
+     - The psrr bench at ss_hot and ``godwit size``, which puts as many units on CCN and CCP as F10 allows: 2.88 pF at tt, with gm1 at least 1.08 times the bound at every corner and crossing (``doc/sky130/sizing.md``). After extraction psrr_1k is -42.9 dB at ss_hot against -40 dB (``signoff run signoff/ldo_sky130.toml`` in ``.ci/run``). The hand-sized second cut had 3.75 pF and gave -42.7 dB, so at ss_hot the row is not set by the loop gain at 1 kHz alone.
    * - F11
      - At 0 A the second pole is low and the phase margin is near 25 degrees.
      - minor
      - A stretch row for the phase margin at 0 A.
-     - The loop bench at iload = 0. With the 2 uA minimum load and CCP on the PMOS cascode source of the second cut, the extracted margin (``signoff run signoff/ldo_sky130.toml`` in ``.ci/run``) is 46.8 degrees at tt and 49.5 at ss_hot but 44.1 at ff_cold, so the row is still missed there (``godwit:stretch:phase_margin_no_load``).
+     - The loop bench at iload = 0. With the compensation that F10 allows, the extracted margin is 35.5 degrees at tt, 37.7 at ss_hot and 33.0 at ff_cold (the same sign-off run), down from 44.1 to 49.5 for the second cut, so the row is missed (``godwit:stretch:phase_margin_no_load``). F10 holds the crossover at 200 kHz or more, and MP's pole at 0 A lies near it.
    * - F12
      - A constant-gm bias cell with cascode branches needs about 2.5 uA.
      - minor
      - Budget about 6 uA at tt with the divider, and check the row at fast and hot.
-     - The dc bench at every corner. The second cut adds 2.5 uA for the minimum load and the release booster, so Iq is 8.6 uA at tt and 9.4 uA at ff_cold after extraction (the same sign-off run), within the 10 uA row but over the budget of 6 uA. The fast and hot crossing is later work.
+     - The dc bench at every corner and the sizing report at the crossings. Iq is 8.66 uA at tt and 9.42 uA at ff_cold after extraction (the same sign-off run), within the 10 uA row, and 7.67 uA at the fast and hot crossing in the sizing report. The budget of about 6 uA at tt is missed by the 2.6 uA of the minimum load and the release booster (``godwit:sizing:f12_iq``).
    * - F13
      - The device tables in float32 exceed their size budget.
      - minor
      - At most 10 MB, ratios in float16.
-     - ``tables/`` holds every quantity in float16, packed with LZMA, 8.41 MB for the eleven devices (``make tables``, ``doc/tables.md``). The thick devices stop at 2.0 V to stay inside the budget (``godwit:tables:rated_range``).
+     - ``tables/`` holds every quantity in float16, packed with LZMA, 8.75 MB for the eleven devices (``make tables``, ``doc/tables.md``). The thick devices stop at 2.0 V to stay inside the budget (``godwit:tables:rated_range``).
 
 Cases found after the first cut
 -------------------------------

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from godwit import kits, soa, tables
+from godwit import kits, size, soa, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,7 +49,10 @@ def main(argv=None):
     for check, about in (("soa", "hold every thin-oxide device's terminal pairs against its rating"),
                          ("headroom", "report every signal-path device that leaves saturation")):
         soa.add_arguments(commands.add_parser(check, help=about))
+    size.add_arguments(commands.add_parser("size", help="size the SKY130 regulator from its budget and the tables"))
     arguments = parser.parse_args(argv)
+    if arguments.command == "size":
+        return size.run(arguments, shlex.join(["godwit", *argv]))
     if arguments.command in ("soa", "headroom"):
         return soa.run(arguments.command, arguments)
     arguments.given = argv[1:]

@@ -103,7 +103,7 @@ def test_netlist_without_a_subcircuit_it_uses_fails(netlist, tmp_path):
 
 def test_device_without_a_size_fails(netlist, tmp_path):
     path = tmp_path / "nosize.spice"
-    path.write_text(re.sub(r"(?m)^(XM1A .*?) W=50 ", r"\1 ", netlist.read_text()))
+    path.write_text(re.sub(r"(?m)^(XM1A .*?) W=\S+ ", r"\1 ", netlist.read_text()))
     with pytest.raises(NetlistError, match="XM1A.*W"):
         parse(path)
 

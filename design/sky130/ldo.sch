@@ -10,7 +10,7 @@ C {iopin.sym} -500 -480 0 0 {name=p2 lab=VOUT}
 C {iopin.sym} -500 -460 0 0 {name=p3 lab=VSENSE}
 C {iopin.sym} -500 -440 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -500 -420 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=3000 nf=300 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=2580 nf=258 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 N 20 -430 20 -450 {lab=VIN}
 C {lab_pin.sym} 20 -450 0 1 {name=l6 sig_type=std_logic lab=VIN}
 N 20 -370 20 -350 {lab=VREG}
@@ -19,7 +19,7 @@ N -20 -400 -60 -400 {lab=VIN}
 C {lab_pin.sym} -60 -400 0 0 {name=l8 sig_type=std_logic lab=VIN}
 N 20 -400 60 -400 {lab=VSS}
 C {lab_pin.sym} 60 -400 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=2400 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=2590 nf=259 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 -230 20 -250 {lab=VREG}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 sig_type=std_logic lab=VREG}
 N 20 -170 20 -150 {lab=VOUT}
@@ -28,28 +28,28 @@ N -20 -200 -60 -200 {lab=VG}
 C {lab_pin.sym} -60 -200 0 0 {name=l12 sig_type=std_logic lab=VG}
 N 20 -200 60 -200 {lab=VREG}
 C {lab_pin.sym} 60 -200 0 1 {name=l13 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -350 0 0 {name=R1A L=294 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -350 0 0 {name=R1A L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 300 -380 300 -400 {lab=VSENSE}
 C {lab_pin.sym} 300 -400 0 1 {name=l14 sig_type=std_logic lab=VSENSE}
 N 300 -320 300 -300 {lab=VFB}
 C {lab_pin.sym} 300 -300 0 1 {name=l15 sig_type=std_logic lab=VFB}
 N 280 -350 240 -350 {lab=VSS}
 C {lab_pin.sym} 240 -350 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -350 0 0 {name=R1B L=294 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -350 0 0 {name=R1B L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 450 -380 450 -400 {lab=VSENSE}
 C {lab_pin.sym} 450 -400 0 1 {name=l17 sig_type=std_logic lab=VSENSE}
 N 450 -320 450 -300 {lab=VFB}
 C {lab_pin.sym} 450 -300 0 1 {name=l18 sig_type=std_logic lab=VFB}
 N 430 -350 390 -350 {lab=VSS}
 C {lab_pin.sym} 390 -350 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -150 0 0 {name=R2A L=294 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -150 0 0 {name=R2A L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 300 -180 300 -200 {lab=VFB}
 C {lab_pin.sym} 300 -200 0 1 {name=l20 sig_type=std_logic lab=VFB}
 N 300 -120 300 -100 {lab=VSS}
 C {lab_pin.sym} 300 -100 0 1 {name=l21 sig_type=std_logic lab=VSS}
 N 280 -150 240 -150 {lab=VSS}
 C {lab_pin.sym} 240 -150 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -150 0 0 {name=R2B L=294 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -150 0 0 {name=R2B L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 450 -180 450 -200 {lab=VFB}
 C {lab_pin.sym} 450 -200 0 1 {name=l23 sig_type=std_logic lab=VFB}
 N 450 -120 450 -100 {lab=VSS}
@@ -99,12 +99,12 @@ N 640 140 600 140 {lab=NRDY}
 C {lab_pin.sym} 600 140 0 0 {name=l49 sig_type=std_logic lab=NRDY}
 N 640 160 600 160 {lab=VG}
 C {lab_pin.sym} 600 160 0 0 {name=l50 sig_type=std_logic lab=VG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=4 spiceprefix=X}
 N 700 -380 700 -400 {lab=FB}
 C {lab_pin.sym} 700 -400 0 1 {name=l201 sig_type=std_logic lab=FB}
 N 700 -320 700 -300 {lab=VOUT}
 C {lab_pin.sym} 700 -300 0 1 {name=l202 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=8 spiceprefix=X}
 N 850 -380 850 -400 {lab=PB}
 C {lab_pin.sym} 850 -400 0 1 {name=l203 sig_type=std_logic lab=PB}
 N 850 -320 850 -300 {lab=VOUT}

@@ -75,12 +75,12 @@ set gap 1.6
 set y [plan::row [list $power $booster] 0 0 $gap]
 
 set ring_bottom [expr {$y + 1.4}]
-set y [plan::row [pick {xamp/XM2A xamp/XM3A xamp/XM3B xamp/XM2B}] 0 [expr {$ring_bottom + 1.4}] $gap]
+set y [plan::row [pick {xamp/XM2A xamp/XM3A xamp/XM3B xamp/XM2B xboost/XML}] 0 [expr {$ring_bottom + 1.4}] $gap]
 set y [plan::row [concat [pick {xamp/XM4A xamp/XM5A}] [list $pair] [pick {xamp/XM5B xamp/XM4B}]] \
     0 [expr {$y + 1.6}] $gap]
 set ring_top [expr {$y + 1.0}]
 set y [plan::row [pick {xbias/XMB2 xbias/XMB1 xbias/XMB7 xbias/XMS2 xbias/XMS1 xbias/XMB6 xhold/XMI2 xboost/XMX
-    xboost/XMY xboost/XML}] \
+    xboost/XMY}] \
     0 [expr {$ring_top + 1.4}] $gap]
 set rest [pick {xamp/XMT xbias/XMB3 xbias/XMB4 xbias/XMB5 xbias/XMB8 xbias/XMS3 xhold/XMI1 xhold/XMH xboost/XMI
     xboost/XMU xboost/XMZ xboost/XMW}]

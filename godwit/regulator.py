@@ -1,0 +1,409 @@
+"""Regulator model from the device tables."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from godwit import netlist
+from godwit.loop import EngineError, Transistor
+
+BOLTZMANN_Q = 8.617333e-5
+
+# Devices of the second cut by role, as their schematics name them
+TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MB1",
+               "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MI", "MX",
+               "MY", "MU", "MZ", "MW", "ML")
+RESISTORS = ("R1A", "R1B", "R2A", "R2B", "RB", "RN", "RP")
+CAPACITORS = ("CCN", "CCP", "CR")
+
+# Devices of the signal path, whose saturation margin the report prints
+SIGNAL_PATH = ("MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MP")
+
+# Mirror copies and the unit that sets their gate
+COPIES = {"MT": "MB3", "MB4": "MB3", "MB5": "MB3", "MI": "MB3", "M2A": "MB1", "M2B": "MB1", "MB7": "MB1",
+          "MS2": "MB1", "ML": "MB1", "MY": "MX"}
+
+
+@dataclass(frozen=True)
+class Design:
+    """Sizes of every part: transistors as Transistor, resistors as (device, W, L), MIM arrays as units."""
+    transistors: dict
+    resistors: dict
+    capacitors: dict
+
+    def __post_init__(self):
+        for names, found, kind in ((TRANSISTORS, self.transistors, "transistor"),
+                                   (RESISTORS, self.resistors, "resistor"),
+                                   (CAPACITORS, self.capacitors, "capacitor")):
+            missing = [name for name in names if name not in found]
+            if missing:
+                raise EngineError(f"the design has no {kind} {', '.join(missing)}")
+
+    def device(self, name):
+        return self.transistors[name]
+
+    def ratio(self, copy):
+        """Current of a mirror copy over that of its unit, from the widths at one length."""
+        unit = COPIES[copy]
+        one, other = self.transistors[unit], self.transistors[copy]
+        if one.device != other.device or one.length != other.length:
+            raise EngineError(f"{copy} copies {unit} but is not the same device at the same length")
+        return other.width / one.width
+
+
+@dataclass(frozen=True)
+class Condition:
+    """A corner or crossing: process, temperature, VIN and the name of its passive values."""
+    name: str
+    process: str
+    temp: float
+    vin: float
+
+
+def vdsat(point, temp):
+    """Saturation voltage from the inversion coefficient, 4 UT in weak inversion and VOV / n in strong.
+
+    The coefficient comes from gm/ID with the slope factor n = 1 + gmb/gm (Enz and Vittoz's interpolation).
+    """
+    thermal = BOLTZMANN_Q * (temp + 273.15)
+    slope = 1 + point.gmb / point.gm
+    ratio = max(2 * point.current / (slope * thermal * point.gm) - 1, 1.0)
+    coefficient = (ratio ** 2 - 1) / 4
+    return thermal * (2 * math.sqrt(coefficient + 0.25) + 3)
+
+
+def _parallel(*values):
+    return 1 / sum(1 / value for value in values)
+
+
+def _bisect(function, low, high, what, tolerance, steps=60):
+    """Root of an increasing function between low and high, in log steps where low is positive."""
+    if function(low) > 0 or function(high) < 0:
+        raise EngineError(f"{what} has no solution between {low:g} and {high:g}")
+    for _ in range(steps):
+        if high - low < tolerance:
+            break
+        middle = math.sqrt(low * high) if low > 0 and high / low > 4 else 0.5 * (low + high)
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return 0.5 * (low + high)
+
+
+class Model:
+    """Operating point, loop gain and offset of the regulator at one condition."""
+
+    def __init__(self, design, passives, condition, vref=0.5, cl=50e-12):
+        self.design, self.passives, self.condition = design, passives, condition
+        self.vref, self.cl = vref, cl
+
+    # Passives at the condition
+    def ohms(self, name):
+        _, _, length = self.design.resistors[name]
+        return self.passives.resistance(self.condition.name, length)
+
+    def farads(self, name):
+        return self.passives.capacitance(self.condition.name, self.design.capacitors[name])
+
+    def divider(self):
+        upper = _parallel(self.ohms("R1A"), self.ohms("R1B"))
+        lower = _parallel(self.ohms("R2A"), self.ohms("R2B"))
+        return upper, lower
+
+    def point(self, name, current, vds, vsb=0.0):
+        device = self.design.device(name)
+        return device.point(self.condition.process, self.condition.temp, current, max(vds, 0.025), vsb)
+
+    # Bias cell
+    def unit_current(self, vreg):
+        """I0 of the beta multiplier: VGS(MB1) = VGS(MB2) + I0 RB at one current through both."""
+        rb = self.ohms("RB")
+
+        def error(current):
+            vbn = self.point("MB1", current, 0.5).vgs
+            vbn = self.point("MB1", current, vbn).vgs
+            vbp = vreg - self.point("MB3", current, 0.5).vgs
+            drop = current * rb
+            two = self.point("MB2", current, vbp - drop, drop)
+            return vbn - two.vgs - drop
+
+        return _bisect(lambda current: -error(current), 2e-8, 2e-6, "the bias cell's current", 1e-11)
+
+    def limiter(self, total):
+        """VREG behind M00 at a current, with gate and drain on VIN and the body on VSS."""
+        vin = self.condition.vin
+        device = self.design.device("M00")
+
+        # The body sits on VSS, and above VIN = 1.8 V its VSB is read at the table's 1.8 V
+        def error(vreg):
+            drop = vin - vreg
+            body = min(vreg, 1.8)
+            return device.current(self.condition.process, self.condition.temp, drop, drop, body) - total
+
+        low = vin - 1.0
+        floor = vin - 0.025
+        if error(floor) >= 0:
+            return floor
+        return _bisect(lambda vreg: -error(vreg), low, floor, "the limiter drop", 1e-4)
+
+    def copy(self, name, unit_point, vds):
+        """Drain current of a mirror copy at its own VDS, with the gate of its unit."""
+        if COPIES[name] != unit_point.name:
+            raise EngineError(f"{name} copies {COPIES[name]}, not {unit_point.name}")
+        # Refuse a copy at another length or of another device
+        self.design.ratio(name)
+        device = self.design.device(name)
+
+        # A drain on VREG above the table's VDS range is read at its top, where the copy is long saturated
+        vds = min(max(vds, 0.025), float(device.table().vds[-1]))
+        return device.current(self.condition.process, self.condition.temp, unit_point.vgs, vds, 0.0)
+
+    def operating_point(self, iload):
+        vin, vref = self.condition.vin, self.vref
+        upper, lower = self.divider()
+        vout = vref * (upper + lower) / lower
+        design = self.design
+        rn, rp, rb = self.ohms("RN"), self.ohms("RP"), self.ohms("RB")
+        vreg, fold, top, common, diode, bx, bz = vin - 0.05, 0.25, vin - 0.35, vref + 0.5, vin - 0.75, 0.55, vin
+        points = {}
+        for _ in range(4):
+            # Bias cell and its mirror copies at their own VDS
+            unit = self.unit_current(vreg)
+            points["MB1"] = self.point("MB1", unit, 0.5)
+            vbn = points["MB1"].vgs
+            points["MB1"] = self.point("MB1", unit, vbn)
+            points["MB3"] = self.point("MB3", unit, 0.5)
+            vbp = vreg - points["MB3"].vgs
+            points["MB3"] = self.point("MB3", unit, vreg - vbp)
+            nn = unit * rn
+            points["MB6"] = self.point("MB6", unit, 0.5, nn)
+            vbnc = nn + points["MB6"].vgs
+            points["MB6"] = self.point("MB6", unit, vbnc - nn, nn)
+            points["MB8"] = self.point("MB8", unit, 0.5, unit * rp)
+            vbpc = vreg - unit * rp - points["MB8"].vgs
+            points["MB8"] = self.point("MB8", unit, points["MB8"].vgs, unit * rp)
+            points["MB2"] = self.point("MB2", unit, vbp - unit * rb, unit * rb)
+            tail = self.copy("MT", points["MB3"], vreg - common)
+            sink = self.copy("M2B", points["MB1"], fold)
+            branch = sink - tail / 2
+            if not branch > 0:
+                raise EngineError(f"the sinks carry {sink:g} A, less than half the tail current")
+            boost = self.copy("MI", points["MB3"], vreg - bx)
+            points["MX"] = self.point("MX", boost, bx)
+            bx = points["MX"].vgs
+            mirrored = self.copy("MY", points["MX"], bz)
+            minimum = self.copy("ML", points["MB1"], vout)
+            bias = (unit + self.copy("MB4", points["MB3"], vreg - vbn) + self.copy("MB5", points["MB3"], vreg - vbnc)
+                    + self.copy("MB7", points["MB1"], vbpc))
+            divider = vout / (upper + lower)
+            pass_current = iload + divider + minimum
+            start = design.device("MS3").current(self.condition.process, self.condition.temp, vreg, vreg, 0.0)
+            currents = {"bias": bias, "start-up pull-up": start, "amplifier": tail + 2 * branch,
+                        "booster": boost + mirrored, "minimum load": minimum, "divider": divider}
+            iq = sum(currents.values())
+            vreg = self.limiter(iq + iload)
+            bz = vreg
+
+            # Amplifier and pass device
+            for _ in range(6):
+                points["MP"] = self.point("MP", pass_current, vreg - vout)
+                vg = vreg - points["MP"].vgs
+                points["M3B"] = self.point("M3B", branch, vg - fold, fold)
+                points["M3A"] = self.point("M3A", branch, diode - fold, fold)
+                fold = vbnc - points["M3B"].vgs
+                points["M5B"] = self.point("M5B", branch, top - vg, vreg - top)
+                points["M5A"] = self.point("M5A", branch, top - diode, vreg - top)
+                top = vbpc + points["M5B"].vgs
+                points["M4A"] = self.point("M4A", branch, vreg - top)
+                points["M4B"] = points["M4A"]
+                diode = vreg - points["M4A"].vgs
+                points["M1A"] = self.point("M1A", tail / 2, common - fold)
+                points["M1B"] = points["M1A"]
+                common = vref + points["M1A"].vgs
+                points["M2A"] = self.point("M2A", sink, fold)
+                points["M2B"] = points["M2A"]
+                points["MT"] = self.point("MT", tail, vreg - common)
+        points["ML"] = self.point("ML", minimum, vout)
+        nodes = {"VIN": vin, "VREG": vreg, "VOUT": vout, "VG": vg, "FA": fold, "FB": fold, "PA": top, "PB": top,
+                 "DA": diode, "VCS": common, "VBN": vbn, "VBP": vbp, "VBNC": vbnc, "VBPC": vbpc,
+                 "BX": bx}
+        return {"points": points, "nodes": nodes, "currents": currents, "iq": iq, "unit": unit, "tail": tail,
+                "sink": sink, "branch": branch, "iload": iload, "beta": lower / (upper + lower),
+                "divider": upper + lower}
+
+    # Small-signal loop
+    def network(self, op):
+        """Branches of the loop broken at VSENSE: conductances, capacitors and transconductances by node."""
+        points, nodes = op["points"], op["nodes"]
+        upper, lower = self.divider()
+        branches = []
+
+        def mos(name, drain, gate, source, body):
+            point = points[name]
+            branches.append(("vccs", drain, source, gate, source, point.gm))
+            branches.append(("vccs", drain, source, body, source, point.gmb))
+            branches.append(("g", drain, source, point.gds))
+            branches.append(("g", drain, body, point.gdb))
+            branches.append(("c", gate, drain, point.cgd))
+            branches.append(("c", gate, source, max(point.cgg - point.cgd, 0.0)))
+
+        # The mirror diode DA and the cascoded mirror M4A/M5A, M4B/M5B into VG
+        mos("MT", "VCS", "0", "0", "0")
+        mos("M1A", "FA", "VFB", "VCS", "VCS")
+        mos("M1B", "FB", "0", "VCS", "VCS")
+        mos("M2A", "FA", "0", "0", "0")
+        mos("M2B", "FB", "0", "0", "0")
+        mos("M3A", "DA", "0", "FA", "0")
+        mos("M3B", "VG", "0", "FB", "0")
+        mos("M4A", "PA", "DA", "0", "0")
+        mos("M4B", "PB", "DA", "0", "0")
+        mos("M5A", "DA", "0", "PA", "0")
+        mos("M5B", "VG", "0", "PB", "0")
+        mos("MP", "VOUT", "VG", "0", "0")
+        mos("ML", "VOUT", "0", "0", "0")
+        mos("MX", "BX", "BX", "0", "0")
+
+        # Divider at the break, compensation, booster coupling and load
+        branches.append(("g", "VSENSE", "VFB", 1 / upper))
+        branches.append(("g", "VFB", "0", 1 / lower))
+        branches.append(("g", "VOUT", "0", 1 / (upper + lower)))
+        branches.append(("c", "FB", "VOUT", self.farads("CCN")))
+        branches.append(("c", "PB", "VOUT", self.farads("CCP")))
+        branches.append(("c", "BX", "VOUT", self.farads("CR")))
+        branches.append(("c", "VOUT", "0", self.cl))
+        return branches
+
+    def matrices(self, op):
+        """Conductance and capacitance matrices of the broken loop, their drives from VSENSE, and the nodes."""
+        branches = self.network(op)
+        names = sorted({node for branch in branches for node in branch[1:-1]} - {"0", "VSENSE"})
+        index = {name: number for number, name in enumerate(names)}
+        size = len(names)
+        conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+        drive_g, drive_c = np.zeros(size), np.zeros(size)
+
+        def stamp(matrix, drive, start, end, control_plus, control_minus, value):
+            # A current of value x (v(control_plus) - v(control_minus)) leaves start and enters end
+            for node, sign in ((start, 1.0), (end, -1.0)):
+                if node not in index:
+                    continue
+                for control, polarity in ((control_plus, 1.0), (control_minus, -1.0)):
+                    if control == "VSENSE":
+                        drive[index[node]] -= sign * polarity * value
+                    elif control in index:
+                        matrix[index[node], index[control]] += sign * polarity * value
+
+        for branch in branches:
+            kind = branch[0]
+            if kind == "vccs":
+                _, drain, source, plus, minus, value = branch
+                stamp(conductance, drive_g, drain, source, plus, minus, value)
+            else:
+                _, one, two, value = branch
+                target, drive = (conductance, drive_g) if kind == "g" else (capacitance, drive_c)
+                stamp(target, drive, one, two, one, two, value)
+        return conductance, capacitance, drive_g, drive_c, index
+
+    def loop_gain(self, op, frequencies):
+        """Return ratio at VSENSE over frequency, positive at DC."""
+        conductance, capacitance, drive_g, drive_c, index = self.matrices(op)
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+        matrix = conductance[None, :, :] + s[:, None, None] * capacitance[None, :, :]
+        drive = drive_g[None, :] + s[:, None] * drive_c[None, :]
+        solved = np.linalg.solve(matrix, drive[:, :, None])[:, :, 0]
+        return -solved[:, index["VOUT"]]
+
+    def crossover(self, op):
+        """Unity-gain frequency in Hz and phase margin in degrees of the loop."""
+        frequencies = np.logspace(-2, 10, 961)
+        gains = self.loop_gain(op, frequencies)
+        magnitude = np.log(np.abs(gains))
+        if not magnitude[0] > 0:
+            raise EngineError(f"{self.condition.name}: the loop gain {math.exp(magnitude[0]):.3g} never reaches 1")
+        below = np.nonzero(magnitude < 0)[0]
+        if not len(below):
+            raise EngineError(f"{self.condition.name}: the loop gain stays above 1 at every frequency")
+        upper = int(below[0])
+        phases = np.unwrap(np.angle(gains[:upper + 1]))
+
+        # Interpolate in log frequency between the grid points either side of unity gain
+        share = magnitude[upper - 1] / (magnitude[upper - 1] - magnitude[upper])
+        logs = np.log(frequencies[upper - 1:upper + 1])
+        crossover = math.exp(logs[0] + share * (logs[1] - logs[0]))
+        phase = phases[upper - 1] + share * (phases[upper] - phases[upper - 1])
+        return crossover, 180 + math.degrees(phase)
+
+    # Offset
+    def offset(self, op):
+        """One sigma of the input-referred offset and of VOUT from mismatch, in V (finding F3)."""
+        points = op["points"]
+        gm1 = points["M1A"].gm
+
+        def sigma(name):
+            device = self.design.device(name)
+            return device.table().pelgrom["avt_mv_um"] * 1e-3 / math.sqrt(device.width * device.length)
+
+        shares = {"pair": sigma("M1A"), "sinks": points["M2A"].gm / gm1 * sigma("M2A"),
+                  "mirror": points["M4A"].gm / gm1 * sigma("M4A")}
+        inputs = math.sqrt(sum(value ** 2 for value in shares.values()))
+
+        # Each of R1 and R2 is two strings in parallel
+        upper = [self.passives.mismatch(*self.design.resistors[name][1:]) for name in ("R1A", "R1B")]
+        lower = [self.passives.mismatch(*self.design.resistors[name][1:]) for name in ("R2A", "R2B")]
+        relative = math.sqrt(sum(value ** 2 for value in upper) / 4 + sum(value ** 2 for value in lower) / 4)
+        vout = self.vref / op["beta"]
+        divider = vout * (1 - op["beta"]) * relative
+        total = math.sqrt((inputs / op["beta"]) ** 2 + divider ** 2)
+        return {"input": inputs, "divider": divider, "vout": total,
+                "shares": {name: value for name, value in shares.items()}}
+
+    # Pass device at the floor of the output branch (finding F2)
+    def pass_capacity(self, op, floor):
+        """The output branch's own floor, VFB + VDSAT(M3B), and the current MP carries with VG at a floor."""
+        points, nodes = op["points"], op["nodes"]
+        device = self.design.device("MP")
+        current = device.current(self.condition.process, self.condition.temp, nodes["VREG"] - floor,
+                                 nodes["VREG"] - nodes["VOUT"], 0.0)
+        return {"floor": nodes["FB"] + vdsat(points["M3B"], self.condition.temp), "current": current}
+
+
+def figures(model, loads, floor):
+    """Every figure the sizing reports at one condition, by name."""
+    result = {"loads": {}}
+    for load in loads:
+        op = model.operating_point(load)
+        ugf, margin = model.crossover(op)
+        gains = model.loop_gain(op, [1e-2, 1e3])
+        result["loads"][load] = {"op": op, "ugf_hz": ugf, "pm_deg": margin,
+                                 "gain_db": 20 * math.log10(abs(gains[0])), "gain_1k_db": 20 * math.log10(abs(gains[1]))}
+    first, last = result["loads"][loads[0]]["op"], result["loads"][loads[-1]]["op"]
+    result["iq_ua"] = first["iq"] * 1e6
+    result["currents"] = first["currents"]
+    result["offset"] = model.offset(first)
+    result["pass"] = model.pass_capacity(last, floor)
+    result["drop_mv"] = (last["nodes"]["VIN"] - last["nodes"]["VREG"]) * 1e3
+    return result
+
+
+def saturation(op, temp, names=SIGNAL_PATH):
+    """VDS above VDSAT for each named device, in V."""
+    return {name: op["points"][name].vds - vdsat(op["points"][name], temp) for name in names}
+
+
+
+def read_design(path, kit="sky130"):
+    """The sizes of a regulator netlist that xschem wrote."""
+    cells = netlist.parse(path)
+    transistors, resistors, capacitors = {}, {}, {}
+    for name, device in netlist.flatten(cells, "ldo"):
+        short = name.rsplit(".", 1)[-1][1:]
+        if "fet" in device.model:
+            width, length = netlist.size_um(device)
+            transistors[short] = Transistor(short, kit, device.model, width, length, netlist.fingers(device))
+        elif device.model.startswith("res_"):
+            width = float(device.model.rsplit("_", 1)[-1].replace("p", "."))
+            resistors[short] = (device.model, width, float(device.params["L"]))
+        elif device.model.startswith("cap_mim"):
+            capacitors[short] = int(device.params.get("MF", "1"))
+        else:
+            raise EngineError(f"{path}: {name} ({device.model}) has no role in the regulator model")
+    return Design(transistors, resistors, capacitors)

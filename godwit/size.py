@@ -1,0 +1,590 @@
+"""Sizing of the SKY130 regulator."""
+
+import math
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from godwit import kits, lookup, passives, regulator, schematic
+from godwit.loop import EngineError, Transistor
+
+ROOT = Path(__file__).resolve().parents[1]
+BUDGET = ROOT / "design" / "sky130" / "budget.toml"
+KIT = "sky130"
+NOMINAL = ("tt", 37.0)
+GRID = 0.005
+STEP = 0.05
+
+# Smallest drawable width and length of each device, in um
+SMALLEST = {"nfet_01v8": (0.42, 0.15), "pfet_01v8": (0.42, 0.15), "nfet_01v8_lvt": (0.42, 0.15),
+            "pfet_01v8_lvt": (0.42, 0.35), "nfet_g5v0d10v5": (0.42, 0.5), "pfet_g5v0d10v5": (0.42, 0.5),
+            "nfet_03v3_nvt": (0.42, 0.5)}
+SMALLEST_STRIP = 0.5
+ROLES = ("sink", "source", "pair", "mirror", "ncascode", "pcascode")
+
+
+class SizingError(Exception):
+    """A budget that is missing or garbled, or a size that the kit cannot draw."""
+
+
+@dataclass(frozen=True)
+class Sized:
+    """The sized design and the rule behind each part."""
+    design: regulator.Design
+    rules: dict
+
+
+def load_budget(path=BUDGET):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no sizing budget")
+    try:
+        with open(path, "rb") as handle:
+            budget = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}")
+    needed = {"bias": ("unit_ua", "multiplier", "tail", "sink", "booster", "booster_pull_up", "minimum_load"),
+              "headroom": ("sink", "mirror"), "offset": ("vout_sigma", "widest_pair"),
+              "pass": ("device", "length", "finger", "corner", "margin", "floor", "weight"),
+              "limiter": ("device", "length", "finger", "drop", "widening"), "divider": ("ohms", "strings"),
+              "compensation": ("limit_pf", "ccp_share", "margin_deg", "largest_units")}
+    for section, keys in needed.items():
+        for key in keys:
+            if key not in budget.get(section, {}):
+                raise SizingError(f"{path}: [{section}] has no {key}")
+    for role in ROLES:
+        for key in ("device", "length", "gm_id"):
+            if key not in budget.get("role", {}).get(role, {}):
+                raise SizingError(f"{path}: [role.{role}] has no {key}")
+    for key in ("vref", "vout", "load_pf", "iload_ma", "loads", "fixed"):
+        if key not in budget:
+            raise SizingError(f"{path}: no {key}")
+    return budget
+
+
+def conditions(budget_path=BUDGET):
+    """Every locked corner and crossing as a Condition, in the order of the lock and then the budget."""
+    return [regulator.Condition(name, corner["process"], float(corner["temp"]), float(corner["vdd"]))
+            for name, corner in passives.conditions(budget_path).items()]
+
+
+def _table(device):
+    return lookup.load(KIT, device)
+
+
+def _nominal(device, length, vds, vsb=0.0, **given):
+    try:
+        return _table(device).at(*NOMINAL, length, vds, vsb, **given)
+    except lookup.TableError as error:
+        raise SizingError(f"{device} at L = {length:g} um: {error}")
+
+
+def _width(current, device, length, gm_id, vds):
+    """Width that runs a current at a gm/ID, with VDS the device's own VGS where vds is None."""
+    found = _nominal(device, length, vds or 0.5, gm_id=gm_id)
+    if vds is None:
+        found = _nominal(device, length, found["vgs"], gm_id=gm_id)
+    return current / found["id_w"], found
+
+
+def _fingers(width, widest=7.0, even=False):
+    """Finger count that keeps each finger at most widest, and the width rounded up to whole steps per finger."""
+    count = max(1, math.ceil(width / widest - 1e-9))
+    if even:
+        count += count % 2
+    finger = math.ceil(width / count / STEP - 1e-9) * STEP
+    return round(finger * count, 3), count
+
+
+def _transistor(name, device, width, length, fingers=None, widest=7.0, even=False):
+    if fingers is None:
+        width, fingers = _fingers(width, widest, even)
+    return Transistor(name, KIT, device, round(width, 3), round(length, 3), fingers)
+
+
+def _copy(name, unit, units):
+    """A mirror copy of a unit device at the same length and finger width."""
+    width = unit.width * units
+    fingers = max(1, round(unit.fingers * units))
+    return Transistor(name, KIT, unit.device, round(width, 3), unit.length, fingers)
+
+
+def check_drawable(design):
+    """Refuse a size below the kit's smallest or off its 5 nm grid."""
+    problems = []
+
+    def on_grid(value):
+        return abs(value / GRID - round(value / GRID)) < 1e-6
+
+    for name, device in design.transistors.items():
+        if device.device not in SMALLEST:
+            problems.append(f"{name}: no drawing rules for {device.device}")
+            continue
+        narrowest, shortest = SMALLEST[device.device]
+        finger = device.width / device.fingers
+        if finger < narrowest - 1e-9:
+            problems.append(f"{name}: fingers of {finger:g} um are narrower than {narrowest:g} um")
+        if device.length < shortest - 1e-9:
+            problems.append(f"{name}: L = {device.length:g} um is shorter than {shortest:g} um")
+        if not on_grid(finger) or not on_grid(device.length):
+            problems.append(f"{name}: W/nf = {finger:g} um or L = {device.length:g} um is off the {GRID:g} um grid")
+    for name, (model, width, length) in design.resistors.items():
+        if length < SMALLEST_STRIP or not on_grid(length):
+            problems.append(f"{name}: a {model} strip of {length:g} um is too short or off the grid")
+    for name, units in design.capacitors.items():
+        if not isinstance(units, int) or units < 1:
+            problems.append(f"{name}: {units} MIM units is not a whole count of at least one")
+    if problems:
+        raise SizingError("the kit cannot draw " + "; ".join(problems))
+
+
+def _strip(table, ohms):
+    try:
+        length = table.length("tt", ohms)
+    except passives.PassiveError as error:
+        raise SizingError(f"a strip of {ohms / 1e3:.0f} kOhm: {error}")
+    return round(math.ceil(length / STEP - 1e-9) * STEP, 3)
+
+
+def size(budget, table, log=print):
+    """Size every part from the budget and the tables."""
+    bias, roles = budget["bias"], budget["role"]
+    unit = bias["unit_ua"] * 1e-6
+    branch = unit * (bias["sink"] - bias["tail"] / 2)
+    parts, rules = {}, {}
+
+    # Units of the bias mirrors
+    role = roles["sink"]
+    width, found = _width(unit, role["device"], role["length"], role["gm_id"], None)
+    parts["MB1"] = _transistor("MB1", role["device"], width, role["length"])
+    rules["MB1"] = f"I0 = {bias['unit_ua']:g} uA at gm/ID = {role['gm_id']:g} /V, diode at VGS = {found['vgs']:.3f} V"
+    log(f"size: sink unit MB1 {parts['MB1'].width:g} / {parts['MB1'].length:g} um")
+    role = roles["source"]
+    width, found = _width(unit, role["device"], role["length"], role["gm_id"], None)
+    parts["MB3"] = _transistor("MB3", role["device"], width, role["length"])
+    rules["MB3"] = f"I0 at gm/ID = {role['gm_id']:g} /V, diode at VSG = {found['vgs']:.3f} V"
+    log(f"size: source unit MB3 {parts['MB3'].width:g} / {parts['MB3'].length:g} um")
+
+    # Copies of the units
+    for name, base, units, about in (
+            ("M2A", "MB1", bias["sink"], "sink"), ("M2B", "MB1", bias["sink"], "sink"),
+            ("MB2", "MB1", bias["multiplier"], "K of the beta multiplier"), ("MB7", "MB1", 1, "VBPC branch"),
+            ("MS2", "MB1", 1, "ready pull-down"), ("ML", "MB1", bias["minimum_load"], "minimum load"),
+            ("MT", "MB3", bias["tail"], "tail"), ("MB4", "MB3", 1, "VBN branch"), ("MB5", "MB3", 1, "VBNC branch"),
+            ("MI", "MB3", bias["booster"], "booster bias"), ("MU", "MB3", bias["booster_pull_up"],
+                                                             "booster pull-up")):
+        parts[name] = _copy(name, parts[base], units)
+        rules[name] = f"{units:g} x {base}, {about}"
+
+    # Pair, mirror and cascodes at their branch currents
+    role = roles["mirror"]
+    width, found = _width(branch, role["device"], role["length"], role["gm_id"], 0.3)
+    for name in ("M4A", "M4B"):
+        parts[name] = _transistor(name, role["device"], width, role["length"])
+        rules[name] = f"{branch * 1e6:g} uA at gm/ID = {role['gm_id']:g} /V, VSG = {found['vgs']:.3f} V"
+    for kind, pair, half in (("ncascode", ("M3A", "M3B"), "MB6"), ("pcascode", ("M5A", "M5B"), "MB8")):
+        role = roles[kind]
+        width, found = _width(branch, role["device"], role["length"], role["gm_id"], 0.5)
+        for name in pair:
+            parts[name] = _transistor(name, role["device"], width, role["length"])
+            rules[name] = f"{branch * 1e6:g} uA at gm/ID = {role['gm_id']:g} /V, VGS = {found['vgs']:.3f} V"
+        parts[half] = _copy(half, parts[pair[0]], unit / branch)
+        rules[half] = f"{unit / branch:g} x {pair[0]}, the same current density at I0"
+    parts.update({name: _transistor(name, spec["device"], spec["width"], spec["length"], spec["fingers"])
+                  for name, spec in budget["fixed"].items() if "device" in spec})
+    rules.update({name: "carried from the load-release and start-up studies" for name in budget["fixed"]})
+
+    # Bias resistors
+    resistors, capacitors = {}, {}
+    model = passives.RESISTOR
+    strip = float(model.rsplit("_", 1)[-1].replace("p", "."))
+    vbn = _nominal(parts["MB1"].device, parts["MB1"].length, 0.5, id_w=unit / parts["MB1"].width)["vgs"]
+    drop = 0.05
+    for _ in range(20):
+        two = _nominal(parts["MB2"].device, parts["MB2"].length, 0.5, drop, id_w=unit / parts["MB2"].width)
+        drop = vbn - two["vgs"]
+    resistors["RB"] = (model, strip, _strip(table, drop / unit))
+    rules["RB"] = f"{drop * 1e3:.1f} mV between VGS(MB1) and VGS(MB2) at I0, {drop / unit / 1e3:.0f} kOhm"
+    sink = _nominal(parts["M2A"].device, parts["M2A"].length, 0.3, id_w=unit * bias["sink"] / parts["M2A"].width)
+    fold = 2 / sink["gm_id"] + budget["headroom"]["sink"]
+    resistors["RN"] = (model, strip, _strip(table, fold / unit))
+    rules["RN"] = f"folding nodes at 2/(gm/ID) of the sinks plus {budget['headroom']['sink']:g} V, {fold:.3f} V"
+    mirror = _nominal(parts["M4A"].device, parts["M4A"].length, 0.3, id_w=branch / parts["M4A"].width)
+    top = 2 / mirror["gm_id"] + budget["headroom"]["mirror"]
+    resistors["RP"] = (model, strip, _strip(table, top / unit))
+    rules["RP"] = f"VSD of the mirror at 2/(gm/ID) plus {budget['headroom']['mirror']:g} V, {top:.3f} V"
+
+    # Divider
+    divider = budget["divider"]
+    length = _strip(table, divider["ohms"] * divider["strings"])
+    for name in ("R1A", "R1B", "R2A", "R2B")[:2 * divider["strings"]]:
+        resistors[name] = (model, strip, length)
+        rules[name] = f"{divider['strings']} strings of {divider['ohms'] * divider['strings'] / 1e6:g} MOhm at tt"
+    log(f"size: RB {resistors['RB'][2]:g} um, RN {resistors['RN'][2]:g} um, RP {resistors['RP'][2]:g} um, "
+        f"divider strings {length:g} um")
+
+    # Pair from the offset budget, with the compensation and pass devices provisional
+    capacitors = {"CCN": 5, "CCP": 10, "CR": budget["fixed"]["CR"]["units"]}
+    rules["CR"] = "carried from the load-release study"
+    role = roles["pair"]
+    width, found = _width(unit * bias["tail"] / 2, role["device"], role["length"], role["gm_id"], 0.5)
+    provisional = dict(parts, M00=_transistor("M00", budget["limiter"]["device"], 3000, budget["limiter"]["length"],
+                                              widest=budget["limiter"]["finger"]),
+                       MP=_transistor("MP", budget["pass"]["device"], 2400, budget["pass"]["length"],
+                                      widest=budget["pass"]["finger"]))
+    nominal = conditions()[0]
+    while True:
+        # An even finger count, which the pair's common-centroid row is drawn from
+        for name in ("M1A", "M1B"):
+            provisional[name] = _transistor(name, role["device"], width, role["length"], even=True)
+        design = regulator.Design(provisional, resistors, capacitors)
+        model = regulator.Model(design, table, nominal, budget["vref"], budget["load_pf"] * 1e-12)
+        sigma = model.offset(model.operating_point(0.0))["vout"]
+        if sigma <= budget["offset"]["vout_sigma"] or width >= budget["offset"]["widest_pair"]:
+            break
+        width *= 1.1
+    parts["M1A"], parts["M1B"] = provisional["M1A"], provisional["M1B"]
+    rules["M1A"] = rules["M1B"] = (f"weak inversion (gm/ID at least {role['gm_id']:g} /V), widened until VOUT sigma "
+                                   f"is {sigma * 1e3:.2f} mV at tt")
+    log(f"size: pair {parts['M1A'].width:g} / {parts['M1A'].length:g} um, VOUT sigma {sigma * 1e3:.2f} mV")
+
+    # Limiter and pass device together, because a wider limiter leaves MP more VSG at the pass corner
+    narrowest = _limiter(budget, table, provisional, resistors, capacitors)
+    choices = []
+    for scale in budget["limiter"]["widening"]:
+        limiter = _transistor("M00", narrowest.device, narrowest.width * scale, narrowest.length,
+                              widest=budget["limiter"]["finger"])
+        device, vreg = _pass(budget, table, dict(provisional, M00=limiter), resistors, capacitors)
+        choices.append((limiter.width + budget["pass"]["weight"] * device.width, limiter, device, vreg, scale))
+        log(f"size: limiter {limiter.width:g} um needs a pass device of {device.width:g} um")
+    _, parts["M00"], parts["MP"], vreg, scale = min(choices, key=lambda choice: choice[0])
+    provisional["M00"] = parts["M00"]
+    rules["M00"] = (f"{scale:g} x the narrowest that keeps {budget['limiter']['drop']:g} V at "
+                    f"{budget['iload_ma']:g} mA at every corner and crossing, for the least width of M00 and "
+                    f"{budget['pass']['weight']:g} x MP")
+    rules["MP"] = (f"{budget['iload_ma']:g} mA x {budget['pass']['margin']:g} at {budget['pass']['corner']}, VREG = "
+                   f"{vreg:.3f} V, with VG at the floor of {budget['pass']['floor']:g} V")
+    log(f"size: limiter M00 {parts['M00'].width:g} um, pass device MP {parts['MP'].width:g} um")
+
+    # Compensation from the loop at every corner and crossing
+    design = regulator.Design(parts, resistors, capacitors)
+    capacitors, choice = _compensation(budget, table, design, log)
+    rules["CCN"] = rules["CCP"] = choice
+    sized = Sized(regulator.Design(parts, resistors, capacitors), rules)
+    check_drawable(sized.design)
+    return sized
+
+
+def _limiter(budget, table, parts, resistors, capacitors):
+    """Widest M00 that any corner or crossing needs for the drop budget at full load."""
+    spec = budget["limiter"]
+    needed = 0.0
+    load = budget["iload_ma"] * 1e-3
+    for condition in conditions():
+        model = regulator.Model(regulator.Design(parts, resistors, capacitors), table, condition, budget["vref"])
+        total = model.operating_point(0.0)["iq"] + load
+        vreg = condition.vin - spec["drop"]
+        try:
+            density = _table(spec["device"]).at(condition.process, condition.temp, spec["length"], spec["drop"],
+                                                vreg, vgs=spec["drop"])["id_w"]
+        except lookup.TableError as error:
+            raise SizingError(f"limiter at {condition.name}: {error}")
+        needed = max(needed, total / density)
+    return _transistor("M00", spec["device"], needed, spec["length"], widest=spec["finger"])
+
+
+def _pass(budget, table, parts, resistors, capacitors):
+    """MP wide enough for the load times the margin with VG at the budget's floor (finding F2)."""
+    spec = budget["pass"]
+    condition = next((item for item in conditions() if item.name == spec["corner"]), None)
+    if condition is None:
+        raise SizingError(f"the pass device's corner {spec['corner']} is no corner or crossing")
+    load = budget["iload_ma"] * 1e-3
+    device = parts["MP"]
+    for _ in range(2):
+        model = regulator.Model(regulator.Design(parts, resistors, capacitors), table, condition, budget["vref"])
+        op = model.operating_point(load)
+        vreg = op["nodes"]["VREG"]
+        try:
+            density = _table(spec["device"]).at(condition.process, condition.temp, spec["length"],
+                                                vreg - op["nodes"]["VOUT"], 0.0, vgs=vreg - spec["floor"])["id_w"]
+        except lookup.TableError as error:
+            raise SizingError(f"pass device at {condition.name}: {error}")
+        needed = spec["margin"] * (load + op["currents"]["divider"] + op["currents"]["minimum load"]) / density
+        device = _transistor("MP", spec["device"], needed, spec["length"], widest=spec["finger"])
+        parts = dict(parts, MP=device)
+    return device, vreg
+
+
+def _compensation(budget, table, design, log):
+    """CCN and CCP units in the budget's split, as many as finding F10 allows while the loaded margin holds."""
+    spec = budget["compensation"]
+    unit = table.capacitance("tt", 1)
+    share = spec["ccp_share"]
+    models = [regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
+              for condition in conditions()]
+    points = [(model, load, model.operating_point(load)) for model in models for load in loads(budget)]
+    begin = time.monotonic()
+    best = None
+    for total in range(2, spec["largest_units"] + 1):
+        ccp = max(1, round(total * share))
+        ccn = total - ccp
+        trial = replace(design, capacitors=dict(design.capacitors, CCN=ccn, CCP=ccp))
+        loaded, empty, slack = 180.0, 180.0, math.inf
+        for model, load, op in points:
+            model = regulator.Model(trial, table, model.condition, model.vref, model.cl)
+            try:
+                _, margin_deg = model.crossover(op)
+            except EngineError:
+                margin_deg = -180.0
+            if load == 0:
+                empty = min(empty, margin_deg)
+            else:
+                loaded = min(loaded, margin_deg)
+            slack = min(slack, f10_slack(model, op, ccn + ccp))
+        within = total * unit <= spec["limit_pf"] * 1e-12 * (1 + 1e-9) and slack >= 0
+        holds = loaded >= 45 + spec["margin_deg"]
+        score = (within, holds, empty, -total)
+        if best is None or score > best[0]:
+            best = (score, ccn, ccp, loaded, empty)
+    (within, holds, _, _), ccn, ccp, loaded, empty = best
+    choice = (f"{ccp / (ccn + ccp):.2f} of {ccn + ccp} units on PB, {(ccn + ccp) * unit * 1e12:.2f} pF at tt, "
+              f"{'within' if within else 'outside'} F10, least margin {loaded:.1f} deg from 10 uA "
+              f"({'holds' if holds else 'misses'} {45 + spec['margin_deg']:g} deg) and {empty:.1f} deg at 0 A")
+    log(f"size: compensation CCN {ccn} and CCP {ccp} units in {time.monotonic() - begin:.0f} s, {choice}")
+    return dict(design.capacitors, CCN=ccn, CCP=ccp), choice
+
+
+def f10_slack(model, op, units):
+    """gm1 at the condition over 2 pi x 1 kHz x Cc x 200 / beta with Cc at tt, less one (finding F10)."""
+    capacitance = model.passives.capacitance("tt", units)
+    bound = 2 * math.pi * 1e3 * capacitance * 200 / op["beta"]
+    return op["points"]["M1A"].gm / bound - 1
+
+
+def limits(path=kits.LIMITS):
+    """{row name: (min, max)} of the locked rows."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+
+
+def loads(budget):
+    def amperes(text):
+        scale = {"u": 1e-6, "m": 1e-3}.get(text[-1], 1.0)
+        return float(text.rstrip("um")) * scale
+
+    return [amperes(text) for text in budget["loads"]]
+
+
+def evaluate(design, budget, table, log=print):
+    """Every figure at every corner and crossing, by condition name."""
+    results = {}
+    for condition in conditions():
+        begin = time.monotonic()
+        model = regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
+        result = regulator.figures(model, loads(budget), budget["pass"]["floor"])
+        full = result["loads"][loads(budget)[-1]]["op"]
+        result["f10"] = f10_slack(model, full, design.capacitors["CCN"] + design.capacitors["CCP"])
+        results[condition.name] = result
+        log(f"size: evaluated {condition.name} in {time.monotonic() - begin:.1f} s")
+    return results
+
+
+def rows(results, budget):
+    """Figures of the report: (name, unit, sense, limit, {condition: value})."""
+    locked = limits()
+    full, light = loads(budget)[-1], [load for load in loads(budget) if load > 0]
+
+    def each(read):
+        return {name: read(result) for name, result in results.items()}
+
+    return [
+        ("Iq at 0 A", "uA", "max", locked["iq"][1], each(lambda result: result["iq_ua"])),
+        ("phase margin, least from 10 uA", "deg", "min", locked["phase_margin"][0],
+         each(lambda result: min(result["loads"][load]["pm_deg"] for load in light))),
+        ("phase margin at 0 A (stretch)", "deg", "min", locked["phase_margin_no_load"][0],
+         each(lambda result: result["loads"][0.0]["pm_deg"])),
+        ("unity-gain frequency at 10 uA", "kHz", None, None,
+         each(lambda result: result["loads"][light[0]]["ugf_hz"] / 1e3)),
+        ("loop gain at 1 kHz, 4 mA", "dB", None, None, each(lambda result: result["loads"][full]["gain_1k_db"])),
+        ("gm1 over the F10 bound", "", "min", 1.0, each(lambda result: result["f10"] + 1)),
+        ("DC loop gain at 4 mA", "dB", None, None, each(lambda result: result["loads"][full]["gain_db"])),
+        ("3 sigma of VOUT from mismatch", "mV", "max", locked["mc_3sigma"][1],
+         each(lambda result: 3e3 * result["offset"]["vout"])),
+        ("limiter drop at 4 mA", "mV", "max", budget["limiter"]["drop"] * 1e3, each(lambda result: result["drop_mv"])),
+        ("MP current with VG at the floor (F2)", "mA", "min", budget["pass"]["margin"] * budget["iload_ma"],
+         each(lambda result: result["pass"]["current"] * 1e3)),
+        ("VG at 4 mA", "V", None, None, each(lambda result: result["loads"][full]["op"]["nodes"]["VG"])),
+        ("floor of the output branch", "V", "max", budget["pass"]["floor"],
+         each(lambda result: result["pass"]["floor"])),
+    ]
+
+
+def worst(values, sense):
+    """Name and value of the worst condition: the least for a minimum, the greatest for a maximum."""
+    if not values:
+        raise SizingError("no figure to pick the worst of")
+    if sense == "min":
+        name = min(values, key=lambda key: values[key])
+    elif sense == "max":
+        name = max(values, key=lambda key: values[key])
+    else:
+        raise SizingError(f"'{sense}' is neither min nor max")
+    return name, values[name]
+
+
+def margin(value, sense, limit):
+    """Distance to the limit, positive when the figure meets it."""
+    if sense == "min":
+        return value - limit
+    if sense == "max":
+        return limit - value
+    raise SizingError(f"'{sense}' is neither min nor max")
+
+
+def saturation(results):
+    """{device: (least VDS - VDSAT, condition, load)} over every condition and load."""
+    least = {}
+    for name, result in results.items():
+        for load, figures in result["loads"].items():
+            temp = next(item.temp for item in conditions() if item.name == name)
+            for device, value in regulator.saturation(figures["op"], temp).items():
+                if device not in least or value < least[device][0]:
+                    least[device] = (value, name, load)
+    return least
+
+
+def _format(value):
+    return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+
+
+def report(sized, results, budget, table, command):
+    design = sized.design
+    names = list(results)
+    lines = [f"Made by `{command}` with the tables of {kits.SKY130.version()} and "
+             f"{kits.simulator_version()}.", ""]
+
+    lines += ["| part | device | W (um) | L (um) | fingers | rule |", "|---|---|---|---|---|---|"]
+    for name in regulator.TRANSISTORS:
+        device = design.transistors[name]
+        lines.append(f"| {name} | {device.device} | {device.width:g} | {device.length:g} | {device.fingers} | "
+                     f"{sized.rules.get(name, '')} |")
+    lines += ["", "| part | device | L (um) | kOhm at tt | rule |", "|---|---|---|---|---|"]
+    for name in regulator.RESISTORS:
+        model, width, length = design.resistors[name]
+        lines.append(f"| {name} | {model} | {length:g} | {table.resistance('tt', length) / 1e3:.0f} | "
+                     f"{sized.rules.get(name, '')} |")
+    lines += ["", "| part | device | units | pF at tt | rule |", "|---|---|---|---|---|"]
+    for name in regulator.CAPACITORS:
+        units = design.capacitors[name]
+        lines.append(f"| {name} | {passives.CAPACITOR} | {units} | {table.capacitance('tt', units) * 1e12:.2f} | "
+                     f"{sized.rules.get(name, '')} |")
+
+    lines += ["", "| figure | unit | limit | " + " | ".join(names) + " | worst | margin |",
+              "|---|---|---|" + "---|" * len(names) + "---|---|"]
+    for title, unit, sense, limit, values in rows(results, budget):
+        cells = " | ".join(_format(values[name]) for name in names)
+        if sense:
+            name, value = worst(values, sense)
+            bound = f"{'at least' if sense == 'min' else 'at most'} {limit:g}"
+            lines.append(f"| {title} | {unit} | {bound} | {cells} | {name} | {_format(margin(value, sense, limit))} |")
+        else:
+            lines.append(f"| {title} | {unit} | | {cells} | | |")
+
+    lines += ["", "| device | least VDS - VDSAT (V) | corner | load |", "|---|---|---|---|"]
+    for device, (value, name, load) in saturation(results).items():
+        lines.append(f"| {device} | {value:.3f} | {name} | {load * 1e3:g} mA |")
+    return "\n".join(lines) + "\n"
+
+
+BEGIN = "<!-- sizing report: begin -->"
+END = "<!-- sizing report: end -->"
+
+
+def insert(document, text):
+    """Put the report between the markers of a document."""
+    document = Path(document)
+    if not document.is_file():
+        raise SizingError(f"{document}: no such document")
+    old = document.read_text()
+    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
+        raise SizingError(f"{document}: needs one '{BEGIN}' line before one '{END}' line")
+    head, rest = old.split(BEGIN)
+    _, tail = rest.split(END)
+    document.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+
+
+def schematic_sizes(design):
+    """{instance: {property: text}} for the schematics."""
+    sizes = {}
+    for name, device in design.transistors.items():
+        sizes[name] = {"W": f"{device.width:g}", "L": f"{device.length:g}", "nf": str(device.fingers)}
+    for name, (_, _, length) in design.resistors.items():
+        sizes[name] = {"L": f"{length:g}"}
+    for name, units in design.capacitors.items():
+        sizes[name] = {"MF": str(units)}
+    return sizes
+
+
+def differences(sizes, found):
+    """Lines naming every size of the sizing that the schematics do not hold."""
+    lines = []
+    for name, values in sizes.items():
+        if name not in found:
+            lines.append(f"{name}: not in the schematics")
+            continue
+        for key, value in values.items():
+            held = found[name].get(key)
+            if held is None:
+                lines.append(f"{name}: no {key} in the schematics, the sizing gives {value}")
+            elif held != value:
+                lines.append(f"{name}: {key}={held} in the schematics, the sizing gives {value}")
+    return lines
+
+
+def add_arguments(parser):
+    parser.add_argument("--budget", default=str(BUDGET), help="sizing budget")
+    parser.add_argument("--write", action="store_true", help="write the sizes into the schematics")
+    parser.add_argument("--check", action="store_true",
+                        help="fail unless the schematics hold the sizes, and write nothing")
+    parser.add_argument("--schematics", default=str(ROOT / "design" / "sky130"), help="folder of the schematics")
+    parser.add_argument("--report", help="document that takes the sizing report between its markers")
+
+
+def run(arguments, command):
+    begin = time.monotonic()
+    try:
+        budget = load_budget(arguments.budget)
+        table = passives.Passives()
+        sized = size(budget, table)
+        if arguments.check:
+            lines = differences(schematic_sizes(sized.design), schematic.read(arguments.schematics))
+            for line in lines:
+                print(f"size: {line}", file=sys.stderr)
+            print(f"size: the schematics {'differ from' if lines else 'hold'} the sizing "
+                  f"({time.monotonic() - begin:.0f} s)")
+            return 1 if lines else 0
+        results = evaluate(sized.design, budget, table)
+        text = report(sized, results, budget, table, command)
+        for title, unit, sense, limit, values in rows(results, budget):
+            if sense:
+                name, value = worst(values, sense)
+                verdict = "meets" if margin(value, sense, limit) >= 0 else "misses"
+                print(f"size: {title}: worst {_format(value)} {unit} at {name}, {verdict} {limit:g} {unit}")
+        if arguments.report:
+            insert(arguments.report, text)
+            print(f"size: report written into {arguments.report}")
+        else:
+            print(text)
+        if arguments.write:
+            changed = schematic.write(arguments.schematics, schematic_sizes(sized.design))
+            print(f"size: {len(changed)} schematics changed: {', '.join(path.name for path in changed) or 'none'}")
+    except (SizingError, EngineError, passives.PassiveError, schematic.SchematicError, lookup.TableError,
+            kits.KitError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+    print(f"size: done in {time.monotonic() - begin:.0f} s")
+    return 0

@@ -1,0 +1,319 @@
+"""Sizing of the SKY130 regulator."""
+
+import json
+import math
+import shutil
+from dataclasses import replace
+
+import pytest
+
+from godwit import passives, regulator, schematic, size
+from godwit.loop import EngineError, Point, Transistor
+from godwit.passives import PassiveError
+from godwit.schematic import SchematicError
+from godwit.size import SizingError
+
+ROOT = size.ROOT
+NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return passives.Passives()
+
+
+@pytest.fixture(scope="module")
+def design():
+    return regulator.read_design(NETLIST)
+
+
+@pytest.fixture(scope="module")
+def nominal(design, table):
+    print("solving the regulator at tt, 37 C")
+    condition = size.conditions()[0]
+    model = regulator.Model(design, table, condition)
+    return model, model.operating_point(10e-6)
+
+
+# Worst condition and margin
+
+@pytest.mark.parametrize("values", [{"tt": 1.0, "ss_hot": 2.0}, {"ss_hot": 2.0, "tt": 1.0}])
+def test_worst_picks_the_right_end_in_either_order(values):
+    assert size.worst(values, "min") == ("tt", 1.0)
+    assert size.worst(values, "max") == ("ss_hot", 2.0)
+
+
+@pytest.mark.parametrize("sense, limit, inside, outside", [("min", 45.0, 45.01, 44.99), ("max", 10.0, 9.99, 10.01)])
+def test_a_figure_just_past_its_limit_has_a_negative_margin(sense, limit, inside, outside):
+    assert size.margin(inside, sense, limit) > 0
+    assert size.margin(outside, sense, limit) < 0
+
+
+def test_an_unknown_sense_or_no_figure_fails():
+    with pytest.raises(SizingError):
+        size.worst({"tt": 1.0}, "least")
+    with pytest.raises(SizingError):
+        size.worst({}, "min")
+    with pytest.raises(SizingError):
+        size.margin(1.0, "", 1.0)
+
+
+# Budget
+
+def test_the_committed_budget_reads():
+    budget = size.load_budget()
+    assert budget["pass"]["corner"] in [condition.name for condition in size.conditions()]
+
+
+def test_a_budget_without_a_key_fails(tmp_path):
+    text = size.BUDGET.read_text().replace("margin = 1.3\n", "")
+    path = tmp_path / "budget.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=r"\[pass\] has no margin"):
+        size.load_budget(path)
+
+
+def test_a_garbled_or_missing_budget_fails(tmp_path):
+    path = tmp_path / "budget.toml"
+    path.write_text("[bias\nunit_ua = 0.5\n")
+    with pytest.raises(SizingError):
+        size.load_budget(path)
+    with pytest.raises(SizingError, match="no sizing budget"):
+        size.load_budget(tmp_path / "none.toml")
+
+
+def test_the_crossings_follow_the_locked_corners():
+    names = [condition.name for condition in size.conditions()]
+    assert names == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
+
+
+# Drawable sizes
+
+def small(width, length=1.0, fingers=1, device="nfet_01v8"):
+    return Transistor("MX", "sky130", device, width, length, fingers)
+
+
+def with_part(design, part):
+    return replace(design, transistors=dict(design.transistors, MX=part))
+
+
+@pytest.mark.parametrize("part, drawable", [
+    (small(0.42), True), (small(0.415), False), (small(0.84, fingers=2), True), (small(0.83, fingers=2), False),
+    (small(1.0, length=0.15), True), (small(1.0, length=0.145), False), (small(1.0, length=1.0025), False),
+    (small(1.0, length=0.35, device="pfet_01v8_lvt"), True), (small(1.0, length=0.3, device="pfet_01v8_lvt"), False),
+])
+def test_a_size_below_the_kit_or_off_grid_fails(design, part, drawable):
+    trial = with_part(design, part)
+    if drawable:
+        size.check_drawable(trial)
+    else:
+        with pytest.raises(SizingError, match="cannot draw"):
+            size.check_drawable(trial)
+
+
+def test_partial_mim_units_fail(design):
+    with pytest.raises(SizingError, match="MIM units"):
+        size.check_drawable(replace(design, capacitors=dict(design.capacitors, CCN=0)))
+
+
+def test_fingers_stay_within_the_widest_and_round_up():
+    assert size._fingers(7.0) == (7.0, 1)
+    assert size._fingers(7.01) == (7.1, 2)
+    assert size._fingers(40.1, widest=7.0) == (40.2, 6)
+    assert size._fingers(58.5, widest=7.0) == (58.5, 9)
+    assert size._fingers(58.5, widest=7.0, even=True) == (58.5, 10)
+
+
+# Schematics
+
+@pytest.fixture
+def schematics(tmp_path):
+    for path in (ROOT / "design" / "sky130").glob("ldo*.sch"):
+        shutil.copy(path, tmp_path)
+    return tmp_path
+
+
+def test_sizes_are_written_and_read_back(schematics):
+    before = schematic.read(schematics)
+    units = str(int(before["CCN"]["MF"]) + 1)
+    changed = schematic.write(schematics, {"M1A": {"W": "44.5", "nf": "10"}, "RB": {"L": "21.5"}, "CCN": {"MF": units}})
+    assert sorted(path.name for path in changed) == ["ldo.sch", "ldo_amp.sch", "ldo_bias.sch"]
+    found = schematic.read(schematics)
+    assert found["M1A"]["W"] == "44.5" and found["M1A"]["nf"] == "10" and found["RB"]["L"] == "21.5"
+    assert found["CCN"]["MF"] == units
+    assert found["M1B"] == before["M1B"]
+
+
+def test_writing_the_same_sizes_changes_nothing(schematics):
+    found = schematic.read(schematics)
+    assert schematic.write(schematics, {"MP": found["MP"]}) == []
+
+
+def test_a_missing_instance_or_property_fails(schematics):
+    with pytest.raises(SchematicError, match="no instance MQ"):
+        schematic.write(schematics, {"MQ": {"W": "1"}})
+    with pytest.raises(SchematicError, match="no sized nf"):
+        schematic.write(schematics, {"RB": {"nf": "2"}})
+
+
+def test_an_instance_in_two_schematics_fails(schematics):
+    text = (schematics / "ldo_hold.sch").read_text().replace("name=MH ", "name=MP ")
+    (schematics / "ldo_hold.sch").write_text(text)
+    with pytest.raises(SchematicError, match="no single home"):
+        schematic.instances(schematics)
+
+
+def test_the_check_names_every_size_that_differs():
+    sizes = {"MP": {"W": "2590", "nf": "259"}, "RB": {"L": "19.95"}, "CCN": {"MF": "4"}}
+    assert size.differences(sizes, {"MP": {"W": "2590", "nf": "259"}, "RB": {"L": "19.95"}, "CCN": {"MF": "4"}}) == []
+    found = {"MP": {"W": "2600", "nf": "259"}, "RB": {}}
+    lines = size.differences(sizes, found)
+    assert lines == ["MP: W=2600 in the schematics, the sizing gives 2590",
+                     "RB: no L in the schematics, the sizing gives 19.95", "CCN: not in the schematics"]
+
+
+def test_the_report_needs_both_markers(tmp_path):
+    document = tmp_path / "sizing.md"
+    document.write_text(f"# Sizing\n\n{size.BEGIN}\nold\n{size.END}\nafter\n")
+    size.insert(document, "new\n")
+    assert document.read_text() == f"# Sizing\n\n{size.BEGIN}\nnew\n{size.END}\nafter\n"
+    document.write_text(f"# Sizing\n\n{size.BEGIN}\n")
+    with pytest.raises(SizingError, match="needs one"):
+        size.insert(document, "new\n")
+
+
+# Passives
+
+def test_the_passive_table_inverts(table):
+    for length in (20.0, 72.25, 271.2):
+        assert table.length("tt", table.resistance("tt", length)) == pytest.approx(length, rel=1e-9)
+
+
+def test_resistance_follows_the_corners(table):
+    assert table.resistance("ss_hot", 100) > table.resistance("tt", 100) > table.resistance("ff_cold", 100)
+    assert table.capacitance("ss_hot", 1) > table.capacitance("tt", 1) > table.capacitance("ff_cold", 1)
+
+
+def test_the_mim_unit_matches_a_hand_figure(table):
+    # 10.8 um x 10.8 um at about 2 fF/um2 and 0.2 fF/um of edge
+    assert table.capacitance("tt", 1) == pytest.approx(10.8 ** 2 * 2e-15 + 4 * 10.8 * 0.2e-15, rel=0.1)
+
+
+def test_strip_mismatch_matches_the_kit_coefficient(table):
+    assert table.mismatch(0.35, 271.2) == pytest.approx(0.0464 / math.sqrt(0.35 * 271.2), rel=1e-3)
+
+
+def test_a_strip_outside_the_table_fails(table):
+    with pytest.raises(PassiveError, match="outside"):
+        table.resistance("tt", 400)
+    with pytest.raises(PassiveError, match="no corner"):
+        table.resistance("nokit", 100)
+
+
+def test_a_garbled_or_missing_passive_table_fails(tmp_path):
+    with pytest.raises(PassiveError, match="no passive table"):
+        passives.Passives(tmp_path / "none.json")
+    path = tmp_path / "passives.json"
+    path.write_text("{\"meta\": ")
+    with pytest.raises(PassiveError, match="garbled"):
+        passives.Passives(path)
+    data = json.loads(passives.TABLE.read_text())
+    data["values"]["tt"]["ohms"] = data["values"]["tt"]["ohms"][:-1]
+    path.write_text(json.dumps(data))
+    with pytest.raises(PassiveError, match="no usable values"):
+        passives.Passives(path)
+
+
+# Regulator model
+
+def test_the_netlist_reads_into_every_part(design):
+    assert set(design.transistors) == set(regulator.TRANSISTORS)
+    assert set(design.capacitors) == set(regulator.CAPACITORS)
+
+
+def test_a_design_without_its_pass_device_fails(design):
+    parts = dict(design.transistors)
+    del parts["MP"]
+    with pytest.raises(EngineError, match="no transistor MP"):
+        regulator.Design(parts, design.resistors, design.capacitors)
+
+
+def test_a_copy_at_another_length_fails(design, table):
+    parts = dict(design.transistors, ML=replace(design.transistors["ML"], length=8.0))
+    with pytest.raises(EngineError, match="same length"):
+        regulator.Design(parts, design.resistors, design.capacitors).ratio("ML")
+
+
+def point(gm_id, gmb_gm=0.4, current=1e-6):
+    return Point(name="MX", vgs=0.5, vds=0.5, vsb=0.0, current=current, gm=gm_id * current, gds=1e-9, gdb=0.0,
+                 gmb=gmb_gm * gm_id * current, cgg=1e-15, cgd=1e-16, vth=0.4)
+
+
+def test_vdsat_is_four_thermal_voltages_in_weak_inversion():
+    thermal = regulator.BOLTZMANN_Q * (27 + 273.15)
+    assert regulator.vdsat(point(1 / (1.4 * thermal), 0.4), 27) == pytest.approx(4 * thermal, rel=1e-6)
+
+
+def test_vdsat_approaches_the_overdrive_over_n_in_strong_inversion():
+    # gm/ID = 2 / (n (VP - VS)) in strong inversion, and the interpolation adds up to 3 UT for saturation
+    thermal = regulator.BOLTZMANN_Q * (27 + 273.15)
+    assert 0.3 < regulator.vdsat(point(2 / (1.4 * 0.3), 0.4), 27) < 0.3 + 3 * thermal
+
+
+def test_iq_matches_the_budget_by_hand(nominal):
+    # 15 units of I0 = 0.5 uA, the divider's 0.5 uA and the start-up pull-up's 0.2 uA
+    model, _ = nominal
+    hand = 15 * 0.5 + 0.5 + 0.2
+    assert model.operating_point(0.0)["iq"] * 1e6 == pytest.approx(hand, rel=0.1)
+
+
+def test_loop_gain_at_1khz_matches_a_hand_calculation(nominal, table, design):
+    # Above the first pole the pair's current flows into CCN + CCP, so T = beta gm1 / (2 pi f C)
+    model, op = nominal
+    capacitance = table.capacitance("tt", design.capacitors["CCN"] + design.capacitors["CCP"])
+    hand = op["beta"] * op["points"]["M1A"].gm / (2 * math.pi * 1e3 * capacitance)
+    assert abs(model.loop_gain(op, [1e3])[0]) == pytest.approx(hand, rel=0.3)
+
+
+def test_offset_matches_the_pelgrom_sum_by_hand(nominal, design, table):
+    model, op = nominal
+    points = op["points"]
+
+    def share(name, gm):
+        device = design.transistors[name]
+        avt = device.table().pelgrom["avt_mv_um"] * 1e-3
+        return gm / points["M1A"].gm * avt / math.sqrt(device.width * device.length)
+
+    inputs = math.sqrt(share("M1A", points["M1A"].gm) ** 2 + share("M2A", points["M2A"].gm) ** 2
+                       + share("M4A", points["M4A"].gm) ** 2)
+    strip = table.mismatch(0.35, design.resistors["R1A"][2])
+    hand = math.sqrt((inputs / 0.5) ** 2 + (0.5 * strip) ** 2)
+    assert model.offset(op)["vout"] == pytest.approx(hand, rel=0.02)
+
+
+def test_phase_margin_falls_when_the_compensation_is_cut(nominal, design, table):
+    model, op = nominal
+    _, before = model.crossover(op)
+    cut = replace(design, capacitors=dict(design.capacitors, CCN=1, CCP=1))
+    _, after = regulator.Model(cut, table, model.condition).crossover(op)
+    assert after < before - 10
+
+
+def test_a_passive_run_without_every_value_fails():
+    lines = [f"res {length:g} 1e5" for length in passives.LENGTHS] + ["cap 2.4e-13"]
+    assert passives.read_values("\n".join(lines), "case")["unit_farads"] == 2.4e-13
+    with pytest.raises(PassiveError, match="no value for every passive"):
+        passives.read_values("\n".join(lines[1:]), "case")
+    with pytest.raises(PassiveError, match="no value for every passive"):
+        passives.read_values("\n".join(lines[:-1]), "case")
+    with pytest.raises(PassiveError, match="unreadable"):
+        passives.read_values("\n".join(lines + ["res 5 ohms"]), "case")
+
+
+def test_a_netlist_part_without_a_role_fails(tmp_path):
+    text = NETLIST.read_text().replace("sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=16",
+                                       "sky130_fd_pr__cap_var_lvt W=10.8 L=10.8 MF=16", 1)
+    path = tmp_path / "ldo.spice"
+    path.write_text(text)
+    with pytest.raises(EngineError, match="no role"):
+        regulator.read_design(path)

@@ -1,6 +1,6 @@
 # Godwit
 
-Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up when the load is released, and a 2 uA minimum load keeps the loop stable at no load. The whole block draws 8.0 uA to 9.4 uA at no load after extraction (`doc/sky130/transient.md`).
+Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up when the load is released, and a 2 uA minimum load keeps the loop stable at no load. The whole block draws 8.0 uA to 9.4 uA at no load after extraction. `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
 
 | port | function |
 |---|---|
@@ -37,6 +37,12 @@ Hold the loop equations of the sizing engine against ngspice on the agreement am
 make agreement
 ```
 
+Size the regulator from `design/sky130/budget.toml`, write the sizes into the schematics and the report into `doc/sky130/sizing.md`, and draw it again:
+
+```
+make size
+```
+
 Hold every thin-oxide device against its rating, settled and over the transients, and list the signal-path devices that leave saturation (`doc/sky130/soa.md`):
 
 ```
@@ -66,12 +72,12 @@ You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/p
 
 | folder | contents |
 |---|---|
-| `design/sky130/` | xschem schematics and symbols (`make netlist` writes `ldo.spice` here) |
+| `design/sky130/` | xschem schematics and symbols (`make netlist` writes `ldo.spice` here), and the sizing budget |
 | `design/sg13g2/` | the SG13G2 agreement amplifier |
 | `layout/sky130/` | the Magic layout generator |
 | `benches/` | ngspice testbenches, each printing `name = value` lines |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `godwit/` | the Python package and its `godwit` command |
-| `tables/` | device tables that `make tables` writes, committed |
+| `tables/` | device tables that `make tables` writes and the passive table that `make passives` writes, committed |
 | `doc/` | notes on the design and the design review |
 | `tests/` | pytest tests, their inputs in `tests/cases/` |

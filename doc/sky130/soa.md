@@ -11,7 +11,7 @@ Run `make soa` to hold the thin devices against their rating, and `make headroom
 | state | run | worst device (tt) | worst pair |
 |---|---|---|---|
 | settled | operating point at no load | xhold/XMI2 | 1.900 V, drain to source |
-| settled at 4 mA | operating point at 4 mA | xhold/XMI2 | 1.858 V |
+| settled at 4 mA | operating point at 4 mA | xhold/XMI2 | 1.854 V |
 | bias held off | operating point with VBP tied to VREG and VBN to VSS, the state before start-up | xbias/XMB4 | 1.898 V |
 | VIN ramp in 100 ns | VIN from 0 V to 1.9 V in 100 ns at no load, 40 us | xbias/XMB7 | 2.190 V |
 | load step and release | 0.4 mA to 4 mA and 4 mA to 0 in 100 ns | xhold/XMI2 | 1.900 V |
@@ -24,10 +24,10 @@ The figures are from `pytest tests/test_soa.py -s`, and the other two corners gi
 
 | device | margin | where |
 |---|---|---|
-| xamp/XM3B, output NMOS cascode | 33 mV | ss_hot, 4 mA, with VG at the floor of the output branch |
-| xamp/XM5B, output PMOS cascode | 94 mV | ss_hot, no load |
-| xamp/XM4A, XM4B, PMOS mirror | 98 mV | ff_cold |
-| xamp/XM2B, folding sink | 109 mV | ss_hot, 4 mA |
-| XMP, pass device | 275 mV | ss_hot, 4 mA |
+| xamp/XM3B, output NMOS cascode | 19 mV | ss_hot, 4 mA, with VG near the floor of the output branch |
+| xamp/XM5B, output PMOS cascode | 29 mV | ss_hot, no load |
+| xamp/XM2B, folding sink | 113 mV | ss_hot, 4 mA |
+| xamp/XM4A, XM4B, PMOS mirror | 151 mV | ff_cold |
+| XMP, pass device | 277 mV | ss_hot, 4 mA |
 
-These figures are from `python -m godwit.soa headroom` on the committed netlist.
+These figures are from `make headroom` on the netlist of the sizes that `make size` wrote (`doc/sky130/sizing.md`).
