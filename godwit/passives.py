@@ -119,23 +119,20 @@ class Passives:
     def resistance(self, name, length):
         """Ohms of one strip, linear between the measured lengths."""
         lengths, ohms, _ = self.corner(name)
-        if not lengths[0] <= length <= lengths[-1]:
-            raise PassiveError(f"{self.path}: a strip of {length:g} um lies outside the {lengths[0]:g} um to "
-                               f"{lengths[-1]:g} um measured")
-        upper = next(index for index, value in enumerate(lengths) if value >= length and index > 0)
-        low, high = lengths[upper - 1], lengths[upper]
-        share = (length - low) / (high - low)
-        return ohms[upper - 1] + share * (ohms[upper] - ohms[upper - 1])
+        return self._between(lengths, ohms, length, "um")
 
     def length(self, name, ohms):
         """Strip length in um for a resistance, the inverse of resistance()."""
         lengths, values, _ = self.corner(name)
-        if not values[0] <= ohms <= values[-1]:
-            raise PassiveError(f"{self.path}: {ohms:g} Ohm lies outside the {values[0]:g} to {values[-1]:g} "
-                               f"Ohm measured")
-        upper = next(index for index, value in enumerate(values) if value >= ohms and index > 0)
-        share = (ohms - values[upper - 1]) / (values[upper] - values[upper - 1])
-        return lengths[upper - 1] + share * (lengths[upper] - lengths[upper - 1])
+        return self._between(values, lengths, ohms, "Ohm")
+
+    def _between(self, given, wanted, value, unit):
+        if not given[0] <= value <= given[-1]:
+            raise PassiveError(f"{self.path}: {value:g} {unit} lies outside the {given[0]:g} {unit} to "
+                               f"{given[-1]:g} {unit} measured")
+        upper = next(index for index, point in enumerate(given) if point >= value and index > 0)
+        share = (value - given[upper - 1]) / (given[upper] - given[upper - 1])
+        return wanted[upper - 1] + share * (wanted[upper] - wanted[upper - 1])
 
     def capacitance(self, name, units):
         return self.corner(name)[2] * units
