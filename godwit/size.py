@@ -58,7 +58,7 @@ def load_budget(path=BUDGET):
         for key in ("device", "length", "gm_id"):
             if key not in budget.get("role", {}).get(role, {}):
                 raise SizingError(f"{path}: [role.{role}] has no {key}")
-    for key in ("vref", "vout", "load_pf", "iload_ma", "loads", "fixed"):
+    for key in ("vref", "load_pf", "iload_ma", "loads", "fixed"):
         if key not in budget:
             raise SizingError(f"{path}: no {key}")
     return budget

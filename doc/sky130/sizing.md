@@ -20,7 +20,7 @@ A size that the kit cannot draw stops the run with an error: a finger narrower t
 |---|---|
 | MB1, MB3 | units of the bias mirrors: I0 = 0.5 uA at the role's gm/ID and length from the budget |
 | M2A/B, MB2, MB7, MS2, ML | copies of MB1 at its finger width, so the ratio holds at every corner |
-| MT, MB4, MB5, MI, MU | copies of MB3 in the same way |
+| MT, MB4, MB5, MI, MU | copies of MB3 in the same way, except that MI (half a unit) and MU (one and a half) keep only its length |
 | M4A/B, M3A/B, M5A/B | 1 uA branches at the role's gm/ID and length; MB6 and MB8 are half of M3A and M5A, at the same current density |
 | M1A/B | weak inversion at the pair's gm/ID, widened in 10 % steps until the VOUT sigma from mismatch meets the budget at tt |
 | RB | the VGS difference of MB1 and MB2 at I0 over I0, solved with MB2's source lifted by RB |
