@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check plots test signoff clean
+.PHONY: all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup plots test signoff clean
 
 all: netlist layout
 
@@ -82,6 +82,10 @@ soa: netlist
 # Report every device of the regulator's signal path that leaves saturation
 headroom: netlist
 	$(PYTHON) -m godwit.cli headroom
+
+# Ramp VIN in 100 ns, 10 us and 1 ms at both loads and corners, into doc/sky130/startup.md
+startup: netlist
+	$(PYTHON) -m godwit.startup --jobs 5 --write
 
 # Draw the table plots into doc/tables/
 plots:

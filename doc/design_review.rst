@@ -21,7 +21,7 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - A pass device widened for the slow and cold case still carries 4 mA when halved, so the halved-device fault escapes.
      - serious
      - MP is sized at ss, 85 C, VIN = 1.5 V with VG at the floor of the output stack, plus 30%, and is never narrowed to catch a fault.
-     - In part. ``godwit size`` sizes MP at ss_hot for 4 mA x 1.3 with VG at 0.35 V (2590 um, ``doc/sky130/sizing.md``). Its report puts the output branch's own floor at 0.446 V at ss_hot, above those 0.35 V (``godwit:sizing:f2_floor``), and shows that MP cannot carry 4 mA at the slow and cold crossing. The halved-device fault and the crossing study are later work.
+     - In part. ``godwit size`` sizes MP at ss_hot for 4 mA x 1.3 with VG at 0.35 V (2590 um, ``doc/sky130/sizing.md``). Its report puts the output branch's own floor at 0.446 V at ss_hot, above those 0.35 V (``godwit:sizing:f2_floor``), and shows that MP cannot carry 4 mA at the slow and cold crossing. The halved-device fault is planted and not caught: half of MP gives load_reg 2.40 mV at ss_hot against 5 mV (``ldo_sky130:faults:halved_pass``, ``doc/sky130/faults.md``). The crossing study is later work.
    * - F3
      - Nothing computes the offset budget, and the sinks count several times over in the offset variance.
      - serious
@@ -46,7 +46,7 @@ The design review of the regulator plan raised thirteen findings. This table giv
      - A resistor pull-up on VG either spoils load regulation or lets MP turn on early during start-up.
      - serious
      - A PMOS switch (MH) from VREG to VG holds MP off until the bias cell signals ready, then opens and draws no current.
-     - In part. The switch and its ready signal are in the schematic (``ldo_hold``, ``ldo_bias``). The start-up bench and study are later work.
+     - The start-up bench in sign-off (10 us ramp at 0 A) and the start-up study (``make startup``, ``doc/sky130/startup.md``): at every corner, with ramps of 100 ns, 10 us and 1 ms at 0 A and 4 mA, the hold is asserted, MP carries at most 0.1 uA before the bias is ready, VOUT is below 0.1 V when the hold opens, and MH carries at most 0.1 pA afterwards.
    * - F8
      - With VOUT joined to the divider inside the block, a probe at the VOUT pin sees no loop.
      - serious

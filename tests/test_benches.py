@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from benchrun import ROOT, errors, run
@@ -222,7 +223,90 @@ def test_transient_benches_report_zero_inside_the_band():
     assert figures["unload_recovery_us"] == 0.0 and figures["unload_overshoot_mv"] < 1.0
 
 
-@pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line", "step", "unload"])
+# Start-up on a second-order stand-in: VOUT follows 0.6 VIN through R and L into CL
+
+STARTUP = ROOT / "tests" / "cases" / "standin_startup.spice"
+BOLTZMANN = 1.380649e-23
+
+
+def second_order(vdd, gain, resistance, inductance, ramp=10e-6, start=1e-6, end=100e-6, steps=400000):
+    """VOUT of the stand-in over time, from its step response integrated along the ramp."""
+    time = np.linspace(0.0, end, steps + 1)
+    since = np.clip(time - start, 0.0, None)
+    if inductance:
+        omega = 1 / math.sqrt(inductance * CL)
+        zeta = resistance / 2 * math.sqrt(CL / inductance)
+        damped = omega * math.sqrt(1 - zeta ** 2)
+        step = 1 - np.exp(-zeta * omega * since) * (np.cos(damped * since)
+                                                    + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * since))
+    else:
+        step = 1 - np.exp(-since / (resistance * CL))
+
+    # Ramp response: the running integral of the step response, less its copy delayed by the ramp
+    integral = np.concatenate([[0.0], np.cumsum((step[1:] + step[:-1]) / 2 * np.diff(time))])
+    delayed = np.interp(time - ramp, time, integral, left=0.0)
+    return time, gain * vdd / ramp * (integral - delayed)
+
+
+def startup_figures(time, vout, start=1e-6):
+    final = vout[time >= 95e-6].mean()
+    outside = np.nonzero((np.abs(vout - final) > 0.01 * final) & (time > start))[0]
+    last = time[outside[-1]] if len(outside) else start
+    return (last - start) * 1e6, (vout[time >= start].max() - final) * 1e3
+
+
+@pytest.mark.parametrize("inductance, resistance", [(0.0, 100e3), (12.7e-3, 9.56e3)])
+def test_startup_figures_match_hand_calculation(inductance, resistance):
+    print(f"startup bench on the stand-in, R = {resistance:g} Ohm, L = {inductance:g} H")
+    p = {"s_gain": 0.6, "s_r": resistance, "s_l": inductance}
+    figures, log = run("startup", STARTUP, p, seconds=120)
+    assert not errors(log), errors(log)
+    startup, overshoot = startup_figures(*second_order(1.7, 0.6, resistance, inductance))
+    print(f"hand: start-up {startup:.2f} us, overshoot {overshoot:.2f} mV; bench {figures}")
+    assert figures["startup_us"] == pytest.approx(startup, rel=0.01, abs=0.05)
+    assert figures["overshoot_mv"] == pytest.approx(overshoot, rel=0.01, abs=0.05)
+
+
+def test_startup_prints_nothing_before_the_block_settles():
+    print("startup bench on a stand-in with a 50 us time constant")
+    figures, log = run("startup", STARTUP, {"s_gain": 0.6, "s_r": 1e6, "s_l": 0.0}, seconds=120)
+    assert not errors(log), errors(log)
+    assert "startup_us" not in figures and "overshoot_mv" not in figures
+
+
+# Output noise of the linear stand-in: every resistor's thermal current noise, carried to VOUT by a nodal
+# solution of the stand-in at 27 C
+
+def output_noise(p, f):
+    s = 2j * math.pi * f
+    nodes = ("vg", "vout", "vfb")
+    matrix = np.array([
+        [1 / p["s_r1"] + s * p["s_c1"], 0, -p["s_gm1"]],
+        [p["s_gm2"], 1 / p["s_ro"] + s * CL + 1 / RDIV * 2, -2 / RDIV],
+        [0, -2 / RDIV, 4 / RDIV],
+    ], dtype=complex)
+    sources = {"r1": ({"vg": 1}, p["s_r1"]), "ro": ({"vout": 1}, p["s_ro"]),
+               "rd1": ({"vout": 1, "vfb": -1}, RDIV / 2), "rd2": ({"vfb": 1}, RDIV / 2)}
+    total = 0.0
+    for injected, resistance in sources.values():
+        drive = np.array([injected.get(node, 0) for node in nodes], dtype=complex)
+        gain = np.linalg.solve(matrix, drive)[1]
+        total += abs(gain) ** 2 * 4 * BOLTZMANN * 300.15 / resistance
+    return math.sqrt(total)
+
+
+def test_noise_figures_match_hand_calculation():
+    print("noise bench on the stand-in")
+    p = standin(s_ro=1e5)
+    figures, log = run("noise", STANDIN, p | {"iload": 0.0})
+    assert not errors(log), errors(log)
+    hand = {name: output_noise(p, f) * 1e9 for name, f in (("noise_100_nv", 100), ("noise_100k_nv", 1e5))}
+    print(f"hand: {hand}; bench {figures}")
+    for name, value in hand.items():
+        assert figures[name] == pytest.approx(value, rel=0.01)
+
+
+@pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line", "step", "unload", "startup", "noise"])
 def test_bench_without_the_circuit_fails(bench, tmp_path):
     print(f"{bench} bench with an empty stand-in file")
     empty = tmp_path / "empty.spice"
@@ -230,4 +314,5 @@ def test_bench_without_the_circuit_fails(bench, tmp_path):
     figures, log = run(bench, empty, BASE)
     assert errors(log)
     assert not {"iq_ua", "pm_deg", "psrr_1k_db", "load_reg_mv", "line_reg_mv", "droop_mv", "settle_us", "rise_mv",
-                "unload_overshoot_mv", "unload_recovery_us"} & set(figures)
+                "unload_overshoot_mv", "unload_recovery_us", "startup_us", "overshoot_mv", "noise_100_nv",
+                "noise_100k_nv"} & set(figures)

@@ -43,6 +43,12 @@ Size the regulator from `design/sky130/budget.toml`, write the sizes into the sc
 make size
 ```
 
+Ramp VIN in 100 ns, 10 us and 1 ms at both loads and every corner, and write the start-up table and plots into `doc/sky130/startup.md`:
+
+```
+make startup
+```
+
 Hold every thin-oxide device against its rating, settled and over the transients, and list the signal-path devices that leave saturation (`doc/sky130/soa.md`):
 
 ```
