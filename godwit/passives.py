@@ -80,7 +80,8 @@ def build(out, work, command):
         values = dict(zip(corners, pool.map(lambda corner: measure(corner, work), corners.values())))
     meta = {"format": FORMAT, "command": command, "kit": kits.SKY130.version(),
             "simulator": kits.simulator_version(), "resistor": RESISTOR, "volts": VOLTS,
-            "capacitor": CAPACITOR, "unit_um": UNIT, "mismatch": kit_mismatch(), "corners": {name: dict(corners[name]) for name in corners}}
+            "capacitor": CAPACITOR, "unit_um": UNIT, "mismatch": kit_mismatch(),
+            "corners": {name: dict(corners[name]) for name in corners}}
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"meta": meta, "values": values}, indent=1) + "\n")
     print(f"passives: wrote {out}")

@@ -374,7 +374,8 @@ def figures(model, loads, floor):
         ugf, margin = model.crossover(op)
         gains = model.loop_gain(op, [1e-2, 1e3])
         result["loads"][load] = {"op": op, "ugf_hz": ugf, "pm_deg": margin,
-                                 "gain_db": 20 * math.log10(abs(gains[0])), "gain_1k_db": 20 * math.log10(abs(gains[1]))}
+                                 "gain_db": 20 * math.log10(abs(gains[0])),
+                                 "gain_1k_db": 20 * math.log10(abs(gains[1]))}
     first, last = result["loads"][loads[0]]["op"], result["loads"][loads[-1]]["op"]
     result["iq_ua"] = first["iq"] * 1e6
     result["currents"] = first["currents"]

@@ -376,7 +376,11 @@ def loads(budget):
         scale = {"u": 1e-6, "m": 1e-3}.get(text[-1], 1.0)
         return float(text.rstrip("um")) * scale
 
-    return [amperes(text) for text in budget["loads"]]
+    # The report reads Iq at the first load and the full-load figures at the last
+    found = [amperes(text) for text in budget["loads"]]
+    if found != sorted(found) or found[0] != 0 or abs(found[-1] - budget["iload_ma"] * 1e-3) > 1e-12:
+        raise SizingError(f"the budget's loads {budget['loads']} do not rise from 0 to {budget['iload_ma']:g} mA")
+    return found
 
 
 def evaluate(design, budget, table, log=print):

@@ -93,7 +93,8 @@ def figures(wave, ramp, load):
     after = time_axis > ready + 5e-6
     if not after.any():
         raise StartupError("the run ends within 5 us of the ready signal")
-    return {"held": bool(len(high)), "ready_us": (ready - START) * 1e6, "vout_at_ready_v": float(np.interp(ready, time_axis, vout)),
+    return {"held": bool(len(high)), "ready_us": (ready - START) * 1e6,
+            "vout_at_ready_v": float(np.interp(ready, time_axis, vout)),
             "mp_before_ready_ua": float(np.abs(wave["mp"][before]).max() * 1e6) if before.any() else 0.0,
             "mh_after_ready_na": float(np.abs(wave["mh"][after]).max() * 1e9),
             "startup_us": (settled - START) * 1e6, "overshoot_mv": (float(vout.max()) - final) * 1e3,

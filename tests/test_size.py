@@ -82,6 +82,12 @@ def test_a_garbled_or_missing_budget_fails(tmp_path):
         size.load_budget(tmp_path / "none.toml")
 
 
+@pytest.mark.parametrize("loads", [["10u", "0", "4m"], ["0", "10u", "1m"], ["10u", "4m"]])
+def test_loads_that_do_not_rise_from_0_to_full_load_fail(loads):
+    with pytest.raises(SizingError, match="do not rise"):
+        size.loads(dict(size.load_budget(), loads=loads))
+
+
 def test_the_crossings_follow_the_locked_corners():
     names = [condition.name for condition in size.conditions()]
     assert names == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
