@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from godwit import kits, loop, netlist, pelgrom
+from godwit import document, kits, loop, netlist, pelgrom
 
 ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = {"gain_db": 3.0, "ugf_hz": 0.30, "pm_deg": 10.0}
@@ -231,16 +231,11 @@ def table(results):
 
 def write(path, text, results, seconds):
     """Put the table and the run that made it between the markers of a Markdown page."""
-    page = path.read_text() if path.is_file() else ""
-    if page.count(BEGIN) != 1 or page.count(END) != 1 or page.index(BEGIN) > page.index(END):
-        raise AgreementError(f"{path}: needs one '{BEGIN}' line and one '{END}' line after it")
     versions = ", ".join(f"{name} ({kits.kit(name).version()})" for name in results)
     run = (f"Run by `make agreement` (python -m godwit.agreement --write {path}) on "
            f"{time.strftime('%Y-%m-%d', time.gmtime())} with {kits.simulator_version()} and the kits {versions}, "
            f"in {seconds:.0f} s.")
-    head, rest = page.split(BEGIN)
-    tail = rest.split(END)[1]
-    path.write_text(f"{head}{BEGIN}\n{run}\n\n{text}\n{END}{tail}")
+    document.insert(path, BEGIN, END, f"{run}\n\n{text}\n", AgreementError)
 
 
 def _format(name, value):

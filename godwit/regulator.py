@@ -353,8 +353,7 @@ class Model:
         vout = self.vref / op["beta"]
         divider = vout * (1 - op["beta"]) * relative
         total = math.sqrt((inputs / op["beta"]) ** 2 + divider ** 2)
-        return {"input": inputs, "divider": divider, "vout": total,
-                "shares": {name: value for name, value in shares.items()}}
+        return {"input": inputs, "divider": divider, "vout": total, "shares": shares}
 
     # Pass device at the floor of the output branch (finding F2)
     def pass_capacity(self, op, floor):
@@ -388,7 +387,6 @@ def figures(model, loads, floor):
 def saturation(op, temp, names=SIGNAL_PATH):
     """VDS above VDSAT for each named device, in V."""
     return {name: op["points"][name].vds - vdsat(op["points"][name], temp) for name in names}
-
 
 
 def read_design(path, kit="sky130"):

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from godwit import kits, lookup, passives, regulator, schematic
+from godwit import document, kits, lookup, passives, regulator, schematic
 from godwit.loop import EngineError, Transistor
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +16,8 @@ KIT = "sky130"
 NOMINAL = ("tt", 37.0)
 GRID = 0.005
 STEP = 0.05
+BEGIN = "<!-- sizing report: begin -->"
+END = "<!-- sizing report: end -->"
 
 # Smallest drawable width and length of each device, in um
 SMALLEST = {"nfet_01v8": (0.42, 0.15), "pfet_01v8": (0.42, 0.15), "nfet_01v8_lvt": (0.42, 0.15),
@@ -197,7 +199,7 @@ def size(budget, table, log=print):
     rules.update({name: "carried from the load-release and start-up studies" for name in budget["fixed"]})
 
     # Bias resistors
-    resistors, capacitors = {}, {}
+    resistors = {}
     model = passives.RESISTOR
     strip = float(model.rsplit("_", 1)[-1].replace("p", "."))
     vbn = _nominal(parts["MB1"].device, parts["MB1"].length, 0.5, id_w=unit / parts["MB1"].width)["vgs"]
@@ -386,11 +388,12 @@ def loads(budget):
 def evaluate(design, budget, table, log=print):
     """Every figure at every corner and crossing, by condition name."""
     results = {}
+    currents = loads(budget)
     for condition in conditions():
         begin = time.monotonic()
         model = regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
-        result = regulator.figures(model, loads(budget), budget["pass"]["floor"])
-        full = result["loads"][loads(budget)[-1]]["op"]
+        result = regulator.figures(model, currents, budget["pass"]["floor"])
+        full = result["loads"][currents[-1]]["op"]
         result["f10"] = f10_slack(model, full, design.capacitors["CCN"] + design.capacitors["CCP"])
         results[condition.name] = result
         log(f"size: evaluated {condition.name} in {time.monotonic() - begin:.1f} s")
@@ -452,10 +455,10 @@ def margin(value, sense, limit):
 def saturation(results):
     """{device: (least VDS - VDSAT, condition, load)} over every condition and load."""
     least = {}
+    temps = {condition.name: condition.temp for condition in conditions()}
     for name, result in results.items():
         for load, figures in result["loads"].items():
-            temp = next(item.temp for item in conditions() if item.name == name)
-            for device, value in regulator.saturation(figures["op"], temp).items():
+            for device, value in regulator.saturation(figures["op"], temps[name]).items():
                 if device not in least or value < least[device][0]:
                     least[device] = (value, name, load)
     return least
@@ -502,23 +505,6 @@ def report(sized, results, budget, table, command):
     for device, (value, name, load) in saturation(results).items():
         lines.append(f"| {device} | {value:.3f} | {name} | {load * 1e3:g} mA |")
     return "\n".join(lines) + "\n"
-
-
-BEGIN = "<!-- sizing report: begin -->"
-END = "<!-- sizing report: end -->"
-
-
-def insert(document, text):
-    """Put the report between the markers of a document."""
-    document = Path(document)
-    if not document.is_file():
-        raise SizingError(f"{document}: no such document")
-    old = document.read_text()
-    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
-        raise SizingError(f"{document}: needs one '{BEGIN}' line before one '{END}' line")
-    head, rest = old.split(BEGIN)
-    _, tail = rest.split(END)
-    document.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
 
 
 def schematic_sizes(design):
@@ -579,7 +565,7 @@ def run(arguments, command):
                 verdict = "meets" if margin(value, sense, limit) >= 0 else "misses"
                 print(f"size: {title}: worst {_format(value)} {unit} at {name}, {verdict} {limit:g} {unit}")
         if arguments.report:
-            insert(arguments.report, text)
+            document.insert(arguments.report, BEGIN, END, text, SizingError)
             print(f"size: report written into {arguments.report}")
         else:
             print(text)

@@ -1,6 +1,5 @@
 """Device voltages against their ratings, and saturation headroom."""
 
-import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -63,9 +62,11 @@ def transistors(path, top="ldo", bench=("vin", "vout", "vout", "vref", "0")):
     return found
 
 
-BENCH = ["Vin vin 0 {vin}", "Vref vref 0 0.5", "Xdut vin vout vout vref 0 ldo",
-         "Vil il 0 {load}", "Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))", "Cl vout 0 50p",
-         ".option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14", ".nodeset v(vout)=1 v(xdut.vfb)=0.5"]
+def testbench(vin, load):
+    """The circuit of the sign-off benches around the block: VIN, the 0.5 V reference, the load and 50 pF."""
+    return [f"Vin vin 0 {vin}", "Vref vref 0 0.5", "Xdut vin vout vout vref 0 ldo", f"Vil il 0 {load}",
+            "Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))", "Cl vout 0 50p"]
+
 
 # The states that SOA is read in: the settled point, the bias cell held off before start-up, a VIN ramp of
 # 100 ns from 0 V at no load, and the load steps of the step and release benches
@@ -92,7 +93,9 @@ def deck(netlist_path, corner, state, probes=()):
     setting["vin"] = setting["vin"].format(vdd=corner["vdd"])
     lines = [f"* soa {corner['name']} {state}", *kits.SKY130.corner_library(corner),
              f".include {Path(netlist_path).resolve()}"]
-    lines += [line.format(vin=setting["vin"], load=setting["load"]) for line in BENCH] + setting["extra"]
+    lines += testbench(setting["vin"], setting["load"])
+    lines += [".option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14", ".nodeset v(vout)=1 v(xdut.vfb)=0.5"]
+    lines += setting["extra"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", setting["analysis"], "wrdata nodes.txt all"]
     if probes:
         lines.append("wrdata probes.txt " + " ".join(probes))
@@ -255,14 +258,3 @@ def run(check, arguments):
     print(f"soa: {check} {'FAIL' if failed else 'PASS'} ({time.monotonic() - begin:.0f} s)")
     return 1 if failed else 0
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m godwit.soa")
-    parser.add_argument("check", choices=("soa", "headroom"))
-    add_arguments(parser)
-    arguments = parser.parse_args(argv)
-    return run(arguments.check, arguments)
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from godwit import kits
+from godwit import document, kits, soa
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
@@ -37,9 +37,7 @@ def deck(netlist, corner, ramp, load):
     step = min(20e-9, ramp / 20)
     lines = [f"* start-up {corner['name']} ramp {ramp:g} s load {load:g} A", *kits.SKY130.corner_library(corner),
              f".include {Path(netlist).resolve()}",
-             f"Vin vin 0 pwl(0 0 {START:g} 0 {START + ramp:g} {corner['vdd']:g})", "Vref vref 0 0.5",
-             "Xdut vin vout vout vref 0 ldo", f"Vil il 0 {load:g}",
-             "Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))", "Cl vout 0 50p",
+             *soa.testbench(f"pwl(0 0 {START:g} 0 {START + ramp:g} {corner['vdd']:g})", f"{load:g}"),
              ".option noopiter gminsteps=0 reltol=1e-4 rshunt=1e14",
              ".save " + " ".join(PROBES.values()),
              ".control", "set wr_singlescale", "set wr_vecnames",
@@ -156,16 +154,6 @@ def table(results, command):
     return "\n".join(lines) + "\n"
 
 
-def insert(document, text):
-    document = Path(document)
-    old = document.read_text() if document.is_file() else ""
-    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
-        raise StartupError(f"{document}: needs one '{BEGIN}' line before one '{END}' line")
-    head, rest = old.split(BEGIN)
-    _, tail = rest.split(END)
-    document.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
-
-
 def plot(results, ramp, folder):
     """Waveforms of the worst case of one ramp into folder/startup_RAMP.png."""
     import matplotlib
@@ -206,7 +194,7 @@ def main(argv=None):
     print(text)
     if arguments.write:
         try:
-            insert(DOCUMENT, text)
+            document.insert(DOCUMENT, BEGIN, END, text, StartupError)
             for ramp in RAMPS:
                 if path := plot(results, ramp, DOCUMENT.parent):
                     print(f"startup: wrote {path}")

@@ -178,16 +178,6 @@ def test_the_check_names_every_size_that_differs():
                      "RB: no L in the schematics, the sizing gives 19.95", "CCN: not in the schematics"]
 
 
-def test_the_report_needs_both_markers(tmp_path):
-    document = tmp_path / "sizing.md"
-    document.write_text(f"# Sizing\n\n{size.BEGIN}\nold\n{size.END}\nafter\n")
-    size.insert(document, "new\n")
-    assert document.read_text() == f"# Sizing\n\n{size.BEGIN}\nnew\n{size.END}\nafter\n"
-    document.write_text(f"# Sizing\n\n{size.BEGIN}\n")
-    with pytest.raises(SizingError, match="needs one"):
-        size.insert(document, "new\n")
-
-
 # Passives
 
 def test_the_passive_table_inverts(table):

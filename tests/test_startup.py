@@ -95,9 +95,3 @@ def test_a_run_without_a_probe_fails(tmp_path):
     with pytest.raises(StartupError):
         startup.read(path)
 
-
-def test_the_table_needs_both_markers(tmp_path):
-    document = tmp_path / "startup.md"
-    document.write_text("# Start-up\n")
-    with pytest.raises(StartupError, match="needs one"):
-        startup.insert(document, "table\n")

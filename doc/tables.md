@@ -45,7 +45,7 @@ At the bottom of each VGS curve the drain current is set by junction and gate-in
 
 ## Building the tables
 
-Run `make tables` to sweep every device of both kits. It runs one ngspice process per device and corner, each with one thread and in its own folder under `build/tables/`, with as many workers as the machine has cores, and it prints each run as it finishes. Each device also gets its mismatch runs (below). On this machine (8 cores) the run that made the committed tables (`godwit tables --jobs 7`) took 171 s and wrote 8.75 MB.
+Run `make tables` to sweep every device of both kits. It runs one ngspice process per device and corner, each with one thread and in its own folder under `build/tables/`, with as many workers as the machine has cores, and it prints each run as it finishes. Each device also gets its mismatch runs (below). The run that made the committed tables (`godwit tables --jobs 7`, on an 8-core machine) took 171 s and wrote 8.75 MB.
 
 Run `make tables-check` to sweep one small slice of each kit again (the kit's first NMOS at tt and 37 C, one length, VSB = 0, three VDS points) and compare it with the committed table. The test suite runs the same check, so CI catches a table that no longer matches the kit or the sweep.
 
