@@ -7,8 +7,10 @@ import numpy as np
 
 from godwit import kits, lookup
 
-# Corner temperatures, as the locked corners pair them with each process
-TEMPERATURES = {corner["process"]: float(corner["temp"]) for corner in kits.corners().values()}
+# Temperature of each process at the specification's corners, which the lock lists ahead of the crossings
+TEMPERATURES = {}
+for _corner in kits.corners().values():
+    TEMPERATURES.setdefault(_corner["process"], float(_corner["temp"]))
 ITERATIONS = 30
 
 

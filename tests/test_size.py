@@ -90,7 +90,7 @@ def test_loads_that_do_not_rise_from_0_to_full_load_fail(loads):
 
 def test_the_crossings_follow_the_locked_corners():
     names = [condition.name for condition in size.conditions()]
-    assert names == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
+    assert names == ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_low", "ff_hot", "ff_hot_high"]
 
 
 # Drawable sizes
