@@ -176,9 +176,10 @@ def figures(loop, corner, rl):
 
     # The crossover and margin of (9) solved node by node, with MP's gate capacitance at VG, its Cgd from VG to
     # VOUT and the mirror pole, because with Cc on the cascode source the poles beyond the first are not the
-    # gm6 / CL of (12)
+    # gm6 / CL of (12). The table's Cgg already holds Cgd, so only the rest of it goes from VG to ground.
     network = Network(gm1=gm1, gm4=gm4, go5=1 / ro5, gm5=five.gm, c_mirror=2 * five.cgg, gm6=gm6, g_gate=1 / rout3,
-                      g_out=1 / load, c_gate=six.cgg, c_miller=six.cgd, cc=loop.cc, cl=loop.cl, beta=loop.beta)
+                      g_out=1 / load, c_gate=six.cgg - six.cgd, c_miller=six.cgd, cc=loop.cc, cl=loop.cl,
+                      beta=loop.beta)
     crossover, margin = network.crossover()
     return {
         "gain_db": 20 * math.log10(gain),
