@@ -38,7 +38,7 @@ Every finger must lie in the width range that its table describes (the 5 um to 7
 - Finding F4: one folding-node resistance, ro1 parallel ro2, is used in (6) and (9), and gmb is added to the gm of both cascodes.
 - The drain-to-body conductance of impact ionisation (`gdb_id` in the tables) is placed in parallel with each drain it loads. On SKY130 it sets the output resistance of the PMOS cascode, which it bypasses. At ff, -20 C and 4 mA, with 1.02 V across M4B, it lowers that resistance from 10.8 GOhm to 1.48 GOhm, and without it the engine overstated the gain there by 3.3 dB.
 - The crossover of the loop is beta gm1 / Cc, where (13) gives gm1 / Cc for H(s) without the divider.
-- The gain, crossover and phase margin come from the network of figure 9 solved node by node at VG, PB and VOUT, with MP's gate capacitance at VG, its Cgd from VG to VOUT, half of the pair's current entering VG and half entering PB through the mirror with its pole at DA. With Cc on the cascode source the second pole is not the gm6 / CL of (12), and in by-hand runs of `python -m godwit.agreement` on SKY130 before the network was written, the closed form (14) put the margin 7 to 16 degrees away from ngspice. The engine still reports (10) to (14) as `zero_hz`, `pole1_hz`, `pole2_hz`, `w0_hz` and `pm_closed_form_deg`.
+- The gain, crossover and phase margin come from the network of figure 9 solved node by node at VG, PB and VOUT, with MP's Cgg less its Cgd from VG to ground and its Cgd from VG to VOUT (Cgd counted once), half of the pair's current entering VG and half entering PB through the mirror with its pole at DA. With Cc on the cascode source the second pole is not the gm6 / CL of (12), and in by-hand runs of `python -m godwit.agreement` on SKY130 before the network was written, the closed form (14) put the margin 7 to 16 degrees away from ngspice. The engine still reports (10) to (14) as `zero_hz`, `pole1_hz`, `pole2_hz`, `w0_hz` and `pm_closed_form_deg`.
 
 ## Results
 
