@@ -1,7 +1,7 @@
 Design review of the regulator
 ==============================
 
-The design review of the regulator plan raised thirteen findings. This table gives each one in the project's terms, the fix the plan took, and the bench, test or run that covers it in this repository. Where the covering part is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The design review of the regulator raised thirteen findings. This table gives each one in the project's terms, the fix taken, and the bench, test or run that covers it in this repository. Where the covering part is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The design review of the regulator plan raised thirteen findings. This table giv
 Cases found after the first cut
 -------------------------------
 
-A second reading of the plan raised three more cases. Cases G1 and G3 were confirmed by a transient probe of the first-cut schematic netlist at ss_hot (ngspice 45, ideal current load, 50 pF, 100 ns edges, run by hand outside sign-off): VOUT rose 501 mV when 4 mA fell to 0, up to VREG, and first came back to 1.0 V about 57 us later. It then rang, 52 mV below and 27 mV above its final value, and was still 10 mV away 80 us after the step. It dipped 662 mV when 0.4 mA rose to 4 mA. Case G2 concerns the SG13G2 port, which is not built.
+A second reading raised three more cases. Cases G1 and G3 were confirmed by a transient probe of the first-cut schematic netlist at ss_hot (ngspice 45, ideal current load, 50 pF, 100 ns edges, run by hand outside sign-off): VOUT rose 501 mV when 4 mA fell to 0, up to VREG, and first came back to 1.0 V about 57 us later. It then rang, 52 mV below and 27 mV above its final value, and was still 10 mV away 80 us after the step. It dipped 662 mV when 0.4 mA rose to 4 mA. Case G2 concerns the SG13G2 port, which is not built.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 The second cut replaced CC and RC with two capacitors on the cascode sources and added a release booster and a minimum load. `doc/sky130/transient.md` describes it, and the rest of this page is the first cut as it was signed off.
 
-The first cut of the SKY130 regulator was sized by hand from the budgets of the plan. A later release resizes it with the tool, so this page keeps only the hand calculation behind each device and the operating point that checked it.
+The first cut of the SKY130 regulator was sized by hand from the budget table of the regulator. A later release resizes it with the tool, so this page keeps only the hand calculation behind each device and the operating point that checked it.
 
 The block runs from the rail VREG behind the native limiter M00. A pfet_01v8_lvt pair in weak inversion folds into nfet_01v8 sinks, thick nfet_g5v0d10v5 cascodes lift the signal into a pfet_01v8_lvt cascode mirror on VREG, and the mirror output VG drives the pass device MP. A beta-multiplier bias cell sets every branch from one current of 0.5 uA, and its start-up circuit also gives the ready signal that releases the hold switch MH on VG.
 
