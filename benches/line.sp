@@ -13,28 +13,46 @@ Cl vout 0 50p
 * regulation well below 1 mV.
 .option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14
 .nodeset v(vout)=1 v(xdut.vfb)=0.5
+.include ldo_nets.inc
 
 .control
 * Solve at the corner's VIN, then at both ends of the range
 op
-let vout_v = v(vout)
 alterparam vline=1.5
 reset
 op
-let vout_v = v(vout)
-let vreg_1v5_v = v(xdut.vreg)
-let vg_1v5_v = v(xdut.vg)
 alterparam vline=1.9
 reset
 op
-let vout_v = v(vout)
+
+* Hold every net of the block within -0.1 V to VIN + 0.1 V at each point
+foreach point op1 op2 op3
+  setplot $point
+  let inside = 0
+  foreach net $block_nets
+    if vecmin((v($net) ge -0.1) & (v($net) le v(vin) + 0.1)) eq 1
+      let inside = inside + 1
+    else
+      echo "$net lies outside -0.1 V to VIN + 0.1 V"
+    end
+  end
+  if inside eq $#block_nets
+    let sound = 1
+  end
+  let vout_v = v(vout) * sound
+end
+
+* Inner nets at 1.5 V
+setplot op2
+let vreg_1v5_v = v(xdut.vreg) * sound
+let vg_1v5_v = v(xdut.vg) * sound
 
 * Take the widest spread of VOUT over the three points
 let spread = vector(3)
 let spread[0] = op1.vout_v
 let spread[1] = op2.vout_v
 let spread[2] = op3.vout_v
-let line_reg_mv = (vecmax(spread) - vecmin(spread)) * 1e3
+let line_reg_mv = (vecmax(spread) - vecmin(spread)) * 1e3 * op1.sound * op2.sound * op3.sound
 echo "vout_corner_v = $&op1.vout_v"
 echo "vout_1v5_v = $&op2.vout_v"
 echo "vreg_1v5_v = $&op2.vreg_1v5_v"

@@ -17,18 +17,39 @@ Cl vout 0 50p
 * regulation well below 1 mV.
 .option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14
 .nodeset v(vout)=1 v(xdut.vfb)=0.5
+.include ldo_nets.inc
 
 .control
+* Solve at no load and at 4 mA
 op
-let vout_0_v = v(vout)
 alterparam istep=4m
 reset
 op
-let vout_4m_v = v(vout)
-let vreg_4m_v = v(xdut.vreg)
-let vg_4m_v = v(xdut.vg)
-let load_reg_mv = abs(op1.vout_0_v - vout_4m_v) * 1e3
-echo "vout_0_v = $&op1.vout_0_v"
+
+* Hold every net of the block within -0.1 V to VIN + 0.1 V at both points
+foreach point op1 op2
+  setplot $point
+  let inside = 0
+  foreach net $block_nets
+    if vecmin((v($net) ge -0.1) & (v($net) le v(vin) + 0.1)) eq 1
+      let inside = inside + 1
+    else
+      echo "$net lies outside -0.1 V to VIN + 0.1 V"
+    end
+  end
+  if inside eq $#block_nets
+    let sound = 1
+  end
+end
+
+* Figures, each void without sound points
+setplot op2
+let vout_0_v = op1.vout * op1.sound
+let vout_4m_v = v(vout) * sound
+let vreg_4m_v = v(xdut.vreg) * sound
+let vg_4m_v = v(xdut.vg) * sound
+let load_reg_mv = abs(vout_0_v - vout_4m_v) * 1e3
+echo "vout_0_v = $&vout_0_v"
 print vout_4m_v vreg_4m_v vg_4m_v load_reg_mv
 .endc
 .end

@@ -17,12 +17,33 @@ Cl vout 0 50p
 * regulation well below 1 mV.
 .option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14
 .nodeset v(vout)=1 v(vsense)=1 v(xdut.vfb)=0.5
+.include ldo_nets.inc
 
 * Tian probe: series source from VOUT to VSENSE, shunt source into VOUT
 Vpr vout vsense dc 0 ac 1
 Ipr 0 vout dc 0 ac 0
 
 .control
+* Hold every net of the block within -0.1 V to VIN + 0.1 V at the operating point
+op
+let inside = 0
+foreach net $block_nets
+  if vecmin((v($net) ge -0.1) & (v($net) le v(vin) + 0.1)) eq 1
+    let inside = inside + 1
+  else
+    echo "$net lies outside -0.1 V to VIN + 0.1 V"
+  end
+end
+if inside eq $#block_nets
+  let sound = 1
+end
+
+* Reset the circuit, so that the small-signal analysis solves its operating point
+* afresh, exactly as op did. Without it ngspice starts from the last solution and
+* lands a few ppm away.
+reset
+
+* Loop gain, void without a sound point
 ac dec 40 1 1g
 let v1 = v(vout)
 let i1 = i(vpr)
@@ -31,7 +52,7 @@ alter ipr acmag=1
 ac dec 40 1 1g
 let v2 = v(vout)
 let i2 = i(vpr)
-let tloop = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
+let tloop = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2)) * op1.sound
 let tdb = db(tloop)
 let tph = 180 / pi * cph(tloop)
 let pmargin = 180 + tph

@@ -17,10 +17,32 @@ Cl vout 0 50p
 * regulation well below 1 mV.
 .option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14
 .nodeset v(vout)=1 v(xdut.vfb)=0.5
+.include ldo_nets.inc
 
 .control
+* Hold every net of the block within -0.1 V to VIN + 0.1 V at the operating point
+op
+let inside = 0
+foreach net $block_nets
+  if vecmin((v($net) ge -0.1) & (v($net) le v(vin) + 0.1)) eq 1
+    let inside = inside + 1
+  else
+    echo "$net lies outside -0.1 V to VIN + 0.1 V"
+  end
+end
+if inside eq $#block_nets
+  let sound = 1
+end
+
+* Reset the circuit, so that the small-signal analysis solves its operating point
+* afresh, exactly as op did. Without it ngspice starts from the last solution and
+* lands a few ppm away.
+reset
+
+* Supply gain, void without a sound point
 ac dec 20 10 100meg
-meas ac psrr_1k_db find vdb(vout) at=1k
-meas ac psrr_100k_db find vdb(vout) at=100k
+let supply_db = db(v(vout)) * op1.sound
+meas ac psrr_1k_db find supply_db at=1k
+meas ac psrr_100k_db find supply_db at=100k
 .endc
 .end

@@ -12,20 +12,35 @@ Cl vout 0 50p
 
 .option noopiter gminsteps=0 reltol=1e-4 rshunt=1e14
 .nodeset v(vout)=1 v(xdut.vfb)=0.5
+.include ldo_nets.inc
 
 .control
 tran 10n 100u 0 20n
 
+* Hold every net of the block within -0.1 V to VIN + 0.1 V, from the operating point at 0 s to the end
+let inside = 0
+foreach net $block_nets
+  if vecmin((v($net) ge -0.1) & (v($net) le v(vin) + 0.1)) eq 1
+    let inside = inside + 1
+  else
+    echo "$net lies outside -0.1 V to VIN + 0.1 V"
+  end
+end
+if inside eq $#block_nets
+  let sound = 1
+end
+let vout_held = v(vout) * sound
+
 * Dip below the value before the step, and rise above the value before the return
-meas tran v_before find v(vout) at=19.9u
-meas tran v_dip min v(vout) from=20u to=60u
-meas tran v_high find v(vout) at=59.9u
-meas tran v_peak max v(vout) from=60u to=100u
+meas tran v_before find vout_held at=19.9u
+meas tran v_dip min vout_held from=20u to=60u
+meas tran v_high find vout_held at=59.9u
+meas tran v_peak max vout_held from=60u to=100u
 let droop_mv = (v_before - v_dip) * 1e3
 let rise_mv = (v_peak - v_high) * 1e3
 
 * Settle: the last time in the high-load window that VOUT lies over 1% from its value at the end of it
-let outside = (abs(v(vout) - v_high) gt 0.01 * v_high) * (time gt 20u) * (time lt 59.9u)
+let outside = (abs(vout_held - v_high) gt 0.01 * v_high) * (time gt 20u) * (time lt 59.9u)
 let last_outside = vecmax(outside * time)
 let settle_us = (last_outside - 20u) * 1e6 * (last_outside gt 0)
 print droop_mv settle_us rise_mv

@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(Error|error:)|failed!|not found|Unknown", re.M)
+INCLUDE = re.compile(r"""^(\.include\s+)["']?([^"'\s]+)["']?\s*$""", re.I)
 
 
 class BenchError(Exception):
@@ -18,7 +19,7 @@ class BenchError(Exception):
 def run(bench, standin, params, vdd=1.7, seconds=60):
     """Return ({figure: value}, log) of benches/BENCH.sp on the stand-in netlist with the given .params."""
     deck_lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    body = [line for line in deck_lines[1:] if line.strip().lower() != ".end"]
+    body = [resolved(line) for line in deck_lines[1:] if line.strip().lower() != ".end"]
     text = "\n".join([f"* {bench} on a stand-in", f".param vdd={vdd}", f'.include "{standin}"', *body,
                       *(f".param {name}={value}" for name, value in params.items()), ".end", ""])
     with tempfile.TemporaryDirectory() as folder:
@@ -35,6 +36,13 @@ def run(bench, standin, params, vdd=1.7, seconds=60):
             except ValueError:
                 pass
     return figures, log
+
+
+def resolved(line):
+    """The deck's line, with a file that it includes named from benches/, since the deck runs elsewhere."""
+    if match := INCLUDE.match(line.strip()):
+        return f'{match[1]}"{ROOT / "benches" / match[2]}"'
+    return line
 
 
 def errors(log):
