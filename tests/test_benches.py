@@ -1,11 +1,14 @@
-"""Bench decks on a linear stand-in, held against hand calculation."""
+"""Bench decks on stand-ins, held against hand calculation and against a net forced out of range."""
 
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
 
 from benchrun import ROOT, errors, run
+from godwit.netlist import parse
 
 STANDIN = ROOT / "tests" / "cases" / "standin_ldo.spice"
 CL = 50e-12
@@ -316,3 +319,134 @@ def test_bench_without_the_circuit_fails(bench, tmp_path):
     assert not {"iq_ua", "pm_deg", "psrr_1k_db", "load_reg_mv", "line_reg_mv", "droop_mv", "settle_us", "rise_mv",
                 "unload_overshoot_mv", "unload_recovery_us", "startup_us", "overshoot_mv", "noise_100_nv",
                 "noise_100k_nv"} & set(figures)
+
+
+# The nets that every bench holds within -0.1 V to VIN + 0.1 V
+
+NETS = ROOT / "benches" / "ldo_nets.inc"
+FORCED = "xdut.xbias.nr"
+
+
+def listed_nets():
+    """The nets of benches/ldo_nets.inc, in order. Any other line that names the list fails."""
+    nets = []
+    for line in NETS.read_text().splitlines():
+        if "block_nets" not in line:
+            continue
+        match = re.fullmatch(r"set block_nets = \( (\$block_nets )?([\w. ]+) \)", line.strip())
+        assert match, f"{NETS.name}: can't read '{line}'"
+        assert bool(match[1]) == bool(nets), f"{NETS.name}: '{line}' must extend the list exactly when one is set"
+        nets += match[2].split()
+    assert nets, f"{NETS.name} sets no nets"
+    return nets
+
+
+def inner_nets(subckts, cell, prefix=""):
+    """Every net inside the cell and its subcircuits, named as ngspice names them, less the cell's ports."""
+    ports = {port.lower() for port in subckts[cell].ports}
+    items = subckts[cell].devices + subckts[cell].instances
+    nets = {prefix + node.lower() for item in items for node in item.nodes if node.lower() not in ports}
+    for instance in subckts[cell].instances:
+        nets |= inner_nets(subckts, instance.model, f"{prefix}{instance.name.lower()}.")
+    return nets
+
+
+def test_the_benches_hold_every_net_of_the_schematics():
+    print("netlisting the schematics with xschem, against the nets that the benches hold")
+    subprocess.run(["make", "-s", "-B", "netlist"], cwd=ROOT, check=True, capture_output=True)
+    block = parse(ROOT / "design" / "sky130" / "ldo.spice")
+    listed = listed_nets()
+    print(f"{len(listed)} nets listed")
+    assert len(set(listed)) == len(listed), "a net is listed twice"
+
+    # VIN bounds the range, VREF and VSS are the benches' own sources, and VSENSE meets VOUT in every bench
+    # (in the loop bench through the probe's 0 V source), so VOUT is the one port that is probed
+    assert block["ldo"].ports == ["VIN", "VOUT", "VSENSE", "VREF", "VSS"]
+    drawn = {f"xdut.{net}" for net in inner_nets(block, "ldo")} | {"vout"}
+    assert not drawn - set(listed), f"nets of the schematics that the benches do not hold: {sorted(drawn - set(listed))}"
+    assert not set(listed) - drawn, f"listed nets that the schematics lack: {sorted(set(listed) - drawn)}"
+    assert FORCED in listed
+
+
+# Every bench at a sound point of its stand-in: the stand-in, its parameters, and every figure that the bench prints
+STEP = standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=1.5) | {"ilow": 1e-6, "ihigh": 1.25e-6}
+BENCHES = {
+    "dc": (STANDIN, BASE, ["iq_ua", "vout_error_mv", "vout_abs_error_mv", "vreg_v", "vg_v", "drop_mv"]),
+    "loop": (STANDIN, BASE, ["gain_db", "ugf_hz", "pm_deg"]),
+    "psrr": (STANDIN, standin(s_gline=1e-6), ["psrr_1k_db", "psrr_100k_db"]),
+    "load": (STANDIN, BASE, ["vout_0_v", "vout_4m_v", "vreg_4m_v", "vg_4m_v", "load_reg_mv"]),
+    "line": (STANDIN, standin(s_gline=2e-5),
+             ["vout_corner_v", "vout_1v5_v", "vreg_1v5_v", "vg_1v5_v", "vout_1v9_v", "line_reg_mv"]),
+    "step": (STANDIN, STEP, ["v_before", "v_dip", "v_high", "v_peak", "droop_mv", "settle_us", "rise_mv"]),
+    "unload": (STANDIN, standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=0.6) | {"ihigh": 0.1e-6},
+               ["v_before", "v_peak", "v_final", "unload_overshoot_mv", "unload_recovery_us"]),
+    "startup": (STARTUP, {"s_gain": 0.6, "s_r": 100e3, "s_l": 0.0},
+                ["v_final", "v_peak", "v_late", "v_end", "startup_us", "overshoot_mv"]),
+    "noise": (STANDIN, standin(s_ro=1e5) | {"iload": 0.0}, ["noise_100_nv", "noise_100k_nv"]),
+}
+
+# The forced net as gain x VIN + offset: 10 mV inside and outside each end of the range
+INSIDE = {"just above -0.1 V": (0, -0.09), "just below VIN + 0.1 V": (1, 0.09)}
+OUTSIDE = {"below -0.1 V": (0, -0.11), "above VIN + 0.1 V": (1, 0.11)}
+
+
+def run_forced(bench, gain=0, offset=0, ramp=0):
+    netlist, params, _ = BENCHES[bench]
+    forced = {"s_force_gain": gain, "s_force_offset": offset, "s_force_ramp": ramp}
+    return run(bench, netlist, params | forced, seconds=120)
+
+
+@pytest.fixture(scope="module")
+def sound():
+    """Each bench's figures at a sound point, where the forced net sits at 0 V."""
+    found = {}
+    for bench, (_, _, names) in BENCHES.items():
+        print(f"{bench} bench on its stand-in at a sound point")
+        figures, log = run_forced(bench)
+        assert not errors(log), errors(log)
+        assert "lies outside" not in log
+        assert set(names) <= set(figures), f"{bench} printed {sorted(figures)}"
+        found[bench] = figures
+    return found
+
+
+@pytest.mark.parametrize("where", INSIDE)
+@pytest.mark.parametrize("bench", BENCHES)
+def test_a_net_just_inside_the_range_leaves_the_figures_alone(bench, where, sound):
+    print(f"{bench} bench with {FORCED} {where}")
+    figures, log = run_forced(bench, *INSIDE[where])
+    assert not errors(log), errors(log)
+    assert "lies outside" not in log
+    assert figures == sound[bench]
+
+
+@pytest.mark.parametrize("where", OUTSIDE)
+@pytest.mark.parametrize("bench", BENCHES)
+def test_a_net_outside_the_range_voids_the_run(bench, where, sound):
+    print(f"{bench} bench with {FORCED} {where}")
+    figures, log = run_forced(bench, *OUTSIDE[where])
+    print(f"printed {figures}, errors {errors(log)[:2]}")
+    assert f"{FORCED} lies outside -0.1 V to VIN + 0.1 V" in log
+    assert errors(log)
+    assert not set(BENCHES[bench][2]) & set(figures)
+
+
+def test_startup_leaves_the_ramp_out():
+    print(f"startup bench with {FORCED} at -0.3 V while VIN ramps and at 0 V before and after")
+    figures, log = run_forced("startup", ramp=-0.3)
+    assert not errors(log), errors(log)
+    assert "lies outside" not in log
+    figures_sound, _ = run_forced("startup")
+    assert figures == figures_sound
+
+
+def test_a_net_that_ngspice_lacks_voids_the_run(tmp_path):
+    print("dc bench on a stand-in without the hold cell, so that xdut.xhold.rdy does not exist")
+    lacking = tmp_path / "standin_lacking.spice"
+    text = STANDIN.read_text().replace('.include "standin_nets.spice"', f'.include "{STANDIN.parent / "standin_nets.spice"}"')
+    assert "xhold vss standin_hold\n" in text
+    lacking.write_text(text.replace("xhold vss standin_hold\n", ""))
+    figures, log = run("dc", lacking, BASE)
+    assert "xdut.xhold.rdy lies outside" in log
+    assert errors(log)
+    assert not set(BENCHES["dc"][2]) & set(figures)
