@@ -6,6 +6,7 @@ import re
 import shlex
 import sys
 import tomllib
+from collections.abc import Mapping
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,13 +29,27 @@ class PassiveError(Exception):
 
 
 def conditions(budget=BUDGET):
-    """The locked corners and the budget's crossings by name."""
+    """The locked corners and the budget's crossings by name, from a budget file or its loaded content."""
+    if isinstance(budget, Mapping):
+        where, crossings = "the budget", budget.get("crossing", [])
+    else:
+        where = budget
+        try:
+            with open(budget, "rb") as handle:
+                crossings = tomllib.load(handle).get("crossing", [])
+        except OSError as error:
+            raise PassiveError(f"{budget}: no budget ({error.strerror})")
+        except tomllib.TOMLDecodeError as error:
+            raise PassiveError(f"{budget}: {error}")
+
     found = dict(kits.corners())
-    with open(budget, "rb") as handle:
-        for crossing in tomllib.load(handle).get("crossing", []):
-            if crossing["name"] in found:
-                raise PassiveError(f"{budget}: crossing {crossing['name']} repeats a locked corner")
-            found[crossing["name"]] = crossing
+    for crossing in crossings:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in crossing]
+        if missing:
+            raise PassiveError(f"{where}: crossing {crossing.get('name', '')} has no {', '.join(missing)}")
+        if crossing["name"] in found:
+            raise PassiveError(f"{where}: crossing {crossing['name']} repeats a locked corner")
+        found[crossing["name"]] = crossing
     return found
 
 

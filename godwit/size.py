@@ -63,13 +63,26 @@ def load_budget(path=BUDGET):
     for key in ("vref", "load_pf", "iload_ma", "loads", "fixed"):
         if key not in budget:
             raise SizingError(f"{path}: no {key}")
+    try:
+        passives.conditions(path)
+    except passives.PassiveError as error:
+        raise SizingError(str(error))
     return budget
 
 
-def conditions(budget_path=BUDGET):
-    """Every locked corner and crossing as a Condition, in the order of the lock and then the budget."""
-    return [regulator.Condition(name, corner["process"], float(corner["temp"]), float(corner["vdd"]))
-            for name, corner in passives.conditions(budget_path).items()]
+def conditions(budget=BUDGET, table=None):
+    """Every locked corner and the budget's crossings as Conditions, in the order of the lock and then the budget.
+
+    The budget is a file or its loaded content. Given the passive table, a condition it holds no values at fails.
+    """
+    found = [regulator.Condition(name, corner["process"], float(corner["temp"]), float(corner["vdd"]))
+             for name, corner in passives.conditions(budget).items()]
+    if table is not None:
+        missing = [condition.name for condition in found if condition.name not in table.values]
+        if missing:
+            raise SizingError(f"{table.path}: no passive values at {', '.join(missing)}, which the budget adds "
+                              f"(make passives measures the committed budget's corners)")
+    return found
 
 
 def _table(device):
@@ -152,6 +165,7 @@ def _strip(table, ohms):
 
 def size(budget, table, log=print):
     """Size every part from the budget and the tables."""
+    nominal = conditions(budget, table)[0]
     bias, roles = budget["bias"], budget["role"]
     unit = bias["unit_ua"] * 1e-6
     branch = unit * (bias["sink"] - bias["tail"] / 2)
@@ -236,7 +250,6 @@ def size(budget, table, log=print):
                                               widest=budget["limiter"]["finger"]),
                        MP=_transistor("MP", budget["pass"]["device"], 2400, budget["pass"]["length"],
                                       widest=budget["pass"]["finger"]))
-    nominal = conditions()[0]
     while True:
         # An even finger count, which the pair's common-centroid row is drawn from
         for name in ("M1A", "M1B"):
@@ -284,7 +297,7 @@ def _limiter(budget, table, parts, resistors, capacitors):
     spec = budget["limiter"]
     needed = 0.0
     load = budget["iload_ma"] * 1e-3
-    for condition in conditions():
+    for condition in conditions(budget, table):
         model = regulator.Model(regulator.Design(parts, resistors, capacitors), table, condition, budget["vref"])
         total = model.operating_point(0.0)["iq"] + load
         vreg = condition.vin - spec["drop"]
@@ -300,7 +313,7 @@ def _limiter(budget, table, parts, resistors, capacitors):
 def _pass(budget, table, parts, resistors, capacitors):
     """MP wide enough for the load times the margin with VG at the budget's floor (finding F2)."""
     spec = budget["pass"]
-    condition = next((item for item in conditions() if item.name == spec["corner"]), None)
+    condition = next((item for item in conditions(budget, table) if item.name == spec["corner"]), None)
     if condition is None:
         raise SizingError(f"the pass device's corner {spec['corner']} is no corner or crossing")
     load = budget["iload_ma"] * 1e-3
@@ -326,7 +339,7 @@ def _compensation(budget, table, design, log):
     unit = table.capacitance("tt", 1)
     share = spec["ccp_share"]
     models = [regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
-              for condition in conditions()]
+              for condition in conditions(budget, table)]
     points = [(model, load, model.operating_point(load)) for model in models for load in loads(budget)]
     begin = time.monotonic()
     best = None
@@ -389,7 +402,7 @@ def evaluate(design, budget, table, log=print):
     """Every figure at every corner and crossing, by condition name."""
     results = {}
     currents = loads(budget)
-    for condition in conditions():
+    for condition in conditions(budget, table):
         begin = time.monotonic()
         model = regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
         result = regulator.figures(model, currents, budget["pass"]["floor"])
@@ -452,10 +465,10 @@ def margin(value, sense, limit):
     raise SizingError(f"'{sense}' is neither min nor max")
 
 
-def saturation(results):
+def saturation(results, budget):
     """{device: (least VDS - VDSAT, condition, load)} over every condition and load."""
     least = {}
-    temps = {condition.name: condition.temp for condition in conditions()}
+    temps = {condition.name: condition.temp for condition in conditions(budget)}
     for name, result in results.items():
         for load, figures in result["loads"].items():
             for device, value in regulator.saturation(figures["op"], temps[name]).items():
@@ -502,7 +515,7 @@ def report(sized, results, budget, table, command):
             lines.append(f"| {title} | {unit} | | {cells} | | |")
 
     lines += ["", "| device | least VDS - VDSAT (V) | corner | load |", "|---|---|---|---|"]
-    for device, (value, name, load) in saturation(results).items():
+    for device, (value, name, load) in saturation(results, budget).items():
         lines.append(f"| {device} | {value:.3f} | {name} | {load * 1e3:g} mA |")
     return "\n".join(lines) + "\n"
 

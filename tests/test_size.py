@@ -93,6 +93,51 @@ def test_the_crossings_follow_the_locked_corners():
     assert names == ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_low", "ff_hot", "ff_hot_high"]
 
 
+CROSSING = '\n[[crossing]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.7\ntemp = 85\nres = "high"\ncap = "high"\n'
+
+
+def with_crossing(tmp_path, text=CROSSING):
+    path = tmp_path / "budget.toml"
+    path.write_text(size.BUDGET.read_text() + text)
+    return path
+
+
+def test_a_crossing_of_the_given_budget_moves_the_conditions(tmp_path):
+    path = with_crossing(tmp_path)
+    committed = [condition.name for condition in size.conditions()]
+    for given in (path, size.load_budget(path)):
+        found = size.conditions(given)
+        print(f"{type(given).__name__}: {', '.join(condition.name for condition in found)}")
+        assert [condition.name for condition in found] == committed + ["tt_hot"]
+        assert found[-1] == regulator.Condition("tt_hot", "tt", 85.0, 1.7)
+
+
+def test_a_crossing_that_repeats_a_corner_or_lacks_a_key_fails(tmp_path):
+    with pytest.raises(SizingError, match="crossing ss_hot repeats a locked corner"):
+        size.load_budget(with_crossing(tmp_path, CROSSING.replace("tt_hot", "ss_hot")))
+    with pytest.raises(SizingError, match="crossing tt_hot has no temp"):
+        size.load_budget(with_crossing(tmp_path, CROSSING.replace("temp = 85\n", "")))
+
+
+def test_a_crossing_without_passive_values_fails(tmp_path, table, design):
+    budget = size.load_budget(with_crossing(tmp_path))
+    with pytest.raises(SizingError, match="no passive values at tt_hot"):
+        size.size(budget, table)
+    with pytest.raises(SizingError, match="no passive values at tt_hot"):
+        size.evaluate(design, budget, table)
+
+
+def test_the_evaluation_holds_the_given_crossing(tmp_path, design):
+    data = json.loads(passives.TABLE.read_text())
+    data["values"]["tt_hot"] = data["values"]["ss_hot"]
+    path = tmp_path / "passives.json"
+    path.write_text(json.dumps(data))
+    budget = dict(size.load_budget(with_crossing(tmp_path)), loads=["0", "4m"])
+    results = size.evaluate(design, budget, passives.Passives(path))
+    assert list(results)[-1] == "tt_hot"
+    assert results["tt_hot"]["iq_ua"] != results["tt"]["iq_ua"]
+
+
 # Drawable sizes
 
 def small(width, length=1.0, fingers=1, device="nfet_01v8"):
