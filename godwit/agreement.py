@@ -9,9 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from godwit import document, kits, loop, netlist, pelgrom
+from godwit import ROOT, document, kits, loop, netlist, pelgrom
+from godwit.device import EngineError
 
-ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = {"gain_db": 3.0, "ugf_hz": 0.30, "pm_deg": 10.0}
 FIGURES = ("gain_db", "ugf_hz", "pm_deg")
 SECONDS = 300
@@ -161,7 +161,7 @@ def compare(engine, spice):
 def _predict(model, corner, rl):
     try:
         return loop.figures(model, corner, rl)
-    except loop.EngineError as error:
+    except EngineError as error:
         return {"error": str(error)}
 
 
@@ -252,7 +252,7 @@ def main(argv=None):
     begin = time.monotonic()
     try:
         results = run(arguments.kit or list(BENCHES), arguments.work, arguments.jobs)
-    except (AgreementError, loop.EngineError, kits.KitError, netlist.NetlistError) as error:
+    except (AgreementError, EngineError, kits.KitError, netlist.NetlistError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 2
     text = table(results)

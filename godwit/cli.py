@@ -7,9 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from godwit import kits, size, soa, tables
-
-ROOT = Path(__file__).resolve().parents[1]
+from godwit import ROOT, document, evaluation, kits, lookup, passives, schematic, size, soa, tables
+from godwit.device import EngineError
 
 
 def _tables(arguments):
@@ -33,6 +32,43 @@ def _tables(arguments):
     return 0
 
 
+def _size(arguments, command):
+    begin = time.monotonic()
+    try:
+        budget = size.load_budget(arguments.budget)
+        table = passives.Passives()
+        sized = size.size(budget, table)
+        if arguments.check:
+            lines = size.differences(size.schematic_sizes(sized.design), schematic.read(arguments.schematics))
+            for line in lines:
+                print(f"size: {line}", file=sys.stderr)
+            print(f"size: the schematics {'differ from' if lines else 'hold'} the sizing "
+                  f"({time.monotonic() - begin:.0f} s)")
+            return 1 if lines else 0
+
+        results = evaluation.evaluate(sized.design, budget, table)
+        text = evaluation.report(sized, results, budget, table, command)
+        for title, unit, sense, limit, values in evaluation.rows(results, budget):
+            if sense:
+                name, value = evaluation.worst(values, sense)
+                verdict = "meets" if evaluation.margin(value, sense, limit) >= 0 else "misses"
+                print(f"size: {title}: worst {evaluation.number(value)} {unit} at {name}, {verdict} {limit:g} {unit}")
+        if arguments.report:
+            document.insert(arguments.report, evaluation.BEGIN, evaluation.END, text, size.SizingError)
+            print(f"size: report written into {arguments.report}")
+        else:
+            print(text)
+        if arguments.write:
+            changed = schematic.write(arguments.schematics, size.schematic_sizes(sized.design))
+            print(f"size: {len(changed)} schematics changed: {', '.join(path.name for path in changed) or 'none'}")
+    except (size.SizingError, EngineError, passives.PassiveError, schematic.SchematicError, lookup.TableError,
+            kits.KitError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+    print(f"size: done in {time.monotonic() - begin:.0f} s")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="godwit")
@@ -49,10 +85,16 @@ def main(argv=None):
     for check, about in (("soa", "hold every thin-oxide device's terminal pairs against its rating"),
                          ("headroom", "report every signal-path device that leaves saturation")):
         soa.add_arguments(commands.add_parser(check, help=about))
-    size.add_arguments(commands.add_parser("size", help="size the SKY130 regulator from its budget and the tables"))
+    sizing = commands.add_parser("size", help="size the SKY130 regulator from its budget and the tables")
+    sizing.add_argument("--budget", default=str(size.BUDGET), help="sizing budget")
+    sizing.add_argument("--write", action="store_true", help="write the sizes into the schematics")
+    sizing.add_argument("--check", action="store_true",
+                        help="fail unless the schematics hold the sizes, and write nothing")
+    sizing.add_argument("--schematics", default=str(ROOT / "design" / "sky130"), help="folder of the schematics")
+    sizing.add_argument("--report", help="document that takes the sizing report between its markers")
     arguments = parser.parse_args(argv)
     if arguments.command == "size":
-        return size.run(arguments, shlex.join(["godwit", *argv]))
+        return _size(arguments, shlex.join(["godwit", *argv]))
     if arguments.command in ("soa", "headroom"):
         return soa.run(arguments.command, arguments)
     arguments.given = argv[1:]

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+from godwit import ROOT
+
 LIMITS = ROOT / "signoff" / "ldo_sky130.limits.toml"
 
 

@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from godwit import kits
+from godwit import ROOT, kits
 
-ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "tables"
 FORMAT = "godwit device table 2"
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w", "vth")

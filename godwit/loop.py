@@ -5,79 +5,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from godwit import kits, lookup
+from godwit import kits, response
+from godwit.device import EngineError, Transistor
 
 # Temperature of each process at the specification's corners, which the lock lists ahead of the crossings
 TEMPERATURES = {}
 for _corner in kits.corners().values():
     TEMPERATURES.setdefault(_corner["process"], float(_corner["temp"]))
 ITERATIONS = 30
-
-
-class EngineError(Exception):
-    """A design the equations cannot evaluate."""
-
-
-@dataclass(frozen=True)
-class Transistor:
-    name: str
-    kit: str
-    device: str
-    width: float
-    length: float
-    fingers: int = 1
-
-    def table(self):
-        return lookup.load(self.kit, self.device)
-
-    def check(self):
-        """Refuse fingers that the tables do not describe, such as a single SG13G2 finger hundreds of um wide."""
-        low, high = kits.device(self.kit, self.device).fingers
-        finger = self.width / self.fingers
-        if not low <= finger < high:
-            raise EngineError(f"{self.name} ({self.device}): fingers of {finger:g} um lie outside the {low:g} um to "
-                              f"{high:g} um that its table describes")
-
-    def point(self, corner, temp, current, vds, vsb):
-        """Operating point of the device at a drain current, from its table."""
-        if not current > 0:
-            raise EngineError(f"{self.name}: drain current {current:g} A is not positive")
-        try:
-            found = self.table().at(corner, temp, self.length, vds, vsb, id_w=current / self.width)
-        except lookup.TableError as error:
-            raise EngineError(f"{self.name} ({self.device}): {error}")
-        gm = found["gm_id"] * current
-        return Point(name=self.name, vgs=found["vgs"], vds=vds, vsb=vsb, current=current, gm=gm,
-                     gds=found["gds_id"] * current, gdb=found["gdb_id"] * current, gmb=found["gmb_gm"] * gm,
-                     cgg=found["cgg_w"] * self.width * 1e-15, cgd=found["cgd_w"] * self.width * 1e-15,
-                     vth=found["vth"])
-
-    def current(self, corner, temp, vgs, vds, vsb):
-        try:
-            return self.table().at(corner, temp, self.length, vds, vsb, vgs=vgs)["id_w"] * self.width
-        except lookup.TableError as error:
-            raise EngineError(f"{self.name} ({self.device}): {error}")
-
-
-@dataclass(frozen=True)
-class Point:
-    name: str
-    vgs: float
-    vds: float
-    vsb: float
-    current: float
-    gm: float
-    gds: float
-    gdb: float
-    gmb: float
-    cgg: float
-    cgd: float
-    vth: float
-
-    @property
-    def saturation_margin(self):
-        """VDS above the 2/(gm/ID) estimate of VDSAT, which holds from weak to strong inversion."""
-        return self.vds - 2 * self.current / self.gm
 
 
 @dataclass(frozen=True)
@@ -218,36 +153,24 @@ class Network:
     cl: float
     beta: float
 
-    def loop_gain(self, frequency):
-        """beta VOUT / VIN, signed so that it is positive at DC."""
-        s = 2j * math.pi * frequency
-        matrix = np.array([
-            [self.g_gate + s * (self.c_gate + self.c_miller), -self.gm4, -s * self.c_miller],
-            [0, self.gm4 + self.go5 + s * self.cc, -s * self.cc],
-            [self.gm6 - s * self.c_miller, -s * self.cc, self.g_out + s * (self.cl + self.cc + self.c_miller)],
-        ])
+    def loop_gain(self, frequencies):
+        """beta VOUT / VIN over frequency, signed so that it is positive at DC."""
+        s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+        zero = np.zeros_like(s)
+        matrix = np.stack([
+            np.stack([self.g_gate + s * (self.c_gate + self.c_miller), zero - self.gm4, -s * self.c_miller], -1),
+            np.stack([zero, self.gm4 + self.go5 + s * self.cc, -s * self.cc], -1),
+            np.stack([self.gm6 - s * self.c_miller, -s * self.cc,
+                      self.g_out + s * (self.cl + self.cc + self.c_miller)], -1),
+        ], -2)
         mirror = 1 / (1 + s * self.c_mirror / self.gm5)
-        vg, pb, vout = np.linalg.solve(matrix, np.array([self.gm1 / 2, self.gm1 / 2 * mirror, 0]))
+        drive = np.stack([zero + self.gm1 / 2, self.gm1 / 2 * mirror, zero], -1)
+        vout = np.linalg.solve(matrix, drive[..., None])[..., 2, 0]
         return -self.beta * vout
 
     def crossover(self):
         """Unity-gain frequency in Hz and phase margin in degrees."""
-        frequencies = np.logspace(-4, 10, 1401)
-        gains = np.array([self.loop_gain(f) for f in frequencies])
-        magnitude = np.abs(gains)
-        if not magnitude[0] > 1:
-            raise EngineError(f"the loop gain {magnitude[0]:.3g} never reaches 1")
-        below = np.nonzero(magnitude < 1)[0]
-        if not len(below):
-            raise EngineError("the loop gain stays above 1 at every frequency")
-        upper = int(below[0])
-        low, high = frequencies[upper - 1], frequencies[upper]
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            low, high = (middle, high) if abs(self.loop_gain(middle)) > 1 else (low, middle)
-        crossover = math.sqrt(low * high)
-        phases = np.unwrap(np.angle(np.append(gains[:upper], self.loop_gain(crossover))))
-        return crossover, 180 + math.degrees(phases[-1])
+        return response.crossover(self.loop_gain)
 
 
 def offset_sigma(loop, corner, rl, divider_sigma=0.0):
@@ -255,10 +178,9 @@ def offset_sigma(loop, corner, rl, divider_sigma=0.0):
     op = operating_point(loop, corner, rl)
     gm1 = op["M1"].gm
 
-    # Pair, sinks and mirror, each as the pair difference of its Pelgrom coefficient
+    # Pair, sinks and mirror
     def sigma(name):
-        device = loop.device(name)
-        return device.table().pelgrom["avt_mv_um"] * 1e-3 / math.sqrt(device.width * device.length)
+        return loop.device(name).vt_sigma()
 
     total = (sigma("M1B") ** 2 + (op["M2"].gm / gm1) ** 2 * sigma("M2B") ** 2
              + (op["M5"].gm / gm1) ** 2 * sigma("M5B") ** 2 + divider_sigma ** 2)

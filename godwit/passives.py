@@ -10,9 +10,8 @@ from collections.abc import Mapping
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from godwit import kits
+from godwit import ROOT, kits
 
-ROOT = Path(__file__).resolve().parents[1]
 BUDGET = ROOT / "design" / "sky130" / "budget.toml"
 TABLE = ROOT / "tables" / "sky130" / "passives.json"
 FORMAT = "godwit passive table 1"
@@ -51,6 +50,14 @@ def conditions(budget=BUDGET):
             raise PassiveError(f"{where}: crossing {crossing['name']} repeats a locked corner")
         found[crossing["name"]] = crossing
     return found
+
+
+def strip_width(model):
+    """Width in um of a resistor strip from its model name (res_xhigh_po_0p35)."""
+    try:
+        return float(model.rsplit("_", 1)[-1].replace("p", "."))
+    except ValueError:
+        raise PassiveError(f"resistor {model}: no strip width at the end of its name")
 
 
 def deck(corner):

@@ -6,9 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from godwit import kits, lookup
+from godwit import ROOT, kits, lookup
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def device_figure(table, path, corner="tt", temperature=37.0, vds=None):

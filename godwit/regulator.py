@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from godwit import netlist
-from godwit.loop import EngineError, Transistor
+from godwit import netlist, passives, response
+from godwit.device import EngineError, Transistor
 
 BOLTZMANN_Q = 8.617333e-5
 
@@ -17,7 +17,7 @@ TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A
 RESISTORS = ("R1A", "R1B", "R2A", "R2B", "RB", "RN", "RP")
 CAPACITORS = ("CCN", "CCP", "CR")
 
-# Devices of the signal path, whose saturation margin the report prints
+# Devices of the signal path, held in saturation by the report and the headroom check
 SIGNAL_PATH = ("MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MP")
 
 # Mirror copies and the unit that sets their gate
@@ -303,34 +303,25 @@ class Model:
                 stamp(target, drive, one, two, one, two, value)
         return conductance, capacitance, drive_g, drive_c, index
 
-    def loop_gain(self, op, frequencies):
-        """Return ratio at VSENSE over frequency, positive at DC."""
+    def transfer(self, op):
+        """Return ratio at VSENSE as a function of frequency, positive at DC."""
         conductance, capacitance, drive_g, drive_c, index = self.matrices(op)
-        s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
-        matrix = conductance[None, :, :] + s[:, None, None] * capacitance[None, :, :]
-        drive = drive_g[None, :] + s[:, None] * drive_c[None, :]
-        solved = np.linalg.solve(matrix, drive[:, :, None])[:, :, 0]
-        return -solved[:, index["VOUT"]]
+        output = index["VOUT"]
+
+        def gains(frequencies):
+            s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+            matrix = conductance[None, :, :] + s[:, None, None] * capacitance[None, :, :]
+            drive = drive_g[None, :] + s[:, None] * drive_c[None, :]
+            return -np.linalg.solve(matrix, drive[:, :, None])[:, output, 0]
+
+        return gains
+
+    def loop_gain(self, op, frequencies):
+        return self.transfer(op)(frequencies)
 
     def crossover(self, op):
         """Unity-gain frequency in Hz and phase margin in degrees of the loop."""
-        frequencies = np.logspace(-2, 10, 961)
-        gains = self.loop_gain(op, frequencies)
-        magnitude = np.log(np.abs(gains))
-        if not magnitude[0] > 0:
-            raise EngineError(f"{self.condition.name}: the loop gain {math.exp(magnitude[0]):.3g} never reaches 1")
-        below = np.nonzero(magnitude < 0)[0]
-        if not len(below):
-            raise EngineError(f"{self.condition.name}: the loop gain stays above 1 at every frequency")
-        upper = int(below[0])
-        phases = np.unwrap(np.angle(gains[:upper + 1]))
-
-        # Interpolate in log frequency between the grid points either side of unity gain
-        share = magnitude[upper - 1] / (magnitude[upper - 1] - magnitude[upper])
-        logs = np.log(frequencies[upper - 1:upper + 1])
-        crossover = math.exp(logs[0] + share * (logs[1] - logs[0]))
-        phase = phases[upper - 1] + share * (phases[upper] - phases[upper - 1])
-        return crossover, 180 + math.degrees(phase)
+        return response.crossover(self.transfer(op), f"{self.condition.name}: ")
 
     # Offset
     def offset(self, op):
@@ -339,8 +330,7 @@ class Model:
         gm1 = points["M1A"].gm
 
         def sigma(name):
-            device = self.design.device(name)
-            return device.table().pelgrom["avt_mv_um"] * 1e-3 / math.sqrt(device.width * device.length)
+            return self.design.device(name).vt_sigma()
 
         shares = {"pair": sigma("M1A"), "sinks": points["M2A"].gm / gm1 * sigma("M2A"),
                   "mirror": points["M4A"].gm / gm1 * sigma("M4A")}
@@ -399,8 +389,7 @@ def read_design(path, kit="sky130"):
             width, length = netlist.size_um(device)
             transistors[short] = Transistor(short, kit, device.model, width, length, netlist.fingers(device))
         elif device.model.startswith("res_"):
-            width = float(device.model.rsplit("_", 1)[-1].replace("p", "."))
-            resistors[short] = (device.model, width, float(device.params["L"]))
+            resistors[short] = (device.model, passives.strip_width(device.model), float(device.params["L"]))
         elif device.model.startswith("cap_mim"):
             capacitors[short] = int(device.params.get("MF", "1"))
         else:

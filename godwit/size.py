@@ -1,23 +1,19 @@
 """Sizing of the SKY130 regulator."""
 
 import math
-import sys
 import time
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from godwit import document, kits, lookup, passives, regulator, schematic
-from godwit.loop import EngineError, Transistor
+from godwit import ROOT, lookup, passives, regulator
+from godwit.device import EngineError, Transistor
 
-ROOT = Path(__file__).resolve().parents[1]
 BUDGET = ROOT / "design" / "sky130" / "budget.toml"
 KIT = "sky130"
 NOMINAL = ("tt", 37.0)
 GRID = 0.005
 STEP = 0.05
-BEGIN = "<!-- sizing report: begin -->"
-END = "<!-- sizing report: end -->"
 
 # Smallest drawable width and length of each device, in um
 SMALLEST = {"nfet_01v8": (0.42, 0.15), "pfet_01v8": (0.42, 0.15), "nfet_01v8_lvt": (0.42, 0.15),
@@ -215,7 +211,7 @@ def size(budget, table, log=print):
     # Bias resistors
     resistors = {}
     model = passives.RESISTOR
-    strip = float(model.rsplit("_", 1)[-1].replace("p", "."))
+    strip = passives.strip_width(model)
     vbn = _nominal(parts["MB1"].device, parts["MB1"].length, 0.5, id_w=unit / parts["MB1"].width)["vgs"]
     drop = 0.05
     for _ in range(20):
@@ -379,13 +375,6 @@ def f10_slack(model, op, units):
     return op["points"]["M1A"].gm / bound - 1
 
 
-def limits(path=kits.LIMITS):
-    """{row name: (min, max)} of the locked rows."""
-    with open(path, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
-
-
 def loads(budget):
     def amperes(text):
         scale = {"u": 1e-6, "m": 1e-3}.get(text[-1], 1.0)
@@ -396,128 +385,6 @@ def loads(budget):
     if found != sorted(found) or found[0] != 0 or abs(found[-1] - budget["iload_ma"] * 1e-3) > 1e-12:
         raise SizingError(f"the budget's loads {budget['loads']} do not rise from 0 to {budget['iload_ma']:g} mA")
     return found
-
-
-def evaluate(design, budget, table, log=print):
-    """Every figure at every corner and crossing, by condition name."""
-    results = {}
-    currents = loads(budget)
-    for condition in conditions(budget, table):
-        begin = time.monotonic()
-        model = regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
-        result = regulator.figures(model, currents, budget["pass"]["floor"])
-        full = result["loads"][currents[-1]]["op"]
-        result["f10"] = f10_slack(model, full, design.capacitors["CCN"] + design.capacitors["CCP"])
-        results[condition.name] = result
-        log(f"size: evaluated {condition.name} in {time.monotonic() - begin:.1f} s")
-    return results
-
-
-def rows(results, budget):
-    """Figures of the report: (name, unit, sense, limit, {condition: value})."""
-    locked = limits()
-    full, light = loads(budget)[-1], [load for load in loads(budget) if load > 0]
-
-    def each(read):
-        return {name: read(result) for name, result in results.items()}
-
-    return [
-        ("Iq at 0 A", "uA", "max", locked["iq"][1], each(lambda result: result["iq_ua"])),
-        ("phase margin, least from 10 uA", "deg", "min", locked["phase_margin"][0],
-         each(lambda result: min(result["loads"][load]["pm_deg"] for load in light))),
-        ("phase margin at 0 A (stretch)", "deg", "min", locked["phase_margin_no_load"][0],
-         each(lambda result: result["loads"][0.0]["pm_deg"])),
-        ("unity-gain frequency at 10 uA", "kHz", None, None,
-         each(lambda result: result["loads"][light[0]]["ugf_hz"] / 1e3)),
-        ("loop gain at 1 kHz, 4 mA", "dB", None, None, each(lambda result: result["loads"][full]["gain_1k_db"])),
-        ("gm1 over the F10 bound", "", "min", 1.0, each(lambda result: result["f10"] + 1)),
-        ("DC loop gain at 4 mA", "dB", None, None, each(lambda result: result["loads"][full]["gain_db"])),
-        ("3 sigma of VOUT from mismatch", "mV", "max", locked["mc_3sigma"][1],
-         each(lambda result: 3e3 * result["offset"]["vout"])),
-        ("limiter drop at 4 mA", "mV", "max", budget["limiter"]["drop"] * 1e3, each(lambda result: result["drop_mv"])),
-        ("MP current with VG at the floor (F2)", "mA", "min", budget["pass"]["margin"] * budget["iload_ma"],
-         each(lambda result: result["pass"]["current"] * 1e3)),
-        ("VG at 4 mA", "V", None, None, each(lambda result: result["loads"][full]["op"]["nodes"]["VG"])),
-        ("floor of the output branch", "V", "max", budget["pass"]["floor"],
-         each(lambda result: result["pass"]["floor"])),
-    ]
-
-
-def worst(values, sense):
-    """Name and value of the worst condition: the least for a minimum, the greatest for a maximum."""
-    if not values:
-        raise SizingError("no figure to pick the worst of")
-    if sense == "min":
-        name = min(values, key=lambda key: values[key])
-    elif sense == "max":
-        name = max(values, key=lambda key: values[key])
-    else:
-        raise SizingError(f"'{sense}' is neither min nor max")
-    return name, values[name]
-
-
-def margin(value, sense, limit):
-    """Distance to the limit, positive when the figure meets it."""
-    if sense == "min":
-        return value - limit
-    if sense == "max":
-        return limit - value
-    raise SizingError(f"'{sense}' is neither min nor max")
-
-
-def saturation(results, budget):
-    """{device: (least VDS - VDSAT, condition, load)} over every condition and load."""
-    least = {}
-    temps = {condition.name: condition.temp for condition in conditions(budget)}
-    for name, result in results.items():
-        for load, figures in result["loads"].items():
-            for device, value in regulator.saturation(figures["op"], temps[name]).items():
-                if device not in least or value < least[device][0]:
-                    least[device] = (value, name, load)
-    return least
-
-
-def _format(value):
-    return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
-
-
-def report(sized, results, budget, table, command):
-    design = sized.design
-    names = list(results)
-    lines = [f"Made by `{command}` with the tables of {kits.SKY130.version()} and "
-             f"{kits.simulator_version()}.", ""]
-
-    lines += ["| part | device | W (um) | L (um) | fingers | rule |", "|---|---|---|---|---|---|"]
-    for name in regulator.TRANSISTORS:
-        device = design.transistors[name]
-        lines.append(f"| {name} | {device.device} | {device.width:g} | {device.length:g} | {device.fingers} | "
-                     f"{sized.rules.get(name, '')} |")
-    lines += ["", "| part | device | L (um) | kOhm at tt | rule |", "|---|---|---|---|---|"]
-    for name in regulator.RESISTORS:
-        model, width, length = design.resistors[name]
-        lines.append(f"| {name} | {model} | {length:g} | {table.resistance('tt', length) / 1e3:.0f} | "
-                     f"{sized.rules.get(name, '')} |")
-    lines += ["", "| part | device | units | pF at tt | rule |", "|---|---|---|---|---|"]
-    for name in regulator.CAPACITORS:
-        units = design.capacitors[name]
-        lines.append(f"| {name} | {passives.CAPACITOR} | {units} | {table.capacitance('tt', units) * 1e12:.2f} | "
-                     f"{sized.rules.get(name, '')} |")
-
-    lines += ["", "| figure | unit | limit | " + " | ".join(names) + " | worst | margin |",
-              "|---|---|---|" + "---|" * len(names) + "---|---|"]
-    for title, unit, sense, limit, values in rows(results, budget):
-        cells = " | ".join(_format(values[name]) for name in names)
-        if sense:
-            name, value = worst(values, sense)
-            bound = f"{'at least' if sense == 'min' else 'at most'} {limit:g}"
-            lines.append(f"| {title} | {unit} | {bound} | {cells} | {name} | {_format(margin(value, sense, limit))} |")
-        else:
-            lines.append(f"| {title} | {unit} | | {cells} | | |")
-
-    lines += ["", "| device | least VDS - VDSAT (V) | corner | load |", "|---|---|---|---|"]
-    for device, (value, name, load) in saturation(results, budget).items():
-        lines.append(f"| {device} | {value:.3f} | {name} | {load * 1e3:g} mA |")
-    return "\n".join(lines) + "\n"
 
 
 def schematic_sizes(design):
@@ -546,48 +413,3 @@ def differences(sizes, found):
             elif held != value:
                 lines.append(f"{name}: {key}={held} in the schematics, the sizing gives {value}")
     return lines
-
-
-def add_arguments(parser):
-    parser.add_argument("--budget", default=str(BUDGET), help="sizing budget")
-    parser.add_argument("--write", action="store_true", help="write the sizes into the schematics")
-    parser.add_argument("--check", action="store_true",
-                        help="fail unless the schematics hold the sizes, and write nothing")
-    parser.add_argument("--schematics", default=str(ROOT / "design" / "sky130"), help="folder of the schematics")
-    parser.add_argument("--report", help="document that takes the sizing report between its markers")
-
-
-def run(arguments, command):
-    begin = time.monotonic()
-    try:
-        budget = load_budget(arguments.budget)
-        table = passives.Passives()
-        sized = size(budget, table)
-        if arguments.check:
-            lines = differences(schematic_sizes(sized.design), schematic.read(arguments.schematics))
-            for line in lines:
-                print(f"size: {line}", file=sys.stderr)
-            print(f"size: the schematics {'differ from' if lines else 'hold'} the sizing "
-                  f"({time.monotonic() - begin:.0f} s)")
-            return 1 if lines else 0
-        results = evaluate(sized.design, budget, table)
-        text = report(sized, results, budget, table, command)
-        for title, unit, sense, limit, values in rows(results, budget):
-            if sense:
-                name, value = worst(values, sense)
-                verdict = "meets" if margin(value, sense, limit) >= 0 else "misses"
-                print(f"size: {title}: worst {_format(value)} {unit} at {name}, {verdict} {limit:g} {unit}")
-        if arguments.report:
-            document.insert(arguments.report, BEGIN, END, text, SizingError)
-            print(f"size: report written into {arguments.report}")
-        else:
-            print(text)
-        if arguments.write:
-            changed = schematic.write(arguments.schematics, schematic_sizes(sized.design))
-            print(f"size: {len(changed)} schematics changed: {', '.join(path.name for path in changed) or 'none'}")
-    except (SizingError, EngineError, passives.PassiveError, schematic.SchematicError, lookup.TableError,
-            kits.KitError) as error:
-        print(f"size: {error}", file=sys.stderr)
-        return 1
-    print(f"size: done in {time.monotonic() - begin:.0f} s")
-    return 0

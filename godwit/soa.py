@@ -6,9 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from godwit import kits, netlist
+from godwit import ROOT, kits, netlist, regulator
 
-ROOT = Path(__file__).resolve().parents[1]
 SECONDS = 900
 PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"), ("d", "b"), ("s", "b"))
 
@@ -17,17 +16,13 @@ RATINGS = {"sky130": {name: 1.95 for name in ("nfet_01v8", "pfet_01v8", "nfet_01
                                               "pfet_01v8_hvt")},
            "ihp-sg13g2": {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5}}
 
-# Devices of the signal path, by their name in the netlist
-SIGNAL_PATH = ("xamp/XM1A", "xamp/XM1B", "xamp/XM2A", "xamp/XM2B", "xamp/XM3A", "xamp/XM3B", "xamp/XM4A",
-               "xamp/XM4B", "xamp/XM5A", "xamp/XM5B", "xamp/XMT", "XMP")
-
-
 class SoaError(Exception):
     """An operating point or waveform that is missing or cannot be read."""
 
 
 @dataclass(frozen=True)
-class Transistor:
+class BenchDevice:
+    """A transistor of the netlist with its terminals as testbench node names."""
     name: str
     model: str
     nodes: tuple
@@ -52,7 +47,7 @@ def transistors(path, top="ldo", bench=("vin", "vout", "vout", "vref", "0")):
         for device in cell.devices:
             if "fet" in device.model or device.model.startswith("sg13_"):
                 name = f"{prefix.split('.', 1)[1] + '/' if '.' in prefix else ''}{device.name}"
-                found.append(Transistor(name, device.model, tuple(node(n) for n in device.nodes[:4])))
+                found.append(BenchDevice(name, device.model, tuple(node(n) for n in device.nodes[:4])))
         for instance in cell.instances:
             child = cells[instance.model]
             inner = {port.lower(): node(outer) for port, outer in zip(child.ports, instance.nodes)}
@@ -68,8 +63,7 @@ def testbench(vin, load):
             "Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))", "Cl vout 0 50p"]
 
 
-# The states that SOA is read in: the settled point, the bias cell held off before start-up, a VIN ramp of
-# 100 ns from 0 V at no load, and the load steps of the step and release benches
+# States that SOA is read in
 STATES = {
     "settled": dict(vin="1.9", load="0", extra=[], analysis="op"),
     "settled at 4 mA": dict(vin="1.9", load="4m", extra=[], analysis="op"),
@@ -179,13 +173,15 @@ def soa(netlist_path, work, jobs=2, log=print):
 
 def headroom(netlist_path, work, jobs=2, log=print):
     """VDS against the model's VDSAT for every device of the signal path, at each corner's VIN, at 0 and 4 mA."""
-    devices = {device.name: device for device in transistors(netlist_path)}
-    missing = [name for name in SIGNAL_PATH if name not in devices]
+    # Netlist devices by model name (xamp/XM1A as M1A)
+    devices = {device.name.rsplit("/", 1)[-1][1:]: device for device in transistors(netlist_path)}
+    missing = [name for name in regulator.SIGNAL_PATH if name not in devices]
     if missing:
         raise SoaError(f"{netlist_path}: no signal-path device {', '.join(missing)}")
+    path_devices = [devices[name] for name in regulator.SIGNAL_PATH]
     probes = []
-    for name in SIGNAL_PATH:
-        path = op_path(name, devices[name].model)
+    for device in path_devices:
+        path = op_path(device.name, device.model)
         probes += [f"@{path}[vds]", f"@{path}[vdsat]"]
     rows = []
     tasks = [(corner, state) for corner in kits.corners().values() for state in HEADROOM]
@@ -194,10 +190,10 @@ def headroom(netlist_path, work, jobs=2, log=print):
                    for corner, state in tasks}
         for future, (corner_name, state) in futures.items():
             values = future.result()
-            for name in SIGNAL_PATH:
-                path = op_path(name, devices[name].model)
+            for device in path_devices:
+                path = op_path(device.name, device.model)
                 vds, vdsat = values[f"@{path}[vds]"], values[f"@{path}[vdsat]"]
-                rows.append((corner_name, state, name, abs(vds), abs(vdsat), abs(vds) - abs(vdsat)))
+                rows.append((corner_name, state, device.name, abs(vds), abs(vdsat), abs(vds) - abs(vdsat)))
             log(f"soa: headroom at {corner_name}, {state} read")
     return rows
 

@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from godwit import document, kits, soa
+from godwit import ROOT, document, kits, soa
 
-ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
 DOCUMENT = ROOT / "doc" / "sky130" / "startup.md"
 RAMPS = {"100 ns": 100e-9, "10 us": 10e-6, "1 ms": 1e-3}
@@ -76,7 +75,7 @@ def figures(wave, ramp, load):
         raise StartupError("NRDY never falls, so the bias cell never reports ready")
     ready = time_axis[high[-1] + 1] if len(high) else time_axis[risen[0]]
 
-    # Final value over the last 5 us, and the last time VOUT lies outside the band around it
+    # Final value and settling
     tail = time_axis >= time_axis[-1] - 5e-6
     final = float(vout[tail].mean())
     if abs(vout[-1] - vout[tail][0]) > 0.002 * final:

@@ -6,14 +6,12 @@ import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from godwit import kits, lookup, pelgrom
 from godwit.lookup import AXES, FORMAT, QUANTITIES
 
-ROOT = Path(__file__).resolve().parents[1]
 RATIOS = ("gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w")
 UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "gdb_id": "1/V", "gmb_gm": "1", "cgg_w": "fF/um",
          "cgd_w": "fF/um", "vth": "V", "temperature": "C", "length": "um", "vsb": "V", "vds": "V", "vgs": "V"}

@@ -6,7 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from godwit import ROOT
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(Error|error:)|failed!|not found|Unknown", re.M)
 

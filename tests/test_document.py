@@ -2,7 +2,7 @@
 
 import pytest
 
-from godwit import document, size, startup
+from godwit import ROOT, document, evaluation, startup
 
 BEGIN, END = "<!-- begin -->", "<!-- end -->"
 
@@ -33,7 +33,7 @@ def test_a_missing_document_fails(tmp_path):
         document.insert(tmp_path / "none.md", BEGIN, END, "new\n", CaseError)
 
 
-@pytest.mark.parametrize("page, begin, end", [(size.ROOT / "doc" / "sky130" / "sizing.md", size.BEGIN, size.END),
+@pytest.mark.parametrize("page, begin, end", [(ROOT / "doc" / "sky130" / "sizing.md", evaluation.BEGIN, evaluation.END),
                                               (startup.DOCUMENT, startup.BEGIN, startup.END)])
 def test_the_committed_documents_hold_their_markers(page, begin, end):
     text = page.read_text()

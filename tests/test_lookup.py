@@ -8,11 +8,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from godwit import kits, lookup, tables
+from godwit import ROOT, kits, lookup, tables
 from godwit.kits import KitError
 from godwit.lookup import TableError
 
-ROOT = lookup.ROOT
 TABLES = ROOT / "tables"
 BOLTZMANN = 8.617333e-5
 DEVICES = [(kit.name, name) for kit in kits.KITS.values() for name in kit.devices]

@@ -7,13 +7,12 @@ from dataclasses import replace
 
 import pytest
 
-from godwit import passives, regulator, schematic, size
-from godwit.loop import EngineError, Point, Transistor
+from godwit import ROOT, evaluation, passives, regulator, schematic, size
+from godwit.device import EngineError, Point, Transistor
 from godwit.passives import PassiveError
 from godwit.schematic import SchematicError
 from godwit.size import SizingError
 
-ROOT = size.ROOT
 NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
 
 
@@ -39,23 +38,23 @@ def nominal(design, table):
 
 @pytest.mark.parametrize("values", [{"tt": 1.0, "ss_hot": 2.0}, {"ss_hot": 2.0, "tt": 1.0}])
 def test_worst_picks_the_right_end_in_either_order(values):
-    assert size.worst(values, "min") == ("tt", 1.0)
-    assert size.worst(values, "max") == ("ss_hot", 2.0)
+    assert evaluation.worst(values, "min") == ("tt", 1.0)
+    assert evaluation.worst(values, "max") == ("ss_hot", 2.0)
 
 
 @pytest.mark.parametrize("sense, limit, inside, outside", [("min", 45.0, 45.01, 44.99), ("max", 10.0, 9.99, 10.01)])
 def test_a_figure_just_past_its_limit_has_a_negative_margin(sense, limit, inside, outside):
-    assert size.margin(inside, sense, limit) > 0
-    assert size.margin(outside, sense, limit) < 0
+    assert evaluation.margin(inside, sense, limit) > 0
+    assert evaluation.margin(outside, sense, limit) < 0
 
 
 def test_an_unknown_sense_or_no_figure_fails():
     with pytest.raises(SizingError):
-        size.worst({"tt": 1.0}, "least")
+        evaluation.worst({"tt": 1.0}, "least")
     with pytest.raises(SizingError):
-        size.worst({}, "min")
+        evaluation.worst({}, "min")
     with pytest.raises(SizingError):
-        size.margin(1.0, "", 1.0)
+        evaluation.margin(1.0, "", 1.0)
 
 
 # Budget
@@ -124,7 +123,7 @@ def test_a_crossing_without_passive_values_fails(tmp_path, table, design):
     with pytest.raises(SizingError, match="no passive values at tt_hot"):
         size.size(budget, table)
     with pytest.raises(SizingError, match="no passive values at tt_hot"):
-        size.evaluate(design, budget, table)
+        evaluation.evaluate(design, budget, table)
 
 
 def test_the_evaluation_holds_the_given_crossing(tmp_path, design):
@@ -133,7 +132,7 @@ def test_the_evaluation_holds_the_given_crossing(tmp_path, design):
     path = tmp_path / "passives.json"
     path.write_text(json.dumps(data))
     budget = dict(size.load_budget(with_crossing(tmp_path)), loads=["0", "4m"])
-    results = size.evaluate(design, budget, passives.Passives(path))
+    results = evaluation.evaluate(design, budget, passives.Passives(path))
     assert list(results)[-1] == "tt_hot"
     assert results["tt_hot"]["iq_ua"] != results["tt"]["iq_ua"]
 
@@ -316,14 +315,18 @@ def test_loop_gain_at_1khz_matches_a_hand_calculation(nominal, table, design):
     assert abs(model.loop_gain(op, [1e3])[0]) == pytest.approx(hand, rel=0.3)
 
 
+def test_pelgrom_sigma_falls_with_the_root_of_the_area():
+    # 4 um x 1 um has the root area 2 um
+    device = small(4.0)
+    assert device.vt_sigma() == pytest.approx(device.table().pelgrom["avt_mv_um"] * 1e-3 / 2, rel=1e-12)
+
+
 def test_offset_matches_the_pelgrom_sum_by_hand(nominal, design, table):
     model, op = nominal
     points = op["points"]
 
     def share(name, gm):
-        device = design.transistors[name]
-        avt = device.table().pelgrom["avt_mv_um"] * 1e-3
-        return gm / points["M1A"].gm * avt / math.sqrt(device.width * device.length)
+        return gm / points["M1A"].gm * design.transistors[name].vt_sigma()
 
     inputs = math.sqrt(share("M1A", points["M1A"].gm) ** 2 + share("M2A", points["M2A"].gm) ** 2
                        + share("M4A", points["M4A"].gm) ** 2)

@@ -5,21 +5,21 @@ import subprocess
 
 import pytest
 
-from godwit import kits, soa
+from godwit import ROOT, kits, regulator, soa
 from godwit.soa import SoaError
 
-NETLIST = soa.ROOT / "design" / "sky130" / "ldo.spice"
+NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
 
 
 @pytest.fixture(scope="module")
 def netlist_built():
     print("netlisting the regulator with xschem")
-    subprocess.run(["make", "-s", "netlist"], cwd=soa.ROOT, check=True, capture_output=True)
+    subprocess.run(["make", "-s", "netlist"], cwd=ROOT, check=True, capture_output=True)
     return NETLIST
 
 
 def device(name, model="nfet_01v8", nodes=("d", "g", "s", "b")):
-    return soa.Transistor(name, model, tuple(nodes))
+    return soa.BenchDevice(name, model, tuple(nodes))
 
 
 # Ratings
@@ -148,5 +148,5 @@ def test_signal_path_stays_in_saturation(netlist_built, tmp_path):
     rows = soa.headroom(netlist_built, tmp_path)
     out, least = soa.check_headroom(rows)
     print(f"least headroom {least[2]} at {least[0]}, {least[1]}: {1e3 * least[5]:.0f} mV")
-    assert len(rows) == 3 * 2 * len(soa.SIGNAL_PATH)
+    assert len(rows) == len(kits.corners()) * len(soa.HEADROOM) * len(regulator.SIGNAL_PATH)
     assert not out
