@@ -2,8 +2,10 @@
 
 import json
 import lzma
+import math
+import os
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +28,12 @@ class TableError(Exception):
     """A table that is missing, garbled or asked for a point outside its range."""
 
 
+# Interpolate in log L and log VDS, along which the quantities bend least
+COORDINATES = {"length": np.log, "vds": np.log}
+# Planes over VSB, VDS and VGS kept per table, each at one corner, temperature and length
+PLANES = 512
+
+
 @dataclass
 class Table:
     path: Path
@@ -38,6 +46,11 @@ class Table:
     vgs: np.ndarray
     raw: dict
     values: dict
+    planes: dict = field(default_factory=dict, repr=False)
+    grids: dict = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.grids = {"vsb": _Axis(self.vsb), "vds": _Axis(COORDINATES["vds"](self.vds)), "vgs": _Axis(self.vgs)}
 
     @property
     def device(self):
@@ -49,41 +62,150 @@ class Table:
 
     def at(self, corner, temp, l, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None):
         """Every quantity at one point, given one of VGS, gm/ID or ID/W. Lengths are in um, voltages in V."""
-        if sum(given is not None for given in (vgs, gm_id, id_w)) != 1:
+        for name, value in (("temperature", temp), ("length", l), ("vds", vds), ("vsb", vsb),
+                            ("vgs", vgs), ("gm_id", gm_id), ("id_w", id_w)):
+            if value is not None and np.ndim(value):
+                raise TableError(f"{self.path}: {name} is not one number, so give the points to batch")
+        found = self.batch(corner, temp, l, vds, vsb, vgs=vgs, gm_id=gm_id, id_w=id_w)
+        return {name: float(value) for name, value in found.items()}
+
+    def batch(self, corner, temp, l, vds, vsb=0.0, vgs=None, gm_id=None, id_w=None):
+        """Every quantity at many points of one corner, as arrays of the points' broadcast shape.
+
+        Temperature, length, VDS, VSB and the one of VGS, gm/ID or ID/W that is given may each be a number or an
+        array. Lengths are in um, voltages in V.
+        """
+        given = [(name, value) for name, value in (("vgs", vgs), ("gm_id", gm_id), ("id_w", id_w))
+                 if value is not None]
+        if len(given) != 1:
             raise TableError(f"{self.path}: give exactly one of vgs, gm_id and id_w")
         if corner not in self.corners:
             raise TableError(f"{self.path}: no corner '{corner}' (the table has {', '.join(self.corners)})")
+        (kind, target), = given
+        shape, (temp, l, vsb, vds, target) = self._points(
+            (("temperature", temp), ("length", l), ("vsb", vsb), ("vds", vds), (kind, target)))
         _check(self.temperatures, temp, "temperature", "C", self.path)
         _check(self.lengths, l, "length", "um", self.path)
         _check(self.vsb, vsb, "vsb", "V", self.path)
         _check(self.vds, vds, "vds", "V", self.path)
 
-        # Interpolate in log L and log VDS, along which the quantities bend least
-        breaks = np.log(np.asarray(self.meta.get("length_breaks", []), dtype=float))
-        stencils = (_stencil(self.temperatures, temp), _stencil(np.log(self.lengths), np.log(l), breaks),
-                    _stencil(self.vsb, vsb), _stencil(np.log(self.vds), np.log(vds)))
+        # Curves over VGS of every quantity at each point, from the plane of its temperature and length
+        curves = np.empty((len(vds), len(QUANTITIES), len(self.vgs)))
         corner_index = self.corners.index(corner)
-        curves = {name: _blend(self.values[name][corner_index], stencils) for name in QUANTITIES}
+        if np.all(temp == temp[0]) and np.all(l == l[0]):
+            pairs, groups = [(temp[0], l[0])], np.zeros(len(temp), dtype=int)
+        else:
+            pairs, groups = np.unique(np.stack([temp, l], axis=1), axis=0, return_inverse=True)
+        for group, (temperature, length) in enumerate(pairs):
+            members = np.nonzero(groups.reshape(-1) == group)[0]
+            plane = self._plane(corner_index, float(temperature), float(length))
+            vsb_indices, vsb_weights = _stencils(self.grids["vsb"], vsb[members])
+            vds_indices, vds_weights = _stencils(self.grids["vds"], COORDINATES["vds"](vds[members]))
+            block = plane[vsb_indices[:, :, None], vds_indices[:, None, :]]
+            block = np.einsum("na,nabqv->nbqv", vsb_weights, block)
+            curves[members] = np.einsum("nb,nbqv->nqv", vds_weights, block)
 
-        if gm_id is not None:
-            vgs = _solve_gm_id(self.vgs, curves["gm_id"], gm_id, self.path)
-        elif id_w is not None:
-            vgs = _solve_id_w(self.vgs, curves["id_w"], id_w, self.path)
+        if kind == "gm_id":
+            vgs = _solve_gm_id(self.grids["vgs"], curves[:, QUANTITIES.index("gm_id")], target, self.path)
+        elif kind == "id_w":
+            vgs = _solve_id_w(self.grids["vgs"], curves[:, QUANTITIES.index("id_w")], target, self.path)
+        else:
+            vgs = target
         _check(self.vgs, vgs, "vgs", "V", self.path)
-        indices, weights = _stencil(self.vgs, vgs)
-        point = {"vgs": float(vgs)}
-        for name, curve in curves.items():
-            value = float(np.dot(weights, curve[indices]))
-            if np.isnan(value):
-                raise TableError(f"{self.path}: vgs = {vgs:g} V lies below the table's range at this point "
-                                 f"(under the gm/ID peak, where leakage sets the drain current), so it holds no {name}")
-            point[name] = float(np.exp(value)) - LOGARITHMIC[name] if name in LOGARITHMIC else float(value)
-        return point
+        indices, weights = _stencils(self.grids["vgs"], vgs)
+        rows = np.arange(len(vgs))[:, None]
+        values = np.einsum("nk,nkq->nq", weights, curves[rows, :, indices])
+        empty = np.isnan(values)
+        if empty.any():
+            point, quantity = np.argwhere(empty)[0]
+            raise TableError(f"{self.path}: vgs = {vgs[point]:g} V lies below the table's range at this point "
+                             f"(under the gm/ID peak, where leakage sets the drain current), so it holds no "
+                             f"{QUANTITIES[quantity]}")
+        found = {"vgs": vgs.reshape(shape)}
+        for number, name in enumerate(QUANTITIES):
+            value = values[:, number]
+            if name in LOGARITHMIC:
+                value = np.exp(value) - LOGARITHMIC[name]
+            found[name] = value.reshape(shape)
+        return found
+
+    def _points(self, named):
+        """The given numbers or arrays as flat arrays of one length, and the shape they broadcast to."""
+        arrays = []
+        for name, value in named:
+            try:
+                array = np.asarray(value, dtype=float)
+            except (TypeError, ValueError):
+                raise TableError(f"{self.path}: {name} is not a number or an array of numbers ({value!r:.60})")
+            arrays.append(array)
+        try:
+            shape = np.broadcast_shapes(*(array.shape for array in arrays))
+        except ValueError:
+            shapes = ", ".join(f"{name} {array.shape}" for (name, _), array in zip(named, arrays))
+            raise TableError(f"{self.path}: the points do not broadcast together ({shapes})")
+        if not math.prod(shape) and shape:
+            raise TableError(f"{self.path}: no points to look up")
+        return shape, [np.broadcast_to(array, shape).ravel() for array in arrays]
+
+    def _plane(self, corner_index, temp, length):
+        """Every quantity over VSB, VDS, quantity and VGS at one corner, temperature and length, kept."""
+        key = (corner_index, temp, length)
+        if key not in self.planes:
+            if len(self.planes) >= PLANES:
+                self.planes.clear()
+            breaks = COORDINATES["length"](np.asarray(self.meta.get("length_breaks", []), dtype=float))
+            stencils = (_stencil(self.temperatures, temp),
+                        _stencil(COORDINATES["length"](self.lengths), COORDINATES["length"](length), breaks))
+            self.planes[key] = np.stack([_blend(self.values[name][corner_index], stencils) for name in QUANTITIES],
+                                        axis=-2)
+        return self.planes[key]
 
 
-def _check(axis, x, name, unit, path):
-    if not np.isfinite(x) or x < axis[0] - SLACK or x > axis[-1] + SLACK:
-        raise TableError(f"{path}: {name} = {x:g} {unit} is outside the table's {axis[0]:g} to {axis[-1]:g} {unit}")
+def _check(axis, values, name, unit, path):
+    if values.min() >= axis[0] - SLACK and values.max() <= axis[-1] + SLACK:
+        return
+    outside = ~np.isfinite(values) | (values < axis[0] - SLACK) | (values > axis[-1] + SLACK)
+    if outside.any():
+        value = values[np.argmax(outside)]
+        raise TableError(f"{path}: {name} = {value:g} {unit} is outside the table's {axis[0]:g} to {axis[-1]:g} "
+                         f"{unit}")
+
+
+class _Axis:
+    """Grid points of one axis in the coordinate they are interpolated in, with the denominators of the Lagrange
+    weights of every stencil along it."""
+
+    def __init__(self, points):
+        self.points = np.asarray(points, dtype=float)
+        self.count = min(ORDER + 1, len(self.points))
+        nodes = self.points[np.arange(len(self.points) - self.count + 1)[:, None] + np.arange(self.count)]
+        self.denominators = np.prod(nodes[:, :, None] - nodes[:, None, :] + np.eye(self.count), axis=2)
+
+        # For the bracket between nodes upper - 1 and upper, the map from the values at its stencil's nodes to
+        # the coefficients of their cubic in the bracket's own coordinate, 0 at upper - 1 and 1 at upper
+        self.power = np.zeros((len(self.points), self.count, self.count))
+        for upper in range(1, len(self.points)):
+            first = self.start(upper)
+            local = (self.points[first:first + self.count] - self.points[upper - 1]) / (
+                self.points[upper] - self.points[upper - 1])
+            self.power[upper] = np.linalg.inv(np.vander(local, self.count, increasing=True))
+
+    def start(self, upper):
+        """First node of the stencil of the bracket below node upper, as numbers or arrays."""
+        return np.minimum(np.maximum(upper - self.count // 2, 0), len(self.points) - self.count)
+
+    def __len__(self):
+        return len(self.points)
+
+
+def _others(factors):
+    """For each of a list of arrays, the product of all the others."""
+    before = [None] * len(factors)
+    after = [None] * len(factors)
+    for j in range(1, len(factors)):
+        before[j] = factors[0] if j == 1 else before[j - 1] * factors[j - 1]
+        after[-j - 1] = factors[-1] if j == 1 else after[-j] * factors[-j]
+    return [after[0]] + [before[j] * after[j] for j in range(1, len(factors) - 1)] + [before[-1]]
 
 
 def _stencil(axis, x, breaks=()):
@@ -94,18 +216,27 @@ def _stencil(axis, x, breaks=()):
         inside = np.nonzero((axis >= low - SLACK) & (axis <= high + SLACK))[0]
         indices, weights = _stencil(axis[inside], x)
         return inside[indices], weights
-    count = min(ORDER + 1, len(axis))
+    indices, weights = _stencils(_Axis(axis), np.array([float(x)]))
+    return indices[0], weights[0]
+
+
+def _stencils(axis, x):
+    """Grid indices and Lagrange weights of the cubic through each x, as rows. A point on the grid takes its node
+    with weight 1, repeated over the row with weight 0."""
+    points, count = axis.points, axis.count
     if count == 1:
-        return np.array([0]), np.array([1.0])
-    nearest = np.nonzero(np.abs(axis - x) <= SLACK)[0]
-    if len(nearest):
-        return nearest[:1], np.array([1.0])
-    above = int(np.searchsorted(axis, x))
-    first = int(np.clip(above - count // 2, 0, len(axis) - count))
-    indices = np.arange(first, first + count)
-    points = axis[indices]
-    weights = np.array([np.prod([(x - points[m]) / (points[j] - points[m]) for m in range(count) if m != j])
-                        for j in range(count)])
+        return np.zeros((len(x), 1), dtype=int), np.ones((len(x), 1))
+    first = np.minimum(np.maximum(np.searchsorted(points, x) - count // 2, 0), len(points) - count)
+    indices = first[:, None] + np.arange(count)
+    differences = x[:, None] - points[indices]
+    weights = np.stack(_others(list(differences.T)), axis=1) / axis.denominators[first]
+
+    # The stencil holds the nodes either side of x, so a node within SLACK of it is among them
+    hits = np.abs(differences) <= SLACK
+    on_grid = hits.any(axis=1)
+    if on_grid.any():
+        indices[on_grid] = indices[on_grid, np.argmax(hits[on_grid], axis=1)][:, None]
+        weights[on_grid] = np.eye(count)[0]
     return indices, weights
 
 
@@ -117,53 +248,93 @@ def _blend(values, stencils):
     return block
 
 
-def _refine(vgs, curve, upper, short):
-    """Bisect between grid points upper - 1 and upper on the cubic through their neighbours."""
-    low, high = float(vgs[upper - 1]), float(vgs[upper])
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        indices, weights = _stencil(vgs, middle)
-        value = float(np.dot(weights, curve[indices]))
-        if np.isnan(value) or short(value):
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+def _refine(vgs, curves, upper, targets, sign):
+    """VGS of each row between grid points upper - 1 and upper where its cubic through their neighbours reaches
+    the target, rising through it for sign 1 and falling for sign -1.
+
+    Newton steps are taken on the cubic and kept inside the bracket, halving it where a step would leave it.
+    """
+    rows = np.arange(len(upper))[:, None]
+    first = vgs.start(upper)
+    values = curves[rows, first[:, None] + np.arange(vgs.count)]
+    coefficients = sign * np.einsum("nij,nj->ni", vgs.power[upper], values)
+    coefficients[:, 0] -= sign * targets
+
+    # Leave a bracket whose cubic reaches into the empty part of the table at its middle, where the quantities
+    # are read as empty and the caller is told so
+    empty = np.isnan(coefficients).any(axis=1)
+    coefficients[empty] = [-0.5, 1.0] + [0.0] * (vgs.count - 2)
+
+    low, high = np.zeros(len(upper)), np.ones(len(upper))
+    step = np.clip(coefficients[:, 0] / (coefficients[:, 0] - coefficients.sum(axis=1)), 0.0, 1.0)
+    for _ in range(80):
+        value, slope = coefficients[:, -1], 0.0
+        for power in range(vgs.count - 2, -1, -1):
+            slope = slope * step + value
+            value = value * step + coefficients[:, power]
+        short = value < 0
+        low, high = np.where(short, step, low), np.where(short, high, step)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            newton = step - value / slope
+        inside = (newton > low) & (newton < high)
+        taken = np.where(value == 0, step, np.where(inside, newton, 0.5 * (low + high)))
+        settled = np.abs(taken - step) <= 1e-13
+        step = taken
+        if settled.all():
+            break
+    return vgs.points[upper - 1] + step * (vgs.points[upper] - vgs.points[upper - 1])
 
 
-def _solve_gm_id(vgs, curve, target, path):
-    """VGS at which gm/ID falls to the target, on the branch above the curve's peak."""
-    if np.all(np.isnan(curve)):
+def _solve_gm_id(vgs, curves, targets, path):
+    """VGS of each row at which gm/ID falls to its target, on the branch above the curve's peak."""
+    if np.isnan(curves).all(axis=1).any():
         raise TableError(f"{path}: the table holds no gm/ID at this point")
-    peak = int(np.nanargmax(curve))
-    if target > curve[peak]:
-        raise TableError(f"{path}: gm/ID = {target:g} /V is above the table's largest, "
-                         f"{curve[peak]:.4g} /V at vgs = {vgs[peak]:g} V")
-    below = np.nonzero(curve[peak:] <= target)[0]
-    if not len(below):
-        raise TableError(f"{path}: gm/ID = {target:g} /V is below the table's smallest, "
-                         f"{curve[-1]:.4g} /V at vgs = {vgs[-1]:g} V")
-    upper = peak + int(below[0])
-    if upper == peak:
-        return float(vgs[peak])
+    rows = np.arange(len(targets))
+    peak = np.nanargmax(curves, axis=1)
+    largest = curves[rows, peak]
+    above = ~(targets <= largest)
+    if above.any():
+        k = np.argmax(above)
+        raise TableError(f"{path}: gm/ID = {targets[k]:g} /V is above the table's largest, "
+                         f"{largest[k]:.4g} /V at vgs = {vgs.points[peak[k]]:g} V")
+    below = (np.arange(len(vgs)) >= peak[:, None]) & (curves <= targets[:, None])
+    missing = ~below.any(axis=1)
+    if missing.any():
+        k = np.argmax(missing)
+        raise TableError(f"{path}: gm/ID = {targets[k]:g} /V is below the table's smallest, "
+                         f"{curves[k, -1]:.4g} /V at vgs = {vgs.points[-1]:g} V")
+    upper = np.argmax(below, axis=1)
 
-    return _refine(vgs, curve, upper, lambda value: value > target)
+    found = vgs.points[upper].copy()
+    inside = upper > peak
+    if inside.any():
+        found[inside] = _refine(vgs, curves[inside], upper[inside], targets[inside], -1.0)
+    return found
 
 
-def _solve_id_w(vgs, curve, target, path):
-    """VGS at which ln ID/W reaches the target, on the rising part of the curve."""
-    filled = np.nonzero(~np.isnan(curve))[0]
-    if not target > 0 or not len(filled):
-        raise TableError(f"{path}: no VGS gives ID/W = {target:g} A/um at this point")
-    logarithm = np.log(target)
-    if logarithm < curve[filled[0]] or logarithm > curve[-1]:
-        raise TableError(f"{path}: ID/W = {target:g} A/um is outside the table's {np.exp(curve[filled[0]]):.3g} "
-                         f"to {np.exp(curve[-1]):.3g} A/um at this point")
-    upper = filled[0] + int(np.argmax(curve[filled[0]:] >= logarithm))
-    if upper == filled[0]:
-        return float(vgs[upper])
+def _solve_id_w(vgs, curves, targets, path):
+    """VGS of each row at which ln ID/W reaches its target, on the rising part of the curve."""
+    filled = ~np.isnan(curves)
+    first = np.argmax(filled, axis=1)
+    hopeless = ~(targets > 0) | ~filled.any(axis=1)
+    if hopeless.any():
+        k = np.argmax(hopeless)
+        raise TableError(f"{path}: no VGS gives ID/W = {targets[k]:g} A/um at this point")
+    rows = np.arange(len(targets))
+    logarithms = np.log(targets)
+    lowest, highest = curves[rows, first], curves[:, -1]
+    outside = (logarithms < lowest) | (logarithms > highest)
+    if outside.any():
+        k = np.argmax(outside)
+        raise TableError(f"{path}: ID/W = {targets[k]:g} A/um is outside the table's {np.exp(lowest[k]):.3g} "
+                         f"to {np.exp(highest[k]):.3g} A/um at this point")
+    upper = np.argmax(filled & (curves >= logarithms[:, None]), axis=1)
 
-    return _refine(vgs, curve, upper, lambda value: value < logarithm)
+    found = vgs.points[upper].copy()
+    inside = upper > first
+    if inside.any():
+        found[inside] = _refine(vgs, curves[inside], upper[inside], logarithms[inside], 1.0)
+    return found
 
 
 def _unpack(packed, shape, path, name):
@@ -237,13 +408,23 @@ def read(path, kit_name=None, device_name=None):
 
 
 _loaded = {}
+_recent = {}
 
 
 def load(kit_name, device_name, folder=None):
-    """The table of one device of one kit, read once."""
+    """The table of one device of one kit, read once and again whenever its file changes."""
+    asked = (kit_name, device_name, str(folder))
+    if asked in _recent:
+        path, stamp, table = _recent[asked]
+        try:
+            if os.stat(path).st_mtime_ns == stamp:
+                return table
+        except OSError:
+            pass
     kits.device(kit_name, device_name)
     path = Path(folder or TABLES) / kit_name / f"{device_name}.npz"
     key = (path.resolve(), path.stat().st_mtime_ns if path.is_file() else None)
     if key not in _loaded:
         _loaded[key] = read(path, kit_name, device_name)
+    _recent[asked] = (path, key[1], _loaded[key])
     return _loaded[key]

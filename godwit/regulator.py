@@ -77,15 +77,45 @@ def _parallel(*values):
     return 1 / sum(1 / value for value in values)
 
 
-def _bisect(function, low, high, what, tolerance, steps=60):
-    """Root of an increasing function between low and high, in log steps where low is positive."""
-    if function(low) > 0 or function(high) < 0:
-        raise EngineError(f"{what} has no solution between {low:g} and {high:g}")
-    for _ in range(steps):
-        if high - low < tolerance:
-            break
-        middle = math.sqrt(low * high) if low > 0 and high / low > 4 else 0.5 * (low + high)
-        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+def _bisect(function, low, high, what, tolerance, steps=60, depth=4):
+    """Roots of an increasing function, one for each row between its low and high, in log steps where low is
+    positive.
+
+    The function takes an array of rows and returns one of the same shape. Every row takes the steps it would
+    take alone, but depth of them are taken on one call, which evaluates every midpoint that they can reach.
+    """
+    low, high = np.broadcast_arrays(np.asarray(low, dtype=float), np.asarray(high, dtype=float))
+    ends = function(np.stack([low, high], axis=1))
+    unsolved = (ends[:, 0] > 0) | (ends[:, 1] < 0)
+    if unsolved.any():
+        k = np.argmax(unsolved)
+        raise EngineError(f"{what} has no solution between {low[k]:g} and {high[k]:g}")
+
+    def middle(low, high):
+        geometric = (low > 0) & (high / np.where(low > 0, low, 1.0) > 4)
+        return np.where(geometric, np.sqrt(low * high), 0.5 * (low + high))
+
+    taken = 0
+    while taken < steps and np.any(high - low >= tolerance):
+        # Every midpoint within depth steps, level by level
+        brackets, middles = [(low, high)], []
+        for _ in range(depth):
+            level = [middle(*bracket) for bracket in brackets]
+            middles += level
+            brackets = [half for (one, other), point in zip(brackets, level)
+                        for half in ((one, point), (point, other))]
+        middles = np.stack(middles, axis=1)
+        values = function(middles)
+
+        # Walk down the levels as one step after another would
+        rows, node = np.arange(len(low)), np.zeros(len(low), dtype=int)
+        for _ in range(min(depth, steps - taken)):
+            active = high - low >= tolerance
+            point = middles[rows, node]
+            below = values[rows, node] < 0
+            low, high = np.where(active & below, point, low), np.where(active & ~below, point, high)
+            node = 2 * node + np.where(below, 2, 1)
+        taken += depth
     return 0.5 * (low + high)
 
 
@@ -110,40 +140,45 @@ class Model:
         return upper, lower
 
     def point(self, name, current, vds, vsb=0.0):
+        """Operating points of one device, one for each load of the arrays given."""
         device = self.design.device(name)
-        return device.point(self.condition.process, self.condition.temp, current, max(vds, 0.025), vsb)
+        return device.points(self.condition.process, self.condition.temp, current, np.maximum(vds, 0.025), vsb)
 
     # Bias cell
     def unit_current(self, vreg):
-        """I0 of the beta multiplier: VGS(MB1) = VGS(MB2) + I0 RB at one current through both."""
+        """I0 of the beta multiplier at each VREG: VGS(MB1) = VGS(MB2) + I0 RB at one current through both."""
         rb = self.ohms("RB")
 
         def error(current):
             vbn = self.point("MB1", current, 0.5).vgs
             vbn = self.point("MB1", current, vbn).vgs
-            vbp = vreg - self.point("MB3", current, 0.5).vgs
+            vbp = vreg[:, None] - self.point("MB3", current, 0.5).vgs
             drop = current * rb
             two = self.point("MB2", current, vbp - drop, drop)
             return vbn - two.vgs - drop
 
-        return _bisect(lambda current: -error(current), 2e-8, 2e-6, "the bias cell's current", 1e-11)
+        vreg = np.asarray(vreg, dtype=float)
+        low, high = np.full(vreg.shape, 2e-8), np.full(vreg.shape, 2e-6)
+        return _bisect(lambda current: -error(current), low, high, "the bias cell's current", 1e-11)
 
     def limiter(self, total):
-        """VREG behind M00 at a current, with gate and drain on VIN and the body on VSS."""
+        """VREG behind M00 at each current, with gate and drain on VIN and the body on VSS."""
         vin = self.condition.vin
         device = self.design.device("M00")
+        total = np.asarray(total, dtype=float)
 
         # The body sits on VSS, and above VIN = 1.8 V its VSB is read at the table's 1.8 V
-        def error(vreg):
+        def error(vreg, rows):
             drop = vin - vreg
-            body = min(vreg, 1.8)
-            return device.current(self.condition.process, self.condition.temp, drop, drop, body) - total
+            body = np.minimum(vreg, 1.8)
+            return device.current(self.condition.process, self.condition.temp, drop, drop, body) - total[rows, None]
 
-        low = vin - 1.0
-        floor = vin - 0.025
-        if error(floor) >= 0:
-            return floor
-        return _bisect(lambda vreg: -error(vreg), low, floor, "the limiter drop", 1e-4)
+        low, floor = np.full(total.shape, vin - 1.0), np.full(total.shape, vin - 0.025)
+        found = floor.copy()
+        rows = np.nonzero(error(floor[:, None], slice(None))[:, 0] < 0)[0]
+        if len(rows):
+            found[rows] = _bisect(lambda vreg: -error(vreg, rows), low[rows], floor[rows], "the limiter drop", 1e-4)
+        return found
 
     def copy(self, name, unit_point, vds):
         """Drain current of a mirror copy at its own VDS, with the gate of its unit."""
@@ -154,16 +189,23 @@ class Model:
         device = self.design.device(name)
 
         # A drain on VREG above the table's VDS range is read at its top, where the copy is long saturated
-        vds = min(max(vds, 0.025), float(device.table().vds[-1]))
+        vds = np.clip(vds, 0.025, float(device.table().vds[-1]))
         return device.current(self.condition.process, self.condition.temp, unit_point.vgs, vds, 0.0)
 
     def operating_point(self, iload):
+        return self.operating_points([iload])[0]
+
+    def operating_points(self, loads):
+        """The operating point at each load, solved for all of them at once."""
+        iload = np.asarray(loads, dtype=float)
+        count = len(iload)
         vin, vref = self.condition.vin, self.vref
         upper, lower = self.divider()
         vout = vref * (upper + lower) / lower
         design = self.design
         rn, rp, rb = self.ohms("RN"), self.ohms("RP"), self.ohms("RB")
-        vreg, fold, top, common, diode, bx, bz = vin - 0.05, 0.25, vin - 0.35, vref + 0.5, vin - 0.75, 0.55, vin
+        vreg, fold, top, common, diode, bx, bz = (np.full(count, value) for value in (
+            vin - 0.05, 0.25, vin - 0.35, vref + 0.5, vin - 0.75, 0.55, vin))
         points = {}
         for _ in range(4):
             # Bias cell and its mirror copies at their own VDS
@@ -185,8 +227,8 @@ class Model:
             tail = self.copy("MT", points["MB3"], vreg - common)
             sink = self.copy("M2B", points["MB1"], fold)
             branch = sink - tail / 2
-            if not branch > 0:
-                raise EngineError(f"the sinks carry {sink:g} A, less than half the tail current")
+            if not np.all(branch > 0):
+                raise EngineError(f"the sinks carry {sink[~(branch > 0)][0]:g} A, less than half the tail current")
             boost = self.copy("MI", points["MB3"], vreg - bx)
             points["MX"] = self.point("MX", boost, bx)
             bx = points["MX"].vgs
@@ -194,7 +236,7 @@ class Model:
             minimum = self.copy("ML", points["MB1"], vout)
             bias = (unit + self.copy("MB4", points["MB3"], vreg - vbn) + self.copy("MB5", points["MB3"], vreg - vbnc)
                     + self.copy("MB7", points["MB1"], vbpc))
-            divider = vout / (upper + lower)
+            divider = np.full(count, vout / (upper + lower))
             pass_current = iload + divider + minimum
             start = design.device("MS3").current(self.condition.process, self.condition.temp, vreg, vreg, 0.0)
             currents = {"bias": bias, "start-up pull-up": start, "amplifier": tail + 2 * branch,
@@ -226,9 +268,17 @@ class Model:
         nodes = {"VIN": vin, "VREG": vreg, "VOUT": vout, "VG": vg, "FA": fold, "FB": fold, "PA": top, "PB": top,
                  "DA": diode, "VCS": common, "VBN": vbn, "VBP": vbp, "VBNC": vbnc, "VBPC": vbpc,
                  "BX": bx}
-        return {"points": points, "nodes": nodes, "currents": currents, "iq": iq, "unit": unit, "tail": tail,
-                "sink": sink, "branch": branch, "iload": iload, "beta": lower / (upper + lower),
-                "divider": upper + lower}
+
+        # One operating point of numbers for each load
+        def number(value, k):
+            return float(value[k]) if np.ndim(value) else float(value)
+
+        return [{"points": {name: point.take(k) for name, point in points.items()},
+                 "nodes": {name: number(value, k) for name, value in nodes.items()},
+                 "currents": {name: number(value, k) for name, value in currents.items()},
+                 "iq": number(iq, k), "unit": number(unit, k), "tail": number(tail, k), "sink": number(sink, k),
+                 "branch": number(branch, k), "iload": number(iload, k), "beta": lower / (upper + lower),
+                 "divider": upper + lower} for k in range(count)]
 
     # Small-signal loop
     def network(self, op):
@@ -358,8 +408,7 @@ class Model:
 def figures(model, loads, floor):
     """Every figure the sizing reports at one condition, by name."""
     result = {"loads": {}}
-    for load in loads:
-        op = model.operating_point(load)
+    for load, op in zip(loads, model.operating_points(loads)):
         ugf, margin = model.crossover(op)
         gains = model.loop_gain(op, [1e-2, 1e3])
         result["loads"][load] = {"op": op, "ugf_hz": ugf, "pm_deg": margin,

@@ -336,7 +336,8 @@ def _compensation(budget, table, design, log):
     share = spec["ccp_share"]
     models = [regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
               for condition in conditions(budget, table)]
-    points = [(model, load, model.operating_point(load)) for model in models for load in loads(budget)]
+    points = [(model, load, op) for model in models
+              for load, op in zip(loads(budget), model.operating_points(loads(budget)))]
     begin = time.monotonic()
     best = None
     for total in range(2, spec["largest_units"] + 1):

@@ -157,14 +157,18 @@ def test_gm_id_lookup_returns_its_target():
 def test_gm_id_solver_takes_the_branch_above_the_peak(peak):
     vgs = np.arange(12) * 0.025
     curve = np.concatenate([np.linspace(5.0, 30.0, peak + 1), np.linspace(29.0, 2.0, 11 - peak)])
-    found = lookup._solve_gm_id(vgs, curve, 20.0, "case")
+
+    def solve(target):
+        return lookup._solve_gm_id(lookup._Axis(vgs), curve[None], np.array([target]), "case")[0]
+
+    found = solve(20.0)
     assert found > vgs[peak]
     indices, weights = lookup._stencil(vgs, found)
     assert np.dot(weights, curve[indices]) == pytest.approx(20.0, abs=1e-6)
     with pytest.raises(TableError, match="above the table's largest"):
-        lookup._solve_gm_id(vgs, curve, 31.0, "case")
+        solve(31.0)
     with pytest.raises(TableError, match="below the table's smallest"):
-        lookup._solve_gm_id(vgs, curve, 1.0, "case")
+        solve(1.0)
 
 
 # Queries outside the table
@@ -206,6 +210,69 @@ def test_other_bad_queries_fail():
     with pytest.raises(TableError, match="under the gm/ID peak"):
         found.at(found.corners[corner], found.temperatures[temp], found.lengths[length], found.vds[vds],
                  found.vsb[vsb], vgs=found.vgs[0])
+
+
+# Batch lookup
+
+def test_a_batch_equals_the_scalar_lookup_point_by_point():
+    found = table("sky130", "pfet_01v8_lvt")
+    temps = np.array([-20.0, 37.0, 61.5, 85.0, 37.0])
+    lengths = np.array([0.35, 1.0, 7.3, 16.0, 1.0])
+    vds = np.array([0.025, 0.31, 0.9, 1.8, 0.6])
+    vsb = np.array([0.0, 0.13, 0.4, 0.8, 0.0])
+    vgs = np.array([0.6, 0.7, 1.1, 1.8, 0.55])
+    densities = found.batch("ss", temps, lengths, vds, vsb, vgs=vgs)["id_w"]
+    ratios = found.batch("ss", temps, lengths, vds, vsb, vgs=vgs)["gm_id"]
+    for given in ({"vgs": vgs}, {"id_w": densities}, {"gm_id": ratios}):
+        name = next(iter(given))
+        print(f"batch of {len(vgs)} points by {name}")
+        batch = found.batch("ss", temps, lengths, vds, vsb, **given)
+        assert batch["vgs"] == pytest.approx(vgs, abs=1e-9)
+        for k in range(len(vgs)):
+            one = found.at("ss", temps[k], lengths[k], vds[k], vsb[k], **{name: given[name][k]})
+            for quantity, value in one.items():
+                assert batch[quantity][k] == pytest.approx(value, rel=1e-12), (k, quantity)
+
+
+def test_a_batch_keeps_the_shape_of_its_points():
+    found = table("sky130", "nfet_01v8")
+    batch = found.batch("tt", 37.0, 1.0, np.full((2, 3), 0.6), 0.0, vgs=np.array([0.5, 0.6, 0.7]))
+    assert batch["id_w"].shape == (2, 3)
+    assert batch["id_w"][1, 2] == pytest.approx(found.at("tt", 37.0, 1.0, 0.6, vgs=0.7)["id_w"], rel=1e-12)
+
+
+@pytest.mark.parametrize("axis, value, says", LIMITS)
+def test_a_batch_with_one_point_just_past_a_limit_fails(axis, value, says):
+    found = table("sky130", "nfet_01v8")
+    point = dict(temp=np.full(3, 37.0), l=np.full(3, 1.0), vds=np.full(3, 0.6), vsb=np.zeros(3), vgs=np.full(3, 0.7))
+    found.batch("tt", **point)
+    point[axis] = point[axis].copy()
+    point[axis][1] = value
+    with pytest.raises(TableError, match=re.escape(says)):
+        found.batch("tt", **point)
+
+
+@pytest.mark.parametrize("given, says", [
+    (dict(vds=np.array([]), vgs=np.array([])), "no points"),
+    (dict(vds=[], vgs=0.7), "no points"),
+    (dict(vds=[0.5, "half"]), "vds is not a number or an array of numbers"),
+    (dict(vgs={"vgs": 0.7}), "vgs is not a number or an array of numbers"),
+    (dict(vgs=np.array([0.7, 0.8, 0.9])), r"do not broadcast together \(.*vds \(2,\), vgs \(3,\)\)"),
+    (dict(vds=np.array([0.5, np.nan])), "vds = nan V is outside"),
+    (dict(vgs=None), "exactly one"),
+    (dict(corner="nokit"), "no corner 'nokit'"),
+])
+def test_an_empty_or_garbled_batch_fails(given, says):
+    found = table("sky130", "nfet_01v8")
+    point = dict(corner="tt", temp=37.0, l=1.0, vds=np.array([0.5, 0.6]), vsb=0.0, vgs=np.array([0.7, 0.8]))
+    point.update(given)
+    with pytest.raises(TableError, match=says):
+        found.batch(**point)
+
+
+def test_a_scalar_lookup_of_an_array_fails():
+    with pytest.raises(TableError, match="vds is not one number"):
+        table("sky130", "nfet_01v8").at("tt", 37.0, 1.0, np.array([0.5, 0.6]), vgs=0.7)
 
 
 # Missing, empty and garbled tables

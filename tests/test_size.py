@@ -300,6 +300,16 @@ def test_vdsat_approaches_the_overdrive_over_n_in_strong_inversion():
     assert 0.3 < regulator.vdsat(point(2 / (1.4 * 0.3), 0.4), 27) < 0.3 + 3 * thermal
 
 
+def test_loads_solved_together_match_each_solved_alone(nominal):
+    model, _ = nominal
+    loads = [0.0, 1e-5, 4e-3]
+    for load, together in zip(loads, model.operating_points(loads)):
+        alone = model.operating_point(load)
+        print(f"{load * 1e3:g} mA: VREG {together['nodes']['VREG']:.6f} V, Iq {together['iq'] * 1e6:.4f} uA")
+        assert together["nodes"] == pytest.approx(alone["nodes"], rel=1e-9)
+        assert together["points"]["MP"].gm == pytest.approx(alone["points"]["MP"].gm, rel=1e-9)
+
+
 def test_iq_matches_the_budget_by_hand(nominal):
     # 15 units of I0 = 0.5 uA, the divider's 0.5 uA and the start-up pull-up's 0.2 uA
     model, _ = nominal
