@@ -10,9 +10,22 @@
 | `python -m godwit.cli size` | prints the report and changes nothing |
 | `make passives` | measures the resistor strips and the MIM unit at every corner and crossing into `tables/sky130/passives.json`, once after a kit change |
 
-`make size` prints each step as it goes and takes about two minutes on one core. Run `signoff run signoff/ldo_sky130.toml` afterwards, because the model below does not hold the transient, PSRR and regulation rows.
+`make size` prints each step as it goes, and the sizing in it takes about 15 s on two cores. Run `signoff run signoff/ldo_sky130.toml` afterwards, because the model below does not hold the transient, PSRR and regulation rows.
 
 A size that the kit cannot draw stops the run with an error: a finger narrower than 0.42 um, a length below the device's shortest, a width per finger or length off the 5 nm grid, or a MIM array of less than one unit. The sizing rounds on purpose in only two places, each finger up to 0.05 um and each strip up to 0.05 um, and it says so in the rule of the part.
+
+## Run time
+
+The model reads the device tables many points at a time. Every load of a corner is solved in one pass, each lookup takes arrays of points, and the bisections of the bias cell and the limiter take four steps per lookup from all the midpoints those steps can reach, so each load takes the same steps as it would alone. The interpolation plane of each corner, temperature and length is kept once it has been built.
+
+The run below was timed by one script that ran the full sizing with its report, first in a work tree of commit 609a008 and then in this version, one after the other and pinned to the same two cores of a shared 8-core machine.
+
+| version | command | time |
+|---|---|---|
+| 609a008 | `taskset -c 6,7 python3 -m godwit.cli size --report /tmp/sizing-bench.md` | 191.6 s |
+| this one | `taskset -c 6,7 python3 -m godwit.cli size --report /tmp/sizing-bench.md` | 12.6 s |
+
+This version is 15.3 times faster. It gives the same sizes, and every figure of the report stays within 2e-13 of its value except the crossover and the phase margins, which move by at most 3.3e-5 of their value (0.002 degrees) because the crossover is now bisected rather than interpolated between grid points.
 
 ## How each part is sized
 
