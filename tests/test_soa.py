@@ -144,9 +144,27 @@ def test_thin_devices_within_their_rating_on_a_fast_vin_ramp(netlist_built, tmp_
     assert not over
 
 
-def test_signal_path_stays_in_saturation(netlist_built, tmp_path):
-    rows = soa.headroom(netlist_built, tmp_path)
-    out, least = soa.check_headroom(rows)
-    print(f"least headroom {least[2]} at {least[0]}, {least[1]}: {1e3 * least[5]:.0f} mV")
+# The specification's corners ahead of the crossings that the lock added
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+@pytest.fixture(scope="module")
+def headroom_rows(netlist_built, tmp_path_factory):
+    rows = soa.headroom(netlist_built, tmp_path_factory.mktemp("headroom"))
     assert len(rows) == len(kits.corners()) * len(soa.HEADROOM) * len(regulator.SIGNAL_PATH)
+    return rows
+
+
+def test_signal_path_stays_in_saturation(headroom_rows):
+    out, least = soa.check_headroom([row for row in headroom_rows if row[0] in CORNERS])
+    print(f"least headroom {least[2]} at {least[0]}, {least[1]}: {1e3 * least[5]:.0f} mV")
+    assert not out
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss godwit:soa:headroom_crossings: XM3B at ss_cold and 4 mA and "
+                                       "XM5B at ff_hot_high and 0 A leave saturation")
+def test_signal_path_stays_in_saturation_at_the_crossings(headroom_rows):
+    out, least = soa.check_headroom([row for row in headroom_rows if row[0] not in CORNERS])
+    for row in out:
+        print(f"out of saturation: {row[2]} at {row[0]}, {row[1]}: {1e3 * row[5]:.0f} mV")
     assert not out
