@@ -59,12 +59,13 @@ class Table:
         _check(self.vsb, vsb, "vsb", "V", self.path)
         _check(self.vds, vds, "vds", "V", self.path)
 
-        # Interpolate in log L and log VDS, along which the quantities bend least
+        # Interpolate in log L and log VDS, along which the quantities bend least, at constant VGS - VTH
         breaks = np.log(np.asarray(self.meta.get("length_breaks", []), dtype=float))
         stencils = (_stencil(self.temperatures, temp), _stencil(np.log(self.lengths), np.log(l), breaks),
                     _stencil(self.vsb, vsb), _stencil(np.log(self.vds), np.log(vds)))
         corner_index = self.corners.index(corner)
-        curves = {name: _blend(self.values[name][corner_index], stencils) for name in QUANTITIES}
+        steps = _threshold_steps(self.raw["vth"][corner_index], stencils, self.vgs[1] - self.vgs[0])
+        curves = {name: _blend(self.values[name][corner_index], stencils, steps) for name in QUANTITIES}
 
         if gm_id is not None:
             vgs = _solve_gm_id(self.vgs, curves["gm_id"], gm_id, self.path)
@@ -110,12 +111,49 @@ def _stencil(axis, x, breaks=()):
     return indices, weights
 
 
-def _blend(values, stencils):
-    """Interpolate over the leading axes in turn, leaving the remaining ones."""
-    block = values
-    for indices, weights in stencils:
-        block = np.tensordot(weights, block[indices], axes=(0, 0))
-    return block
+def _weights(stencils):
+    weights = np.ones(())
+    for _, axis_weights in stencils:
+        weights = np.multiply.outer(weights, axis_weights)
+    return weights
+
+
+def _threshold_steps(vth, stencils, step):
+    """How far each grid curve of the stencils lies along VGS from the point, in VGS steps: its VTH less the
+    interpolated VTH."""
+    threshold = np.median(vth[np.ix_(*(indices for indices, _ in stencils))], axis=-1)
+    return (threshold - np.sum(_weights(stencils) * threshold)) / step
+
+
+def _shifted(block, steps):
+    """Each curve along the last axis read a number of steps further on, by the cubic through the four nearest
+    points, and NaN where that leaves the curve or meets an empty point."""
+    count = block.shape[-1]
+    position = np.arange(count) + steps[..., None]
+    first = np.clip(np.floor(position).astype(int) - 1, 0, count - ORDER - 1)
+    result = np.zeros(position.shape)
+    for node in range(ORDER + 1):
+        weight = np.ones(position.shape)
+        for other in range(ORDER + 1):
+            if other != node:
+                weight = weight * (position - first - other) / (node - other)
+        result = result + weight * np.take_along_axis(block, first + node, axis=-1)
+    return np.where((position < 0) | (position > count - 1), np.nan, result)
+
+
+def _blend(values, stencils, steps):
+    """Interpolate over the leading axes, leaving the VGS curve.
+
+    Body bias, length, temperature and VDS move a curve along VGS with its threshold, by about 100 mV from one
+    VSB point to the next, which a cubic across the curves would smear. Each curve is therefore read at the
+    point's VGS - VTH. Where that reading leaves the VGS range or meets the empty leakage region, the curves are
+    blended at the point's VGS instead.
+    """
+    block = values[np.ix_(*(indices for indices, _ in stencils))]
+    weights = _weights(stencils)
+    plain = np.tensordot(weights, block, axes=weights.ndim)
+    aligned = np.tensordot(weights, _shifted(block, steps), axes=weights.ndim)
+    return np.where(np.isnan(aligned), plain, aligned)
 
 
 def _refine(vgs, curve, upper, short):
