@@ -155,9 +155,12 @@ class Kit:
         return "ihp-sg13g2 (no version record)"
 
 
-THIN_VDS = (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.8)
-THICK_VDS = (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.3, 2.0)
-LOW_VDS = (0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.1, 1.5)
+# Below 0.3 V the grid steps by 25 mV, about one UT, because gds/ID and Cgd turn from triode to saturation
+# within a few UT there, and a coarser grid misses that knee by 5 % to 50 %
+TRIODE_VDS = tuple(round(0.025 * step, 3) for step in range(1, 13))
+THIN_VDS = TRIODE_VDS + (0.4, 0.6, 0.8, 1.2, 1.8)
+THICK_VDS = TRIODE_VDS + (0.4, 0.6, 0.8, 1.3, 2.0)
+LOW_VDS = TRIODE_VDS + (0.4, 0.6, 0.8, 1.1, 1.5)
 LONGER = (0.25, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0)
 
 

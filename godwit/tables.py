@@ -20,9 +20,15 @@ UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds_id": "1/V", "gdb_id": "1/V", "gmb_
 FLOOR = 1e-9
 LEAKAGE = 0.5
 
-# Relative and absolute bounds of a rebuilt slice: two float16 steps, because a rebuilt value may round to
+# Significant bits kept of each stored quantity, of the eleven that float16 holds. Rounding away the last ones
+# lets LZMA pack the finer VDS grid into the 10 MB that the tables may take. Nine bits hold a value to 0.2 %
+# and eight to 0.4 %, which is kept for the quantities that bend least or matter least. VTH keeps all eleven,
+# because its steps along VGS are nearly zero and cost almost nothing.
+SIGNIFICANT = {"id_w": 9, "gm_id": 9, "gds_id": 9, "gdb_id": 8, "gmb_gm": 8, "cgg_w": 8, "cgd_w": 9, "vth": 11}
+
+# Relative and absolute bounds of a rebuilt slice: two rounding steps, because a rebuilt value may round to
 # either neighbour
-TOLERANCE = {name: (2.0 ** -10, 0.0) for name in QUANTITIES} | {"vth": (2.0 ** -10, 1e-4)}
+TOLERANCE = {name: (2.0 ** (1 - bits), 0.0) for name, bits in SIGNIFICANT.items()} | {"vth": (2.0 ** -10, 1e-4)}
 FREQUENCY = 1e6
 SECONDS = 900
 
@@ -219,6 +225,12 @@ def pack(values):
     return np.frombuffer(lzma.compress(planes.tobytes(), preset=9 | lzma.PRESET_EXTREME), dtype=np.uint8)
 
 
+def trim(values, bits):
+    """Values rounded to a number of significant bits, leaving NaN as it is."""
+    mantissa, exponent = np.frexp(values)
+    return np.ldexp(np.round(mantissa * 2.0 ** bits) / 2.0 ** bits, exponent)
+
+
 def curve_scale(id_w):
     """A power of two for each vgs curve that brings its largest ID/W to between 2^14 and 2^15."""
     return np.exp2(np.ceil(np.log2(np.nanmax(id_w, axis=-1) / 2.0 ** 15))).astype(np.float32)
@@ -263,9 +275,10 @@ def write(path, device, arrays, pelgrom, command):
     content["id_w_scale"] = scale
     for name in QUANTITIES:
         values = arrays[name] / scale[..., None] if name == "id_w" else arrays[name]
-        content[name] = pack(values)
+        content[name] = pack(trim(values, SIGNIFICANT[name]))
+    # Deflate the archive too, which shrinks the float32 scales to almost nothing
     path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, **content)
+    np.savez_compressed(path, **content)
 
 
 def build(kit_names, device_names, out, work, jobs, command, log=print):
@@ -327,7 +340,7 @@ def check_slice(kit_name, tables_folder, work, log=print):
     for name in QUANTITIES:
         stored = table.raw[name][corner][index]
         scale = curve_scale(fresh["id_w"])[..., None] if name == "id_w" else 1.0
-        rebuilt = (fresh[name] / scale).astype(np.float16).astype(float) * scale
+        rebuilt = trim(fresh[name] / scale, SIGNIFICANT[name]).astype(np.float16).astype(float) * scale
         if stored.shape != rebuilt.shape:
             differences.append(f"{name}: shape {rebuilt.shape} against the committed {stored.shape}")
             continue

@@ -116,6 +116,18 @@ def test_pack_keeps_every_value_and_gap():
     assert np.array_equal(unpacked[0, 2:], values[0, 2:].astype(np.float16).astype(float))
 
 
+def test_trim_keeps_its_significant_bits():
+    values = np.array([[np.nan, 1.0 + 2.0 ** -10, 3.14159, -2.71828, 6.0e4, 1.2e-6]])
+    for bits in (8, 9, 11):
+        trimmed = tables.trim(values, bits)
+        mantissa, _ = np.frexp(trimmed[0, 1:])
+        print(f"{bits} bits: {trimmed[0, 1:]}")
+        assert np.isnan(trimmed[0, 0])
+        assert np.all(np.abs(trimmed[0, 1:] / values[0, 1:] - 1) <= 2.0 ** -bits)
+        assert np.array_equal(mantissa * 2.0 ** bits, np.round(mantissa * 2.0 ** bits))
+    assert tables.trim(values, 9)[0, 1] == 1.0
+
+
 def test_unknown_kit_stops_the_command(capsys):
     assert cli.main(["tables", "--kit", "nokit"]) == 2
     assert "no process kit 'nokit'" in capsys.readouterr().err
