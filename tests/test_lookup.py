@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
 
 import numpy as np
 import pytest
@@ -141,6 +142,166 @@ def test_lookup_agrees_with_a_direct_run(kit_name, device_name, tmp_path):
         error = looked[name] / value - 1
         print(f"{device_name} {name}: table {looked[name]:.4g}, direct {value:.4g}, {100 * error:+.2f}%")
         assert abs(error) < 0.02, name
+
+
+# Low VDS, where the regulator's cascodes and sinks sit
+
+LOW_VDS = ROOT / "tests" / "cases" / "low_vds_points.toml"
+SATURATED = 0.6
+BOUND = 0.02
+# The wider bound of gds/ID and Cgd/W at -20 C that doc/tables.md gives
+COLD_BOUND = {"gds_id": 0.03, "cgd_w": 0.03}
+# gdb/ID is held to 2 % of its value plus the table's 1e-7 /V floor, below which it is stored as zero
+GDB_FLOOR = 1e-7 / BOUND
+
+
+def low_vds_rows():
+    """The VDS points and the rows, each row with its own bounds."""
+    with open(LOW_VDS, "rb") as handle:
+        cases = tomllib.load(handle)
+    rows = [(row, {}) for row in cases["row"]] + [(row, COLD_BOUND) for row in cases["cold"]]
+    return cases["vds"], rows
+
+
+def direct_row(row, vds_list, folder):
+    """Every quantity at each VGS and VDS of one row from one ngspice run, with the inversion level of each VGS.
+
+    Instance a gives the operating point and, with its gate driven, Cgg. Instance b has its drain driven and its
+    body current read for Cgd and gdb. Instance c holds each VGS at VDS = 0.6 V, and a sweep of instance s
+    finds the largest gm/ID there, against which c places the VGS in weak or moderate inversion.
+    """
+    kit = kits.kit(row["kit"])
+    device = kit.device(row["device"])
+    sign = 1 if device.polarity == "n" else -1
+    width = 5.0
+    if kit.name == "sky130":
+        models = [f".lib {kit.root}/libs.tech/combined/sky130.lib.spice {row['corner']}"]
+        line = "x{0} {1} {2} 0 {3} sky130_fd_pr__{4} l={5} w={6} nf=1"
+        probe = "@m.x{0}.msky130_fd_pr__" + row["device"]
+        current, body_gm = "id", "gmbs"
+    else:
+        models = [f".lib cornerMOSlv.lib mos_{row['corner']}", f".lib cornerMOShv.lib mos_{row['corner']}"]
+        line = "x{0} {1} {2} 0 {3} {4} l={5}u w={6}u ng=1"
+        probe = "@n.x{0}.n" + row["device"]
+        current, body_gm = "ids", "gmb"
+
+    # Write the deck
+    points = [(vgs, vds) for vgs in row["vgs"] for vds in vds_list]
+    deck = ["* direct low-VDS points", *models, f".option temp={row['temp']}", f"vb b 0 {-sign * row['vsb']}",
+            f"vsat dsat 0 {sign * SATURATED}", "vsweep gs 0 0", line.format("s", "dsat", "gs", "b", row["device"],
+                                                                            row["l"], width)]
+    for index, (vgs, vds) in enumerate(points):
+        deck += [f"vga{index} ga{index} 0 dc {sign * vgs} ac 1", f"vda{index} da{index} 0 {sign * vds}",
+                 line.format(f"a{index}", f"da{index}", f"ga{index}", "b", row["device"], row["l"], width),
+                 f"vgb{index} gb{index} 0 {sign * vgs}", f"vdb{index} db{index} 0 dc {sign * vds} ac 1",
+                 f"vmb{index} b bb{index} 0",
+                 line.format(f"b{index}", f"db{index}", f"gb{index}", f"bb{index}", row["device"], row["l"], width)]
+    for index, vgs in enumerate(row["vgs"]):
+        deck += [f"vgc{index} gc{index} 0 {sign * vgs}",
+                 line.format(f"c{index}", "dsat", f"gc{index}", "b", row["device"], row["l"], width)]
+    operating = [f"{probe.format(f'a{index}')}[{name}]" for index in range(len(points))
+                 for name in (current, "gm", "gds", body_gm, "vth")]
+    operating += [f"{probe.format(f'c{index}')}[{name}]" for index in range(len(row["vgs"]))
+                  for name in (current, "gm")]
+    small = [f"imag(i(vga{index})) imag(i(vgb{index})) real(i(vmb{index}))" for index in range(len(points))]
+    top = sign * device.vgs[1]
+    sweep = probe.format("s")
+    deck += [".control", "op", *(f"print {name}" for name in operating), "ac lin 1 1e6 1e6",
+             *(f"print {names}" for names in small), f"save {sweep}[gm] {sweep}[{current}]",
+             f"dc vsweep 0 {top} {sign * 0.005}", f"let ratio = {sweep}[gm] / abs({sweep}[{current}])",
+             "let peak = vecmax(ratio)", "print peak", ".endc", ".end", ""]
+
+    # Run it and read every printed value by name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "direct.sp").write_text("\n".join(deck))
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=dict(kit.environment(), SPICE_USERINIT_DIR=str(folder)))
+    printed = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)\s*$", done.stdout, re.M)}
+    expected = operating + [name for names in small for name in names.split()] + ["peak"]
+    missing = [name for name in expected if name.lower() not in printed]
+    if done.returncode != 0 or missing:
+        raise AssertionError(f"{folder}: direct run exit {done.returncode}, no value for {missing[:3]}:\n"
+                             f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+    # Turn the currents into the table's quantities
+    omega = 2 * math.pi * 1e6
+    levels = []
+    for index in range(len(row["vgs"])):
+        name = probe.format(f"c{index}")
+        levels.append(printed[f"{name}[gm]"] / abs(printed[f"{name}[{current}]"]) / printed["peak"])
+    results = []
+    for index, (vgs, vds) in enumerate(points):
+        name = probe.format(f"a{index}")
+        drain, gm, gds, gmb, vth = (printed[f"{name}[{key}]".lower()] for key in (current, "gm", "gds", body_gm, "vth"))
+        drain = abs(drain)
+
+        # The sources deliver the gate and body currents, so they enter the device with the opposite sign
+        results.append({
+            "vgs": vgs, "vds": vds, "level": levels[row["vgs"].index(vgs)],
+            "id_w": drain / width, "gm_id": gm / drain, "gds_id": gds / drain,
+            "gdb_id": -printed[f"real(i(vmb{index}))"] / drain, "gmb_gm": gmb / gm,
+            "cgg_w": -printed[f"imag(i(vga{index}))"] / omega / width * 1e15,
+            "cgd_w": printed[f"imag(i(vgb{index}))"] / omega / width * 1e15, "vth": vth})
+    return results
+
+
+def low_vds_errors(row, vds_list, folder, tables_folder=None):
+    """Relative error of every quantity at every point of one row, with the inversion level of the point."""
+    found = lookup.load(row["kit"], row["device"], tables_folder)
+    measured = direct_row(row, vds_list, folder)
+    errors = []
+    for point in measured:
+        looked = found.at(row["corner"], row["temp"], row["l"], point["vds"], row["vsb"], vgs=point["vgs"])
+        for name in lookup.QUANTITIES:
+            floor = GDB_FLOOR if name == "gdb_id" else 0.0
+            error = (looked[name] - point[name]) / (abs(point[name]) + floor)
+            errors.append((point, name, looked[name], error))
+    return found, errors
+
+
+@pytest.mark.parametrize("index", range(len(low_vds_rows()[1])))
+def test_lookup_agrees_at_low_vds(index, tmp_path):
+    vds_list, rows = low_vds_rows()
+    row, bounds = rows[index]
+    found, errors = low_vds_errors(row, vds_list, tmp_path)
+    for axis, values in ((found.vgs, row["vgs"]), (found.vds, vds_list), (found.vsb, [row["vsb"]]),
+                         (found.lengths, [row["l"]])):
+        assert not np.any(np.isclose(axis[:, None], values)), "a point lies on the table's grid"
+    assert all(0.05 <= vds <= 0.3 for vds in vds_list)
+
+    # Place each VGS in weak (gm/ID at least 80 % of its peak) or moderate inversion (30 % to 80 %)
+    levels = sorted({point["level"] for point, *_ in errors}, reverse=True)
+    print(f"{row['device']} {row['corner']} {row['temp']:g} C, L {row['l']:g} um, VSB {row['vsb']:g} V: "
+          f"gm/ID at {', '.join(f'{100 * level:.0f}%' for level in levels)} of its peak")
+    assert levels[0] >= 0.8 and 0.3 <= levels[-1] < 0.8
+
+    worst = {}
+    for point, name, value, error in errors:
+        if abs(error) >= abs(worst.get(name, (0.0,))[0]):
+            worst[name] = (error, point["vgs"], point["vds"])
+    for name, (error, vgs, vds) in worst.items():
+        print(f"  {name}: worst {100 * error:+.2f}% at VGS {vgs:g} V, VDS {vds:g} V")
+    failed = [f"{name} {100 * error:+.2f}% at VGS {point['vgs']:g}, VDS {point['vds']:g}"
+              for point, name, value, error in errors if abs(error) > bounds.get(name, BOUND)]
+    assert not failed, "; ".join(failed[:8])
+
+
+def test_curves_are_blended_at_constant_overdrive():
+    """Curves that are one shape moved along VGS by their threshold blend into that shape at the interpolated
+    threshold, where a blend at constant VGS would not."""
+    vgs = np.arange(60) * 0.025
+    thresholds = np.array([0.40, 0.48, 0.55])
+    values = np.tanh((vgs[None, :] - thresholds[:, None]) / 0.05)
+    stencils = (lookup._stencil(np.array([0.0, 0.4, 0.8]), 0.2),)
+    steps = lookup._threshold_steps(np.repeat(thresholds[:, None], len(vgs), axis=1), stencils, 0.025)
+    blended = lookup._blend(values, stencils, steps)
+    target = np.dot(stencils[0][1], thresholds)
+    plain = np.dot(stencils[0][1], values)
+    exact = np.tanh((vgs - target) / 0.05)
+    print(f"threshold {target:.4f} V: aligned off by {np.max(np.abs(blended - exact)):.4f}, "
+          f"plain by {np.max(np.abs(plain - exact)):.4f}")
+    assert np.max(np.abs(blended - exact)) < 0.02 < np.max(np.abs(plain - exact))
 
 
 # Lookup by gm/ID
