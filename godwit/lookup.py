@@ -30,8 +30,8 @@ class TableError(Exception):
 
 # Interpolate in log L and log VDS, along which the quantities bend least
 COORDINATES = {"length": np.log, "vds": np.log}
-# Planes over VSB, VDS and VGS kept per table, each at one corner, temperature and length
-PLANES = 512
+# Blended curves kept per table, each at one corner, temperature, length, VSB and VDS
+KEPT = 16384
 
 
 @dataclass
@@ -46,11 +46,20 @@ class Table:
     vgs: np.ndarray
     raw: dict
     values: dict
-    planes: dict = field(default_factory=dict, repr=False)
+    kept: dict = field(default_factory=dict, repr=False)
+    stencils: dict = field(default_factory=dict, repr=False)
     grids: dict = field(init=False, repr=False)
+    stacked: np.ndarray = field(init=False, repr=False)
+    thresholds: np.ndarray = field(init=False, repr=False)
 
     def __post_init__(self):
         self.grids = {"vsb": _Axis(self.vsb), "vds": _Axis(COORDINATES["vds"](self.vds)), "vgs": _Axis(self.vgs)}
+
+        # Stack the quantities along the last axis, each curve extended by one node at either end of VGS
+        stacked = _extend(np.stack([self.values[name] for name in QUANTITIES], axis=-1))
+        self.values = {name: stacked[..., 1:-1, number] for number, name in enumerate(QUANTITIES)}
+        self.stacked = stacked.reshape(-1, len(self.vgs) + 2, len(QUANTITIES))
+        self.thresholds = np.median(self.raw["vth"], axis=-1).reshape(-1)
 
     @property
     def device(self):
@@ -89,32 +98,34 @@ class Table:
         _check(self.vsb, vsb, "vsb", "V", self.path)
         _check(self.vds, vds, "vds", "V", self.path)
 
-        # Curves over VGS of every quantity at each point, from the plane of its temperature and length
-        curves = np.empty((len(vds), len(QUANTITIES), len(self.vgs)))
+        # Look up the curves over VGS of every quantity at each point, blending those not kept yet
         corner_index = self.corners.index(corner)
-        if np.all(temp == temp[0]) and np.all(l == l[0]):
-            pairs, groups = [(temp[0], l[0])], np.zeros(len(temp), dtype=int)
-        else:
-            pairs, groups = np.unique(np.stack([temp, l], axis=1), axis=0, return_inverse=True)
-        for group, (temperature, length) in enumerate(pairs):
-            members = np.nonzero(groups.reshape(-1) == group)[0]
-            plane = self._plane(corner_index, float(temperature), float(length))
-            vsb_indices, vsb_weights = _stencils(self.grids["vsb"], vsb[members])
-            vds_indices, vds_weights = _stencils(self.grids["vds"], COORDINATES["vds"](vds[members]))
-            block = plane[vsb_indices[:, :, None], vds_indices[:, None, :]]
-            block = np.einsum("na,nabqv->nbqv", vsb_weights, block)
-            curves[members] = np.einsum("nb,nbqv->nqv", vds_weights, block)
+        keys = list(zip(temp.tolist(), l.tolist(), vsb.tolist(), vds.tolist()))
+        kept = [self.kept.get((corner_index,) + key) for key in keys]
+        missing = {}
+        for number, curve in enumerate(kept):
+            if curve is None:
+                missing.setdefault(keys[number], []).append(number)
+        if missing:
+            blended = self._blend(corner_index, *np.array(list(missing)).T)
+            if len(self.kept) + len(missing) > KEPT:
+                self.kept.clear()
+            for (key, numbers), curve in zip(missing.items(), blended):
+                self.kept[(corner_index,) + key] = curve
+                for number in numbers:
+                    kept[number] = curve
+        curves = np.stack(kept)
 
         if kind == "gm_id":
-            vgs = _solve_gm_id(self.grids["vgs"], curves[:, QUANTITIES.index("gm_id")], target, self.path)
+            vgs = _solve_gm_id(self.grids["vgs"], curves[..., QUANTITIES.index("gm_id")], target, self.path)
         elif kind == "id_w":
-            vgs = _solve_id_w(self.grids["vgs"], curves[:, QUANTITIES.index("id_w")], target, self.path)
+            vgs = _solve_id_w(self.grids["vgs"], curves[..., QUANTITIES.index("id_w")], target, self.path)
         else:
             vgs = target
         _check(self.vgs, vgs, "vgs", "V", self.path)
         indices, weights = _stencils(self.grids["vgs"], vgs)
         rows = np.arange(len(vgs))[:, None]
-        values = np.einsum("nk,nkq->nq", weights, curves[rows, :, indices])
+        values = np.einsum("nk,nkq->nq", weights, curves[rows, indices])
         empty = np.isnan(values)
         if empty.any():
             point, quantity = np.argwhere(empty)[0]
@@ -147,18 +158,49 @@ class Table:
             raise TableError(f"{self.path}: no points to look up")
         return shape, [np.broadcast_to(array, shape).ravel() for array in arrays]
 
-    def _plane(self, corner_index, temp, length):
-        """Every quantity over VSB, VDS, quantity and VGS at one corner, temperature and length, kept."""
-        key = (corner_index, temp, length)
-        if key not in self.planes:
-            if len(self.planes) >= PLANES:
-                self.planes.clear()
-            breaks = COORDINATES["length"](np.asarray(self.meta.get("length_breaks", []), dtype=float))
-            stencils = (_stencil(self.temperatures, temp),
-                        _stencil(COORDINATES["length"](self.lengths), COORDINATES["length"](length), breaks))
-            self.planes[key] = np.stack([_blend(self.values[name][corner_index], stencils) for name in QUANTITIES],
-                                        axis=-2)
-        return self.planes[key]
+    def _blend(self, corner_index, temp, l, vsb, vds):
+        """Curves over VGS and quantity at each point, blended from its neighbouring grid curves."""
+        shape = self.raw["vth"].shape[:-1]
+        breaks = COORDINATES["length"](np.asarray(self.meta.get("length_breaks", []), dtype=float))
+        curves = np.empty((len(vds), len(self.vgs), len(QUANTITIES)))
+        if np.all(temp == temp[0]) and np.all(l == l[0]):
+            pairs, groups = [(temp[0], l[0])], np.zeros(len(temp), dtype=int)
+        else:
+            pairs, groups = np.unique(np.stack([temp, l], axis=1), axis=0, return_inverse=True)
+        for group, (temperature, length) in enumerate(np.asarray(pairs).tolist()):
+            members = np.nonzero(groups.reshape(-1) == group)[0]
+
+            # Take the grid curves around the point's temperature and length, each once
+            if (temperature, length) not in self.stencils:
+                temp_indices, temp_weights = _distinct(*_stencil(self.temperatures, temperature))
+                length_indices, length_weights = _distinct(*_stencil(
+                    COORDINATES["length"](self.lengths), COORDINATES["length"](length), breaks))
+                self.stencils[temperature, length] = (
+                    np.ravel_multi_index((0, temp_indices[:, None], length_indices[None, :], 0, 0), shape),
+                    temp_weights[:, None] * length_weights[None, :])
+            base, outer = self.stencils[temperature, length]
+            base = base + corner_index * math.prod(shape[1:])
+
+            # Split the points by whether they lie on the VSB and VDS grids, where one curve stands for the stencil
+            vsb_indices, vsb_weights = _stencils(self.grids["vsb"], vsb[members])
+            vds_indices, vds_weights = _stencils(self.grids["vds"], COORDINATES["vds"](vds[members]))
+            on_vsb = np.all(vsb_indices == vsb_indices[:, :1], axis=1)
+            on_vds = np.all(vds_indices == vds_indices[:, :1], axis=1)
+            for vsb_grid in (False, True):
+                for vds_grid in (False, True):
+                    chosen = (on_vsb == vsb_grid) & (on_vds == vds_grid)
+                    if not chosen.any():
+                        continue
+                    vsb_count, vds_count = (1 if vsb_grid else None), (1 if vds_grid else None)
+                    rows = (base[None, :, :, None, None]
+                            + shape[-1] * vsb_indices[chosen, None, None, :vsb_count, None]
+                            + vds_indices[chosen, None, None, None, :vds_count])
+                    weights = (outer[None, :, :, None, None] * vsb_weights[chosen, None, None, :vsb_count, None]
+                               * vds_weights[chosen, None, None, None, :vds_count])
+                    rows, weights = rows.reshape(len(rows), -1), weights.reshape(len(rows), -1)
+                    steps = _steps(self.thresholds[rows], weights, self.vgs[1] - self.vgs[0])
+                    curves[members[chosen]] = _blend(self.stacked, rows, weights, steps)
+        return curves
 
 
 def _check(axis, values, name, unit, path):
@@ -240,12 +282,57 @@ def _stencils(axis, x):
     return indices, weights
 
 
-def _blend(values, stencils):
-    """Interpolate over the leading axes in turn, leaving the remaining ones."""
-    block = values
-    for indices, weights in stencils:
-        block = np.tensordot(weights, block[indices], axes=(0, 0))
-    return block
+def _distinct(indices, weights):
+    """A stencil without the repeats of its node that a point on the grid has, all of weight 0."""
+    first = np.sort(np.unique(indices, return_index=True)[1])
+    return indices[first], weights[first]
+
+
+def _extend(values):
+    """Curves along the second last axis with one node more at either end, on the cubic through the four
+    nearest. A reading near an end then takes that cubic, as it would inside."""
+    lower = 4 * values[..., 0, :] - 6 * values[..., 1, :] + 4 * values[..., 2, :] - values[..., 3, :]
+    upper = 4 * values[..., -1, :] - 6 * values[..., -2, :] + 4 * values[..., -3, :] - values[..., -4, :]
+    return np.concatenate([lower[..., None, :], values, upper[..., None, :]], axis=-2)
+
+
+def _steps(thresholds, weights, step):
+    """How far each curve of a row lies along VGS from the point, in VGS steps: its VTH less the VTH
+    interpolated at the point."""
+    return (thresholds - np.sum(weights * thresholds, axis=1, keepdims=True)) / step
+
+
+def _blend(curves, rows, weights, steps):
+    """Curves over VGS and quantity at each point, blended from the extended grid curves of its row.
+
+    Body bias, length, temperature and VDS move a curve along VGS with its threshold, by about 100 mV from one
+    VSB point to the next, which a cubic across the curves would smear. Each curve is therefore read at the
+    point's VGS - VTH, its steps further along VGS, by the cubic through the four nearest nodes. Where that
+    reading leaves the VGS range or meets the empty leakage region in any curve, the curves are blended at the
+    point's VGS instead.
+    """
+    count = curves.shape[1] - 2
+
+    # Weigh the four nodes around each reading, the same at every VGS of a curve
+    offsets = np.floor(steps)
+    nodes = np.arange(ORDER + 1)
+    denominators = np.prod(nodes[:, None] - nodes + np.eye(len(nodes)), axis=1)
+    taps = np.stack(_others(list(steps - offsets + 1 - nodes[:, None, None])), axis=-1) / denominators
+
+    # Sum the shifted readings, a window of each curve per node
+    window = np.clip(offsets.astype(int)[..., None] + np.arange(count + ORDER), 0, count + 1)
+    block = curves[rows[..., None], window]
+    taps = weights[..., None] * taps
+    aligned = np.einsum("ng,ngvq->nvq", taps[..., 0], block[:, :, :count])
+    for node in range(1, ORDER + 1):
+        aligned += np.einsum("ng,ngvq->nvq", taps[..., node], block[:, :, node:node + count])
+    vgs = np.arange(count)
+    low, high = steps.min(axis=1, keepdims=True), steps.max(axis=1, keepdims=True)
+    aligned[(vgs + low < 0) | (vgs + high > count - 1)] = np.nan
+
+    # Fall back on the blend at constant VGS
+    plain = np.einsum("ng,ngvq->nvq", weights, curves[rows, 1:-1])
+    return np.where(np.isnan(aligned), plain, aligned)
 
 
 def _refine(vgs, curves, upper, targets, sign):
