@@ -292,11 +292,11 @@ def test_curves_are_blended_at_constant_overdrive():
     vgs = np.arange(60) * 0.025
     thresholds = np.array([0.40, 0.48, 0.55])
     values = np.tanh((vgs[None, :] - thresholds[:, None]) / 0.05)
-    stencils = (lookup._stencil(np.array([0.0, 0.4, 0.8]), 0.2),)
-    steps = lookup._threshold_steps(np.repeat(thresholds[:, None], len(vgs), axis=1), stencils, 0.025)
-    blended = lookup._blend(values, stencils, steps)
-    target = np.dot(stencils[0][1], thresholds)
-    plain = np.dot(stencils[0][1], values)
+    indices, weights = lookup._stencil(np.array([0.0, 0.4, 0.8]), 0.2)
+    steps = lookup._steps(thresholds[None, indices], weights[None], 0.025)
+    blended = lookup._blend(lookup._extend(values[:, :, None]), indices[None], weights[None], steps)[0, :, 0]
+    target = np.dot(weights, thresholds[indices])
+    plain = np.dot(weights, values[indices])
     exact = np.tanh((vgs - target) / 0.05)
     print(f"threshold {target:.4f} V: aligned off by {np.max(np.abs(blended - exact)):.4f}, "
           f"plain by {np.max(np.abs(plain - exact)):.4f}")
@@ -393,6 +393,20 @@ def test_a_batch_equals_the_scalar_lookup_point_by_point():
             one = found.at("ss", temps[k], lengths[k], vds[k], vsb[k], **{name: given[name][k]})
             for quantity, value in one.items():
                 assert batch[quantity][k] == pytest.approx(value, rel=1e-12), (k, quantity)
+
+
+def test_a_point_on_the_grid_agrees_with_one_beside_it():
+    """A point on the grid blends one curve where one beside it blends the whole stencil."""
+    found = table("sky130", "pfet_01v8_lvt")
+    for temp, l, vds, vsb in ((37.0, 4.0, 0.3, 0.4), (-20.0, 1.0, 0.1, 0.0), (85.0, 8.0, 0.025, 0.8)):
+        on = found.at("ss", temp, l, vds, vsb, vgs=0.7)
+        inward = 1e-7 * np.array([-1 if temp > 0 else 1, -1, 1, -1 if vsb else 1])
+        beside = found.at("ss", temp + inward[0], l * (1 + inward[1]), vds * (1 + inward[2]), vsb + inward[3],
+                          vgs=0.7)
+        print(f"{temp:g} C, L {l:g} um, VDS {vds:g} V, VSB {vsb:g} V: ID/W {on['id_w']:.6g} on the grid, "
+              f"{beside['id_w']:.6g} beside it")
+        for name in lookup.QUANTITIES:
+            assert beside[name] == pytest.approx(on[name], rel=1e-5, abs=1e-12), name
 
 
 def test_a_batch_keeps_the_shape_of_its_points():
