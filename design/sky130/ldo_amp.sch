@@ -25,7 +25,7 @@ N -20 -300 -60 -300 {lab=VBP}
 C {lab_pin.sym} -60 -300 0 0 {name=l12 sig_type=std_logic lab=VBP}
 N 20 -300 60 -300 {lab=VREG}
 C {lab_pin.sym} 60 -300 0 1 {name=l13 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=58.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=54 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -130 -180 -130 -200 {lab=VCS}
 C {lab_pin.sym} -130 -200 0 1 {name=l14 sig_type=std_logic lab=VCS}
 N -130 -120 -130 -100 {lab=FA}
@@ -34,7 +34,7 @@ N -170 -150 -210 -150 {lab=VFB}
 C {lab_pin.sym} -210 -150 0 0 {name=l16 sig_type=std_logic lab=VFB}
 N -130 -150 -90 -150 {lab=VCS}
 C {lab_pin.sym} -90 -150 0 1 {name=l17 sig_type=std_logic lab=VCS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=58.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=54 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 170 -180 170 -200 {lab=VCS}
 C {lab_pin.sym} 170 -200 0 1 {name=l18 sig_type=std_logic lab=VCS}
 N 170 -120 170 -100 {lab=FB}
@@ -79,7 +79,7 @@ N 680 -250 640 -250 {lab=VBPC}
 C {lab_pin.sym} 640 -250 0 0 {name=l36 sig_type=std_logic lab=VBPC}
 N 720 -250 760 -250 {lab=VREG}
 C {lab_pin.sym} 760 -250 0 1 {name=l37 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=M3A L=1 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=M3A L=1 W=6.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 420 -130 420 -150 {lab=DA}
 C {lab_pin.sym} 420 -150 0 1 {name=l38 sig_type=std_logic lab=DA}
 N 420 -70 420 -50 {lab=FA}
@@ -88,7 +88,7 @@ N 380 -100 340 -100 {lab=VBNC}
 C {lab_pin.sym} 340 -100 0 0 {name=l40 sig_type=std_logic lab=VBNC}
 N 420 -100 460 -100 {lab=VSS}
 C {lab_pin.sym} 460 -100 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -100 0 0 {name=M3B L=1 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -100 0 0 {name=M3B L=1 W=6.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 720 -130 720 -150 {lab=VG}
 C {lab_pin.sym} 720 -150 0 1 {name=l42 sig_type=std_logic lab=VG}
 N 720 -70 720 -50 {lab=FB}

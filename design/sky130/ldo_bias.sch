@@ -39,7 +39,7 @@ N -20 -150 -60 -150 {lab=VBN}
 C {lab_pin.sym} -60 -150 0 0 {name=l18 sig_type=std_logic lab=VBN}
 N 20 -150 60 -150 {lab=VSS}
 C {lab_pin.sym} 60 -150 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 0 0 0 {name=RB L=19.95 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 0 0 0 {name=RB L=20.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 0 -30 0 -50 {lab=NR}
 C {lab_pin.sym} 0 -50 0 1 {name=l20 sig_type=std_logic lab=NR}
 N 0 30 0 50 {lab=VSS}
@@ -64,7 +64,7 @@ N 480 -300 440 -300 {lab=VBP}
 C {lab_pin.sym} 440 -300 0 0 {name=l29 sig_type=std_logic lab=VBP}
 N 520 -300 560 -300 {lab=VREG}
 C {lab_pin.sym} 560 -300 0 1 {name=l30 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -150 0 0 {name=MB6 L=1 W=3.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -150 0 0 {name=MB6 L=1 W=3.275 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 520 -180 520 -200 {lab=VBNC}
 C {lab_pin.sym} 520 -200 0 1 {name=l31 sig_type=std_logic lab=VBNC}
 N 520 -120 520 -100 {lab=NN}
@@ -73,7 +73,7 @@ N 480 -150 440 -150 {lab=VBNC}
 C {lab_pin.sym} 440 -150 0 0 {name=l33 sig_type=std_logic lab=VBNC}
 N 520 -150 560 -150 {lab=VSS}
 C {lab_pin.sym} 560 -150 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 0 0 0 {name=RN L=72.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 0 0 0 {name=RN L=72.15 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 520 -30 520 -50 {lab=NN}
 C {lab_pin.sym} 520 -50 0 1 {name=l35 sig_type=std_logic lab=NN}
 N 520 30 520 50 {lab=VSS}

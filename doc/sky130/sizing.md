@@ -118,15 +118,15 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | W (um) | L (um) | fingers | rule |
 |---|---|---|---|---|---|
-| M00 | nfet_03v3_nvt | 2580 | 0.5 | 258 | 1.5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
-| MP | pfet_g5v0d10v5 | 2590 | 0.5 | 259 | 4 mA x 1.3 at ss_hot, VREG = 1.453 V, with VG at the floor of 0.35 V |
+| M00 | nfet_03v3_nvt | 2630 | 0.5 | 263 | 1.5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
+| MP | pfet_g5v0d10v5 | 2580 | 0.5 | 258 | 4 mA x 1.3 at ss_hot, VREG = 1.454 V, with VG at the floor of 0.35 V |
 | MT | pfet_01v8_lvt | 4 | 8 | 2 | 2 x MB3, tail |
-| M1A | pfet_01v8_lvt | 58.5 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.14 mV at tt |
-| M1B | pfet_01v8_lvt | 58.5 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.14 mV at tt |
+| M1A | pfet_01v8_lvt | 54 | 4 | 8 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.19 mV at tt |
+| M1B | pfet_01v8_lvt | 54 | 4 | 8 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.19 mV at tt |
 | M2A | nfet_01v8 | 8.55 | 16 | 3 | 3 x MB1, sink |
 | M2B | nfet_01v8 | 8.55 | 16 | 3 | 3 x MB1, sink |
-| M3A | nfet_g5v0d10v5 | 6.5 | 1 | 1 | 1 uA at gm/ID = 17.5 /V, VGS = 0.779 V |
-| M3B | nfet_g5v0d10v5 | 6.5 | 1 | 1 | 1 uA at gm/ID = 17.5 /V, VGS = 0.779 V |
+| M3A | nfet_g5v0d10v5 | 6.55 | 1 | 1 | 1 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
+| M3B | nfet_g5v0d10v5 | 6.55 | 1 | 1 | 1 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
 | M4A | pfet_01v8_lvt | 8.7 | 16 | 2 | 1 uA at gm/ID = 6.4 /V, VSG = 0.747 V |
 | M4B | pfet_01v8_lvt | 8.7 | 16 | 2 | 1 uA at gm/ID = 6.4 /V, VSG = 0.747 V |
 | M5A | pfet_01v8_lvt | 7.7 | 1 | 2 | 1 uA at gm/ID = 15 /V, VGS = 0.453 V |
@@ -136,7 +136,7 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MB3 | pfet_01v8_lvt | 2 | 8 | 1 | I0 at gm/ID = 6.5 /V, diode at VSG = 0.754 V |
 | MB4 | pfet_01v8_lvt | 2 | 8 | 1 | 1 x MB3, VBN branch |
 | MB5 | pfet_01v8_lvt | 2 | 8 | 1 | 1 x MB3, VBNC branch |
-| MB6 | nfet_g5v0d10v5 | 3.25 | 1 | 1 | 0.5 x M3A, the same current density at I0 |
+| MB6 | nfet_g5v0d10v5 | 3.275 | 1 | 1 | 0.5 x M3A, the same current density at I0 |
 | MB7 | nfet_01v8 | 2.85 | 16 | 1 | 1 x MB1, VBPC branch |
 | MB8 | pfet_01v8_lvt | 3.85 | 1 | 1 | 0.5 x M5A, the same current density at I0 |
 | MS1 | nfet_01v8 | 1 | 1 | 1 | carried from the load-release and start-up studies |
@@ -159,43 +159,43 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | R1B | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
 | R2A | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
 | R2B | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
-| RB | res_xhigh_po_0p35 | 19.95 | 147 | 73.4 mV between VGS(MB1) and VGS(MB2) at I0, 147 kOhm |
-| RN | res_xhigh_po_0p35 | 72.25 | 533 | folding nodes at 2/(gm/ID) of the sinks plus 0.1 V, 0.266 V |
+| RB | res_xhigh_po_0p35 | 20.2 | 149 | 74.3 mV between VGS(MB1) and VGS(MB2) at I0, 149 kOhm |
+| RN | res_xhigh_po_0p35 | 72.15 | 532 | folding nodes at 2/(gm/ID) of the sinks plus 0.1 V, 0.266 V |
 | RP | res_xhigh_po_0p35 | 111.5 | 822 | VSD of the mirror at 2/(gm/ID) plus 0.1 V, 0.411 V |
 
 | part | device | units | pF at tt | rule |
 |---|---|---|---|---|
-| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 59.8 deg from 10 uA (holds 55 deg) and 37.0 deg at 0 A |
-| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 59.8 deg from 10 uA (holds 55 deg) and 37.0 deg at 0 A |
+| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 52.1 deg from 10 uA (misses 55 deg) and 29.7 deg at 0 A |
+| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 52.1 deg from 10 uA (misses 55 deg) and 29.7 deg at 0 A |
 | CR | cap_mim_m3_1 | 16 | 3.84 | carried from the load-release study |
 
-| figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | worst | margin |
-|---|---|---|---|---|---|---|---|---|---|
-| Iq at 0 A | uA | at most 10 | 8.23 | 7.64 | 8.82 | 8.37 | 7.67 | ff_cold | 1.18 |
-| phase margin, least from 10 uA | deg | at least 45 | 62.6 | 65.2 | 59.8 | 61.2 | 64.0 | ff_cold | 14.8 |
-| phase margin at 0 A (stretch) | deg | at least 45 | 39.3 | 41.2 | 37.0 | 38.2 | 37.9 | ff_cold | -7.99 |
-| unity-gain frequency at 10 uA | kHz | | 191.0 | 155.7 | 240.5 | 241.5 | 149.5 | | |
-| loop gain at 1 kHz, 4 mA | dB | | 46.0 | 44.0 | 48.1 | 46.5 | 43.8 | | |
-| gm1 over the F10 bound |  | at least 1 | 1.23 | 1.1 | 1.41 | 1.37 | 1.08 | ff_hot | 0.0803 |
-| DC loop gain at 4 mA | dB | | 93.6 | 70.8 | 96.3 | 52.6 | 86.8 | | |
-| 3 sigma of VOUT from mismatch | mV | at most 15 | 12.4 | 12.4 | 12.4 | 12.7 | 12.2 | ss_cold | 2.35 |
-| limiter drop at 4 mA | mV | at most 120 | 45.6 | 46.9 | 48.7 | 104.4 | 25.0 | ss_cold | 15.6 |
-| MP current with VG at the floor (F2) | mA | at least 5.2 | 18.0 | 5.21 | 41.4 | 0.219 | 12.8 | ss_cold | -4.98 |
-| VG at 4 mA | V | | 0.579 | 0.382 | 0.756 | 0.165 | 0.522 | | |
-| floor of the output branch | V | at most 0.35 | 0.407 | 0.446 | 0.355 | 0.336 | 0.448 | ff_hot | -0.0976 |
+| figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Iq at 0 A | uA | at most 10 | 8.21 | 7.62 | 8.81 | 8.39 | 11.7 | 7.64 | 7.94 | ss_hot_low | -1.66 |
+| phase margin, least from 10 uA | deg | at least 45 | 63.4 | 66.0 | 60.6 | 61.9 | 52.1 | 64.8 | 64.0 | ss_hot_low | 7.15 |
+| phase margin at 0 A (stretch) | deg | at least 45 | 40.2 | 41.9 | 37.8 | 38.9 | 29.7 | 38.6 | 37.7 | ss_hot_low | -15.3 |
+| unity-gain frequency at 10 uA | kHz | | 189.7 | 154.6 | 240.0 | 241.8 | 268.8 | 148.3 | 151.3 | | |
+| loop gain at 1 kHz, 4 mA | dB | | 45.9 | 44.0 | 48.1 | 46.5 | 42.3 | 43.7 | 44.0 | | |
+| gm1 over the F10 bound |  | at least 1 | 1.22 | 1.09 | 1.4 | 1.37 | 1.61 | 1.07 | 1.09 | ff_hot | 0.0682 |
+| DC loop gain at 4 mA | dB | | 93.9 | 71.1 | 96.6 | 52.7 | 43.4 | 87.1 | 96.7 | | |
+| 3 sigma of VOUT from mismatch | mV | at most 15 | 12.6 | 12.6 | 12.5 | 12.8 | 12.0 | 12.4 | 12.3 | ss_cold | 2.21 |
+| limiter drop at 4 mA | mV | at most 120 | 45.2 | 46.4 | 48.1 | 104.5 | 46.4 | 25.0 | 25.0 | ss_cold | 15.5 |
+| MP current with VG at the floor (F2) | mA | at least 5.2 | 17.9 | 5.21 | 41.3 | 0.217 | 5.21 | 12.8 | 51.5 | ss_cold | -4.98 |
+| VG at 4 mA | V | | 0.579 | 0.382 | 0.757 | 0.164 | 0.382 | 0.522 | 0.939 | | |
+| floor of the output branch | V | at most 0.35 | 0.403 | 0.444 | 0.352 | 0.341 | 0.471 | 0.444 | 0.451 | ss_hot_low | -0.121 |
 
 | device | least VDS - VDSAT (V) | corner | load |
 |---|---|---|---|
-| MT | 0.048 | ss_cold | 4 mA |
-| M1A | 0.260 | ff_hot | 0 mA |
-| M1B | 0.260 | ff_hot | 0 mA |
-| M2A | 0.037 | ss_cold | 4 mA |
-| M2B | 0.037 | ss_cold | 4 mA |
-| M3A | 0.194 | ss_cold | 4 mA |
-| M3B | -0.112 | ss_cold | 4 mA |
+| MT | 0.044 | ss_cold | 4 mA |
+| M1A | 0.261 | ff_hot_high | 0 mA |
+| M1B | 0.261 | ff_hot_high | 0 mA |
+| M2A | -0.010 | ss_hot_low | 4 mA |
+| M2B | -0.010 | ss_hot_low | 4 mA |
+| M3A | 0.119 | ss_hot_low | 4 mA |
+| M3B | -0.214 | ss_hot_low | 4 mA |
 | M4A | -0.033 | ff_hot | 0 mA |
 | M4B | -0.033 | ff_hot | 0 mA |
-| M5A | -0.047 | ff_hot | 0 mA |
-| M5B | -0.261 | ff_hot | 0 mA |
+| M5A | -0.049 | ff_hot_high | 0 mA |
+| M5B | -0.262 | ff_hot_high | 0 mA |
 | MP | 0.202 | ss_cold | 4 mA |
 <!-- sizing report: end -->
