@@ -45,46 +45,46 @@ Every finger must lie in the width range that its table describes (the 5 um to 7
 The engine and ngspice must agree within 3 dB on DC gain, 30% on the unity-gain frequency and 10 degrees on phase margin at every corner and load. Run `make agreement` to repeat the table below and rewrite it here, or `make agreement-check` to check without writing.
 
 <!-- Agreement table: written by make agreement, do not edit by hand -->
-Run by `make agreement` (python -m godwit.agreement --write doc/agreement.md) on 2026-12-24 with ngspice-45 and the kits sky130 (open_pdks 3e0e31dcce8519a7dbb82590346db16d91b7244f), ihp-sg13g2 (ihp-sg13g2 CHANGELOG [Unreleased] - 2024-10-14), in 31 s.
+Run by `make agreement` (python -m godwit.agreement --write doc/agreement.md) on 2026-12-24 with ngspice-45 and the kits sky130 (open_pdks 3e0e31dcce8519a7dbb82590346db16d91b7244f), ihp-sg13g2 (ihp-sg13g2 CHANGELOG [Unreleased] - 2024-10-14), in 19 s.
 
 | kit | corner | load | figure | engine | ngspice | error | allowed | |
 |---|---|---|---|---|---|---|---|---|
-| sky130 | ff | 10u | gain_db | 96.47 | 96.60 | -0.14 | 3 | agrees |
+| sky130 | ff | 10u | gain_db | 96.68 | 96.60 | +0.07 | 3 | agrees |
 | sky130 | ff | 10u | ugf_hz | 255.6 kHz | 254.3 kHz | +0.5% | 30% | agrees |
-| sky130 | ff | 10u | pm_deg | 84.11 | 83.83 | +0.28 | 10 | agrees |
-| sky130 | ff | 4m | gain_db | 83.86 | 83.28 | +0.58 | 3 | agrees |
-| sky130 | ff | 4m | ugf_hz | 232.0 kHz | 230.4 kHz | +0.7% | 30% | agrees |
-| sky130 | ff | 4m | pm_deg | 93.23 | 93.04 | +0.19 | 10 | agrees |
-| sky130 | ss | 10u | gain_db | 95.93 | 95.97 | -0.04 | 3 | agrees |
-| sky130 | ss | 10u | ugf_hz | 209.1 kHz | 207.9 kHz | +0.6% | 30% | agrees |
-| sky130 | ss | 10u | pm_deg | 85.92 | 85.65 | +0.27 | 10 | agrees |
-| sky130 | ss | 4m | gain_db | 85.39 | 85.35 | +0.04 | 3 | agrees |
-| sky130 | ss | 4m | ugf_hz | 186.8 kHz | 185.3 kHz | +0.8% | 30% | agrees |
-| sky130 | ss | 4m | pm_deg | 93.18 | 93.06 | +0.12 | 10 | agrees |
-| sky130 | tt | 10u | gain_db | 96.20 | 96.30 | -0.10 | 3 | agrees |
-| sky130 | tt | 10u | ugf_hz | 221.9 kHz | 220.7 kHz | +0.5% | 30% | agrees |
-| sky130 | tt | 10u | pm_deg | 85.32 | 85.07 | +0.25 | 10 | agrees |
-| sky130 | tt | 4m | gain_db | 85.95 | 85.94 | +0.00 | 3 | agrees |
-| sky130 | tt | 4m | ugf_hz | 199.7 kHz | 198.3 kHz | +0.7% | 30% | agrees |
-| sky130 | tt | 4m | pm_deg | 93.19 | 93.05 | +0.14 | 10 | agrees |
-| ihp-sg13g2 | ff | 10u | gain_db | 74.45 | 72.11 | +2.34 | 3 | agrees |
+| sky130 | ff | 10u | pm_deg | 84.03 | 83.83 | +0.20 | 10 | agrees |
+| sky130 | ff | 4m | gain_db | 84.06 | 83.28 | +0.78 | 3 | agrees |
+| sky130 | ff | 4m | ugf_hz | 232.3 kHz | 230.4 kHz | +0.8% | 30% | agrees |
+| sky130 | ff | 4m | pm_deg | 93.17 | 93.04 | +0.12 | 10 | agrees |
+| sky130 | ss | 10u | gain_db | 96.05 | 95.97 | +0.08 | 3 | agrees |
+| sky130 | ss | 10u | ugf_hz | 209.3 kHz | 207.9 kHz | +0.7% | 30% | agrees |
+| sky130 | ss | 10u | pm_deg | 85.91 | 85.65 | +0.26 | 10 | agrees |
+| sky130 | ss | 4m | gain_db | 85.58 | 85.35 | +0.23 | 3 | agrees |
+| sky130 | ss | 4m | ugf_hz | 187.0 kHz | 185.3 kHz | +0.9% | 30% | agrees |
+| sky130 | ss | 4m | pm_deg | 93.19 | 93.06 | +0.13 | 10 | agrees |
+| sky130 | tt | 10u | gain_db | 96.35 | 96.30 | +0.05 | 3 | agrees |
+| sky130 | tt | 10u | ugf_hz | 222.1 kHz | 220.7 kHz | +0.6% | 30% | agrees |
+| sky130 | tt | 10u | pm_deg | 85.26 | 85.07 | +0.19 | 10 | agrees |
+| sky130 | tt | 4m | gain_db | 86.20 | 85.94 | +0.25 | 3 | agrees |
+| sky130 | tt | 4m | ugf_hz | 199.9 kHz | 198.3 kHz | +0.8% | 30% | agrees |
+| sky130 | tt | 4m | pm_deg | 93.16 | 93.05 | +0.11 | 10 | agrees |
+| ihp-sg13g2 | ff | 10u | gain_db | 74.53 | 72.11 | +2.41 | 3 | agrees |
 | ihp-sg13g2 | ff | 10u | ugf_hz | 326.7 kHz | 323.2 kHz | +1.1% | 30% | agrees |
-| ihp-sg13g2 | ff | 10u | pm_deg | 90.99 | 90.98 | +0.01 | 10 | agrees |
-| ihp-sg13g2 | ff | 4m | gain_db | 59.74 | 57.36 | +2.38 | 3 | agrees |
+| ihp-sg13g2 | ff | 10u | pm_deg | 91.06 | 90.98 | +0.09 | 10 | agrees |
+| ihp-sg13g2 | ff | 4m | gain_db | 59.60 | 57.36 | +2.25 | 3 | agrees |
 | ihp-sg13g2 | ff | 4m | ugf_hz | 304.0 kHz | 301.8 kHz | +0.7% | 30% | agrees |
-| ihp-sg13g2 | ff | 4m | pm_deg | 92.99 | 93.02 | -0.03 | 10 | agrees |
-| ihp-sg13g2 | ss | 10u | gain_db | 66.66 | 66.30 | +0.37 | 3 | agrees |
-| ihp-sg13g2 | ss | 10u | ugf_hz | 244.3 kHz | 241.5 kHz | +1.2% | 30% | agrees |
-| ihp-sg13g2 | ss | 10u | pm_deg | 91.21 | 91.03 | +0.18 | 10 | agrees |
-| ihp-sg13g2 | ss | 4m | gain_db | 53.80 | 52.96 | +0.84 | 3 | agrees |
-| ihp-sg13g2 | ss | 4m | ugf_hz | 225.9 kHz | 224.5 kHz | +0.6% | 30% | agrees |
-| ihp-sg13g2 | ss | 4m | pm_deg | 93.07 | 93.04 | +0.03 | 10 | agrees |
-| ihp-sg13g2 | tt | 10u | gain_db | 70.28 | 69.63 | +0.64 | 3 | agrees |
-| ihp-sg13g2 | tt | 10u | ugf_hz | 276.5 kHz | 272.9 kHz | +1.3% | 30% | agrees |
-| ihp-sg13g2 | tt | 10u | pm_deg | 91.11 | 91.01 | +0.10 | 10 | agrees |
-| ihp-sg13g2 | tt | 4m | gain_db | 56.46 | 55.08 | +1.38 | 3 | agrees |
-| ihp-sg13g2 | tt | 4m | ugf_hz | 256.5 kHz | 254.3 kHz | +0.8% | 30% | agrees |
-| ihp-sg13g2 | tt | 4m | pm_deg | 93.04 | 93.04 | +0.00 | 10 | agrees |
+| ihp-sg13g2 | ff | 4m | pm_deg | 93.05 | 93.02 | +0.03 | 10 | agrees |
+| ihp-sg13g2 | ss | 10u | gain_db | 66.78 | 66.30 | +0.48 | 3 | agrees |
+| ihp-sg13g2 | ss | 10u | ugf_hz | 243.9 kHz | 241.5 kHz | +1.0% | 30% | agrees |
+| ihp-sg13g2 | ss | 10u | pm_deg | 91.25 | 91.03 | +0.22 | 10 | agrees |
+| ihp-sg13g2 | ss | 4m | gain_db | 53.62 | 52.96 | +0.66 | 3 | agrees |
+| ihp-sg13g2 | ss | 4m | ugf_hz | 225.6 kHz | 224.5 kHz | +0.5% | 30% | agrees |
+| ihp-sg13g2 | ss | 4m | pm_deg | 93.10 | 93.04 | +0.06 | 10 | agrees |
+| ihp-sg13g2 | tt | 10u | gain_db | 70.63 | 69.63 | +1.00 | 3 | agrees |
+| ihp-sg13g2 | tt | 10u | ugf_hz | 276.3 kHz | 272.9 kHz | +1.2% | 30% | agrees |
+| ihp-sg13g2 | tt | 10u | pm_deg | 91.17 | 91.01 | +0.16 | 10 | agrees |
+| ihp-sg13g2 | tt | 4m | gain_db | 56.23 | 55.08 | +1.15 | 3 | agrees |
+| ihp-sg13g2 | tt | 4m | ugf_hz | 256.3 kHz | 254.3 kHz | +0.8% | 30% | agrees |
+| ihp-sg13g2 | tt | 4m | pm_deg | 93.07 | 93.04 | +0.03 | 10 | agrees |
 <!-- End of the agreement table -->
 
 ## Hand calculation
