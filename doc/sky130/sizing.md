@@ -1,6 +1,6 @@
 # SKY130 regulator, sizing
 
-`godwit size` sizes the SKY130 regulator of `doc/sky130/transient.md` (the second cut, with CCN and CCP on the cascode sources, the release booster and the 2 uA minimum load) from the budget in `design/sky130/budget.toml`, the device tables and the passive table. It writes W, L and finger count of every transistor, the strip length of every resistor and the unit count of every MIM array into the xschem schematics, and it prints the figures of the sized block at the three locked corners and the two crossings. The layout script draws from the netlist that xschem writes, so a resize needs no hand edit of the layout.
+`godwit size` sizes the SKY130 regulator of `doc/sky130/transient.md` (the second cut, with CCN and CCP on the cascode sources, the release booster and the 2 uA minimum load) from the budget in `design/sky130/budget.toml`, the device tables and the passive table. It writes W, L and finger count of every transistor, the strip length of every resistor and the unit count of every MIM array into the xschem schematics, and it prints the figures of the sized block at the three corners (tt, ss_hot and ff_cold) and the four locked crossings (ss_cold, ss_hot_low, ff_hot and ff_hot_high). The layout script draws from the netlist that xschem writes, so a resize needs no hand edit of the layout.
 
 ## Running it
 
@@ -10,22 +10,22 @@
 | `python -m godwit.cli size` | prints the report and changes nothing |
 | `make passives` | measures the resistor strips and the MIM unit at every corner and crossing into `tables/sky130/passives.json`, once after a kit change |
 
-`make size` prints each step as it goes, and the sizing in it takes about 15 s on two cores. Run `signoff run signoff/ldo_sky130.toml` afterwards, because the model below does not hold the transient, PSRR and regulation rows.
+`make size` prints each step as it goes, and the sizing in it takes about 13 s on two cores. Run `signoff run signoff/ldo_sky130.toml` afterwards, because the model below does not hold the transient, PSRR and regulation rows.
 
 A size that the kit cannot draw stops the run with an error: a finger narrower than 0.42 um, a length below the device's shortest, a width per finger or length off the 5 nm grid, or a MIM array of less than one unit. The sizing rounds on purpose in only two places, each finger up to 0.05 um and each strip up to 0.05 um, and it says so in the rule of the part.
 
 ## Run time
 
-The model reads the device tables many points at a time. Every load of a corner is solved in one pass, each lookup takes arrays of points, and the bisections of the bias cell and the limiter take four steps per lookup from all the midpoints those steps can reach, so each load takes the same steps as it would alone. The interpolation plane of each corner, temperature and length is kept once it has been built.
+The model reads the device tables many points at a time. Every load of a corner is solved in one pass, each lookup takes arrays of points, and the bisections of the bias cell and the limiter take four steps per lookup from all the midpoints those steps can reach, so each load takes the same steps as it would alone. The curves over VGS that a lookup blends for one corner, temperature, L, VSB and VDS are kept once they have been built, because the bisections come back to the same points many times.
 
-The run below was timed by one script that ran the full sizing with its report, first in a work tree of commit 609a008 and then in this version, one after the other and pinned to the same two cores of a shared 8-core machine.
+Both runs below ran the full sizing with its report, each pinned to two cores of a shared 8-core machine. The first ran in a work tree of commit 609a008, with the tables of ten VDS points and the blend at constant VGS. The second is this version, with the 25 mV VDS grid and the blend at constant VGS - VTH, and its time is the median of three runs (12.1 s to 14.5 s). The report file must be a copy of this document, because the report is written between its markers.
 
 | version | command | time |
 |---|---|---|
 | 609a008 | `taskset -c 6,7 python3 -m godwit.cli size --report /tmp/sizing-bench.md` | 191.6 s |
-| this one | `taskset -c 6,7 python3 -m godwit.cli size --report /tmp/sizing-bench.md` | 12.6 s |
+| this one | `taskset -c 4,5 python3 -m godwit.cli size --report /tmp/port-sizing.md` | 13.0 s |
 
-This version is 15.3 times faster. It gives the same sizes, and every figure of the report stays within 2e-13 of its value except the crossover and the phase margins, which move by at most 3.3e-5 of their value (0.002 degrees) because the crossover is now bisected rather than interpolated between grid points.
+This version is 14.8 times faster. The batch lookups alone, timed at 12.6 s in commit 77bb2f0 on the tables of ten VDS points, gave the same sizes as 609a008, with every figure of the report within 2e-13 of its value except the crossover and the phase margins. Those moved by at most 3.3e-5 of their value (0.002 degrees), because the crossover is bisected rather than interpolated between grid points. The sizes of this version differ from those of 609a008 because the tables and the blend changed.
 
 ## How each part is sized
 
@@ -47,7 +47,7 @@ The model behind the figures solves the operating point from the tables: the bia
 
 ## Choices in the budget
 
-Most budget values restate the plan's budget table and the inversion levels of the hand-sized cuts. Three were chosen by trying the sizing and signing the result off, and you should repeat those runs if you change them.
+Most budget values are the block's targets and the inversion levels of the hand-sized cuts. Three were chosen by trying the sizing and signing the result off, and you should repeat those runs if you change them. The trials were made on the sizing of commit 8b68492, with the tables of ten VDS points, and the figures in the table below belong to those runs. With the current tables the chosen VOUT sigma gives a pair of 54 um, and the narrowest M00 of the limiter is 1750 um with an MP of 2950 um.
 
 | value | tried | chosen because |
 |---|---|---|
@@ -59,7 +59,7 @@ The layout places ML in the amplifier's row, because four fingers of 16 um made 
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` on the layout drawn from the committed sizes (signoff 1.6c, 8 cores, verdict SIGNOFF PASS). The hand-sized second cut is the run described in `doc/sky130/transient.md`.
+These figures come from `signoff run signoff/ldo_sky130.toml` (signoff 1.6c, 8 cores, verdict SIGNOFF PASS) on the layout drawn from the sizes of commit 8b68492, with a pair of 58.5 um, M00 of 2580 um and MP of 2590 um. The sizes in the report below have not been signed off yet, so run sign-off again before you rely on them. The hand-sized second cut is the run described in `doc/sky130/transient.md`.
 
 | row | limit | tt | ss_hot | ff_cold | second cut, worst |
 |---|---|---|---|---|---|
@@ -77,11 +77,11 @@ These figures come from `signoff run signoff/ldo_sky130.toml` on the layout draw
 | settling (stretch) | at most 7.9 us | 1.82 | 2.32 | 1.45 | 2.76 |
 | area (stretch) | at most 40000 um2 | 36131 | | | 39174 |
 
-The sized block meets every binding row. Against the hand-sized second cut it gives up 8 degrees of margin from 10 uA, 11 degrees at 0 A and 32 mV of step droop, and gains 8 mV on the load release and 3000 um2 of area. The cause is finding F10: the second cut had 3.75 pF on the cascode sources, and F10 allows 2.88 pF with this pair. F10 fixes the loop's crossover at 200 kHz or more, and at 0 A MP's pole gm6/CL sits near 200 kHz with the 2.5 uA that the divider and the minimum load draw, so the margin at 0 A can't reach 45 degrees without more minimum load. More minimum load costs Iq, which is 0.58 uA from its row at ff_cold. The PSRR row, which F10 protects, moved by only 0.2 dB, because at ss_hot it is not set by the loop gain at 1 kHz alone.
+That block met every binding row. Against the hand-sized second cut it gave up 8 degrees of margin from 10 uA, 11 degrees at 0 A and 32 mV of step droop, and gained 8 mV on the load release and 3000 um2 of area. The cause is finding F10: the second cut had 3.75 pF on the cascode sources, and F10 allows 2.88 pF with that pair, as it does with the current one. F10 fixes the loop's crossover at 200 kHz or more, and at 0 A MP's pole gm6/CL sits near 200 kHz with the 2.5 uA that the divider and the minimum load draw, so the margin at 0 A can't reach 45 degrees without more minimum load. More minimum load costs Iq, which was 0.58 uA from its row at ff_cold in that run. The PSRR row, which F10 protects, moved by only 0.2 dB, because at ss_hot it is not set by the loop gain at 1 kHz alone.
 
 ## Hand checks
 
-One figure of each kind was held at tt against the bench that sign-off runs (`signoff sim signoff/ldo_sky130.toml dc loop --schematic --corner tt`, 40 mismatch samples) or against a hand calculation. The tests in `tests/test_size.py` repeat the hand calculations.
+One figure of each kind was held at tt against the bench that sign-off runs (`signoff sim signoff/ldo_sky130.toml dc loop --schematic --corner tt`, 40 mismatch samples) or against a hand calculation, on the sizes of commit 8b68492. The model column is that commit's report. The current report reads 8.21 uA, 63.4 deg, 189.7 kHz, 45.9 dB and 4.19 mV for the same figures at tt. The tests in `tests/test_size.py` repeat the hand calculations.
 
 | figure | model | check | how | ratio or difference |
 |---|---|---|---|---|
@@ -94,17 +94,18 @@ One figure of each kind was held at tt against the bench that sign-off runs (`si
 | VOUT sigma from mismatch | 4.14 mV | 3.69 mV | dc bench, 40 samples on the schematic | 1.12 |
 | VOUT sigma from mismatch | 4.14 mV | 4.13 mV | mc_3sigma of the extracted sign-off above, over 3 | 1.00 |
 
-The model's margin reads 2 to 5 degrees above the loop bench, the most at ff_cold after extraction (59.8 against 55.1 degrees), which is why the sizing holds the margin at 55 and not at 45 degrees.
+In those runs the model's margin read 2 to 5 degrees above the loop bench, the most at ff_cold after extraction (59.8 against 55.1 degrees), which is why the sizing holds the margin at 55 and not at 45 degrees.
 
 ## What the report says is short
 
 | item | model | what is short |
 |---|---|---|
-| phase margin at 0 A (stretch) | 37.0 deg at ff_cold | F10 holds the crossover at 200 kHz or more, and MP's pole at 0 A lies near it (listed as `godwit:stretch:phase_margin_no_load`) |
-| floor of the output branch (F2) | 0.446 V at ss_hot, 0.448 V at ff_hot | VFB + VDSAT(M3B) lies above the 0.35 V at which MP is sized, because the thick cascode's VDSAT is 0.16 V to 0.18 V when hot. At ss_hot and 4 mA the loop holds VG at 0.38 V, below that floor, and the bench still regulates (load_reg 0.79 mV). Listed as `godwit:sizing:f2_floor` |
-| MP at the slow and cold crossing | 0.22 mA at VG = 0.35 V, VG of 0.165 V needed at 4 mA | the crossing ss_cold (VIN = 1.5 V, -20 C) is not held by this MP, as the plan's risk table expects. Listed as `godwit:crossings:*` |
-| Iq at tt (F12) | 8.23 uA, 8.66 uA after extraction | the budget of about 6 uA does not hold the minimum load and the booster (2.6 uA) of the second cut. Listed as `godwit:sizing:f12_iq` |
-| saturation at no load | M5B -0.26 V, M4A and M5A -0.03 V to -0.05 V at ff_hot | at 0 A VG rises towards VREG and M5B leaves saturation, as the output of any such branch does at the top of its swing. The mirror side sits within 50 mV of the interpolated VDSAT at ff_hot. `make headroom` runs at the three locked corners only, and there it reads every device in saturation with ngspice's own VDSAT (least 19 mV, M3B at ss_hot and 4 mA) |
+| phase margin at 0 A (stretch) | 29.7 deg at ss_hot_low, 37.8 deg at ff_cold | F10 holds the crossover at 200 kHz or more, and MP's pole at 0 A lies near it (listed as `godwit:stretch:phase_margin_no_load`) |
+| floor of the output branch (F2) | 0.471 V at ss_hot_low, 0.444 V at ss_hot and ff_hot | VFB + VDSAT(M3B) lies above the 0.35 V at which MP is sized, because the thick cascode's VDSAT is 0.16 V to 0.18 V when hot. At ss_hot and 4 mA the loop holds VG at 0.38 V, below that floor, and the bench still regulated in the sign-off of commit 8b68492 (load_reg 0.79 mV). Listed as `godwit:sizing:f2_floor` |
+| MP at the slow and cold crossing | 0.22 mA at VG = 0.35 V, VG of 0.164 V needed at 4 mA | the crossing ss_cold (VIN = 1.5 V, -20 C) is not held by this MP, which was expected of that crossing. Listed as `godwit:crossings:*` |
+| Iq at the crossing ss_hot_low | 11.7 uA at 0 A | the bias unit rises with the low passives at 85 C, and the block draws about 15 units. Listed as `ldo_sky130:spec:iq_crossings` |
+| Iq at tt (F12) | 8.21 uA, 8.66 uA after extraction in the sign-off of commit 8b68492 | the budget of about 6 uA does not hold the minimum load and the booster (2.6 uA) of the second cut. Listed as `godwit:sizing:f12_iq` |
+| saturation at no load | M5B -0.26 V at ff_hot_high, M4A -0.03 V at ff_hot and M5A -0.05 V at ff_hot_high | at 0 A VG rises towards VREG and M5B leaves saturation, as the output of any such branch does at the top of its swing. The mirror side sits within 50 mV of the interpolated VDSAT at ff_hot. With ngspice's own VDSAT, `make headroom` on the sizes of the report below reads every device in saturation at the three corners (least 24 mV, M3B at ss_hot and 4 mA). At the crossings it reads M3B out of saturation at 4 mA (-89 mV at ss_cold, -1 mV at ss_hot_low) and M5B at no load (-20 mV to -89 mV at ss_hot_low, ff_hot and ff_hot_high). Listed as `godwit:soa:headroom_crossings` |
 
 The model has no transients, no PSRR and no regulation figures. Those rows come from sign-off only, and the booster, the hold switch and the start-up circuit are carried from their studies.
 
