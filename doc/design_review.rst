@@ -21,7 +21,7 @@ The design review of the regulator raised thirteen findings. This table gives ea
      - A pass device widened for the slow and cold case still carries 4 mA when halved, so the halved-device fault escapes.
      - serious
      - MP is sized at ss, 85 C, VIN = 1.5 V with VG at the floor of the output stack, plus 30%, and is never narrowed to catch a fault.
-     - In part. ``godwit size`` sizes MP at ss_hot for 4 mA x 1.3 with VG at 0.35 V (2590 um, ``doc/sky130/sizing.md``). Its report puts the output branch's own floor at 0.446 V at ss_hot, above those 0.35 V (``godwit:sizing:f2_floor``), and shows that MP cannot carry 4 mA at the slow and cold crossing. The halved-device fault is planted and not caught: half of MP gives load_reg 2.40 mV at ss_hot against 5 mV (``ldo_sky130:faults:halved_pass``, ``doc/sky130/faults.md``). The crossing study is later work.
+     - In part. ``godwit size`` sizes MP at ss_hot for 4 mA x 1.3 with VG at 0.35 V (2580 um, ``doc/sky130/sizing.md``). Its report puts the output branch's own floor at 0.444 V at ss_hot, above those 0.35 V (``godwit:sizing:f2_floor``), and shows that MP cannot carry 4 mA at the slow and cold crossing. The halved-device fault is planted and not caught: half of MP gives load_reg 2.40 mV at ss_hot against 5 mV (``ldo_sky130:faults:halved_pass``, ``doc/sky130/faults.md``). The crossing study is later work.
    * - F3
      - Nothing computes the offset budget, and the sinks count several times over in the offset variance.
      - serious
