@@ -148,18 +148,25 @@ def test_lookup_agrees_with_a_direct_run(kit_name, device_name, tmp_path):
 LOW_VDS = ROOT / "tests" / "cases" / "low_vds_points.toml"
 SATURATED = 0.6
 BOUND = 0.02
-# The wider bound of gds/ID and Cgd/W at -20 C that doc/tables.md gives
+# The best that the SG13G2 rows at -20 C reach in gds/ID and Cgd/W (doc/tables.md), held apart from the 2 % they miss
 COLD_BOUND = {"gds_id": 0.03, "cgd_w": 0.03}
+COLD_MISS = pytest.mark.xfail(strict=True, reason="listed miss godwit:tables:low_vds: gds/ID and Cgd/W of SG13G2 at "
+                                                  "-20 C reach 2.75 % against 2 %")
 # gdb/ID is held to 2 % of its value plus the table's 1e-7 /V floor, below which it is stored as zero
 GDB_FLOOR = 1e-7 / BOUND
 
 
 def low_vds_rows():
-    """The VDS points and the rows, each row with its own bounds."""
+    """The VDS points, the rows, and the rows of the narrow knee at -20 C."""
     with open(LOW_VDS, "rb") as handle:
         cases = tomllib.load(handle)
-    rows = [(row, {}) for row in cases["row"]] + [(row, COLD_BOUND) for row in cases["cold"]]
-    return cases["vds"], rows
+    return cases["vds"], cases["row"], cases["cold"]
+
+
+def low_vds_cases():
+    """One case a row, the SG13G2 rows of the narrow knee marked as the listed miss."""
+    _, rows, cold = low_vds_rows()
+    return rows + [pytest.param(row, marks=COLD_MISS if row["kit"] == "ihp-sg13g2" else ()) for row in cold]
 
 
 def direct_row(row, vds_list, folder):
@@ -259,11 +266,10 @@ def low_vds_errors(row, vds_list, folder, tables_folder=None):
     return found, errors
 
 
-@pytest.mark.parametrize("index", range(len(low_vds_rows()[1])))
-def test_lookup_agrees_at_low_vds(index, tmp_path):
-    vds_list, rows = low_vds_rows()
-    row, bounds = rows[index]
-    found, errors = low_vds_errors(row, vds_list, tmp_path)
+def check_low_vds(row, bounds, folder):
+    """Run one row and fail on any quantity past its bound."""
+    vds_list = low_vds_rows()[0]
+    found, errors = low_vds_errors(row, vds_list, folder)
     for axis, values in ((found.vgs, row["vgs"]), (found.vds, vds_list), (found.vsb, [row["vsb"]]),
                          (found.lengths, [row["l"]])):
         assert not np.any(np.isclose(axis[:, None], values)), "a point lies on the table's grid"
@@ -284,6 +290,16 @@ def test_lookup_agrees_at_low_vds(index, tmp_path):
     failed = [f"{name} {100 * error:+.2f}% at VGS {point['vgs']:g}, VDS {point['vds']:g}"
               for point, name, value, error in errors if abs(error) > bounds.get(name, BOUND)]
     assert not failed, "; ".join(failed[:8])
+
+
+@pytest.mark.parametrize("row", low_vds_cases())
+def test_lookup_agrees_at_low_vds(row, tmp_path):
+    check_low_vds(row, {}, tmp_path)
+
+
+@pytest.mark.parametrize("row", low_vds_rows()[2])
+def test_lookup_at_minus_20_c_keeps_its_best_figures(row, tmp_path):
+    check_low_vds(row, COLD_BOUND, tmp_path)
 
 
 def test_curves_are_blended_at_constant_overdrive():

@@ -79,7 +79,8 @@ vsb = 0.6
 vgs = [0.3875, 0.4875]
 
 # Rows at -20 C, where UT shrinks to 21.8 mV and the triode knee of gds/ID and Cgd/W is too narrow for the 25 mV
-# grid on SG13G2. They are held to the wider bound that doc/tables.md gives for them.
+# grid on SG13G2. The SG13G2 rows miss 2 % and stand as a listed miss, and every row is also held to the best
+# figures that doc/tables.md gives for them.
 
 [[cold]]
 kit = "ihp-sg13g2"

@@ -107,7 +107,7 @@ These figures are from `python3 -m pytest tests/test_lookup.py -k low_vds -s` on
 
 ### Low VDS at -20 C
 
-At -20 C UT falls to 21.8 mV, and the triode knee of gds/ID and Cgd/W becomes too narrow for the 25 mV grid on SG13G2. There the 2 % is not reached. The test holds three rows at -20 C (tt, L = 3.5 um, VSB = 0.2 V, same VDS points) to 3 % in gds/ID and Cgd/W and to 2 % in the rest.
+At -20 C UT falls to 21.8 mV, and the triode knee of gds/ID and Cgd/W becomes too narrow for the 25 mV grid on SG13G2. There the 2 % is not reached. The test runs three rows at -20 C (tt, L = 3.5 um, VSB = 0.2 V, same VDS points). It holds every row to 2 %, where the two SG13G2 rows fail and stand as a listed miss (`godwit:tables:low_vds` in `signoff/pending`), and it holds all three to 3 % in gds/ID and Cgd/W and 2 % in the rest, so that the best figures below cannot slip unseen.
 
 | device | ID/W | gm/ID | gds/ID | gdb/ID | gmb/gm | Cgg/W | Cgd/W | VTH |
 |---|---|---|---|---|---|---|---|---|
