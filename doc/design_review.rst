@@ -107,3 +107,90 @@ A second reading raised three more cases. Cases G1 and G3 were confirmed by a tr
      - serious
      - A fast path to VG that acts only during a step, within the Iq row.
      - ``benches/step.sp`` with the stretch rows ``step_droop`` and ``settling``. A capacitor on the NMOS cascode source cut the extracted dip (``signoff run signoff/ldo_sky130.toml`` before and after the second cut) from 490 mV to 659 mV down to 230 mV to 286 mV, so ``step_droop`` is still missed and stands as ``godwit:stretch:step_droop``. ``settling`` is met (1.7 us to 2.8 us).
+
+Cases found after the sized second cut
+--------------------------------------
+
+One reviewer worked the sized block through the crossings that the specification's ranges allow and through load sequences, and a second reading checked the tables and the loop engine against their own ngspice decks. The locked limits now hold the four crossings (ss_cold, ss_hot_low, ff_hot, ff_hot_high) as corners with the rows ``*_crossings`` and ``vout_dc``, and the two load sequences as ``rest_step_droop`` and ``restep_droop``. Cases H1 to H6 are rows of the locked limits that the block does not meet yet, so each stands in ``signoff/pending`` with its figure, and mending them is later work. The figures below are from ``signoff run signoff/ldo_sky130.toml`` on the sizes that the rebuilt tables gave (M1A/B 54 um, M00 2630 um, MP 2580 um), the run that ``.ci/run`` repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss, -20 C, VIN = 1.5 V and 4 mA, MP needs VG = 0.157 V, and the output branch stops near 0.28 V with M3B in triode.
+     - serious
+     - A lower floor of the output branch, and MP sized at the worst crossing. The crossing rows are locked.
+     - ``load_reg_crossings``, ``line_reg_crossings`` and ``psrr_1k_crossings`` at ss_cold: 10.35 mV, 10.19 mV and -11.7 dB, listed. ``tests/test_soa.py`` holds every signal-path device in saturation at the three corners and lists the crossings as a miss (XM3B at -89 mV at ss_cold, ``godwit:soa:headroom_crossings``).
+   * - H2
+     - At ff and 85 C the booster's MU sits in triode and MW sources 0.18 uA to 0.23 uA into VG, so VOUT sits 46 mV to 60 mV low.
+     - serious
+     - The booster's idle state bounded at every corner. The ``vout_dc`` rows are locked.
+     - ``vout_dc`` is met at the three corners (1.78 mV at worst). ``vout_dc_crossings`` (60.9 mV at ff_hot_high) and ``load_reg_crossings`` (11.41 mV at ff_hot_high) are listed.
+   * - H3
+     - With low passives at ss and 85 C, I0 is 0.78 uA against 0.5 uA, and the minimum load follows it.
+     - serious
+     - Iq budgeted at its highest.
+     - ``iq_crossings`` at ss_hot_low: 12.01 uA, listed. The sizing report now shows every crossing (11.7 uA at ss_hot_low, ``doc/sky130/sizing.md``).
+   * - H4
+     - 0 A held, then 4 mA in 100 ns: VOUT falls to 0.22 V to 0.41 V.
+     - serious
+     - The locked row ``rest_step_droop``, at most 400 mV.
+     - Not benched yet. The row stands in ``signoff/pending``, and sign-off fails it for want of its bench.
+   * - H5
+     - 4 mA to 0, 0.2 us to 3 us at 0 A, back to 4 mA: VOUT falls to a few mV, and BX at -0.56 V forward-biases MX.
+     - serious
+     - The locked row ``restep_droop``, at most 400 mV, and a junction check.
+     - Not benched yet, and the junction check is not written. The row stands in ``signoff/pending``.
+   * - H6
+     - The halved pass device at the three corners gives load regulation of 2.40 mV, so it is not caught. It gives 52 mV at ss_cold.
+     - serious
+     - The fault held on ``load_reg_crossings``.
+     - Still judged on ``load_reg`` at the three corners, where it gives 2.32 mV at ss_hot with the new sizes, so it stays listed (``ldo_sky130:faults:halved_pass``). It moves to the crossing row once the whole block meets it.
+   * - H7
+     - A lookup off the VDS grid at 0.07 V to 0.15 V is off by 4.4 % to 13.5 % in gds/ID and up to 10.9 % in Cgd/W.
+     - serious
+     - Every quantity within 2 % at VDS of 0.05 V to 0.3 V, off every grid axis, on an NMOS and a PMOS of each kit, in weak and moderate inversion, within 10 MB.
+     - VDS in 25 mV steps to 0.3 V, stored to nine or eight significant bits (9.40 MB), and neighbouring curves blended at constant VGS - VTH. ``test_lookup_agrees_at_low_vds`` in ``tests/test_lookup.py`` holds 16 points a row against a direct ngspice deck: 1.79 % in gds/ID and 0.92 % in Cgd/W at worst (``doc/tables.md``). At -20 C on SG13G2 gds/ID and Cgd/W reach 2.75 %, a listed miss with three recorded attempts (``godwit:tables:low_vds``).
+   * - H8
+     - ``godwit.loop`` counts M6's Cgd twice at VG, because Cgg already holds it.
+     - minor
+     - Count it once.
+     - ``make agreement``: at SG13G2, tt, 10 uA the engine now gives 91.17 degrees against ngspice's 91.01 (90.15 before the fix). The PMOS-table fault still fails the agreement, 20 of 36 figures (sign-off fault ``pmos_table``).
+
+A reading of the package found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - ``godwit size --budget`` read the crossings of the committed budget, so another budget never moved them.
+     - minor
+     - The budget given decides the conditions everywhere in the sizing and its report.
+     - ``test_a_crossing_of_the_given_budget_moves_the_conditions``, ``test_a_crossing_without_passive_values_fails`` and ``test_the_evaluation_holds_the_given_crossing`` in ``tests/test_size.py``.
+   * - K2
+     - ``godwit size`` took 132 s on two cores, 94 % of it in scalar table lookups (183.6 s with the seven locked corners and crossings).
+     - minor
+     - Batch lookups, every load of a corner in one pass, and cached blends.
+     - The timed runs in ``doc/sky130/sizing.md`` (Run time), and ``test_a_batch_equals_the_scalar_lookup_point_by_point`` in ``tests/test_lookup.py``. ``make size-check`` in ``.ci/run`` holds the committed sizes.
+   * - K3
+     - The regulator model depended on the agreement engine, and the Pelgrom sigma, the crossover finder, the strip width parser, ``ROOT``, ``Transistor`` and ``SIGNAL_PATH`` were each written twice or more.
+     - minor
+     - Devices beside the lookup, the evaluation and the report apart from the sizing rules, one copy of each shared piece.
+     - ``godwit/device.py``, ``godwit/evaluation.py`` and ``godwit/response.py``. ``duplicates --change --base 0a4e06e`` finds no repeated code that the change adds.
+   * - K4
+     - With KLU on a C-extracted netlist VFB settled at -1.7 kV, where the poly resistor model turns negative, and a bench printed figures from that point.
+     - serious
+     - Every regulator bench voids its run when a net of the block lies outside -0.1 V to VIN + 0.1 V.
+     - ``benches/ldo_nets.inc`` and the check in each deck (``doc/sky130/benches.md``). ``test_a_net_outside_the_range_voids_the_run``, ``test_a_net_just_inside_the_range_leaves_the_figures_alone`` and ``test_the_benches_hold_every_net_of_the_schematics`` in ``tests/test_benches.py``.

@@ -1,6 +1,6 @@
 # Godwit
 
-Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up when the load is released, and a 2 uA minimum load keeps the loop stable at no load. The whole block draws 8.0 uA to 9.4 uA at no load after extraction. `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
+Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up when the load is released, and a 2 uA minimum load keeps the loop stable at no load. The whole block draws 7.8 uA to 9.3 uA at no load at the three corners of the specification after extraction, and 12.0 uA at the slow, hot crossing with low passives, where the 10 uA row is not met yet (`signoff/pending`). `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
 
 | port | function |
 |---|---|

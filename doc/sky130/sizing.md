@@ -18,14 +18,14 @@ A size that the kit cannot draw stops the run with an error: a finger narrower t
 
 The model reads the device tables many points at a time. Every load of a corner is solved in one pass, each lookup takes arrays of points, and the bisections of the bias cell and the limiter take four steps per lookup from all the midpoints those steps can reach, so each load takes the same steps as it would alone. The curves over VGS that a lookup blends for one corner, temperature, L, VSB and VDS are kept once they have been built, because the bisections come back to the same points many times.
 
-Both runs below ran the full sizing with its report, each pinned to two cores of a shared 8-core machine. The first ran in a work tree of commit 609a008, with the tables of ten VDS points and the blend at constant VGS. The second is this version, with the 25 mV VDS grid and the blend at constant VGS - VTH, and its time is the median of three runs (12.1 s to 14.5 s). The report file must be a copy of this document, because the report is written between its markers.
+Both runs below ran the full sizing with its report, one after the other in one shell loop over the two work trees, each pinned to cores 2 and 3 of an 8-core machine while other simulations ran on the other cores. The first ran in a work tree of commit 609a008, with the tables of ten VDS points, the blend at constant VGS and the scalar lookup. The second ran in a work tree of commit fe04b46, with the 25 mV VDS grid, the blend at constant VGS - VTH and the batch lookup. The report file must be a copy of this document, because the report is written between its markers.
 
 | version | command | time |
 |---|---|---|
-| 609a008 | `taskset -c 6,7 python3 -m godwit.cli size --report /tmp/sizing-bench.md` | 191.6 s |
-| this one | `taskset -c 4,5 python3 -m godwit.cli size --report /tmp/port-sizing.md` | 13.0 s |
+| 609a008 | `taskset -c 2,3 python3 -m godwit.cli size --report /tmp/bench-report-size-before.md` | 183.6 s |
+| fe04b46 | `taskset -c 2,3 python3 -m godwit.cli size --report /tmp/bench-report-size-after.md` | 12.3 s |
 
-This version is 14.8 times faster. The batch lookups alone, timed at 12.6 s in commit 77bb2f0 on the tables of ten VDS points, gave the same sizes as 609a008, with every figure of the report within 2e-13 of its value except the crossover and the phase margins. Those moved by at most 3.3e-5 of their value (0.002 degrees), because the crossover is bisected rather than interpolated between grid points. The sizes of this version differ from those of 609a008 because the tables and the blend changed.
+The sizing is 14.9 times faster. The batch lookups alone, timed at 12.6 s in commit 77bb2f0 on the tables of ten VDS points, gave the same sizes as 609a008, with every figure of the report within 2e-13 of its value except the crossover and the phase margins. Those moved by at most 3.3e-5 of their value (0.002 degrees), because the crossover is bisected rather than interpolated between grid points. The sizes of this version differ from those of 609a008 because the tables and the blend changed.
 
 ## How each part is sized
 
