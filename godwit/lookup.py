@@ -17,7 +17,7 @@ FORMAT = "godwit device table 2"
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w", "vth")
 # Quantities interpolated in ln(value + offset), because they span decades. The offset lets gdb/ID reach zero.
 LOGARITHMIC = {"id_w": 0.0, "gds_id": 0.0, "gdb_id": 1e-7}
-# Empty below the gm/ID peak of each curve
+# Empty below the gm/ID peak
 SMALL_SIGNAL = ("id_w", "gm_id", "gds_id", "gdb_id", "gmb_gm")
 AXES = ("corner", "temperature", "length", "vsb", "vds", "vgs")
 SLACK = 1e-9
@@ -30,7 +30,7 @@ class TableError(Exception):
 
 # Interpolate in log L and log VDS, along which the quantities bend least
 COORDINATES = {"length": np.log, "vds": np.log}
-# Blended curves kept per table, each at one corner, temperature, length, VSB and VDS
+# Cache of blended curves
 KEPT = 16384
 
 
@@ -98,7 +98,7 @@ class Table:
         _check(self.vsb, vsb, "vsb", "V", self.path)
         _check(self.vds, vds, "vds", "V", self.path)
 
-        # Look up the curves over VGS of every quantity at each point, blending those not kept yet
+        # Look up each point's curves
         corner_index = self.corners.index(corner)
         keys = list(zip(temp.tolist(), l.tolist(), vsb.tolist(), vds.tolist()))
         kept = [self.kept.get((corner_index,) + key) for key in keys]
@@ -170,7 +170,7 @@ class Table:
         for group, (temperature, length) in enumerate(np.asarray(pairs).tolist()):
             members = np.nonzero(groups.reshape(-1) == group)[0]
 
-            # Take the grid curves around the point's temperature and length, each once
+            # Take the neighbouring curves
             if (temperature, length) not in self.stencils:
                 temp_indices, temp_weights = _distinct(*_stencil(self.temperatures, temperature))
                 length_indices, length_weights = _distinct(*_stencil(
@@ -313,13 +313,13 @@ def _blend(curves, rows, weights, steps):
     """
     count = curves.shape[1] - 2
 
-    # Weigh the four nodes around each reading, the same at every VGS of a curve
+    # Weigh the four nodes
     offsets = np.floor(steps)
     nodes = np.arange(ORDER + 1)
     denominators = np.prod(nodes[:, None] - nodes + np.eye(len(nodes)), axis=1)
     taps = np.stack(_others(list(steps - offsets + 1 - nodes[:, None, None])), axis=-1) / denominators
 
-    # Sum the shifted readings, a window of each curve per node
+    # Sum the shifted readings
     window = np.clip(offsets.astype(int)[..., None] + np.arange(count + ORDER), 0, count + 1)
     block = curves[rows[..., None], window]
     taps = weights[..., None] * taps
@@ -330,7 +330,7 @@ def _blend(curves, rows, weights, steps):
     low, high = steps.min(axis=1, keepdims=True), steps.max(axis=1, keepdims=True)
     aligned[(vgs + low < 0) | (vgs + high > count - 1)] = np.nan
 
-    # Fall back on the blend at constant VGS
+    # Fall back to constant VGS
     plain = np.einsum("ng,ngvq->nvq", weights, curves[rows, 1:-1])
     return np.where(np.isnan(aligned), plain, aligned)
 

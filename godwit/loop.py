@@ -87,7 +87,7 @@ def figures(loop, corner, rl):
     gm3 = three.gm + three.gmb
     gm4 = four.gm + four.gmb
 
-    # Equation (9): the two cascode resistances in parallel at the output node
+    # Equation (9), output resistance
     nmos_side = 1 / (1 / (gm3 * ro3 * fold + ro3 + fold) + three.gdb)
     pmos_side = 1 / (1 / (gm4 * ro4 * ro5 + ro4 + ro5) + four.gdb)
     rout3 = nmos_side * pmos_side / (nmos_side + pmos_side)
@@ -97,7 +97,7 @@ def figures(loop, corner, rl):
     load = 1 / (1 / ro6 + six.gdb + 1 / loop.divider + 1 / rl)
     ad2 = gm6 * load
 
-    # Equation (8): the loop gain through the divider
+    # Equation (8), loop gain
     gain = loop.beta * ad1 * ad2
 
     # Equations (10) to (13), with the crossover of the loop, beta gm1 / Cc, where (13) gives that of H(s)
@@ -106,7 +106,7 @@ def figures(loop, corner, rl):
     wp2 = gm6 / loop.cl
     w0 = loop.beta * gm1 / loop.cc
 
-    # Equation (14) in the paper's closed form
+    # Equation (14), closed form
     paper = 180 + math.degrees(math.atan(w0 / wz) - math.atan(w0 / wp1) - math.atan(w0 / wp2))
 
     # The crossover and margin of (9) solved node by node, with MP's gate capacitance at VG, its Cgd from VG to

@@ -184,7 +184,7 @@ def extract(device, folder, seed=1, samples=200, areas=None, jobs=1):
     if not all(sigma > 0 for sigma in sigma_beta):
         raise MismatchError(f"{folder}: every instance has the same beta, so the kit drew no mismatch")
 
-    # Fit pair sigmas, a single device times sqrt(2)
+    # Fit pair sigmas
     pair_vt = [math.sqrt(2) * sigma for sigma in sigma_vt]
     pair_beta = [math.sqrt(2) * sigma for sigma in sigma_beta]
     roots = [math.sqrt(width * length) for width, length in areas]

@@ -10,17 +10,17 @@ from godwit.device import EngineError, Transistor
 
 BOLTZMANN_Q = 8.617333e-5
 
-# Devices of the second cut by role, as their schematics name them
+# Devices by schematic name
 TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MB1",
                "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MI", "MX",
                "MY", "MU", "MZ", "MW", "ML")
 RESISTORS = ("R1A", "R1B", "R2A", "R2B", "RB", "RN", "RP")
 CAPACITORS = ("CCN", "CCP", "CR")
 
-# Devices of the signal path, held in saturation by the report and the headroom check
+# Signal-path devices
 SIGNAL_PATH = ("MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MP")
 
-# Mirror copies and the unit that sets their gate
+# Mirror copies and their units
 COPIES = {"MT": "MB3", "MB4": "MB3", "MB5": "MB3", "MI": "MB3", "M2A": "MB1", "M2B": "MB1", "MB7": "MB1",
           "MS2": "MB1", "ML": "MB1", "MY": "MX"}
 
@@ -97,7 +97,7 @@ def _bisect(function, low, high, what, tolerance, steps=60, depth=4):
 
     taken = 0
     while taken < steps and np.any(high - low >= tolerance):
-        # Every midpoint within depth steps, level by level
+        # Midpoints, level by level
         brackets, middles = [(low, high)], []
         for _ in range(depth):
             level = [middle(*bracket) for bracket in brackets]
@@ -184,7 +184,7 @@ class Model:
         """Drain current of a mirror copy at its own VDS, with the gate of its unit."""
         if COPIES[name] != unit_point.name:
             raise EngineError(f"{name} copies {COPIES[name]}, not {unit_point.name}")
-        # Refuse a copy at another length or of another device
+        # Refuse a mismatched copy
         self.design.ratio(name)
         device = self.design.device(name)
 
@@ -208,7 +208,7 @@ class Model:
             vin - 0.05, 0.25, vin - 0.35, vref + 0.5, vin - 0.75, 0.55, vin))
         points = {}
         for _ in range(4):
-            # Bias cell and its mirror copies at their own VDS
+            # Solve the bias cell
             unit = self.unit_current(vreg)
             points["MB1"] = self.point("MB1", unit, 0.5)
             vbn = points["MB1"].vgs
@@ -269,7 +269,7 @@ class Model:
                  "DA": diode, "VCS": common, "VBN": vbn, "VBP": vbp, "VBNC": vbnc, "VBPC": vbpc,
                  "BX": bx}
 
-        # One operating point of numbers for each load
+        # Operating point per load
         def number(value, k):
             return float(value[k]) if np.ndim(value) else float(value)
 
@@ -296,7 +296,7 @@ class Model:
             branches.append(("c", gate, drain, point.cgd))
             branches.append(("c", gate, source, max(point.cgg - point.cgd, 0.0)))
 
-        # The mirror diode DA and the cascoded mirror M4A/M5A, M4B/M5B into VG
+        # Mirror and cascodes into VG
         mos("MT", "VCS", "0", "0", "0")
         mos("M1A", "FA", "VFB", "VCS", "VCS")
         mos("M1B", "FB", "0", "VCS", "VCS")
@@ -312,7 +312,7 @@ class Model:
         mos("ML", "VOUT", "0", "0", "0")
         mos("MX", "BX", "BX", "0", "0")
 
-        # Divider at the break, compensation, booster coupling and load
+        # Divider, compensation, booster and load
         branches.append(("g", "VSENSE", "VFB", 1 / upper))
         branches.append(("g", "VFB", "0", 1 / lower))
         branches.append(("g", "VOUT", "0", 1 / (upper + lower)))
@@ -395,7 +395,7 @@ class Model:
         total = math.sqrt((inputs / op["beta"]) ** 2 + divider ** 2)
         return {"input": inputs, "divider": divider, "vout": total, "shares": shares}
 
-    # Pass device at the floor of the output branch (finding F2)
+    # Pass device at the floor (F2)
     def pass_capacity(self, op, floor):
         """The output branch's own floor, VFB + VDSAT(M3B), and the current MP carries with VG at a floor."""
         points, nodes = op["points"], op["nodes"]

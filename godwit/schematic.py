@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-# Sizes that the sizing owns, by the cell's kind
+# Sized properties by cell kind
 PROPERTIES = {"mos": ("W", "L", "nf"), "res": ("L",), "cap": ("MF",)}
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} (?P<place>[-0-9. ]+) \{(?P<properties>[^}]*)\}\s*$")
 

@@ -15,7 +15,7 @@ NOMINAL = ("tt", 37.0)
 GRID = 0.005
 STEP = 0.05
 
-# Smallest drawable width and length of each device, in um
+# Smallest drawable W and L, um
 SMALLEST = {"nfet_01v8": (0.42, 0.15), "pfet_01v8": (0.42, 0.15), "nfet_01v8_lvt": (0.42, 0.15),
             "pfet_01v8_lvt": (0.42, 0.35), "nfet_g5v0d10v5": (0.42, 0.5), "pfet_g5v0d10v5": (0.42, 0.5),
             "nfet_03v3_nvt": (0.42, 0.5)}
@@ -190,7 +190,7 @@ def size(budget, table, log=print):
         parts[name] = _copy(name, parts[base], units)
         rules[name] = f"{units:g} x {base}, {about}"
 
-    # Pair, mirror and cascodes at their branch currents
+    # Size the branch devices
     role = roles["mirror"]
     width, found = _width(branch, role["device"], role["length"], role["gm_id"], 0.3)
     for name in ("M4A", "M4B"):
@@ -237,7 +237,7 @@ def size(budget, table, log=print):
     log(f"size: RB {resistors['RB'][2]:g} um, RN {resistors['RN'][2]:g} um, RP {resistors['RP'][2]:g} um, "
         f"divider strings {length:g} um")
 
-    # Pair from the offset budget, with the compensation and pass devices provisional
+    # Widen the pair to the offset budget
     capacitors = {"CCN": 5, "CCP": 10, "CR": budget["fixed"]["CR"]["units"]}
     rules["CR"] = "carried from the load-release study"
     role = roles["pair"]
@@ -247,7 +247,7 @@ def size(budget, table, log=print):
                        MP=_transistor("MP", budget["pass"]["device"], 2400, budget["pass"]["length"],
                                       widest=budget["pass"]["finger"]))
     while True:
-        # An even finger count, which the pair's common-centroid row is drawn from
+        # Even fingers for the common-centroid row
         for name in ("M1A", "M1B"):
             provisional[name] = _transistor(name, role["device"], width, role["length"], even=True)
         design = regulator.Design(provisional, resistors, capacitors)
@@ -279,7 +279,7 @@ def size(budget, table, log=print):
                    f"{vreg:.3f} V, with VG at the floor of {budget['pass']['floor']:g} V")
     log(f"size: limiter M00 {parts['M00'].width:g} um, pass device MP {parts['MP'].width:g} um")
 
-    # Compensation from the loop at every corner and crossing
+    # Size the compensation
     design = regulator.Design(parts, resistors, capacitors)
     capacitors, choice = _compensation(budget, table, design, log)
     rules["CCN"] = rules["CCP"] = choice

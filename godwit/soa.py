@@ -11,7 +11,7 @@ from godwit import ROOT, kits, netlist, regulator
 SECONDS = 900
 PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"), ("d", "b"), ("s", "b"))
 
-# Thin-oxide devices and their rating in V for every terminal pair
+# Thin-oxide ratings in V
 RATINGS = {"sky130": {name: 1.95 for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt",
                                               "pfet_01v8_hvt")},
            "ihp-sg13g2": {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5}}
@@ -63,7 +63,7 @@ def testbench(vin, load):
             "Bload vout 0 I = v(il) * (1 - exp(-20 * max(v(vout), 0)))", "Cl vout 0 50p"]
 
 
-# States that SOA is read in
+# SOA states
 STATES = {
     "settled": dict(vin="1.9", load="0", extra=[], analysis="op"),
     "settled at 4 mA": dict(vin="1.9", load="4m", extra=[], analysis="op"),
@@ -173,7 +173,7 @@ def soa(netlist_path, work, jobs=2, log=print):
 
 def headroom(netlist_path, work, jobs=2, log=print):
     """VDS against the model's VDSAT for every device of the signal path, at each corner's VIN, at 0 and 4 mA."""
-    # Netlist devices by model name (xamp/XM1A as M1A)
+    # Devices by model name
     devices = {device.name.rsplit("/", 1)[-1][1:]: device for device in transistors(netlist_path)}
     missing = [name for name in regulator.SIGNAL_PATH if name not in devices]
     if missing:

@@ -21,7 +21,7 @@ SECONDS = 1800
 BEGIN = "<!-- start-up table: begin -->"
 END = "<!-- start-up table: end -->"
 
-# Vectors that every run writes, by their name in the study
+# Vectors of every run
 PROBES = {"vin": "v(vin)", "vreg": "v(xdut.vreg)", "vg": "v(xdut.vg)", "vout": "v(vout)",
           "nrdy": "v(xdut.nrdy)", "mp": "@m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]",
           "mh": "@m.xdut.xhold.xmh.msky130_fd_pr__pfet_g5v0d10v5[id]"}
@@ -85,7 +85,7 @@ def figures(wave, ramp, load):
     if settled > time_axis[-1] - 5e-6:
         raise StartupError("VOUT is outside its band 5 us before the end")
 
-    # MP before the bias is ready, and the hold switch MH from 5 us after it
+    # Currents of MP and MH
     before = time_axis < ready
     after = time_axis > ready + 5e-6
     if not after.any():

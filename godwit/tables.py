@@ -274,7 +274,7 @@ def write(path, device, arrays, pelgrom, command):
     for name in QUANTITIES:
         values = arrays[name] / scale[..., None] if name == "id_w" else arrays[name]
         content[name] = pack(trim(values, SIGNIFICANT[name]))
-    # Deflate the archive too, which shrinks the float32 scales to almost nothing
+    # Deflate the archive
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(path, **content)
 
