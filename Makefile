@@ -11,9 +11,13 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup plots test signoff clean
+.PHONY: all install netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup plots test signoff clean
 
 all: netlist layout
+
+# Install the package with its test and plot tools
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test,plot]"
 
 # Netlist the schematic hierarchy with xschem
 netlist: design/sky130/ldo.spice
@@ -91,7 +95,8 @@ startup: netlist
 plots:
 	$(PYTHON) -m godwit.plots
 
-test:
+# Run the tests on the netlists they read
+test: netlist agreement-netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

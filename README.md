@@ -12,51 +12,60 @@ Godwit sizes micropower regulators for implants and carries each design to extra
 
 ## Getting started
 
-Build the netlist and the layout of the regulator on the default kit (sky130) and sign them off:
+On a fresh clone, install the package with its test and plot tools, build the netlist and the layout of the regulator from source, and sign them off:
 
 ```
-make signoff
+make install signoff
 ```
 
-Run the tests:
+Then run the tests, which build the netlists they read first:
 
 ```
 make test
 ```
 
-Sweep the device tables of both kits, which the sizing engine reads, and draw their plots (`doc/tables.md` describes them):
+On two cores the sign-off takes about 9 minutes and the tests about 3 minutes, and the set-up takes as long as pip needs to fetch NumPy, pytest and matplotlib. The sign-off prints nothing while a stage runs. On two cores its stages take about these times (`.ci/run` on a clean clone):
 
-```
-make tables
-make plots
-```
+| stage | time |
+|---|---|
+| lock, pex, lvs, drc | 31 s together |
+| spec, the benches at every corner and crossing and 40 mismatch samples | 400 s |
+| faults, the three planted faults | 140 s |
 
-Hold the loop equations of the sizing engine against ngspice on the agreement amplifier of both kits (`doc/agreement.md`):
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: it misses the locked rows at the four crossings, the two load sequences are not benched yet, and the halved pass device is not caught. The results are written under `build/signoff/ldo_sky130/`:
 
-```
-make agreement
-```
+| file | contents |
+|---|---|
+| `report.json` | the verdict, every check with its items, and every figure |
+| `spec/table.md` | the specification table with the figure of every row |
+| `spec/values.csv` | every figure of every run, by row, corner and load |
+| `spec/BENCH/CORNER/run.log` | the deck and log of each bench run |
 
-Size the regulator from `design/sky130/budget.toml`, write the sizes into the schematics and the report into `doc/sky130/sizing.md`, and draw it again:
+## Commands
 
-```
-make size
-```
+| command | what it does | time on two cores |
+|---|---|---|
+| `make install` | installs the package with pip, with pytest and matplotlib | 7 s when the packages are cached |
+| `make netlist` | netlists the schematics with xschem into `design/sky130/ldo.spice` | 1 s |
+| `make layout` | draws the layout with Magic into `build/sky130/ldo.gds` | 4 s |
+| `make signoff` | netlist, layout and `signoff run signoff/ldo_sky130.toml` | 9 min |
+| `make test` | netlists, then the pytest suite | 3 min |
+| `make size` | sizes the regulator from `design/sky130/budget.toml`, writes the sizes into the schematics and the report into `doc/sky130/sizing.md`, then netlists and draws it (`godwit size --write --report`) | 15 s |
+| `make size-check` | sizes again and fails unless the schematics hold the sizes (`godwit size --check`) | 11 s |
+| `make tables` | sweeps the device tables of both kits into `tables/` (`godwit tables`, `doc/tables.md`) | 8 min on four cores |
+| `make tables-check` | sweeps one slice of each kit again and compares it with `tables/` | 6 s |
+| `make plots` | draws the table plots into `doc/tables/` | 7 s |
+| `make passives` | measures the resistor strips and the MIM unit at every corner into `tables/sky130/passives.json` | 1 s |
+| `make agreement` | holds the loop equations against ngspice on the agreement amplifier of both kits and writes `doc/agreement.md` | 20 s |
+| `make agreement-check` | the same, writing nothing | 20 s |
+| `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
+| `make soa` | holds every thin-oxide device against its rating, settled and over the transients, and fails today on the listed fast VIN ramp (`godwit soa`, `doc/sky130/soa.md`) | 33 s |
+| `make headroom` | lists the signal-path devices that leave saturation, and fails today on the listed crossings (`godwit headroom`) | 4 s |
+| `make clean` | removes `build/` and the netlists | |
 
-Ramp VIN in 100 ns, 10 us and 1 ms at both loads and every corner, and write the start-up table and plots into `doc/sky130/startup.md`:
+The times were taken one target after another, each pinned to two cores of an 8-core machine. `make size` was not timed and is `make size-check` plus the netlist and the layout, and `make tables` is the run that made the committed tables (`doc/tables.md`). The stage times of the sign-off come from `.ci/run` on a clean clone.
 
-```
-make startup
-```
-
-Hold every thin-oxide device against its rating, settled and over the transients, and list the signal-path devices that leave saturation (`doc/sky130/soa.md`):
-
-```
-make soa
-make headroom
-```
-
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+`godwit` has the subcommands `tables`, `size`, `soa` and `headroom`, and `godwit COMMAND --help` lists their options. The make targets call them and the modules `godwit.agreement`, `godwit.startup`, `godwit.plots` and `godwit.passives`.
 
 ## Tools
 
@@ -69,8 +78,7 @@ You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/p
 | Magic | layout generation |
 | ngspice | the benches |
 | netgen, KLayout | called by `signoff` |
-| Python 3.11 with NumPy and pytest | the package and its tests (`pip install -e ".[test]"`) |
-| matplotlib | the table plots only (`pip install -e ".[plot]"`) |
+| Python 3.11 with NumPy, pytest and matplotlib | the package, its tests, and the plots of the tables and the start-up study (`make install`) |
 
 `.ci/run` installs the project, builds everything from source, runs the tests and the sign-off, and prints the open items.
 
