@@ -63,7 +63,8 @@ def _size(arguments, command):
             print(f"size: {len(changed)} schematics changed: {', '.join(path.name for path in changed) or 'none'}")
     except (size.SizingError, EngineError, passives.PassiveError, schematic.SchematicError, lookup.TableError,
             kits.KitError) as error:
-        print(f"size: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"size: {line}", file=sys.stderr)
         return 1
     print(f"size: done in {time.monotonic() - begin:.0f} s")
     return 0

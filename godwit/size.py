@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from godwit import ROOT, lookup, passives, regulator
+from godwit import ROOT, kits, lookup, passives, regulator
 from godwit.device import EngineError, Transistor
 
 BUDGET = ROOT / "design" / "sky130" / "budget.toml"
@@ -49,10 +49,16 @@ def load_budget(path=BUDGET):
               "limiter": ("device", "length", "finger", "drop", "widening"), "divider": ("ohms", "strings"),
               "compensation": ("limit_pf", "ccp_share", "margin_deg", "largest_units")}
     for section, keys in needed.items():
+        if not isinstance(budget.get(section, {}), dict):
+            raise SizingError(f"{path}: {section} = {budget[section]!r} is not a [{section}] table")
         for key in keys:
             if key not in budget.get(section, {}):
                 raise SizingError(f"{path}: [{section}] has no {key}")
+    if not isinstance(budget.get("role", {}), dict):
+        raise SizingError(f"{path}: role = {budget['role']!r} is not a table of roles")
     for role in ROLES:
+        if not isinstance(budget.get("role", {}).get(role, {}), dict):
+            raise SizingError(f"{path}: role.{role} = {budget['role'][role]!r} is not a [role.{role}] table")
         for key in ("device", "length", "gm_id"):
             if key not in budget.get("role", {}).get(role, {}):
                 raise SizingError(f"{path}: [role.{role}] has no {key}")
@@ -60,10 +66,189 @@ def load_budget(path=BUDGET):
         if key not in budget:
             raise SizingError(f"{path}: no {key}")
     try:
-        passives.conditions(path)
+        found = passives.conditions(path)
     except passives.PassiveError as error:
         raise SizingError(str(error))
+    problems = budget_problems(budget, found)
+    if problems:
+        raise SizingError("\n".join(f"{path}: {line}" for line in problems))
     return budget
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def budget_problems(budget, corners):
+    """One line for every value of the budget that the sizing cannot use, naming its key and value."""
+    problems = []
+
+    def bad(key, value, why):
+        problems.append(f"{key} = {value!r} {why}")
+
+    def number(key, value, low=None, high=None, above=None, whole=False):
+        """Check one value and return it when it is usable."""
+        if whole and not (isinstance(value, int) and not isinstance(value, bool)):
+            bad(key, value, "is not a whole number")
+            return None
+        if not _number(value):
+            bad(key, value, "is not a number")
+            return None
+        if above is not None and not value > above:
+            bad(key, value, f"must be above {above:g}")
+        elif low is not None and value < low:
+            bad(key, value, f"must be at least {low:g}")
+        elif high is not None and value > high:
+            bad(key, value, f"must be at most {high:g}")
+        else:
+            return value
+        return None
+
+    def device(key, value):
+        if not isinstance(value, str) or value not in kits.SKY130.devices:
+            bad(key, value, f"is no {KIT} device (there are {', '.join(kits.SKY130.devices)})")
+            return None
+        return value
+
+    def table_length(key, name, value):
+        """A length that the device's tables hold."""
+        if name is None:
+            return number(key, value, above=0)
+        lengths = kits.device(KIT, name).lengths
+        return number(key, value, low=lengths[0], high=lengths[-1])
+
+    # Top-level values
+    number("vref", budget["vref"], above=0, high=1.8)
+    number("load_pf", budget["load_pf"], above=0)
+    full = number("iload_ma", budget["iload_ma"], above=0)
+    problems += _load_problems(budget["loads"], full)
+
+    # Bias currents and counts
+    bias = budget["bias"]
+    number("bias.unit_ua", bias["unit_ua"], above=0)
+    for key in ("multiplier", "tail", "sink", "booster", "booster_pull_up", "minimum_load"):
+        number(f"bias.{key}", bias[key], above=0)
+    if _number(bias["sink"]) and _number(bias["tail"]) and bias["sink"] <= bias["tail"] / 2:
+        bad("bias.sink", bias["sink"], f"must be above half of bias.tail ({bias['tail']!r}), which it carries")
+
+    # Roles
+    for role in ROLES:
+        spec = budget["role"][role]
+        name = device(f"role.{role}.device", spec["device"])
+        table_length(f"role.{role}.length", name, spec["length"])
+        number(f"role.{role}.gm_id", spec["gm_id"], above=0, high=30)
+
+    # Headroom and offset
+    for key in ("sink", "mirror"):
+        number(f"headroom.{key}", budget["headroom"][key], low=0, high=1)
+    number("offset.vout_sigma", budget["offset"]["vout_sigma"], above=0, high=0.1)
+    number("offset.widest_pair", budget["offset"]["widest_pair"], above=0)
+
+    # Pass device and limiter
+    spec = budget["pass"]
+    table_length("pass.length", device("pass.device", spec["device"]), spec["length"])
+    number("pass.finger", spec["finger"], above=0)
+    if spec["corner"] not in corners:
+        bad("pass.corner", spec["corner"], f"is no corner or crossing (there are {', '.join(corners)})")
+    number("pass.margin", spec["margin"], low=1)
+    number("pass.floor", spec["floor"], above=0, high=1.8)
+    number("pass.weight", spec["weight"], above=0)
+    spec = budget["limiter"]
+    table_length("limiter.length", device("limiter.device", spec["device"]), spec["length"])
+    number("limiter.finger", spec["finger"], above=0)
+    number("limiter.drop", spec["drop"], above=0, high=1)
+    widening = spec["widening"]
+    if not isinstance(widening, list) or not widening:
+        bad("limiter.widening", widening, "is not a list of factors")
+    else:
+        for index, factor in enumerate(widening):
+            number(f"limiter.widening[{index}]", factor, low=1)
+
+    # Divider and compensation
+    number("divider.ohms", budget["divider"]["ohms"], above=0)
+    number("divider.strings", budget["divider"]["strings"], low=1, high=2, whole=True)
+    spec = budget["compensation"]
+    number("compensation.limit_pf", spec["limit_pf"], above=0)
+    number("compensation.ccp_share", spec["ccp_share"], low=0, high=1)
+    number("compensation.margin_deg", spec["margin_deg"], low=0, high=90)
+    number("compensation.largest_units", spec["largest_units"], low=2, whole=True)
+
+    # Fixed parts
+    fixed = budget["fixed"]
+    if not isinstance(fixed, dict):
+        bad("fixed", fixed, "is not a table of parts")
+        fixed = {}
+    elif "CR" not in fixed:
+        problems.append("fixed has no CR")
+    for part, spec in fixed.items():
+        key = f"fixed.{part}"
+        if not isinstance(spec, dict):
+            bad(key, spec, "is not a table of the part's size")
+        elif part in regulator.CAPACITORS:
+            if set(spec) != {"units"}:
+                bad(key, spec, "must give units and nothing else")
+            else:
+                number(f"{key}.units", spec["units"], low=1, whole=True)
+        elif part in regulator.TRANSISTORS:
+            if set(spec) != {"device", "width", "length", "fingers"}:
+                bad(key, spec, "must give device, width, length and fingers")
+                continue
+            name = device(f"{key}.device", spec["device"])
+            narrowest, shortest = SMALLEST.get(name, (0.0, 0.0))
+            fingers = number(f"{key}.fingers", spec["fingers"], low=1, whole=True)
+            number(f"{key}.length", spec["length"], low=shortest, above=0)
+            if number(f"{key}.width", spec["width"], above=0) and fingers:
+                if spec["width"] / fingers < narrowest - 1e-9:
+                    bad(f"{key}.width", spec["width"], f"leaves fingers narrower than {narrowest:g} um")
+        else:
+            bad(key, spec, "names no transistor or capacitor of the regulator")
+
+    # Crossings
+    locked = kits.corners()
+    for name, corner in corners.items():
+        if name in locked:
+            continue
+        key = f"crossing {name!r}"
+        if corner["process"] not in kits.SKY130.corners:
+            bad(f"{key} process", corner["process"], f"is no process corner ({', '.join(kits.SKY130.corners)})")
+        number(f"{key} vdd", corner["vdd"], above=0, high=1.95)
+        number(f"{key} temp", corner["temp"], low=-55, high=150)
+        for passive in ("res", "cap"):
+            if passive in corner and corner[passive] not in ("high", "low", "nom"):
+                bad(f"{key} {passive}", corner[passive], "is none of high, low and nom")
+    return problems
+
+
+def _amperes(text):
+    """A load current from its budget text (10u, 4m, 0), or None where it is none."""
+    if not isinstance(text, str) or not text.strip():
+        return None
+    scale = {"u": 1e-6, "m": 1e-3}.get(text[-1], 1.0)
+    try:
+        value = float(text[:-1] if scale != 1.0 else text)
+    except ValueError:
+        return None
+    return value * scale if math.isfinite(value) else None
+
+
+def _load_problems(given, full_ma):
+    if not isinstance(given, list) or not given:
+        return [f"loads = {given!r} is not a list of load currents"]
+    problems, found = [], []
+    for index, text in enumerate(given):
+        value = _amperes(text)
+        if value is None:
+            problems.append(f"loads[{index}] = {text!r} is not a current (write it as \"0\", \"10u\" or \"4m\")")
+        elif value < 0:
+            problems.append(f"loads[{index}] = {text!r} is negative")
+        found.append(value)
+    if problems:
+        return problems
+    if found[0] != 0 or any(second <= first for first, second in zip(found, found[1:])):
+        problems.append(f"loads = {given!r} must rise from 0")
+    if full_ma is not None and abs(found[-1] - full_ma * 1e-3) > 1e-12:
+        problems.append(f"loads = {given!r} must end at iload_ma ({full_ma:g} mA)")
+    return problems
 
 
 def conditions(budget=BUDGET, table=None):
@@ -377,15 +562,10 @@ def f10_slack(model, op, units):
 
 
 def loads(budget):
-    def amperes(text):
-        scale = {"u": 1e-6, "m": 1e-3}.get(text[-1], 1.0)
-        return float(text.rstrip("um")) * scale
-
     # The report reads Iq at the first load and the full-load figures at the last
-    found = [amperes(text) for text in budget["loads"]]
-    if found != sorted(found) or found[0] != 0 or abs(found[-1] - budget["iload_ma"] * 1e-3) > 1e-12:
+    if _load_problems(budget["loads"], budget["iload_ma"]):
         raise SizingError(f"the budget's loads {budget['loads']} do not rise from 0 to {budget['iload_ma']:g} mA")
-    return found
+    return [_amperes(text) for text in budget["loads"]]
 
 
 def schematic_sizes(design):
