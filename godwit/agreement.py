@@ -67,7 +67,7 @@ BENCHES = {
 
 
 def bench(kit_name):
-    kits.kit(kit_name)
+    kits.kit(kit_name).check()
     if kit_name not in BENCHES:
         raise AgreementError(f"no agreement bench for kit {kit_name}")
     return BENCHES[kit_name]
@@ -246,7 +246,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m godwit.agreement")
     parser.add_argument("--kit", action="append", help="kit to compare (default: both)")
     parser.add_argument("--work", default=str(ROOT / "build" / "agreement"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=kits.job_count, default=2)
     parser.add_argument("--write", help="Markdown file that receives the table")
     arguments = parser.parse_args(argv)
     begin = time.monotonic()

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from godwit import ROOT, document, evaluation, kits, lookup, passives, schematic, size, soa, tables
+from godwit import ROOT, document, evaluation, kits, lookup, passives, regulator, schematic, size, soa, tables
 from godwit.device import EngineError
 
 
@@ -16,6 +16,8 @@ def _tables(arguments):
     out = Path(arguments.out)
     work = Path(arguments.work)
     kit_names = arguments.kit or list(kits.KITS)
+    for kit_name in kit_names:
+        kits.kit(kit_name).check()
     if arguments.check:
         failures = []
         for kit_name in kit_names:
@@ -37,6 +39,13 @@ def _size(arguments, command):
     try:
         budget = size.load_budget(arguments.budget)
         table = passives.Passives()
+
+        # Check every target before the run
+        if arguments.write or arguments.check:
+            schematic.check(arguments.schematics, regulator.TRANSISTORS + regulator.RESISTORS + regulator.CAPACITORS)
+        if arguments.report:
+            document.compose(arguments.report, evaluation.BEGIN, evaluation.END, "", size.SizingError)
+
         sized = size.size(budget, table)
         if arguments.check:
             lines = size.differences(size.schematic_sizes(sized.design), schematic.read(arguments.schematics))
@@ -53,18 +62,29 @@ def _size(arguments, command):
                 name, value = evaluation.worst(values, sense)
                 verdict = "meets" if evaluation.margin(value, sense, limit) >= 0 else "misses"
                 print(f"size: {title}: worst {evaluation.number(value)} {unit} at {name}, {verdict} {limit:g} {unit}")
+
+        # Write the report and the schematics together
+        outputs = {}
         if arguments.report:
-            document.insert(arguments.report, evaluation.BEGIN, evaluation.END, text, size.SizingError)
-            print(f"size: report written into {arguments.report}")
+            outputs[Path(arguments.report)] = document.compose(arguments.report, evaluation.BEGIN, evaluation.END,
+                                                               text, size.SizingError)
         else:
             print(text)
         if arguments.write:
-            changed = schematic.write(arguments.schematics, size.schematic_sizes(sized.design))
+            changed = schematic.edit(arguments.schematics, size.schematic_sizes(sized.design))
+            outputs.update(changed)
+        document.publish(outputs)
+        if arguments.report:
+            print(f"size: report written into {arguments.report}")
+        if arguments.write:
             print(f"size: {len(changed)} schematics changed: {', '.join(path.name for path in changed) or 'none'}")
     except (size.SizingError, EngineError, passives.PassiveError, schematic.SchematicError, lookup.TableError,
             kits.KitError) as error:
         for line in str(error).splitlines():
             print(f"size: {line}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"size: {error}", file=sys.stderr)
         return 1
     print(f"size: done in {time.monotonic() - begin:.0f} s")
     return 0
@@ -78,7 +98,7 @@ def main(argv=None):
     sweep = commands.add_parser("tables", help="sweep the device tables in batch ngspice")
     sweep.add_argument("--kit", action="append", help="kit to sweep (default: every kit)")
     sweep.add_argument("--device", action="append", help="device to sweep (default: every device of the kit)")
-    sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
+    sweep.add_argument("--jobs", type=kits.job_count, default=os.cpu_count() or 1, help="parallel ngspice workers")
     sweep.add_argument("--out", default=str(ROOT / "tables"), help="folder of the tables")
     sweep.add_argument("--work", default=str(ROOT / "build" / "tables"), help="folder of the worker runs")
     sweep.add_argument("--check", action="store_true",
@@ -101,7 +121,7 @@ def main(argv=None):
     arguments.given = argv[1:]
     try:
         return _tables(arguments)
-    except (kits.KitError, tables.TableBuildError) as error:
+    except (kits.KitError, tables.TableBuildError, lookup.TableError, OSError) as error:
         print(f"godwit: {error}", file=sys.stderr)
         return 2
 

@@ -1,5 +1,6 @@
 """Process kits and their devices."""
 
+import argparse
 import json
 import os
 import subprocess
@@ -62,6 +63,8 @@ class Kit:
         return self.devices[name]
 
     def check(self):
+        if not self.root.is_dir():
+            raise KitError(f"kit {self.name}: no folder {self.root} under PDK_ROOT ({self.root.parent})")
         for path in self.model_files():
             if not path.is_file():
                 raise KitError(f"kit {self.name}: model file {path} is missing")
@@ -227,7 +230,10 @@ def corners(limits=LIMITS):
 
 
 def simulator_version():
-    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise KitError(f"ngspice -v did not run ({error})")
     for line in done.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip("* ").split()[0]
@@ -261,6 +267,17 @@ def read_wrdata(path, error):
     if not rows:
         raise error(f"{path}: no values")
     return [name.lower() for name in header], np.array(rows)
+
+
+def job_count(text):
+    """A --jobs value: a whole number of at least one."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number")
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers cannot run anything, give 1 or more")
+    return count
 
 
 def kit(name):

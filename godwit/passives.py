@@ -10,7 +10,7 @@ from collections.abc import Mapping
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from godwit import ROOT, kits
+from godwit import ROOT, document, kits
 
 BUDGET = ROOT / "design" / "sky130" / "budget.toml"
 TABLE = ROOT / "tables" / "sky130" / "passives.json"
@@ -96,6 +96,7 @@ def read_values(output, where):
 
 
 def build(out, work, command):
+    kits.SKY130.check()
     corners = conditions()
     print(f"passives: {len(corners)} corners, {len(LENGTHS)} resistor lengths and one capacitor unit each")
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
@@ -104,8 +105,7 @@ def build(out, work, command):
             "simulator": kits.simulator_version(), "resistor": RESISTOR, "volts": VOLTS,
             "capacitor": CAPACITOR, "unit_um": UNIT, "mismatch": kit_mismatch(),
             "corners": {name: dict(corners[name]) for name in corners}}
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"meta": meta, "values": values}, indent=1) + "\n")
+    document.publish({out: json.dumps({"meta": meta, "values": values}, indent=1) + "\n"})
     print(f"passives: wrote {out}")
     return out
 

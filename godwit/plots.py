@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from godwit import ROOT, kits, lookup
-
+from godwit import ROOT, document, kits, lookup
 
 
 def device_figure(table, path, corner="tt", temperature=37.0, vds=None):
@@ -40,8 +39,7 @@ def device_figure(table, path, corner="tt", temperature=37.0, vds=None):
     figure.suptitle(f"{table.meta['kit']} {table.device}, {corner}, {temperature:g} C, VDS = {vds:g} V, VSB = 0",
                     fontsize=9)
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
+    figure.savefig(path, format="png")
     plt.close(figure)
 
 
@@ -50,12 +48,22 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(lookup.TABLES))
     parser.add_argument("--out", default=str(ROOT / "doc" / "tables"))
     arguments = parser.parse_args(argv)
-    for kit in kits.KITS.values():
-        for name in kit.devices:
-            table = lookup.load(kit.name, name, arguments.tables)
-            path = Path(arguments.out) / f"{kit.name}_{name}.png"
-            device_figure(table, path)
-            print(f"plots: wrote {path}")
+
+    # Read every table before drawing any plot
+    outputs = {}
+    try:
+        for kit in kits.KITS.values():
+            for name in kit.devices:
+                table = lookup.load(kit.name, name, arguments.tables)
+                path = Path(arguments.out) / f"{kit.name}_{name}.png"
+                outputs[path] = lambda target, table=table: device_figure(table, target)
+        written = document.publish(outputs)
+    except (lookup.TableError, kits.KitError, OSError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        print(f"plots: no plot written under {arguments.out}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"plots: wrote {path}")
     return 0
 
 

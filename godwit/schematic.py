@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from godwit import document
+
 # Sized properties by cell kind
 PROPERTIES = {"mos": ("W", "L", "nf"), "res": ("L",), "cap": ("MF",)}
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} (?P<place>[-0-9. ]+) \{(?P<properties>[^}]*)\}\s*$")
@@ -51,7 +53,26 @@ def _set(properties, key, value, where):
 
 
 def write(folder, sizes):
-    """Write {instance: {property: value}} into the schematics of the folder, and return the files changed.
+    """Write {instance: {property: value}} into the schematics of the folder, and return the files changed."""
+    texts = edit(folder, sizes)
+    document.publish(texts)
+    return sorted(texts)
+
+
+def check(folder, names):
+    """Fail unless the folder's schematics hold every named instance."""
+    if not Path(folder).is_dir():
+        raise SchematicError(f"{folder}: no such folder of schematics")
+    found = instances(folder)
+    if not found:
+        raise SchematicError(f"{folder}: no schematic of the regulator (ldo*.sch) with kit devices")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SchematicError(f"{folder}: no instance {', '.join(missing)} in any schematic")
+
+
+def edit(folder, sizes):
+    """{schematic path: new text} of every schematic that the sizes change.
 
     Every named instance must exist once and carry every property that is written. A schematic that another
     one includes is written like any other.
@@ -76,9 +97,7 @@ def write(folder, sizes):
         if line != lines[number]:
             lines[number] = line
             changed[path] = True
-    for path in changed:
-        path.write_text("".join(texts[path]))
-    return sorted(changed)
+    return {path: "".join(texts[path]) for path in sorted(changed)}
 
 
 def read(folder):

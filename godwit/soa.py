@@ -223,13 +223,14 @@ def check_headroom(rows):
 def add_arguments(parser):
     parser.add_argument("--netlist", default=str(ROOT / "design" / "sky130" / "ldo.spice"))
     parser.add_argument("--work", default=str(ROOT / "build" / "soa"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=kits.job_count, default=2)
 
 
 def run(check, arguments):
     """Run one check from the command line, printing every failure, and return the exit code."""
     begin = time.monotonic()
     try:
+        kits.SKY130.check()
         if check == "soa":
             results = soa(arguments.netlist, arguments.work, arguments.jobs)
             over, worst = check_soa([row[2:] for row in results])

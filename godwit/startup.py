@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from godwit import ROOT, document, kits, soa
+from godwit import ROOT, document, kits, netlist, soa
 
 NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
 DOCUMENT = ROOT / "doc" / "sky130" / "startup.md"
@@ -153,8 +153,8 @@ def table(results, command):
     return "\n".join(lines) + "\n"
 
 
-def plot(results, ramp, folder):
-    """Waveforms of the worst case of one ramp into folder/startup_RAMP.png."""
+def plot(results, ramp, path):
+    """Waveforms of the worst case of one ramp into path."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -162,7 +162,7 @@ def plot(results, ramp, folder):
     key = worst(results, ramp)
     wave, found = results[key]
     if wave is None:
-        return None
+        raise StartupError(f"no waveform of {', '.join(key)} to plot")
     figure, axes = pyplot.subplots(figsize=(7, 4))
     scale = 1e6
     for name, label in (("vin", "VIN"), ("vreg", "VREG"), ("vg", "VG"), ("nrdy", "NRDY"), ("vout", "VOUT")):
@@ -172,11 +172,14 @@ def plot(results, ramp, folder):
     axes.set_title(f"{key[0]}, VIN ramp of {ramp}, {key[2]}: overshoot {found['overshoot_mv']:.1f} mV")
     axes.legend(loc="lower right")
     axes.grid(True, alpha=0.3)
-    path = Path(folder) / f"startup_{ramp.replace(' ', '')}.png"
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=90, format="png")
     pyplot.close(figure)
     return path
+
+
+def plot_path(ramp):
+    return DOCUMENT.parent / f"startup_{ramp.replace(' ', '')}.png"
 
 
 def main(argv=None):
@@ -184,24 +187,44 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m godwit.startup")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--work", default=str(ROOT / "build" / "startup"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=kits.job_count, default=4)
     parser.add_argument("--write", action="store_true", help="write the table and plots into doc/sky130")
     arguments = parser.parse_args(argv)
     begin = time.monotonic()
-    results = study(arguments.netlist, arguments.work, arguments.jobs)
-    text = table(results, "make startup")
+    try:
+        # Check the kit, the netlist and the document before the runs
+        kits.SKY130.check()
+        kits.simulator_version()
+        soa.transistors(arguments.netlist)
+        if arguments.write:
+            document.compose(DOCUMENT, BEGIN, END, "", StartupError)
+
+        results = study(arguments.netlist, arguments.work, arguments.jobs)
+        text = table(results, "make startup")
+    except (StartupError, soa.SoaError, netlist.NetlistError, kits.KitError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
     print(text)
-    if arguments.write:
-        try:
-            document.insert(DOCUMENT, BEGIN, END, text, StartupError)
-            for ramp in RAMPS:
-                if path := plot(results, ramp, DOCUMENT.parent):
-                    print(f"startup: wrote {path}")
-        except StartupError as error:
-            print(f"startup: {error}", file=sys.stderr)
-            return 1
     misses = [key for key, (_, found) in results.items() if "error" in found]
     print(f"startup: {len(results)} runs, {len(misses)} misses, in {time.monotonic() - begin:.0f} s")
+    for key in misses:
+        print(f"startup: {', '.join(key)} missed: {results[key][1]['error']}", file=sys.stderr)
+    if misses:
+        if arguments.write:
+            print(f"startup: {DOCUMENT} and its plots left as they were, because runs missed", file=sys.stderr)
+        return 1
+
+    # Write the table and the plots together
+    if arguments.write:
+        try:
+            outputs = {DOCUMENT: document.compose(DOCUMENT, BEGIN, END, text, StartupError)}
+            for ramp in RAMPS:
+                outputs[plot_path(ramp)] = lambda path, ramp=ramp: plot(results, ramp, path)
+            for path in document.publish(outputs):
+                print(f"startup: wrote {path}")
+        except (StartupError, OSError) as error:
+            print(f"startup: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from godwit import kits, lookup, pelgrom
+from godwit import document, kits, lookup, pelgrom
 from godwit.lookup import AXES, FORMAT, QUANTITIES
 
 RATIOS = ("gm_id", "gds_id", "gdb_id", "gmb_gm", "cgg_w", "cgd_w")
@@ -292,7 +292,9 @@ def build(kit_names, device_names, out, work, jobs, command, log=print):
         raise kits.KitError(f"no device {', '.join(sorted(unknown))} in kit {', '.join(kit_names)}")
 
     tasks = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    results = {}
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
         for device in devices:
             kit = kits.kit(device.kit)
             for corner in kit.corners:
@@ -300,20 +302,29 @@ def build(kit_names, device_names, out, work, jobs, command, log=print):
                 tasks[pool.submit(run_grid, full_grid(device, corner), folder, log)] = (device, corner)
             folder = work / device.kit / device.name / "mismatch"
             tasks[pool.submit(pelgrom.extract, device, folder)] = (device, "mismatch")
-        results = {}
         for number, future in enumerate(as_completed(tasks), 1):
             device, part = tasks[future]
-            results.setdefault((device.kit, device.name), {})[part] = future.result()
+            try:
+                results.setdefault((device.kit, device.name), {})[part] = future.result()
+            except pelgrom.MismatchError as error:
+                raise TableBuildError(f"{device.kit} {device.name} mismatch: {error}")
             log(f"tables: {number}/{len(tasks)} runs done")
+    finally:
+        # Drop the queued runs, because one failed run leaves no table to write
+        pool.shutdown(wait=True, cancel_futures=True)
 
-    written = []
+    # Pack every table, then write them all
+    outputs = {}
     for device in devices:
         parts = results[(device.kit, device.name)]
         mismatch = parts.pop("mismatch")
-        path = out / device.kit / f"{device.name}.npz"
-        write(path, device, assemble(device, parts), mismatch, command)
+        arrays = assemble(device, parts)
+        outputs[out / device.kit / f"{device.name}.npz"] = (
+            lambda path, device=device, arrays=arrays, mismatch=mismatch: write(path, device, arrays, mismatch,
+                                                                                command))
+    written = document.publish(outputs)
+    for path in written:
         log(f"tables: wrote {path} ({path.stat().st_size / 1e3:.0f} kB)")
-        written.append(path)
     return written
 
 
