@@ -11,14 +11,23 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup plots test signoff clean
+.PHONY: kit kits all netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup plots test signoff clean
 
 all: netlist layout
 
-# Netlist the schematic hierarchy with xschem
-netlist: design/sky130/ldo.spice
+# Name a missing kit folder before xschem or Magic runs without it
+kit:
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "make: no kit folder $(PDK_ROOT)/$(PDK) under PDK_ROOT (PDK=$(PDK))" >&2; exit 1; }
 
-design/sky130/ldo.spice: $(SKY130_SCH)
+kits:
+	@for folder in $(KIT_FOLDER_sky130) $(KIT_FOLDER_sg13g2); do \
+	  test -d $(PDK_ROOT)/$$folder || { echo "make: no kit folder $(PDK_ROOT)/$$folder under PDK_ROOT" >&2; exit 1; }; \
+	done
+
+# Netlist the schematic hierarchy with xschem
+netlist: kit design/sky130/ldo.spice
+
+design/sky130/ldo.spice: $(SKY130_SCH) | kit
 	mkdir -p $(HOME)/.xschem build/xschem
 	xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) \
 	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/sky130" \
@@ -27,10 +36,10 @@ design/sky130/ldo.spice: $(SKY130_SCH)
 	cp build/xschem/ldo.spice $@
 
 # Netlist the open-loop agreement amplifier of both kits
-agreement-netlist: design/sky130/agreement.spice design/sg13g2/agreement.spice
+agreement-netlist: kits design/sky130/agreement.spice design/sg13g2/agreement.spice
 
 # Agreement amplifier of one kit, with that kit's xschemrc
-design/%/agreement.spice: design/%/agreement.sch
+design/%/agreement.spice: design/%/agreement.sch | kits
 	mkdir -p $(HOME)/.xschem build/xschem/$*
 	PDK_ROOT=$(PDK_ROOT) PDK=$(KIT_FOLDER_$*) xschem -n -s -q -x --rcfile $(XSCHEMRC_$*) \
 	  --tcl "set top_is_subckt 1; set undo_type memory" \
@@ -39,32 +48,32 @@ design/%/agreement.spice: design/%/agreement.sch
 	cp build/xschem/$*/agreement.spice $@
 
 # Draw the layout with Magic from the netlist's sizes
-layout: build/sky130/ldo.gds
+layout: kit build/sky130/ldo.gds
 
-build/sky130/ldo.gds: design/sky130/ldo.spice $(wildcard layout/sky130/*.tcl)
+build/sky130/ldo.gds: design/sky130/ldo.spice $(wildcard layout/sky130/*.tcl) | kit
 	mkdir -p build/sky130
 	LDO_NETLIST=design/sky130/ldo.spice LDO_GDS=$@ \
 	  magic -dnull -noconsole -rcfile $(KIT_MAGICRC) layout/sky130/ldo.tcl < /dev/null
 
 # Sweep every device of both kits into tables/
-tables:
+tables: kits
 	$(PYTHON) -m godwit.cli tables
 
 # Sweep one slice of each kit again and compare it with tables/
-tables-check:
+tables-check: kits
 	$(PYTHON) -m godwit.cli tables --check
 
 # Measure the resistor strips and MIM unit at every corner and crossing into tables/sky130/passives.json
-passives:
+passives: kit
 	$(PYTHON) -m godwit.passives
 
 # Size the regulator into its schematics, write the report into doc/sky130/sizing.md, then netlist and draw it
-size:
+size: kit
 	$(PYTHON) -m godwit.cli size --write --report doc/sky130/sizing.md
 	$(MAKE) netlist layout
 
 # Size the regulator again and fail unless its schematics hold those sizes
-size-check:
+size-check: kit
 	$(PYTHON) -m godwit.cli size --check
 
 # Hold the loop equations against ngspice on both kits and write the table into doc/agreement.md
@@ -88,13 +97,13 @@ startup: netlist
 	$(PYTHON) -m godwit.startup --jobs 5 --write
 
 # Draw the table plots into doc/tables/
-plots:
+plots: kit
 	$(PYTHON) -m godwit.plots
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: kit netlist layout
 	signoff run signoff/ldo_sky130.toml
 
 clean:
