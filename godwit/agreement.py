@@ -251,6 +251,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     begin = time.monotonic()
     try:
+        if arguments.write:
+            document.compose(arguments.write, BEGIN, END, "", AgreementError)
         results = run(arguments.kit or list(BENCHES), arguments.work, arguments.jobs)
     except (AgreementError, EngineError, kits.KitError, netlist.NetlistError) as error:
         print(f"agreement: {error}", file=sys.stderr)
