@@ -10,7 +10,7 @@
 | `python -m godwit.cli size` | prints the report and changes nothing |
 | `make passives` | measures the resistor strips and the MIM unit at every corner and crossing into `tables/sky130/passives.json`, once after a kit change |
 
-`make size` prints each step as it goes, and the sizing in it takes about 13 s on two cores. Run `signoff run signoff/ldo_sky130.toml` afterwards, because the model below does not hold the transient, PSRR and regulation rows.
+`make size` prints each step as it goes, and the sizing in it takes about 13 s on two cores. The budget is checked in full before the sizing starts, and each value of the wrong type, sign or range is reported on a line of its own that names the file, the key and the value. The schematics and the report are checked before the run and written together after it, so a failed run leaves both as they were. Run `signoff run signoff/ldo_sky130.toml` afterwards, because the model below does not hold the transient, PSRR and regulation rows.
 
 A size that the kit cannot draw stops the run with an error: a finger narrower than 0.42 um, a length below the device's shortest, a width per finger or length off the 5 nm grid, or a MIM array of less than one unit. The sizing rounds on purpose in only two places, each finger up to 0.05 um and each strip up to 0.05 um, and it says so in the rule of the part.
 

@@ -6,7 +6,7 @@ Sign-off runs `benches/startup.sp`: a 10 us VIN ramp from 0 V at 0 A, printing `
 
 ## Study of the ramps
 
-Run `make startup` to ramp VIN in 100 ns, 10 us and 1 ms, at 0 A and at 4 mA, at every corner and crossing of the locked limits, on the schematic netlist. It writes the table below and a plot of the worst case of each ramp (the largest overshoot), and takes about a minute on four cores (42 runs in 62 s).
+Run `make startup` to ramp VIN in 100 ns, 10 us and 1 ms, at 0 A and at 4 mA, at every corner and crossing of the locked limits, on the schematic netlist. It writes the table below and a plot of the worst case of each ramp (the largest overshoot), and takes about a minute on four cores (42 runs in 62 s). Where any run misses, the study prints the misses, leaves the table and the plots as they were and exits with 1.
 
 | column | meaning |
 |---|---|
