@@ -67,7 +67,7 @@ BENCHES = {
 
 
 def bench(kit_name):
-    kits.kit(kit_name)
+    kits.kit(kit_name).check()
     if kit_name not in BENCHES:
         raise AgreementError(f"no agreement bench for kit {kit_name}")
     return BENCHES[kit_name]
@@ -246,11 +246,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m godwit.agreement")
     parser.add_argument("--kit", action="append", help="kit to compare (default: both)")
     parser.add_argument("--work", default=str(ROOT / "build" / "agreement"))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=kits.job_count, default=2)
     parser.add_argument("--write", help="Markdown file that receives the table")
     arguments = parser.parse_args(argv)
     begin = time.monotonic()
     try:
+        if arguments.write:
+            document.compose(arguments.write, BEGIN, END, "", AgreementError)
         results = run(arguments.kit or list(BENCHES), arguments.work, arguments.jobs)
     except (AgreementError, EngineError, kits.KitError, netlist.NetlistError) as error:
         print(f"agreement: {error}", file=sys.stderr)
