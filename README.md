@@ -61,6 +61,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
 | `make soa` | holds every thin-oxide device against its rating, settled and over the transients, and fails today on the listed fast VIN ramp (`godwit soa`, `doc/sky130/soa.md`) | 33 s |
 | `make headroom` | lists the signal-path devices that leave saturation, and fails today on the listed crossings (`godwit headroom`) | 4 s |
+| `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
 | `make clean` | removes `build/` and the netlists | |
 
 The times were taken one target after another, each pinned to two cores of an 8-core machine. `make size` was not timed and is `make size-check` plus the netlist and the layout, and `make tables` is the run that made the committed tables (`doc/tables.md`). The stage times of the sign-off come from `.ci/run` on a clean clone.
