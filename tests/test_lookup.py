@@ -89,6 +89,15 @@ OFF_GRID = {
 }
 
 
+def run_deck(kit, folder, deck, seconds):
+    """Run one direct deck in its own folder with the kit's settings."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "direct.sp").write_text("\n".join(deck))
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    return subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=seconds,
+                          env=dict(kit.environment(), SPICE_USERINIT_DIR=str(folder)))
+
+
 def direct(kit_name, device_name, folder, corner="tt", temp=37.0, vgs=0.5, vds=0.5, vsb=0.0, l=1.0):
     """An operating point and a 1 MHz AC run of one transistor, written without the table code."""
     kit = kits.kit(kit_name)
@@ -113,11 +122,7 @@ def direct(kit_name, device_name, folder, corner="tt", temp=37.0, vgs=0.5, vds=0
     deck += [".control", "op",
              f"print {probe}[{current}] {probe}[gm] {probe}[gds] {probe}[{body}]",
              "ac lin 1 1e6 1e6", "print imag(i(vgtwo)) imag(i(vgthree))", ".endc", ".end", ""]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "direct.sp").write_text("\n".join(deck))
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                          env=dict(kit.environment(), SPICE_USERINIT_DIR=str(folder)))
+    done = run_deck(kit, folder, deck, 120)
     numbers = [float(value) for value in re.findall(r"[\])] = (\S+)\s*$", done.stdout, re.M)]
     if len(numbers) != 6:
         raise AssertionError(f"direct run printed {numbers}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -218,11 +223,7 @@ def direct_row(row, vds_list, folder):
              "let peak = vecmax(ratio)", "print peak", ".endc", ".end", ""]
 
     # Run it and read every printed value by name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "direct.sp").write_text("\n".join(deck))
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=dict(kit.environment(), SPICE_USERINIT_DIR=str(folder)))
+    done = run_deck(kit, folder, deck, 300)
     printed = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)\s*$", done.stdout, re.M)}
     expected = operating + [name for names in small for name in names.split()] + ["peak"]
     missing = [name for name in expected if name.lower() not in printed]
