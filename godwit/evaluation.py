@@ -24,7 +24,7 @@ def evaluate(design, budget, table, log=print):
     for condition in conditions(budget, table):
         begin = time.monotonic()
         model = regulator.Model(design, table, condition, budget["vref"], budget["load_pf"] * 1e-12)
-        result = regulator.figures(model, currents, budget["pass"]["floor"])
+        result = regulator.figures(model, currents)
         full = result["loads"][currents[-1]]["op"]
         result["f10"] = f10_slack(model, full, design.capacitors["CCN"] + design.capacitors["CCP"])
         results[condition.name] = result
@@ -41,7 +41,8 @@ def rows(results, budget):
         return {name: read(result) for name, result in results.items()}
 
     return [
-        ("Iq at 0 A", "uA", "max", locked["iq"][1], each(lambda result: result["iq_ua"])),
+        ("Iq at 0 A", "uA", "max", min(locked["iq"][1], budget["bias"]["highest_iq_ua"]),
+         each(lambda result: result["iq_ua"])),
         ("phase margin, least from 10 uA", "deg", "min", locked["phase_margin"][0],
          each(lambda result: min(result["loads"][load]["pm_deg"] for load in light))),
         ("phase margin at 0 A (stretch)", "deg", "min", locked["phase_margin_no_load"][0],
@@ -57,8 +58,9 @@ def rows(results, budget):
         ("MP current with VG at the floor (F2)", "mA", "min", budget["pass"]["margin"] * budget["iload_ma"],
          each(lambda result: result["pass"]["current"] * 1e3)),
         ("VG at 4 mA", "V", None, None, each(lambda result: result["loads"][full]["op"]["nodes"]["VG"])),
-        ("floor of the output branch", "V", "max", budget["pass"]["floor"],
-         each(lambda result: result["pass"]["floor"])),
+        ("floor of the output branch at 4 mA", "V", None, None, each(lambda result: result["pass"]["floor"])),
+        ("booster current into VG at 0 A", "nA", "max", budget["bias"]["booster_idle_na"],
+         each(lambda result: result["booster_na"])),
     ]
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from godwit import netlist, passives, response
+from godwit import lookup, netlist, passives, response
 from godwit.device import EngineError, Transistor
 
 BOLTZMANN_Q = 8.617333e-5
@@ -13,16 +13,16 @@ BOLTZMANN_Q = 8.617333e-5
 # Devices by schematic name
 TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MB1",
                "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MI", "MX",
-               "MY", "MU", "MZ", "MW", "ML")
+               "MY", "MU", "MZ", "MW", "MV")
 RESISTORS = ("R1A", "R1B", "R2A", "R2B", "RB", "RN", "RP")
-CAPACITORS = ("CCN", "CCP", "CR")
+CAPACITORS = ("CCN", "CCP", "CR", "CF")
 
 # Signal-path devices
 SIGNAL_PATH = ("MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MP")
 
 # Mirror copies and their units
-COPIES = {"MT": "MB3", "MB4": "MB3", "MB5": "MB3", "MI": "MB3", "M2A": "MB1", "M2B": "MB1", "MB7": "MB1",
-          "MS2": "MB1", "ML": "MB1", "MY": "MX"}
+COPIES = {"MT": "MB3", "MB4": "MB3", "MB5": "MB3", "MI": "MB3", "MU": "MB3", "M2A": "MB1", "M2B": "MB1",
+          "MB7": "MB1", "MS2": "MB1", "MY": "MX", "MV": "MX"}
 
 
 @dataclass(frozen=True)
@@ -71,6 +71,23 @@ def vdsat(point, temp):
     ratio = max(2 * point.current / (slope * thermal * point.gm) - 1, 1.0)
     coefficient = (ratio ** 2 - 1) / 4
     return thermal * (2 * math.sqrt(coefficient + 0.25) + 3)
+
+
+def _weak_current(device, process, temp, vgs, vds):
+    """Drain current at one VGS, extended below the tables' range along the slope of weak inversion.
+
+    Under the gm/ID peak the tables hold no current, so the current at the least VGS they hold, in 10 mV steps, is
+    carried down at that point's gm/ID. Junction and gate-induced leakage are left out.
+    """
+    start = float(vgs)
+    for step in range(80):
+        held = start + 0.01 * step
+        try:
+            found = device.table().at(process, temp, device.length, vds, 0.0, vgs=held)
+        except lookup.TableError:
+            continue
+        return found["id_w"] * device.width * math.exp(-found["gm_id"] * (held - start))
+    raise EngineError(f"{device.name}: the tables hold no current from VGS = {start:g} V to {start + 0.79:g} V")
 
 
 def _parallel(*values):
@@ -192,6 +209,38 @@ class Model:
         vds = np.clip(vds, 0.025, float(device.table().vds[-1]))
         return device.current(self.condition.process, self.condition.temp, unit_point.vgs, vds, 0.0)
 
+    def booster_idle(self, points, vreg, vg):
+        """BZ and the current MW sources into VG while the booster idles.
+
+        MU carries the current MY sinks from BZ, and MW sees the drop of BZ below VREG as its VSG. MZ's share is
+        left out, which can only widen the drop. A drop below the tables' least VDS is read at that VDS.
+        """
+        process, temp = self.condition.process, self.condition.temp
+        design = self.design
+        for name in ("MU", "MY"):
+            design.ratio(name)
+        pull_up, sink, copy = design.device("MU"), design.device("MY"), design.device("MW")
+        vreg = np.atleast_1d(np.asarray(vreg, dtype=float))
+        vg = np.broadcast_to(np.asarray(vg, dtype=float), vreg.shape)
+        vsg = np.broadcast_to(np.asarray(points["MB3"].vgs, dtype=float), vreg.shape)
+        vbx = np.broadcast_to(np.asarray(points["MX"].vgs, dtype=float), vreg.shape)
+        top = float(sink.table().vds[-1])
+
+        def excess(drop, rows):
+            sourced = pull_up.current(process, temp, vsg[rows, None], drop, 0.0)
+            return sourced - sink.current(process, temp, vbx[rows, None],
+                                          np.clip(vreg[rows, None] - drop, 0.025, top), 0.0)
+
+        least, most = np.full(vreg.shape, 0.025), np.full(vreg.shape, 0.9)
+        drop = least.copy()
+        rows = np.nonzero(excess(least[:, None], np.arange(len(vreg)))[:, 0] < 0)[0]
+        if len(rows):
+            drop[rows] = _bisect(lambda value: excess(value, rows), least[rows], most[rows], "the booster's idle BZ",
+                                 1e-5)
+        into = np.array([_weak_current(copy, process, temp, value, max(source - gate, 0.025))
+                         for value, source, gate in zip(drop, vreg, vg)])
+        return vreg - drop, into
+
     def operating_point(self, iload):
         return self.operating_points([iload])[0]
 
@@ -216,13 +265,14 @@ class Model:
             points["MB3"] = self.point("MB3", unit, 0.5)
             vbp = vreg - points["MB3"].vgs
             points["MB3"] = self.point("MB3", unit, vreg - vbp)
-            nn = unit * rn
-            points["MB6"] = self.point("MB6", unit, 0.5, nn)
+            below, above = unit * design.ratio("MB5"), unit * design.ratio("MB7")
+            nn = below * rn
+            points["MB6"] = self.point("MB6", below, 0.5, nn)
             vbnc = nn + points["MB6"].vgs
-            points["MB6"] = self.point("MB6", unit, vbnc - nn, nn)
-            points["MB8"] = self.point("MB8", unit, 0.5, unit * rp)
-            vbpc = vreg - unit * rp - points["MB8"].vgs
-            points["MB8"] = self.point("MB8", unit, points["MB8"].vgs, unit * rp)
+            points["MB6"] = self.point("MB6", below, vbnc - nn, nn)
+            points["MB8"] = self.point("MB8", above, 0.5, above * rp)
+            vbpc = vreg - above * rp - points["MB8"].vgs
+            points["MB8"] = self.point("MB8", above, points["MB8"].vgs, above * rp)
             points["MB2"] = self.point("MB2", unit, vbp - unit * rb, unit * rb)
             tail = self.copy("MT", points["MB3"], vreg - common)
             sink = self.copy("M2B", points["MB1"], fold)
@@ -233,14 +283,14 @@ class Model:
             points["MX"] = self.point("MX", boost, bx)
             bx = points["MX"].vgs
             mirrored = self.copy("MY", points["MX"], bz)
-            minimum = self.copy("ML", points["MB1"], vout)
             bias = (unit + self.copy("MB4", points["MB3"], vreg - vbn) + self.copy("MB5", points["MB3"], vreg - vbnc)
                     + self.copy("MB7", points["MB1"], vbpc))
             divider = np.full(count, vout / (upper + lower))
-            pass_current = iload + divider + minimum
+            release = self.copy("MV", points["MX"], np.full(count, vout))
+            pass_current = iload + divider + release
             start = design.device("MS3").current(self.condition.process, self.condition.temp, vreg, vreg, 0.0)
             currents = {"bias": bias, "start-up pull-up": start, "amplifier": tail + 2 * branch,
-                        "booster": boost + mirrored, "minimum load": minimum, "divider": divider}
+                        "booster": boost + mirrored, "release load": release, "divider": divider}
             iq = sum(currents.values())
             vreg = self.limiter(iq + iload)
             bz = vreg
@@ -264,10 +314,11 @@ class Model:
                 points["M2A"] = self.point("M2A", sink, fold)
                 points["M2B"] = points["M2A"]
                 points["MT"] = self.point("MT", tail, vreg - common)
-        points["ML"] = self.point("ML", minimum, vout)
+        points["MV"] = self.point("MV", release, vout)
+        bz, into = self.booster_idle(points, vreg, vg)
         nodes = {"VIN": vin, "VREG": vreg, "VOUT": vout, "VG": vg, "FA": fold, "FB": fold, "PA": top, "PB": top,
                  "DA": diode, "VCS": common, "VBN": vbn, "VBP": vbp, "VBNC": vbnc, "VBPC": vbpc,
-                 "BX": bx}
+                 "BX": bx, "BZ": bz}
 
         # Operating point per load
         def number(value, k):
@@ -276,7 +327,7 @@ class Model:
         return [{"points": {name: point.take(k) for name, point in points.items()},
                  "nodes": {name: number(value, k) for name, value in nodes.items()},
                  "currents": {name: number(value, k) for name, value in currents.items()},
-                 "iq": number(iq, k), "unit": number(unit, k), "tail": number(tail, k), "sink": number(sink, k),
+                 "iq": number(iq, k), "booster_into_vg": number(into, k), "unit": number(unit, k), "tail": number(tail, k), "sink": number(sink, k),
                  "branch": number(branch, k), "iload": number(iload, k), "beta": lower / (upper + lower),
                  "divider": upper + lower} for k in range(count)]
 
@@ -309,8 +360,8 @@ class Model:
         mos("M5A", "DA", "0", "PA", "0")
         mos("M5B", "VG", "0", "PB", "0")
         mos("MP", "VOUT", "VG", "0", "0")
-        mos("ML", "VOUT", "0", "0", "0")
         mos("MX", "BX", "BX", "0", "0")
+        mos("MV", "VOUT", "BX", "0", "0")
 
         # Divider, compensation, booster and load
         branches.append(("g", "VSENSE", "VFB", 1 / upper))
@@ -319,6 +370,7 @@ class Model:
         branches.append(("c", "FB", "VOUT", self.farads("CCN")))
         branches.append(("c", "PB", "VOUT", self.farads("CCP")))
         branches.append(("c", "BX", "VOUT", self.farads("CR")))
+        branches.append(("c", "VSENSE", "VFB", self.farads("CF")))
         branches.append(("c", "VOUT", "0", self.cl))
         return branches
 
@@ -395,17 +447,18 @@ class Model:
         total = math.sqrt((inputs / op["beta"]) ** 2 + divider ** 2)
         return {"input": inputs, "divider": divider, "vout": total, "shares": shares}
 
-    # Pass device at the floor (F2)
-    def pass_capacity(self, op, floor):
-        """The output branch's own floor, VFB + VDSAT(M3B), and the current MP carries with VG at a floor."""
+    # Pass device at the ends of the output branch (F2)
+    def pass_capacity(self, op):
+        """The output branch's floor, VFB + VDSAT(M3B), and the current MP carries with VG there."""
         points, nodes = op["points"], op["nodes"]
+        floor = nodes["FB"] + vdsat(points["M3B"], self.condition.temp)
         device = self.design.device("MP")
         current = device.current(self.condition.process, self.condition.temp, nodes["VREG"] - floor,
                                  nodes["VREG"] - nodes["VOUT"], 0.0)
-        return {"floor": nodes["FB"] + vdsat(points["M3B"], self.condition.temp), "current": current}
+        return {"floor": floor, "current": float(current)}
 
 
-def figures(model, loads, floor):
+def figures(model, loads):
     """Every figure the sizing reports at one condition, by name."""
     result = {"loads": {}}
     for load, op in zip(loads, model.operating_points(loads)):
@@ -418,7 +471,8 @@ def figures(model, loads, floor):
     result["iq_ua"] = first["iq"] * 1e6
     result["currents"] = first["currents"]
     result["offset"] = model.offset(first)
-    result["pass"] = model.pass_capacity(last, floor)
+    result["pass"] = model.pass_capacity(last)
+    result["booster_na"] = first["booster_into_vg"] * 1e9
     result["drop_mv"] = (last["nodes"]["VIN"] - last["nodes"]["VREG"]) * 1e3
     return result
 

@@ -43,10 +43,12 @@ def load_budget(path=BUDGET):
             budget = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}")
-    needed = {"bias": ("unit_ua", "multiplier", "tail", "sink", "booster", "booster_pull_up", "minimum_load"),
+    needed = {"bias": ("unit_ua", "multiplier", "tail", "sink", "cascode_bias", "booster", "booster_pull_up",
+                       "release_load", "ready", "highest_iq_ua", "booster_idle_na"),
               "headroom": ("sink", "mirror"), "offset": ("vout_sigma", "widest_pair"),
-              "pass": ("device", "length", "finger", "corner", "margin", "floor", "weight"),
-              "limiter": ("device", "length", "finger", "drop", "widening"), "divider": ("ohms", "strings"),
+              "pass": ("device", "length", "finger", "margin", "weight"),
+              "limiter": ("device", "length", "finger", "drop", "widening"),
+              "divider": ("ohms", "strings"),
               "compensation": ("limit_pf", "ccp_share", "margin_deg", "largest_units")}
     for section, keys in needed.items():
         if not isinstance(budget.get(section, {}), dict):
@@ -126,7 +128,8 @@ def budget_problems(budget, corners):
     # Bias currents and counts
     bias = budget["bias"]
     number("bias.unit_ua", bias["unit_ua"], above=0)
-    for key in ("multiplier", "tail", "sink", "booster", "booster_pull_up", "minimum_load"):
+    for key in ("multiplier", "tail", "sink", "cascode_bias", "booster", "booster_pull_up", "release_load", "ready",
+                "highest_iq_ua", "booster_idle_na"):
         number(f"bias.{key}", bias[key], above=0)
     if _number(bias["sink"]) and _number(bias["tail"]) and bias["sink"] <= bias["tail"] / 2:
         bad("bias.sink", bias["sink"], f"must be above half of bias.tail ({bias['tail']!r}), which it carries")
@@ -148,10 +151,7 @@ def budget_problems(budget, corners):
     spec = budget["pass"]
     table_length("pass.length", device("pass.device", spec["device"]), spec["length"])
     number("pass.finger", spec["finger"], above=0)
-    if spec["corner"] not in corners:
-        bad("pass.corner", spec["corner"], f"is no corner or crossing (there are {', '.join(corners)})")
     number("pass.margin", spec["margin"], low=1)
-    number("pass.floor", spec["floor"], above=0, high=1.8)
     number("pass.weight", spec["weight"], above=0)
     spec = budget["limiter"]
     table_length("limiter.length", device("limiter.device", spec["device"]), spec["length"])
@@ -178,8 +178,8 @@ def budget_problems(budget, corners):
     if not isinstance(fixed, dict):
         bad("fixed", fixed, "is not a table of parts")
         fixed = {}
-    elif "CR" not in fixed:
-        problems.append("fixed has no CR")
+    else:
+        problems += [f"fixed has no {part}" for part in ("CR", "CF") if part not in fixed]
     for part, spec in fixed.items():
         key = f"fixed.{part}"
         if not isinstance(spec, dict):
@@ -301,10 +301,13 @@ def _transistor(name, device, width, length, fingers=None, widest=7.0, even=Fals
 
 
 def _copy(name, unit, units):
-    """A mirror copy of a unit device at the same length and finger width."""
-    width = unit.width * units
+    """A mirror copy of a unit device at the same length and, where the units allow, the same finger width.
+
+    A copy that is no whole count of the unit's fingers takes the nearest count, with its fingers on the grid.
+    """
     fingers = max(1, round(unit.fingers * units))
-    return Transistor(name, KIT, unit.device, round(width, 3), unit.length, fingers)
+    finger = round(unit.width * units / fingers / GRID) * GRID
+    return Transistor(name, KIT, unit.device, round(finger * fingers, 3), unit.length, fingers)
 
 
 def check_drawable(design):
@@ -367,9 +370,9 @@ def size(budget, table, log=print):
     # Copies of the units
     for name, base, units, about in (
             ("M2A", "MB1", bias["sink"], "sink"), ("M2B", "MB1", bias["sink"], "sink"),
-            ("MB2", "MB1", bias["multiplier"], "K of the beta multiplier"), ("MB7", "MB1", 1, "VBPC branch"),
-            ("MS2", "MB1", 1, "ready pull-down"), ("ML", "MB1", bias["minimum_load"], "minimum load"),
-            ("MT", "MB3", bias["tail"], "tail"), ("MB4", "MB3", 1, "VBN branch"), ("MB5", "MB3", 1, "VBNC branch"),
+            ("MB2", "MB1", bias["multiplier"], "K of the beta multiplier"), ("MB7", "MB1", bias["cascode_bias"], "VBPC branch"),
+            ("MS2", "MB1", bias["ready"], "ready pull-down, above MS3's pull-up at every corner"),
+            ("MT", "MB3", bias["tail"], "tail"), ("MB4", "MB3", 1, "VBN branch"), ("MB5", "MB3", bias["cascode_bias"], "VBNC branch"),
             ("MI", "MB3", bias["booster"], "booster bias"), ("MU", "MB3", bias["booster_pull_up"],
                                                              "booster pull-up")):
         parts[name] = _copy(name, parts[base], units)
@@ -387,11 +390,14 @@ def size(budget, table, log=print):
         for name in pair:
             parts[name] = _transistor(name, role["device"], width, role["length"])
             rules[name] = f"{branch * 1e6:g} uA at gm/ID = {role['gm_id']:g} /V, VGS = {found['vgs']:.3f} V"
-        parts[half] = _copy(half, parts[pair[0]], unit / branch)
-        rules[half] = f"{unit / branch:g} x {pair[0]}, the same current density at I0"
+        ratio = unit * bias["cascode_bias"] / branch
+        parts[half] = _copy(half, parts[pair[0]], ratio)
+        rules[half] = f"{ratio:g} x {pair[0]}, the same current density at {bias['cascode_bias']:g} I0"
     parts.update({name: _transistor(name, spec["device"], spec["width"], spec["length"], spec["fingers"])
                   for name, spec in budget["fixed"].items() if "device" in spec})
+    parts["MV"] = _copy("MV", parts["MX"], bias["release_load"])
     rules.update({name: "carried from the load-release and start-up studies" for name in budget["fixed"]})
+    rules["MV"] = f"{bias['release_load']:g} x MX, a load on VOUT that the release lifts with BX"
 
     # Bias resistors
     resistors = {}
@@ -406,11 +412,12 @@ def size(budget, table, log=print):
     rules["RB"] = f"{drop * 1e3:.1f} mV between VGS(MB1) and VGS(MB2) at I0, {drop / unit / 1e3:.0f} kOhm"
     sink = _nominal(parts["M2A"].device, parts["M2A"].length, 0.3, id_w=unit * bias["sink"] / parts["M2A"].width)
     fold = 2 / sink["gm_id"] + budget["headroom"]["sink"]
-    resistors["RN"] = (model, strip, _strip(table, fold / unit))
+    cascode = unit * bias["cascode_bias"]
+    resistors["RN"] = (model, strip, _strip(table, fold / cascode))
     rules["RN"] = f"folding nodes at 2/(gm/ID) of the sinks plus {budget['headroom']['sink']:g} V, {fold:.3f} V"
     mirror = _nominal(parts["M4A"].device, parts["M4A"].length, 0.3, id_w=branch / parts["M4A"].width)
     top = 2 / mirror["gm_id"] + budget["headroom"]["mirror"]
-    resistors["RP"] = (model, strip, _strip(table, top / unit))
+    resistors["RP"] = (model, strip, _strip(table, top / cascode))
     rules["RP"] = f"VSD of the mirror at 2/(gm/ID) plus {budget['headroom']['mirror']:g} V, {top:.3f} V"
 
     # Divider
@@ -423,8 +430,9 @@ def size(budget, table, log=print):
         f"divider strings {length:g} um")
 
     # Widen the pair to the offset budget
-    capacitors = {"CCN": 5, "CCP": 10, "CR": budget["fixed"]["CR"]["units"]}
+    capacitors = {"CCN": 5, "CCP": 10, "CR": budget["fixed"]["CR"]["units"], "CF": budget["fixed"]["CF"]["units"]}
     rules["CR"] = "carried from the load-release study"
+    rules["CF"] = "feed-forward across R1, carried from the start-up and load-release study"
     role = roles["pair"]
     width, found = _width(unit * bias["tail"] / 2, role["device"], role["length"], role["gm_id"], 0.5)
     provisional = dict(parts, M00=_transistor("M00", budget["limiter"]["device"], 3000, budget["limiter"]["length"],
@@ -452,16 +460,17 @@ def size(budget, table, log=print):
     for scale in budget["limiter"]["widening"]:
         limiter = _transistor("M00", narrowest.device, narrowest.width * scale, narrowest.length,
                               widest=budget["limiter"]["finger"])
-        device, vreg = _pass(budget, table, dict(provisional, M00=limiter), resistors, capacitors)
-        choices.append((limiter.width + budget["pass"]["weight"] * device.width, limiter, device, vreg, scale))
+        device, widest = _pass(budget, table, dict(provisional, M00=limiter), resistors, capacitors)
+        choices.append((limiter.width + budget["pass"]["weight"] * device.width, limiter, device, widest, scale))
         log(f"size: limiter {limiter.width:g} um needs a pass device of {device.width:g} um")
-    _, parts["M00"], parts["MP"], vreg, scale = min(choices, key=lambda choice: choice[0])
+    _, parts["M00"], parts["MP"], (name, vreg, floor), scale = min(choices, key=lambda choice: choice[0])
     provisional["M00"] = parts["M00"]
     rules["M00"] = (f"{scale:g} x the narrowest that keeps {budget['limiter']['drop']:g} V at "
                     f"{budget['iload_ma']:g} mA at every corner and crossing, for the least width of M00 and "
                     f"{budget['pass']['weight']:g} x MP")
-    rules["MP"] = (f"{budget['iload_ma']:g} mA x {budget['pass']['margin']:g} at {budget['pass']['corner']}, VREG = "
-                   f"{vreg:.3f} V, with VG at the floor of {budget['pass']['floor']:g} V")
+    rules["MP"] = (f"{budget['iload_ma']:g} mA x {budget['pass']['margin']:g} with VG at the floor of the output "
+                   f"branch at every corner and crossing, widest at {name} (VREG = {vreg:.3f} V, floor "
+                   f"{floor:.3f} V)")
     log(f"size: limiter M00 {parts['M00'].width:g} um, pass device MP {parts['MP'].width:g} um")
 
     # Size the compensation
@@ -492,26 +501,28 @@ def _limiter(budget, table, parts, resistors, capacitors):
 
 
 def _pass(budget, table, parts, resistors, capacitors):
-    """MP wide enough for the load times the margin with VG at the budget's floor (finding F2)."""
+    """MP wide enough for the load times the margin with VG at the floor of the output branch, at the corner or
+    crossing that needs the most (finding F2)."""
     spec = budget["pass"]
-    condition = next((item for item in conditions(budget, table) if item.name == spec["corner"]), None)
-    if condition is None:
-        raise SizingError(f"the pass device's corner {spec['corner']} is no corner or crossing")
     load = budget["iload_ma"] * 1e-3
-    device = parts["MP"]
-    for _ in range(2):
-        model = regulator.Model(regulator.Design(parts, resistors, capacitors), table, condition, budget["vref"])
-        op = model.operating_point(load)
-        vreg = op["nodes"]["VREG"]
-        try:
-            density = _table(spec["device"]).at(condition.process, condition.temp, spec["length"],
-                                                vreg - op["nodes"]["VOUT"], 0.0, vgs=vreg - spec["floor"])["id_w"]
-        except lookup.TableError as error:
-            raise SizingError(f"pass device at {condition.name}: {error}")
-        needed = spec["margin"] * (load + op["currents"]["divider"] + op["currents"]["minimum load"]) / density
-        device = _transistor("MP", spec["device"], needed, spec["length"], widest=spec["finger"])
-        parts = dict(parts, MP=device)
-    return device, vreg
+    needed, widest = 0.0, None
+    for condition in conditions(budget, table):
+        device = parts["MP"]
+        for _ in range(2):
+            model = regulator.Model(regulator.Design(dict(parts, MP=device), resistors, capacitors), table, condition,
+                                    budget["vref"])
+            op = model.operating_point(load)
+            vreg, floor = op["nodes"]["VREG"], model.pass_capacity(op)["floor"]
+            try:
+                density = _table(spec["device"]).at(condition.process, condition.temp, spec["length"],
+                                                    vreg - op["nodes"]["VOUT"], 0.0, vgs=vreg - floor)["id_w"]
+            except lookup.TableError as error:
+                raise SizingError(f"pass device at {condition.name}: {error}")
+            width = spec["margin"] * (load + op["currents"]["divider"] + op["currents"]["release load"]) / density
+            device = _transistor("MP", spec["device"], width, spec["length"], widest=spec["finger"])
+        if width > needed:
+            needed, widest = width, (condition.name, vreg, floor)
+    return _transistor("MP", spec["device"], needed, spec["length"], widest=spec["finger"]), widest
 
 
 def _compensation(budget, table, design, log):

@@ -10,7 +10,7 @@ C {iopin.sym} -500 -480 0 0 {name=p2 lab=VOUT}
 C {iopin.sym} -500 -460 0 0 {name=p3 lab=VSENSE}
 C {iopin.sym} -500 -440 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -500 -420 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=2630 nf=263 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=8750 nf=875 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 N 20 -430 20 -450 {lab=VIN}
 C {lab_pin.sym} 20 -450 0 1 {name=l6 sig_type=std_logic lab=VIN}
 N 20 -370 20 -350 {lab=VREG}
@@ -19,7 +19,7 @@ N -20 -400 -60 -400 {lab=VIN}
 C {lab_pin.sym} -60 -400 0 0 {name=l8 sig_type=std_logic lab=VIN}
 N 20 -400 60 -400 {lab=VSS}
 C {lab_pin.sym} 60 -400 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=2580 nf=258 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=7620 nf=762 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 -230 20 -250 {lab=VREG}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 sig_type=std_logic lab=VREG}
 N 20 -170 20 -150 {lab=VOUT}
@@ -99,17 +99,22 @@ N 640 140 600 140 {lab=NRDY}
 C {lab_pin.sym} 600 140 0 0 {name=l49 sig_type=std_logic lab=NRDY}
 N 640 160 600 160 {lab=VG}
 C {lab_pin.sym} 600 160 0 0 {name=l50 sig_type=std_logic lab=VG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -350 0 0 {name=CF model=cap_mim_m3_1 W=10.8 L=10.8 MF=6 spiceprefix=X}
+N 550 -380 550 -400 {lab=VFB}
+C {lab_pin.sym} 550 -400 0 1 {name=l904 sig_type=std_logic lab=VFB}
+N 550 -320 550 -300 {lab=VSENSE}
+C {lab_pin.sym} 550 -300 0 1 {name=l905 sig_type=std_logic lab=VSENSE}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=3 spiceprefix=X}
 N 700 -380 700 -400 {lab=FB}
 C {lab_pin.sym} 700 -400 0 1 {name=l201 sig_type=std_logic lab=FB}
 N 700 -320 700 -300 {lab=VOUT}
 C {lab_pin.sym} 700 -300 0 1 {name=l202 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=7 spiceprefix=X}
 N 850 -380 850 -400 {lab=PB}
 C {lab_pin.sym} 850 -400 0 1 {name=l203 sig_type=std_logic lab=PB}
 N 850 -320 850 -300 {lab=VOUT}
 C {lab_pin.sym} 850 -300 0 1 {name=l204 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -350 0 0 {name=CR model=cap_mim_m3_1 W=10.8 L=10.8 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -350 0 0 {name=CR model=cap_mim_m3_1 W=10.8 L=10.8 MF=28 spiceprefix=X}
 N 1000 -380 1000 -400 {lab=BX}
 C {lab_pin.sym} 1000 -400 0 1 {name=l205 sig_type=std_logic lab=BX}
 N 1000 -320 1000 -300 {lab=VOUT}
@@ -125,11 +130,9 @@ N 1040 120 1000 120 {lab=VSS}
 C {lab_pin.sym} 1000 120 0 0 {name=l210 sig_type=std_logic lab=VSS}
 N 1040 140 1000 140 {lab=VBP}
 C {lab_pin.sym} 1000 140 0 0 {name=l211 sig_type=std_logic lab=VBP}
-N 1040 160 1000 160 {lab=VBN}
-C {lab_pin.sym} 1000 160 0 0 {name=l212 sig_type=std_logic lab=VBN}
-N 1040 180 1000 180 {lab=BX}
-C {lab_pin.sym} 1000 180 0 0 {name=l213 sig_type=std_logic lab=BX}
-N 1040 200 1000 200 {lab=VG}
-C {lab_pin.sym} 1000 200 0 0 {name=l214 sig_type=std_logic lab=VG}
-N 1040 220 1000 220 {lab=VOUT}
-C {lab_pin.sym} 1000 220 0 0 {name=l215 sig_type=std_logic lab=VOUT}
+N 1040 160 1000 160 {lab=BX}
+C {lab_pin.sym} 1000 160 0 0 {name=l213 sig_type=std_logic lab=BX}
+N 1040 180 1000 180 {lab=VG}
+C {lab_pin.sym} 1000 180 0 0 {name=l214 sig_type=std_logic lab=VG}
+N 1040 200 1000 200 {lab=VOUT}
+C {lab_pin.sym} 1000 200 0 0 {name=l215 sig_type=std_logic lab=VOUT}

@@ -16,7 +16,7 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=VBNC}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=VBPC}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=FB}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=PB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MT L=8 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MT L=8 W=3.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -330 20 -350 {lab=VREG}
 C {lab_pin.sym} 20 -350 0 1 {name=l10 sig_type=std_logic lab=VREG}
 N 20 -270 20 -250 {lab=VCS}
@@ -25,7 +25,7 @@ N -20 -300 -60 -300 {lab=VBP}
 C {lab_pin.sym} -60 -300 0 0 {name=l12 sig_type=std_logic lab=VBP}
 N 20 -300 60 -300 {lab=VREG}
 C {lab_pin.sym} 60 -300 0 1 {name=l13 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=54 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=63 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -130 -180 -130 -200 {lab=VCS}
 C {lab_pin.sym} -130 -200 0 1 {name=l14 sig_type=std_logic lab=VCS}
 N -130 -120 -130 -100 {lab=FA}
@@ -34,7 +34,7 @@ N -170 -150 -210 -150 {lab=VFB}
 C {lab_pin.sym} -210 -150 0 0 {name=l16 sig_type=std_logic lab=VFB}
 N -130 -150 -90 -150 {lab=VCS}
 C {lab_pin.sym} -90 -150 0 1 {name=l17 sig_type=std_logic lab=VCS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=54 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=63 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 170 -180 170 -200 {lab=VCS}
 C {lab_pin.sym} 170 -200 0 1 {name=l18 sig_type=std_logic lab=VCS}
 N 170 -120 170 -100 {lab=FB}
@@ -43,7 +43,7 @@ N 130 -150 90 -150 {lab=VREF}
 C {lab_pin.sym} 90 -150 0 0 {name=l20 sig_type=std_logic lab=VREF}
 N 170 -150 210 -150 {lab=VCS}
 C {lab_pin.sym} 210 -150 0 1 {name=l21 sig_type=std_logic lab=VCS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M4A L=16 W=8.7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M4A L=16 W=20.55 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 420 -430 420 -450 {lab=VREG}
 C {lab_pin.sym} 420 -450 0 1 {name=l22 sig_type=std_logic lab=VREG}
 N 420 -370 420 -350 {lab=PA}
@@ -52,7 +52,7 @@ N 380 -400 340 -400 {lab=DA}
 C {lab_pin.sym} 340 -400 0 0 {name=l24 sig_type=std_logic lab=DA}
 N 420 -400 460 -400 {lab=VREG}
 C {lab_pin.sym} 460 -400 0 1 {name=l25 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M4B L=16 W=8.7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M4B L=16 W=20.55 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 720 -430 720 -450 {lab=VREG}
 C {lab_pin.sym} 720 -450 0 1 {name=l26 sig_type=std_logic lab=VREG}
 N 720 -370 720 -350 {lab=PB}
@@ -97,7 +97,7 @@ N 680 -100 640 -100 {lab=VBNC}
 C {lab_pin.sym} 640 -100 0 0 {name=l44 sig_type=std_logic lab=VBNC}
 N 720 -100 760 -100 {lab=VSS}
 C {lab_pin.sym} 760 -100 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M2A L=16 W=8.55 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M2A L=16 W=18.55 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 20 420 0 {lab=FA}
 C {lab_pin.sym} 420 0 0 1 {name=l46 sig_type=std_logic lab=FA}
 N 420 80 420 100 {lab=VSS}
@@ -106,7 +106,7 @@ N 380 50 340 50 {lab=VBN}
 C {lab_pin.sym} 340 50 0 0 {name=l48 sig_type=std_logic lab=VBN}
 N 420 50 460 50 {lab=VSS}
 C {lab_pin.sym} 460 50 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 50 0 0 {name=M2B L=16 W=8.55 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 50 0 0 {name=M2B L=16 W=18.55 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 20 720 0 {lab=FB}
 C {lab_pin.sym} 720 0 0 1 {name=l50 sig_type=std_logic lab=FB}
 N 720 80 720 100 {lab=VSS}

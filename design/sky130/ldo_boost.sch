@@ -4,15 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Release booster and minimum load} 0 -500 0 0 0.4 0.4 {}
+T {Release booster and release load} 0 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VREG}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=VBP}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=VBN}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=BX}
-C {iopin.sym} -400 -300 0 0 {name=p6 lab=VG}
-C {iopin.sym} -400 -280 0 0 {name=p7 lab=VOUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MI L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {iopin.sym} -400 -340 0 0 {name=p5 lab=BX}
+C {iopin.sym} -400 -320 0 0 {name=p6 lab=VG}
+C {iopin.sym} -400 -300 0 0 {name=p7 lab=VOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MI L=8 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -330 20 -350 {lab=VREG}
 C {lab_pin.sym} 20 -350 0 1 {name=l101 sig_type=std_logic lab=VREG}
 N 20 -270 20 -250 {lab=BX}
@@ -30,7 +29,7 @@ N -20 -100 -60 -100 {lab=BX}
 C {lab_pin.sym} -60 -100 0 0 {name=l107 sig_type=std_logic lab=BX}
 N 20 -100 60 -100 {lab=VSS}
 C {lab_pin.sym} 60 -100 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MY L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MY L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 -130 320 -150 {lab=BZ}
 C {lab_pin.sym} 320 -150 0 1 {name=l109 sig_type=std_logic lab=BZ}
 N 320 -70 320 -50 {lab=VSS}
@@ -39,7 +38,7 @@ N 280 -100 240 -100 {lab=BX}
 C {lab_pin.sym} 240 -100 0 0 {name=l111 sig_type=std_logic lab=BX}
 N 320 -100 360 -100 {lab=VSS}
 C {lab_pin.sym} 360 -100 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MU L=8 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MU L=8 W=6.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 320 -330 320 -350 {lab=VREG}
 C {lab_pin.sym} 320 -350 0 1 {name=l113 sig_type=std_logic lab=VREG}
 N 320 -270 320 -250 {lab=BZ}
@@ -48,7 +47,7 @@ N 280 -300 240 -300 {lab=VBP}
 C {lab_pin.sym} 240 -300 0 0 {name=l115 sig_type=std_logic lab=VBP}
 N 320 -300 360 -300 {lab=VREG}
 C {lab_pin.sym} 360 -300 0 1 {name=l116 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MZ L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MZ L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 620 -330 620 -350 {lab=VREG}
 C {lab_pin.sym} 620 -350 0 1 {name=l117 sig_type=std_logic lab=VREG}
 N 620 -270 620 -250 {lab=BZ}
@@ -57,7 +56,7 @@ N 580 -300 540 -300 {lab=BZ}
 C {lab_pin.sym} 540 -300 0 0 {name=l119 sig_type=std_logic lab=BZ}
 N 620 -300 660 -300 {lab=VREG}
 C {lab_pin.sym} 660 -300 0 1 {name=l120 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MW L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MW L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 920 -330 920 -350 {lab=VREG}
 C {lab_pin.sym} 920 -350 0 1 {name=l121 sig_type=std_logic lab=VREG}
 N 920 -270 920 -250 {lab=VG}
@@ -66,12 +65,12 @@ N 880 -300 840 -300 {lab=BZ}
 C {lab_pin.sym} 840 -300 0 0 {name=l123 sig_type=std_logic lab=BZ}
 N 920 -300 960 -300 {lab=VREG}
 C {lab_pin.sym} 960 -300 0 1 {name=l124 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=ML L=16 W=11.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 920 -130 920 -150 {lab=VOUT}
-C {lab_pin.sym} 920 -150 0 1 {name=l125 sig_type=std_logic lab=VOUT}
-N 920 -70 920 -50 {lab=VSS}
-C {lab_pin.sym} 920 -50 0 1 {name=l126 sig_type=std_logic lab=VSS}
-N 880 -100 840 -100 {lab=VBN}
-C {lab_pin.sym} 840 -100 0 0 {name=l127 sig_type=std_logic lab=VBN}
-N 920 -100 960 -100 {lab=VSS}
-C {lab_pin.sym} 960 -100 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MV L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 -130 620 -150 {lab=VOUT}
+C {lab_pin.sym} 620 -150 0 1 {name=l129 sig_type=std_logic lab=VOUT}
+N 620 -70 620 -50 {lab=VSS}
+C {lab_pin.sym} 620 -50 0 1 {name=l130 sig_type=std_logic lab=VSS}
+N 580 -100 540 -100 {lab=BX}
+C {lab_pin.sym} 540 -100 0 0 {name=l131 sig_type=std_logic lab=BX}
+N 620 -100 660 -100 {lab=VSS}
+C {lab_pin.sym} 660 -100 0 1 {name=l132 sig_type=std_logic lab=VSS}

@@ -36,7 +36,7 @@ puts "ldo.tcl: drawing the pass devices"
 set power [power_item [take XM00] [take XMP] 4 3.0]
 set pair [pair_item [take xamp/XM1A] [take xamp/XM1B]]
 set booster [mim_item [take XCR] 4]
-set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4]]
+set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4] [mim_item [take XCF] 3]]
 set bank [bank_item [list \
     [list [take XR1A] [take XR1B] [take XR2A] [take XR2B]] \
     [list [take xbias/XRB]] [list [take xbias/XRN]] [list [take xbias/XRP]]] 22.0 VSS]

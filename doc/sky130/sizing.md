@@ -119,40 +119,40 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | W (um) | L (um) | fingers | rule |
 |---|---|---|---|---|---|
-| M00 | nfet_03v3_nvt | 2630 | 0.5 | 263 | 1.5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
-| MP | pfet_g5v0d10v5 | 2580 | 0.5 | 258 | 4 mA x 1.3 at ss_hot, VREG = 1.454 V, with VG at the floor of 0.35 V |
-| MT | pfet_01v8_lvt | 4 | 8 | 2 | 2 x MB3, tail |
-| M1A | pfet_01v8_lvt | 54 | 4 | 8 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.19 mV at tt |
-| M1B | pfet_01v8_lvt | 54 | 4 | 8 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.19 mV at tt |
-| M2A | nfet_01v8 | 8.55 | 16 | 3 | 3 x MB1, sink |
-| M2B | nfet_01v8 | 8.55 | 16 | 3 | 3 x MB1, sink |
+| M00 | nfet_03v3_nvt | 8750 | 0.5 | 875 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
+| MP | pfet_g5v0d10v5 | 7620 | 0.5 | 762 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V) |
+| MT | pfet_01v8_lvt | 3.2 | 8 | 4 | 4 x MB3, tail |
+| M1A | pfet_01v8_lvt | 63 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.16 mV at tt |
+| M1B | pfet_01v8_lvt | 63 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.16 mV at tt |
+| M2A | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
+| M2B | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M3A | nfet_g5v0d10v5 | 6.55 | 1 | 1 | 1 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
 | M3B | nfet_g5v0d10v5 | 6.55 | 1 | 1 | 1 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
-| M4A | pfet_01v8_lvt | 8.7 | 16 | 2 | 1 uA at gm/ID = 6.4 /V, VSG = 0.747 V |
-| M4B | pfet_01v8_lvt | 8.7 | 16 | 2 | 1 uA at gm/ID = 6.4 /V, VSG = 0.747 V |
+| M4A | pfet_01v8_lvt | 20.55 | 16 | 3 | 1 uA at gm/ID = 9 /V, VSG = 0.633 V |
+| M4B | pfet_01v8_lvt | 20.55 | 16 | 3 | 1 uA at gm/ID = 9 /V, VSG = 0.633 V |
 | M5A | pfet_01v8_lvt | 7.7 | 1 | 2 | 1 uA at gm/ID = 15 /V, VGS = 0.453 V |
 | M5B | pfet_01v8_lvt | 7.7 | 1 | 2 | 1 uA at gm/ID = 15 /V, VGS = 0.453 V |
-| MB1 | nfet_01v8 | 2.85 | 16 | 1 | I0 = 0.5 uA at gm/ID = 12 /V, diode at VGS = 0.674 V |
-| MB2 | nfet_01v8 | 11.4 | 16 | 4 | 4 x MB1, K of the beta multiplier |
-| MB3 | pfet_01v8_lvt | 2 | 8 | 1 | I0 at gm/ID = 6.5 /V, diode at VSG = 0.754 V |
-| MB4 | pfet_01v8_lvt | 2 | 8 | 1 | 1 x MB3, VBN branch |
-| MB5 | pfet_01v8_lvt | 2 | 8 | 1 | 1 x MB3, VBNC branch |
-| MB6 | nfet_g5v0d10v5 | 3.275 | 1 | 1 | 0.5 x M3A, the same current density at I0 |
-| MB7 | nfet_01v8 | 2.85 | 16 | 1 | 1 x MB1, VBPC branch |
-| MB8 | pfet_01v8_lvt | 3.85 | 1 | 1 | 0.5 x M5A, the same current density at I0 |
+| MB1 | nfet_01v8 | 2.65 | 16 | 1 | I0 = 0.2 uA at gm/ID = 16 /V, diode at VGS = 0.613 V |
+| MB2 | nfet_01v8 | 10.6 | 16 | 4 | 4 x MB1, K of the beta multiplier |
+| MB3 | pfet_01v8_lvt | 0.8 | 8 | 1 | I0 at gm/ID = 6.5 /V, diode at VSG = 0.754 V |
+| MB4 | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, VBN branch |
+| MB5 | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, VBNC branch |
+| MB6 | nfet_g5v0d10v5 | 1.31 | 1 | 1 | 0.2 x M3A, the same current density at 1 I0 |
+| MB7 | nfet_01v8 | 2.65 | 16 | 1 | 1 x MB1, VBPC branch |
+| MB8 | pfet_01v8_lvt | 1.54 | 1 | 1 | 0.2 x M5A, the same current density at 1 I0 |
 | MS1 | nfet_01v8 | 1 | 1 | 1 | carried from the load-release and start-up studies |
-| MS2 | nfet_01v8 | 2.85 | 16 | 1 | 1 x MB1, ready pull-down |
+| MS2 | nfet_01v8 | 5.3 | 16 | 2 | 2 x MB1, ready pull-down, above MS3's pull-up at every corner |
 | MS3 | pfet_g5v0d10v5 | 0.42 | 20 | 1 | carried from the load-release and start-up studies |
 | MI1 | pfet_01v8 | 0.42 | 1 | 1 | carried from the load-release and start-up studies |
 | MI2 | nfet_01v8 | 0.42 | 1 | 1 | carried from the load-release and start-up studies |
 | MH | pfet_g5v0d10v5 | 1 | 0.5 | 1 | carried from the load-release and start-up studies |
-| MI | pfet_01v8_lvt | 1 | 8 | 1 | 0.5 x MB3, booster bias |
+| MI | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, booster bias |
 | MX | nfet_01v8 | 2 | 1 | 1 | carried from the load-release and start-up studies |
-| MY | nfet_01v8 | 2 | 1 | 1 | carried from the load-release and start-up studies |
-| MU | pfet_01v8_lvt | 3 | 8 | 2 | 1.5 x MB3, booster pull-up |
-| MZ | pfet_01v8_lvt | 1 | 1 | 1 | carried from the load-release and start-up studies |
-| MW | pfet_01v8_lvt | 60 | 1 | 6 | carried from the load-release and start-up studies |
-| ML | nfet_01v8 | 11.4 | 16 | 4 | 4 x MB1, minimum load |
+| MY | nfet_01v8 | 5 | 1 | 2 | carried from the load-release and start-up studies |
+| MU | pfet_01v8_lvt | 6.4 | 8 | 8 | 8 x MB3, booster pull-up |
+| MZ | pfet_01v8 | 2 | 0.5 | 1 | carried from the load-release and start-up studies |
+| MW | pfet_01v8 | 120 | 0.5 | 12 | carried from the load-release and start-up studies |
+| MV | nfet_01v8 | 12 | 1 | 6 | 6 x MX, a load on VOUT that the release lifts with BX |
 
 | part | device | L (um) | kOhm at tt | rule |
 |---|---|---|---|---|
@@ -160,43 +160,45 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | R1B | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
 | R2A | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
 | R2B | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
-| RB | res_xhigh_po_0p35 | 20.2 | 149 | 74.3 mV between VGS(MB1) and VGS(MB2) at I0, 149 kOhm |
-| RN | res_xhigh_po_0p35 | 72.15 | 532 | folding nodes at 2/(gm/ID) of the sinks plus 0.1 V, 0.266 V |
-| RP | res_xhigh_po_0p35 | 111.5 | 822 | VSD of the mirror at 2/(gm/ID) plus 0.1 V, 0.411 V |
+| RB | res_xhigh_po_0p35 | 41.05 | 303 | 60.5 mV between VGS(MB1) and VGS(MB2) at I0, 302 kOhm |
+| RN | res_xhigh_po_0p35 | 125.4 | 925 | folding nodes at 2/(gm/ID) of the sinks plus 0.06 V, 0.185 V |
+| RP | res_xhigh_po_0p35 | 184.45 | 1360 | VSD of the mirror at 2/(gm/ID) plus 0.05 V, 0.272 V |
 
 | part | device | units | pF at tt | rule |
 |---|---|---|---|---|
-| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 52.1 deg from 10 uA (misses 55 deg) and 29.7 deg at 0 A |
-| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 52.1 deg from 10 uA (misses 55 deg) and 29.7 deg at 0 A |
-| CR | cap_mim_m3_1 | 16 | 3.84 | carried from the load-release study |
+| CCN | cap_mim_m3_1 | 3 | 0.72 | 0.70 of 10 units on PB, 2.40 pF at tt, within F10, least margin 66.0 deg from 10 uA (holds 55 deg) and 42.1 deg at 0 A |
+| CCP | cap_mim_m3_1 | 7 | 1.68 | 0.70 of 10 units on PB, 2.40 pF at tt, within F10, least margin 66.0 deg from 10 uA (holds 55 deg) and 42.1 deg at 0 A |
+| CR | cap_mim_m3_1 | 28 | 6.71 | carried from the load-release study |
+| CF | cap_mim_m3_1 | 6 | 1.44 | feed-forward across R1, carried from the start-up and load-release study |
 
 | figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Iq at 0 A | uA | at most 10 | 8.21 | 7.62 | 8.81 | 8.39 | 11.7 | 7.64 | 7.94 | ss_hot_low | -1.66 |
-| phase margin, least from 10 uA | deg | at least 45 | 63.4 | 66.0 | 60.6 | 61.9 | 52.1 | 64.8 | 64.0 | ss_hot_low | 7.15 |
-| phase margin at 0 A (stretch) | deg | at least 45 | 40.2 | 41.9 | 37.8 | 38.9 | 29.7 | 38.6 | 37.7 | ss_hot_low | -15.3 |
-| unity-gain frequency at 10 uA | kHz | | 189.7 | 154.6 | 240.0 | 241.8 | 268.8 | 148.3 | 151.3 | | |
-| loop gain at 1 kHz, 4 mA | dB | | 45.9 | 44.0 | 48.1 | 46.5 | 42.3 | 43.7 | 44.0 | | |
-| gm1 over the F10 bound |  | at least 1 | 1.22 | 1.09 | 1.4 | 1.37 | 1.61 | 1.07 | 1.09 | ff_hot | 0.0682 |
-| DC loop gain at 4 mA | dB | | 93.9 | 71.1 | 96.6 | 52.7 | 43.4 | 87.1 | 96.7 | | |
-| 3 sigma of VOUT from mismatch | mV | at most 15 | 12.6 | 12.6 | 12.5 | 12.8 | 12.0 | 12.4 | 12.3 | ss_cold | 2.21 |
-| limiter drop at 4 mA | mV | at most 120 | 45.2 | 46.4 | 48.1 | 104.5 | 46.4 | 25.0 | 25.0 | ss_cold | 15.5 |
-| MP current with VG at the floor (F2) | mA | at least 5.2 | 17.9 | 5.21 | 41.3 | 0.217 | 5.21 | 12.8 | 51.5 | ss_cold | -4.98 |
-| VG at 4 mA | V | | 0.579 | 0.382 | 0.757 | 0.164 | 0.382 | 0.522 | 0.939 | | |
-| floor of the output branch | V | at most 0.35 | 0.403 | 0.444 | 0.352 | 0.341 | 0.471 | 0.444 | 0.451 | ss_hot_low | -0.121 |
+| Iq at 0 A | uA | at most 9.5 | 6.35 | 5.92 | 6.81 | 6.33 | 8.5 | 5.99 | 6.29 | ss_hot_low | 1 |
+| phase margin, least from 10 uA | deg | at least 45 | 74.5 | 76.3 | 73.0 | 74.3 | 66.0 | 76.2 | 75.5 | ss_hot_low | 21.0 |
+| phase margin at 0 A (stretch) | deg | at least 45 | 47.7 | 50.3 | 45.8 | 46.7 | 42.1 | 49.7 | 49.4 | ss_hot_low | -2.91 |
+| unity-gain frequency at 10 uA | kHz | | 142.5 | 126.6 | 164.9 | 167.2 | 171.7 | 118.9 | 123.2 | | |
+| loop gain at 1 kHz, 4 mA | dB | | 42.7 | 41.1 | 44.3 | 44.1 | 45.4 | 40.8 | 41.1 | | |
+| gm1 over the F10 bound |  | at least 1 | 1.22 | 1.1 | 1.38 | 1.33 | 1.54 | 1.09 | 1.11 | ff_hot | 0.0868 |
+| DC loop gain at 4 mA | dB | | 89.6 | 87.1 | 89.4 | 76.0 | 85.9 | 86.2 | 90.2 | | |
+| 3 sigma of VOUT from mismatch | mV | at most 15 | 12.5 | 12.5 | 12.5 | 12.8 | 12.1 | 12.3 | 12.3 | ss_cold | 2.16 |
+| limiter drop at 4 mA | mV | at most 120 | 25.0 | 25.0 | 25.0 | 66.3 | 25.0 | 25.0 | 25.0 | ss_cold | 53.7 |
+| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.5 | 5.21 | 14.5 | 35.4 | 146.7 | ss_cold | 0.00719 |
+| VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
+| floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
+| booster current into VG at 0 A | nA | at most 10 | 4.87e-06 | 0.000401 | 2.88e-09 | 6.21e-10 | 0.000498 | 0.00108 | 0.0012 | ff_hot_high | 10 |
 
 | device | least VDS - VDSAT (V) | corner | load |
 |---|---|---|---|
-| MT | 0.044 | ss_cold | 4 mA |
-| M1A | 0.261 | ff_hot_high | 0 mA |
-| M1B | 0.261 | ff_hot_high | 0 mA |
-| M2A | -0.010 | ss_hot_low | 4 mA |
-| M2B | -0.010 | ss_hot_low | 4 mA |
-| M3A | 0.119 | ss_hot_low | 4 mA |
-| M3B | -0.214 | ss_hot_low | 4 mA |
-| M4A | -0.033 | ff_hot | 0 mA |
-| M4B | -0.033 | ff_hot | 0 mA |
-| M5A | -0.049 | ff_hot_high | 0 mA |
-| M5B | -0.262 | ff_hot_high | 0 mA |
-| MP | 0.202 | ss_cold | 4 mA |
+| MT | 0.104 | ss_cold | 4 mA |
+| M1A | 0.326 | ff_hot_high | 0 mA |
+| M1B | 0.326 | ff_hot_high | 0 mA |
+| M2A | 0.027 | ss_cold | 4 mA |
+| M2B | 0.027 | ss_cold | 4 mA |
+| M3A | 0.370 | ss_cold | 4 mA |
+| M3B | 0.018 | ss_cold | 4 mA |
+| M4A | 0.018 | ff_hot | 0 mA |
+| M4B | 0.018 | ff_hot | 0 mA |
+| M5A | -0.012 | ff_hot_high | 4 mA |
+| M5B | -0.110 | ff_hot_high | 0 mA |
+| MP | 0.287 | ss_hot_low | 4 mA |
 <!-- sizing report: end -->
