@@ -130,8 +130,9 @@ proc distinct {nets} {
     return $result
 }
 
-# One MOS device with its straps and risers
-proc mos_item {device} {
+# One MOS device with its straps and risers. With a height, the fingers fold into
+# as many stacked rows as fit in it, with the guard rings of the rows overlapping.
+proc mos_item {device {height 0}} {
     set name [dict get $device name]
     set model [dict get $device model]
     lassign [dict get $device nets] drain gate source body
@@ -146,14 +147,32 @@ proc mos_item {device} {
         set finger $w
     }
     set shape [dev::mos_cell $name $model [format %.2f $finger] [format %.2f $l] $nf {}]
+    lassign [dict get $shape ring] rx0 ry0 rx1 ry1
+    set pitch [expr {$ry1 - $ry0}]
+
+    # Split the fingers evenly over the rows
+    set rows 1
+    for {set k $nf} {$k > 1} {incr k -1} {
+        if {$nf % $k == 0 && $k * $pitch <= $height} {
+            set rows $k
+            break
+        }
+    }
+    if {$rows > 1} {
+        set nf [expr {$nf / $rows}]
+        set shape [dev::mos_cell ${name}_$rows $model [format %.2f $finger] [format %.2f $l] $nf {}]
+    }
     set columns [dict get $shape columns]
     set fingers [dict get $shape fingers]
     lassign [dict get $shape contact] c0 c1
     lassign [dict get $shape bbox] bx0 by0 bx1 by1
+    set by1 [expr {$by1 + ($rows - 1) * $pitch}]
     set middle [expr {($c0 + $c1) / 2.0}]
 
     item::begin
-    item::cell [dict get $shape cell] 0 0
+    for {set r 0} {$r < $rows} {incr r} {
+        item::cell [dict get $shape cell] 0 [expr {$r * $pitch}]
+    }
     item::grow $bx0 $by0 $bx1 $by1
 
     set drains {}
@@ -181,20 +200,27 @@ proc mos_item {device} {
     set left [expr {min([lindex $columns 0], [tcl::mathfunc::min {*}$xs]) - 0.2}]
     set right [expr {max([lindex $columns end], [tcl::mathfunc::max {*}$xs]) + 0.2}]
 
-    # Straps over the columns, the gate row and the top of the ring
-    if {$staggered} {
-        bar $y_drain $left $right $drains
-        bar $y_source $left $right $sources
-    } else {
-        bar $y_drain $left [expr {max([lindex $drains 0] + 0.145, [dict get $places $drain] + 0.2)}] $drains
-        bar $y_source [expr {min([lindex $sources 0] - 0.145, [dict get $places $source] - 0.2)}] $right $sources
+    # Straps over the columns and the gate row of every row
+    set bars {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set oy [expr {$r * $pitch}]
+        if {$staggered} {
+            bar [expr {$oy + $y_drain}] $left $right $drains
+            bar [expr {$oy + $y_source}] $left $right $sources
+        } else {
+            bar [expr {$oy + $y_drain}] $left [expr {max([lindex $drains 0] + 0.145, [dict get $places $drain] + 0.2)}] $drains
+            bar [expr {$oy + $y_source}] [expr {min([lindex $sources 0] - 0.145, [dict get $places $source] - 0.2)}] $right $sources
+        }
+        set y_gate [expr {$oy + [dict get $shape gate_top]}]
+        bar $y_gate $left $right $fingers
+        lappend bars [list $drain [expr {$oy + $y_drain}]] [list $source [expr {$oy + $y_source}]] [list $gate $y_gate]
     }
-    set y_gate [dict get $shape gate_top]
-    bar $y_gate $left $right $fingers
-    set y_body [dict get $shape ring_top]
-    item::rect m1 $left [expr {$y_body - 0.13}] $right [expr {$y_body + 0.13}]
 
-    set bars [list [list $drain $y_drain] [list $source $y_source] [list $gate $y_gate] [list $body $y_body]]
+    # Strap over the top of the ring
+    set y_body [expr {[dict get $shape ring_top] + ($rows - 1) * $pitch}]
+    item::rect m1 $left [expr {$y_body - 0.13}] $right [expr {$y_body + 0.13}]
+    lappend bars [list $body $y_body]
+
     set top [expr {$by1 + 0.4}]
     risers $places $bars $top
     item::grow [expr {$left - 0.2}] $by0 [expr {$right + 0.2}] $top
@@ -203,20 +229,41 @@ proc mos_item {device} {
     return $result
 }
 
+proc per_row {fingers rows} {
+    return [expr {max(1, int(round(double($fingers) / $rows)))}]
+}
+
 # A power device as stacked rows of fingers whose guard rings overlap
 proc power_rows {device rows} {
     set name [dict get $device name]
     set w [netlist::size $device w]
     set l [netlist::size $device l]
     set nf [expr {int([netlist::size $device nf 1])}]
-    set per_row [expr {max(1, int(round(double($nf) / $rows)))}]
+    set per_row [per_row $nf $rows]
     set finger [format %.2f [expr {$w / ($rows * $per_row)}]]
-    set shape [dev::mos_cell $name [dict get $device model] $finger [format %.2f $l] $per_row \
+    set shape [dev::mos_cell ${name}_$per_row [dict get $device model] $finger [format %.2f $l] $per_row \
         {viasrc 100 viadrn 100 viagb 100}]
     lassign [dict get $shape ring] rx0 ry0 rx1 ry1
+    set columns [dict get $shape columns]
     dict set shape pitch [expr {$ry1 - $ry0}]
     dict set shape rows $rows
+    dict set shape count $nf
+    dict set shape per_row $per_row
+    dict set shape finger_pitch [expr {([lindex $columns end] - [lindex $columns 0]) / $per_row}]
     return $shape
+}
+
+# Outline of the power item at another row count, scaled from one already drawn.
+# The generator steps its fingers at a fixed pitch, so the width follows the fingers in a row.
+proc power_extent {item rows} {
+    lassign [dict get $item bbox] x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0 + ($rows - [dict get $item rows]) * [dict get $item row_pitch]}]
+    foreach array [dict get $item arrays] {
+        lassign $array fingers drawn pitch
+        set width [expr {$width + ([per_row $fingers $rows] - $drawn) * $pitch}]
+    }
+    return [list $width $height]
 }
 
 # Rows of one power array: straps, gate bars and ring bars, in local coordinates
@@ -384,7 +431,14 @@ proc power_item {follower pass rows trunk_width} {
     set a_box [dict get $first bbox]
     set b_box [dict get $second bbox]
     item::grow $in_x0 [expr {min([lindex $a_box 1], [lindex $b_box 1], $bottom)}] $out_x1 $pin_top
-    return [item::end]
+    set result [item::end]
+    dict set result rows $rows
+    dict set result row_pitch [expr {max([dict get $first pitch], [dict get $second pitch])}]
+    foreach shape [list $first $second] {
+        dict lappend result arrays [list [dict get $shape count] [dict get $shape per_row] \
+            [dict get $shape finger_pitch]]
+    }
+    return $result
 }
 
 # Input pair as one row of fingers in ABBA order with a dummy at each end

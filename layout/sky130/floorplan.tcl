@@ -6,6 +6,34 @@ namespace eval plan {
     variable forced {}
 }
 
+proc plan::thick {item} {
+    return [expr {[dict exists $item thick] && [dict get $item thick]}]
+}
+
+# Thick and thin oxide wells need 2 um between them (nwell.8)
+proc plan::well_gap {previous thick gap} {
+    if {$previous ne "" && $previous != $thick} {
+        return [expr {max(0.0, 2.3 - $gap)}]
+    }
+    return 0.0
+}
+
+# Width of items placed side by side
+proc plan::span {items gap} {
+    set width 0.0
+    set previous ""
+    foreach item $items {
+        lassign [dict get $item bbox] x0 y0 x1 y1
+        set thick [thick $item]
+        if {$previous ne ""} {
+            set width [expr {$width + $gap + [well_gap $previous $thick $gap]}]
+        }
+        set width [expr {$width + $x1 - $x0}]
+        set previous $thick
+    }
+    return $width
+}
+
 # Place items left to right with their bottoms on y
 proc plan::row {items x y gap} {
     variable rows
@@ -14,12 +42,8 @@ proc plan::row {items x y gap} {
     set previous ""
     foreach item $items {
         lassign [dict get $item bbox] x0 y0 x1 y1
-
-        # Thick and thin oxide wells need 2 um between them (nwell.8)
-        set thick [expr {[dict exists $item thick] && [dict get $item thick]}]
-        if {$previous ne "" && $previous != $thick} {
-            set x [expr {$x + max(0.0, 2.3 - $gap)}]
-        }
+        set thick [thick $item]
+        set x [expr {$x + [well_gap $previous $thick $gap]}]
         set previous $thick
         set moved [item::shift $item [expr {$x - $x0}] [expr {$y - $y0}]]
         lappend placed $moved
@@ -47,6 +71,32 @@ proc plan::row {items x y gap} {
     set right [expr {$x - $gap}]
     lappend rows [dict create items $placed tracks $tracks bottom $y top $top bus_top $bus_top right $right]
     return $bus_top
+}
+
+# Place items in as many rows as it takes to keep each row within the width. Each
+# item goes into the lowest row with room for it, so small items fill the gaps.
+proc plan::shelves {items y width gap} {
+    set shelves {}
+    foreach item $items {
+        set chosen -1
+        for {set i 0} {$i < [llength $shelves]} {incr i} {
+            if {[span [concat [lindex $shelves $i] [list $item]] $gap] <= $width} {
+                set chosen $i
+                break
+            }
+        }
+        if {$chosen < 0} {
+            lappend shelves [list $item]
+        } else {
+            lset shelves $chosen [concat [lindex $shelves $chosen] [list $item]]
+        }
+    }
+    set top $y
+    foreach shelf $shelves {
+        set top [row $shelf 0 $y $gap]
+        set y [expr {$top + 1.6}]
+    }
+    return $top
 }
 
 # Nets that need a spine: on more than one bus, or tapped into the channel
