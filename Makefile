@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: kit kits all install netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup plots test signoff clean
+.PHONY: kit kits all install netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup crossings plots test signoff clean
 
 all: netlist layout
 
@@ -100,12 +100,16 @@ headroom: netlist
 startup: netlist
 	$(PYTHON) -m godwit.startup --jobs 5 --write
 
+# Run every bench but the mismatch samples once at each crossing on the extracted block, into doc/sky130/crossings.md
+crossings: layout
+	$(PYTHON) -m godwit.crossings --write
+
 # Draw the table plots into doc/tables/
 plots: kit
 	$(PYTHON) -m godwit.plots
 
-# Run the tests on the netlists they read
-test: netlist agreement-netlist
+# Run the tests on the netlists and the layout they read
+test: netlist agreement-netlist layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: kit netlist layout

@@ -49,7 +49,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make netlist` | netlists the schematics with xschem into `design/sky130/ldo.spice` | 1 s |
 | `make layout` | draws the layout with Magic into `build/sky130/ldo.gds` | 4 s |
 | `make signoff` | netlist, layout and `signoff run signoff/ldo_sky130.toml` | 9 min |
-| `make test` | netlists, then the pytest suite | 3 min |
+| `make test` | netlists and layout, then the pytest suite | 3 min |
 | `make size` | sizes the regulator from `design/sky130/budget.toml`, writes the sizes into the schematics and the report into `doc/sky130/sizing.md`, then netlists and draws it (`godwit size --write --report`) | 15 s |
 | `make size-check` | sizes again and fails unless the schematics hold the sizes (`godwit size --check`) | 11 s |
 | `make tables` | sweeps the device tables of both kits into `tables/` (`godwit tables`, `doc/tables.md`) | 8 min on four cores |
@@ -59,6 +59,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make agreement` | holds the loop equations against ngspice on the agreement amplifier of both kits and writes `doc/agreement.md` | 20 s |
 | `make agreement-check` | the same, writing nothing | 20 s |
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
+| `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`); it stops today at ss_cold, where the startup bench prints no figure | 4 min 14 s |
 | `make soa` | holds every thin-oxide device against its rating, settled and over the transients, and fails today on the listed fast VIN ramp (`godwit soa`, `doc/sky130/soa.md`) | 33 s |
 | `make headroom` | lists the signal-path devices that leave saturation, and fails today on the listed crossings (`godwit headroom`) | 4 s |
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
@@ -66,7 +67,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 
 The times were taken one target after another, each pinned to two cores of an 8-core machine. `make size` was not timed and is `make size-check` plus the netlist and the layout, and `make tables` is the run that made the committed tables (`doc/tables.md`). The stage times of the sign-off come from `.ci/run` on a clean clone.
 
-`godwit` has the subcommands `tables`, `size`, `soa` and `headroom`, and `godwit COMMAND --help` lists their options. The make targets call them and the modules `godwit.agreement`, `godwit.startup`, `godwit.plots` and `godwit.passives`.
+`godwit` has the subcommands `tables`, `size`, `soa` and `headroom`, and `godwit COMMAND --help` lists their options. The make targets call them and the modules `godwit.agreement`, `godwit.startup`, `godwit.crossings`, `godwit.plots` and `godwit.passives`.
 
 ## Tools
 
