@@ -71,24 +71,27 @@ def module(name, *arguments, env=None):
 # Budget
 
 BUDGET_CASES = [
-    ("unit_ua = 0.5", 'unit_ua = "half"', "bias.unit_ua", "'half'"),
+    ("unit_ua = 0.2", 'unit_ua = "half"', "bias.unit_ua", "'half'"),
     ('"100u", "1m"', '"100u", "ten"', "loads[3]", "'ten'"),
     ('"100u", "1m"', '"1m", "100u"', "loads", "'1m', '100u'"),
     ('"10u", "100u"', '"-10u", "100u"', "loads[1]", "'-10u'"),
     ("iload_ma = 4", "iload_ma = -4", "iload_ma", "-4"),
-    ("unit_ua = 0.5", "unit_ua = -0.5", "bias.unit_ua", "-0.5"),
+    ("unit_ua = 0.2", "unit_ua = -0.2", "bias.unit_ua", "-0.2"),
+    ("highest_iq_ua = 9.5", "highest_iq_ua = -9.5", "bias.highest_iq_ua", "-9.5"),
+    ("booster_idle_na = 10", 'booster_idle_na = "ten"', "bias.booster_idle_na", "'ten'"),
     ("strings = 2", "strings = 1.5", "divider.strings", "1.5"),
     ("ccp_share = 0.667", "ccp_share = 1.5", "compensation.ccp_share", "1.5"),
     ("largest_units = 16", "largest_units = 0", "compensation.largest_units", "0"),
     ('device = "nfet_03v3_nvt"', 'device = "nfet_nokit"', "limiter.device", "'nfet_nokit'"),
-    ("length = 16\ngm_id = 12", "length = 0.01\ngm_id = 12", "role.sink.length", "0.01"),
+    ("length = 16\ngm_id = 16", "length = 0.01\ngm_id = 16", "role.sink.length", "0.01"),
     ("gm_id = 17\n", "gm_id = -17\n", "role.pair.gm_id", "-17"),
-    ('corner = "ss_hot"', 'corner = "nowhere"', "pass.corner", "'nowhere'"),
+    ("margin = 1.3", "margin = 0.9", "pass.margin", "0.9"),
     ("widening = [1.0,", "widening = [0.5,", "limiter.widening[0]", "0.5"),
     ("MS1 = { device = \"nfet_01v8\", width = 1, length = 1, fingers = 1 }",
      "MS1 = { device = \"nfet_01v8\", width = 1, length = 1, fingers = 0.5 }", "fixed.MS1.fingers", "0.5"),
-    ("CR = { units = 16 }", "CR = { units = -16 }", "fixed.CR.units", "-16"),
-    ("CR = { units = 16 }", 'CR = { units = 16 }\n\n[[crossing]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.7\n'
+    ("CR = { units = 28 }", "CR = { units = -28 }", "fixed.CR.units", "-28"),
+    ("CF = { units = 6 }", "CF = { units = 0 }", "fixed.CF.units", "0"),
+    ("CR = { units = 28 }", 'CR = { units = 28 }\n\n[[crossing]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.7\n'
      'temp = "hot"\n', "crossing 'tt_hot' temp", "'hot'"),
 ]
 
@@ -110,7 +113,7 @@ def test_a_bad_budget_value_is_named_before_any_work(tmp_path, unchanged, old, n
 
 def test_every_bad_value_of_a_budget_gets_its_own_line(tmp_path, unchanged):
     path = tmp_path / "budget.toml"
-    path.write_text(BUDGET.replace("unit_ua = 0.5", "unit_ua = -0.5").replace("iload_ma = 4", 'iload_ma = "4"'))
+    path.write_text(BUDGET.replace("unit_ua = 0.2", "unit_ua = -0.2").replace("iload_ma = 4", 'iload_ma = "4"'))
     done, _ = godwit("size", "--budget", str(path))
     assert done.returncode == 1
     assert len([line for line in done.stderr.splitlines() if line.startswith(f"size: {path}: ")]) == 2

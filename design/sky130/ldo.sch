@@ -19,7 +19,7 @@ N -20 -400 -60 -400 {lab=VIN}
 C {lab_pin.sym} -60 -400 0 0 {name=l8 sig_type=std_logic lab=VIN}
 N 20 -400 60 -400 {lab=VSS}
 C {lab_pin.sym} 60 -400 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=7620 nf=762 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=7630 nf=763 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 -230 20 -250 {lab=VREG}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 sig_type=std_logic lab=VREG}
 N 20 -170 20 -150 {lab=VOUT}
@@ -104,12 +104,12 @@ N 550 -380 550 -400 {lab=VFB}
 C {lab_pin.sym} 550 -400 0 1 {name=l904 sig_type=std_logic lab=VFB}
 N 550 -320 550 -300 {lab=VSENSE}
 C {lab_pin.sym} 550 -300 0 1 {name=l905 sig_type=std_logic lab=VSENSE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=4 spiceprefix=X}
 N 700 -380 700 -400 {lab=FB}
 C {lab_pin.sym} 700 -400 0 1 {name=l201 sig_type=std_logic lab=FB}
 N 700 -320 700 -300 {lab=VOUT}
 C {lab_pin.sym} 700 -300 0 1 {name=l202 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=7 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=8 spiceprefix=X}
 N 850 -380 850 -400 {lab=PB}
 C {lab_pin.sym} 850 -400 0 1 {name=l203 sig_type=std_logic lab=PB}
 N 850 -320 850 -300 {lab=VOUT}

@@ -80,14 +80,14 @@ N 520 30 520 50 {lab=VSS}
 C {lab_pin.sym} 520 50 0 1 {name=l36 sig_type=std_logic lab=VSS}
 N 500 0 460 0 {lab=VSS}
 C {lab_pin.sym} 460 0 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 770 -350 0 0 {name=RP L=184.45 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 770 -350 0 0 {name=RP L=184.55 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 770 -380 770 -400 {lab=VREG}
 C {lab_pin.sym} 770 -400 0 1 {name=l38 sig_type=std_logic lab=VREG}
 N 770 -320 770 -300 {lab=NP}
 C {lab_pin.sym} 770 -300 0 1 {name=l39 sig_type=std_logic lab=NP}
 N 750 -350 710 -350 {lab=VSS}
 C {lab_pin.sym} 710 -350 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -230 0 0 {name=MB8 L=1 W=1.54 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -230 0 0 {name=MB8 L=1 W=1.535 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 770 -260 770 -280 {lab=NP}
 C {lab_pin.sym} 770 -280 0 1 {name=l41 sig_type=std_logic lab=NP}
 N 770 -200 770 -180 {lab=VBPC}

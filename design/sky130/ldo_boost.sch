@@ -29,7 +29,7 @@ N -20 -100 -60 -100 {lab=BX}
 C {lab_pin.sym} -60 -100 0 0 {name=l107 sig_type=std_logic lab=BX}
 N 20 -100 60 -100 {lab=VSS}
 C {lab_pin.sym} 60 -100 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MY L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MY L=1 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 -130 320 -150 {lab=BZ}
 C {lab_pin.sym} 320 -150 0 1 {name=l109 sig_type=std_logic lab=BZ}
 N 320 -70 320 -50 {lab=VSS}
