@@ -194,3 +194,48 @@ A reading of the package found four more cases.
      - serious
      - Every regulator bench voids its run when a net of the block lies outside -0.1 V to VIN + 0.1 V.
      - ``benches/ldo_nets.inc`` and the check in each deck (``doc/sky130/benches.md``). ``test_a_net_outside_the_range_voids_the_run``, ``test_a_net_just_inside_the_range_leaves_the_figures_alone`` and ``test_the_benches_hold_every_net_of_the_schematics`` in ``tests/test_benches.py``.
+
+Causes at the crossings
+-----------------------
+
+The review of the sized second cut traced the crossing misses of cases H1 to H3 to three causes, each confirmed by an operating point. The block was then resized by ``godwit size`` at every corner and crossing, and the figures below are from ``signoff run signoff/ldo_sky130.toml`` on the committed sizes (M00 8750 um, MP 7630 um, the run that ``.ci/run`` repeats).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Cause
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The output branch can't reach the VG that MP needs at ss_cold (0.157 V at 4 mA), and MP was sized at ss_hot with VG at a fixed 0.35 V.
+     - serious
+     - Sinks at gm/ID 16 with 0.06 V of headroom, so the floor at ss_cold falls to about 0.25 V. MP carries 4 mA x 1.3 with VG at the model's floor, VFB + VDSAT(M3B), at every corner and crossing, and the widest need sets it (ss_cold). M00 is widened to 8750 um so that VREG at ss_cold rises to 1.434 V.
+     - ``load_reg_crossings``, ``line_reg_crossings`` and ``psrr_1k_crossings``: 1.50 mV, 0.35 mV and -41.0 dB at worst, met. The model's floor is held against the bench at ss_cold by ``test_the_model_floor_matches_the_bench_at_ss_cold`` in ``tests/test_floor.py`` (0.272 V against 0.249 V). ``tests/test_soa.py`` holds every signal-path device in saturation at the crossings (least 6 mV, XM5B at ff_hot_high and no load).
+   * - L2
+     - The release booster leaks into VG when hot: MU sits in triode, BZ stays 72 mV below VREG, and the 60 um of lvt in MW source 0.18 uA to 0.23 uA.
+     - serious
+     - MZ and MW in pfet_01v8, whose current at that drop is about 1 pA. The sizing solves the idle BZ and bounds MW's current at 10 nA at every corner and crossing.
+     - ``vout_dc`` and ``vout_dc_crossings``: 0.74 mV and 0.90 mV at worst, met. ``test_the_booster_idle_state_matches_ngspice`` in ``tests/test_floor.py`` holds the model's BZ drop and MW current at ff_hot_high against ngspice (83.8 mV against 82.9 mV, 1.81 pA against 1.37 pA).
+   * - L3
+     - Iq tracks the bias unit, which rises to 0.78 uA at ss_hot_low, and the minimum load ML copied it.
+     - serious
+     - I0 of 0.2 uA with the copies doubled, the cascode bias branches at one unit, ML removed, and the release load MV of 6 units as the idle load. The sizing reports Iq at every condition and holds the highest below 9.5 uA.
+     - ``iq_crossings``: 8.84 uA at ss_hot_low, met. The sizing report (``doc/sky130/sizing.md``) gives 8.66 uA there.
+   * - L4
+     - The halved pass device does not fail load regulation at ss_cold with the lower floor: 0.99 mV on the schematic.
+     - minor
+     - The fault is held on ``psrr_1k_crossings`` as well, where the halved device gives -36.6 dB at ss_cold.
+     - Sign-off fault ``halved_pass_psrr``, caught. ``halved_pass`` on ``load_reg_crossings`` is listed (``ldo_sky130:faults:halved_pass``).
+   * - L5
+     - With CF across R1 and the Miller capacitance of the wider MP, a tenth of CCN and CCP leaves 50.5 degrees of margin from 10 uA after extraction.
+     - minor
+     - None in the design, which is not weakened to catch a fault.
+     - Listed as ``ldo_sky130:faults:cc_tenth``.
+   * - L6
+     - The wider MP slows every large move of VG. The load release rose to 210 mV after extraction, start-up took over 80 us, and the step from 0.4 mA dips 412 mV.
+     - serious
+     - MY at three units of MX, the release load MV on BX, CF of 6 units and CR of 20 units, chosen on the schematic (``doc/sky130/sizing.md``, Choices in the budget).
+     - ``unload_overshoot`` 197.5 mV and ``unload_recovery`` 15.9 us at worst, met with little margin. ``step_droop``, ``startup`` and ``area`` are stretch misses, listed.

@@ -89,9 +89,9 @@ BUDGET_CASES = [
     ("widening = [1.0,", "widening = [0.5,", "limiter.widening[0]", "0.5"),
     ("MS1 = { device = \"nfet_01v8\", width = 1, length = 1, fingers = 1 }",
      "MS1 = { device = \"nfet_01v8\", width = 1, length = 1, fingers = 0.5 }", "fixed.MS1.fingers", "0.5"),
-    ("CR = { units = 28 }", "CR = { units = -28 }", "fixed.CR.units", "-28"),
+    ("CR = { units = 20 }", "CR = { units = -20 }", "fixed.CR.units", "-20"),
     ("CF = { units = 6 }", "CF = { units = 0 }", "fixed.CF.units", "0"),
-    ("CR = { units = 28 }", 'CR = { units = 28 }\n\n[[crossing]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.7\n'
+    ("CR = { units = 20 }", 'CR = { units = 20 }\n\n[[crossing]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.7\n'
      'temp = "hot"\n', "crossing 'tt_hot' temp", "'hot'"),
 ]
 

@@ -61,7 +61,7 @@ def test_an_unknown_sense_or_no_figure_fails():
 
 def test_the_committed_budget_reads():
     budget = size.load_budget()
-    assert budget["pass"]["corner"] in [condition.name for condition in size.conditions()]
+    assert budget["pass"]["margin"] >= 1
 
 
 def test_a_budget_without_a_key_fails(tmp_path):
@@ -279,9 +279,9 @@ def test_a_design_without_its_pass_device_fails(design):
 
 
 def test_a_copy_at_another_length_fails(design, table):
-    parts = dict(design.transistors, ML=replace(design.transistors["ML"], length=8.0))
+    parts = dict(design.transistors, MV=replace(design.transistors["MV"], length=8.0))
     with pytest.raises(EngineError, match="same length"):
-        regulator.Design(parts, design.resistors, design.capacitors).ratio("ML")
+        regulator.Design(parts, design.resistors, design.capacitors).ratio("MV")
 
 
 def point(gm_id, gmb_gm=0.4, current=1e-6):
@@ -311,16 +311,20 @@ def test_loads_solved_together_match_each_solved_alone(nominal):
 
 
 def test_iq_matches_the_budget_by_hand(nominal):
-    # 15 units of I0 = 0.5 uA, the divider's 0.5 uA and the start-up pull-up's 0.2 uA
+    # Units of I0 = 0.2 uA: the beta multiplier 2, the cascode biases 2, the tail 5, the mirror 2 x 4.5, the
+    # booster 1 + 3 and the release load 6, so 28 units, with the divider's 0.5 uA and the start-up
+    # pull-up's 0.15 uA
     model, _ = nominal
-    hand = 15 * 0.5 + 0.5 + 0.2
+    hand = 28 * 0.2 + 0.5 + 0.15
     assert model.operating_point(0.0)["iq"] * 1e6 == pytest.approx(hand, rel=0.1)
 
 
 def test_loop_gain_at_1khz_matches_a_hand_calculation(nominal, table, design):
-    # Above the first pole the pair's current flows into CCN + CCP, so T = beta gm1 / (2 pi f C)
+    # Above the first pole the pair's current flows into CCN + CCP and the Miller capacitance of MP from VG to
+    # VOUT, so T = beta gm1 / (2 pi f C)
     model, op = nominal
-    capacitance = table.capacitance("tt", design.capacitors["CCN"] + design.capacitors["CCP"])
+    capacitance = (table.capacitance("tt", design.capacitors["CCN"] + design.capacitors["CCP"])
+                   + op["points"]["MP"].cgd)
     hand = op["beta"] * op["points"]["M1A"].gm / (2 * math.pi * 1e3 * capacitance)
     assert abs(model.loop_gain(op, [1e3])[0]) == pytest.approx(hand, rel=0.3)
 
@@ -365,8 +369,8 @@ def test_a_passive_run_without_every_value_fails():
 
 
 def test_a_netlist_part_without_a_role_fails(tmp_path):
-    text = NETLIST.read_text().replace("sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8 MF=16",
-                                       "sky130_fd_pr__cap_var_lvt W=10.8 L=10.8 MF=16", 1)
+    text = NETLIST.read_text().replace("BX VOUT sky130_fd_pr__cap_mim_m3_1", "BX VOUT sky130_fd_pr__cap_var_lvt", 1)
+    assert text != NETLIST.read_text()
     path = tmp_path / "ldo.spice"
     path.write_text(text)
     with pytest.raises(EngineError, match="no role"):

@@ -161,10 +161,9 @@ def test_signal_path_stays_in_saturation(headroom_rows):
     assert not out
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss godwit:soa:headroom_crossings: XM3B at ss_cold and 4 mA and "
-                                       "XM5B at ff_hot_high and 0 A leave saturation")
 def test_signal_path_stays_in_saturation_at_the_crossings(headroom_rows):
     out, least = soa.check_headroom([row for row in headroom_rows if row[0] not in CORNERS])
     for row in out:
         print(f"out of saturation: {row[2]} at {row[0]}, {row[1]}: {1e3 * row[5]:.0f} mV")
+    print(f"least headroom at the crossings {least[2]} at {least[0]}, {least[1]}: {1e3 * least[5]:.0f} mV")
     assert not out

@@ -114,7 +114,7 @@ N 850 -380 850 -400 {lab=PB}
 C {lab_pin.sym} 850 -400 0 1 {name=l203 sig_type=std_logic lab=PB}
 N 850 -320 850 -300 {lab=VOUT}
 C {lab_pin.sym} 850 -300 0 1 {name=l204 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -350 0 0 {name=CR model=cap_mim_m3_1 W=10.8 L=10.8 MF=28 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -350 0 0 {name=CR model=cap_mim_m3_1 W=10.8 L=10.8 MF=20 spiceprefix=X}
 N 1000 -380 1000 -400 {lab=BX}
 C {lab_pin.sym} 1000 -400 0 1 {name=l205 sig_type=std_logic lab=BX}
 N 1000 -320 1000 -300 {lab=VOUT}
