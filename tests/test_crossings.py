@@ -184,6 +184,19 @@ def test_write_refuses_a_part_of_the_study():
     assert stop.value.code == 2
 
 
+def test_a_bench_left_out_needs_its_reason_and_a_known_name(capsys):
+    with pytest.raises(SystemExit) as stop:
+        crossings.main(["--write", "--without", "startup"])
+    assert stop.value.code == 2
+    assert crossings.main(["--without", "nobench", "--why", "a test"]) == 1
+    assert "no bench nobench" in capsys.readouterr().err
+
+
+def test_the_page_names_the_benches_left_out_and_why():
+    text = crossings.page(case_study("inside.txt"), "study.toml", "2000-01-01", ["startup"], "a test reason")
+    assert "## Benches outside this run\n\nThis run leaves out startup, because a test reason." in text
+
+
 # The real study, one bench at one crossing
 
 def test_the_dc_bench_at_one_crossing_on_the_extracted_block():

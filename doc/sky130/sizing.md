@@ -66,7 +66,7 @@ These values were chosen by trying the sizing and simulating the result on the s
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` on the committed sizes (signoff 1.6c, 8 cores, verdict SIGNOFF FAIL only on pending rows that the run found met and on the faults, before the list was brought up to date). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
+These figures come from `signoff run signoff/ldo_sky130.toml` on the committed sizes (signoff 1.6c, 8 cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open only on the two load sequences and two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
