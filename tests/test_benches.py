@@ -226,6 +226,100 @@ def test_transient_benches_report_zero_inside_the_band():
     assert figures["unload_recovery_us"] == 0.0 and figures["unload_overshoot_mv"] < 1.0
 
 
+# Step from rest and release and return
+
+def test_rest_step_droop_is_the_charge_lost_over_cl():
+    print("rest_step bench on the stand-in with the loop open, 0 to 0.25 uA")
+    ihigh = 0.25e-6
+    p = standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=0.5)
+    figures, log = run("rest_step", STANDIN, p | {"ihigh": ihigh}, seconds=120)
+    assert not errors(log), errors(log)
+
+    # VOUT sits at 1 V through the 80 us at 0 A and falls for the 40 us after the edge's middle
+    dip = open_loop_vout(1.0, 1.0 - ihigh * RDIV, 120e-6 - 80.05e-6)
+    bound = ihigh * (120e-6 - 80.05e-6) / CL
+    print(f"hand: droop {(1 - dip) * 1e3:.2f} mV, charge bound {bound * 1e3:.2f} mV; bench {figures}")
+    assert figures["v_before"] == pytest.approx(1.0, abs=1e-5)
+    assert figures["droop_mv"] == pytest.approx((1.0 - dip) * 1e3, rel=0.01)
+    assert 0.75 * bound * 1e3 < figures["droop_mv"] < bound * 1e3
+
+
+# With r1 and ro nearly open the loop integrates, and VOUT rings at w = sqrt(gm1 gm2 BETA / (c1 CL)) with
+# a decay of 1 / (2 RDIV CL). Half a period is 1.09 us, close to the 1.1 us from the release to the return,
+# so at the return the pass current has swung to about -ihigh and the dip is about twice that of one step.
+RING = standin(s_gm1=1e-3, s_gm2=1e-3, s_c1=1.2e-9, s_r1=1e12, s_ro=1e12, s_vset=1.0)
+EDGE = 100e-9
+
+
+def ring_vout(p, edges, times):
+    """VOUT of the integrating stand-in at the given times, for load edges (start, change) of 100 ns."""
+    stiffness = p["s_gm1"] * p["s_gm2"] * BETA / p["s_c1"]
+    decay = (1 / p["s_ro"] + 1 / RDIV) / (2 * CL)
+    omega = math.sqrt(stiffness / CL - decay ** 2)
+    pole = complex(-decay, omega)
+    vout = np.ones_like(times)
+
+    # Each edge is a ramp of load current, so its response is the impulse response integrated over the ramp
+    for start, change in edges:
+        late = np.clip(times - start, 0.0, None)
+        early = np.clip(times - start - EDGE, 0.0, None)
+        swing = (np.exp(pole * late) - np.exp(pole * early)) / pole
+        vout -= change / (EDGE * CL * omega) * swing.imag
+    return vout
+
+
+def test_restep_dip_is_twice_the_step_from_rest_on_a_ringing_loop():
+    print("rest_step and restep benches on the stand-in with an integrating loop, 0 to 10 uA")
+    ihigh = 10e-6
+    rest_figures, log = run("rest_step", STANDIN, RING | {"ihigh": ihigh}, seconds=120)
+    assert not errors(log), errors(log)
+    restep_figures, log = run("restep", STANDIN, RING | {"ihigh": ihigh}, seconds=120)
+    assert not errors(log), errors(log)
+
+    after_step = np.linspace(80e-6, 120e-6, 400001)
+    after_return = np.linspace(21.1e-6, 60e-6, 400001)
+    rest_step_hand = (1.0 - ring_vout(RING, [(80e-6, ihigh)], after_step).min()) * 1e3
+    restep_hand = (1.0 - ring_vout(RING, [(20e-6, -ihigh), (21.1e-6, ihigh)], after_return).min()) * 1e3
+    print(f"hand: rest_step {rest_step_hand:.2f} mV, restep {restep_hand:.2f} mV; "
+          f"bench: rest_step {rest_figures}, restep {restep_figures}")
+    assert rest_figures["droop_mv"] == pytest.approx(rest_step_hand, rel=0.01)
+    assert restep_figures["droop_mv"] == pytest.approx(restep_hand, rel=0.01)
+    assert restep_figures["droop_mv"] == pytest.approx(2 * rest_figures["droop_mv"], rel=0.02)
+
+
+# A stand-in whose VOUT is a set waveform dips 300 mV somewhere and 50 mV later inside the window, so the
+# figure is 300 mV exactly when the bench counts the deep dip
+DIPS = ROOT / "tests" / "cases" / "standin_dips.spice"
+LATER = {"rest_step": (90e-6, 92e-6, 0.05), "restep": (30e-6, 32e-6, 0.05)}
+DEEP = [
+    ("rest_step", "well before the step", (40e-6, 42e-6), False),
+    ("rest_step", "just before the step", (79e-6, 79.8e-6), False),
+    ("rest_step", "on the step's edge", (80e-6, 80.1e-6), True),
+    ("restep", "before the release", (10e-6, 12e-6), False),
+    ("restep", "on the release edge", (20e-6, 20.1e-6), False),
+    ("restep", "while the load is off", (20.3e-6, 21.05e-6), False),
+    ("restep", "on the return edge", (21.1e-6, 21.2e-6), True),
+]
+
+
+def dips(first, second):
+    """Parameters of the dips stand-in for two dips, each (start, end, depth), the first one earlier."""
+    params = {}
+    for order, (start, end, depth) in (("first", first), ("second", second)):
+        params |= {f"s_{order}_start": start, f"s_{order}_end": end, f"s_{order}_depth": depth}
+    return params
+
+
+@pytest.mark.parametrize("bench, where, span, counts", DEEP, ids=[f"{row[0]} {row[1]}" for row in DEEP])
+def test_droop_counts_only_the_dips_after_the_edge(bench, where, span, counts):
+    print(f"{bench} bench on a stand-in that dips 300 mV {where} and 50 mV at {LATER[bench][0] * 1e6:g} us")
+    figures, log = run(bench, DIPS, dips((*span, 0.3), LATER[bench]), seconds=120)
+    assert not errors(log), errors(log)
+    print(f"bench {figures}")
+    assert figures["v_before"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["droop_mv"] == pytest.approx(300.0 if counts else 50.0, abs=1e-3)
+
+
 # Start-up on a second-order stand-in: VOUT follows 0.6 VIN through R and L into CL
 
 STARTUP = ROOT / "tests" / "cases" / "standin_startup.spice"
@@ -309,7 +403,8 @@ def test_noise_figures_match_hand_calculation():
         assert figures[name] == pytest.approx(value, rel=0.01)
 
 
-@pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line", "step", "unload", "startup", "noise"])
+@pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line", "step", "unload", "rest_step", "restep",
+                                   "startup", "noise"])
 def test_bench_without_the_circuit_fails(bench, tmp_path):
     print(f"{bench} bench with an empty stand-in file")
     empty = tmp_path / "empty.spice"
@@ -380,6 +475,9 @@ BENCHES = {
     "step": (STANDIN, STEP, ["v_before", "v_dip", "v_high", "v_peak", "droop_mv", "settle_us", "rise_mv"]),
     "unload": (STANDIN, standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=0.6) | {"ihigh": 0.1e-6},
                ["v_before", "v_peak", "v_final", "unload_overshoot_mv", "unload_recovery_us"]),
+    "rest_step": (STANDIN, standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=0.5) | {"ihigh": 0.25e-6},
+                  ["v_before", "v_dip", "droop_mv"]),
+    "restep": (STANDIN, RING | {"ihigh": 10e-6}, ["v_before", "v_dip", "droop_mv"]),
     "startup": (STARTUP, {"s_gain": 0.6, "s_r": 100e3, "s_l": 0.0},
                 ["v_final", "v_peak", "v_late", "v_end", "startup_us", "overshoot_mv"]),
     "noise": (STANDIN, standin(s_ro=1e5) | {"iload": 0.0}, ["noise_100_nv", "noise_100k_nv"]),
