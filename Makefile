@@ -88,7 +88,7 @@ agreement: agreement-netlist
 agreement-check: agreement-netlist
 	$(PYTHON) -m godwit.agreement
 
-# Hold every thin-oxide device of the regulator against its rating, settled and in transients
+# Hold every thin-oxide device against its rating and every junction against forward bias, settled and in transients
 soa: netlist
 	$(PYTHON) -m godwit.cli soa
 

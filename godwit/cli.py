@@ -103,7 +103,8 @@ def main(argv=None):
     sweep.add_argument("--work", default=str(ROOT / "build" / "tables"), help="folder of the worker runs")
     sweep.add_argument("--check", action="store_true",
                        help="sweep one small slice of each kit again and compare it with the tables")
-    for check, about in (("soa", "hold every thin-oxide device's terminal pairs against its rating"),
+    for check, about in (("soa", "hold every thin-oxide device's terminal pairs against its rating and every "
+                                "junction against forward bias"),
                          ("headroom", "report every signal-path device that leaves saturation")):
         soa.add_arguments(commands.add_parser(check, help=about))
     sizing = commands.add_parser("size", help="size the SKY130 regulator from its budget and the tables")

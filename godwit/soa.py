@@ -6,6 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from godwit import ROOT, kits, netlist, regulator
 
 SECONDS = 900
@@ -15,6 +17,13 @@ PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"), ("d", "b"), ("s", "b"))
 RATINGS = {"sky130": {name: 1.95 for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt",
                                               "pfet_01v8_hvt")},
            "ihp-sg13g2": {"sg13_lv_nmos": 1.5, "sg13_lv_pmos": 1.5}}
+
+# Largest forward bias of any junction in V
+FORWARD = 0.3
+
+# The substrate is VSS, which the testbench ties to ground
+SUBSTRATE = "0"
+
 
 class SoaError(Exception):
     """An operating point or waveform that is missing or cannot be read."""
@@ -72,6 +81,10 @@ STATES = {
     "VIN ramp in 100 ns": dict(vin="pwl(0 0 1u 0 1.1u 1.9)", load="0", extra=[], analysis="tran 5n 40u 0 5n"),
     "load step and release": dict(vin="1.9", load="pwl(0 0.4m 5u 0.4m 5.1u 4m 25u 4m 25.1u 0 45u 0)", extra=[],
                                   analysis="tran 5n 60u 0 20n"),
+    "load step from rest": dict(vin="1.9", load="pwl(0 0 80u 0 80.1u 4m 120u 4m)", extra=[],
+                                analysis="tran 10n 120u 0 20n"),
+    "load release and return": dict(vin="1.9", load="pwl(0 4m 20u 4m 20.1u 0 21.1u 0 21.2u 4m 60u 4m)",
+                                    extra=[], analysis="tran 5n 60u 0 10n"),
 }
 
 
@@ -100,6 +113,11 @@ def deck(netlist_path, corner, state, probes=()):
 def read_nodes(path):
     """{node: list of voltages over the run} from a wrdata file of node voltages."""
     names, data = kits.read_wrdata(path, SoaError)
+
+    # Refuse a run that ngspice could not decide, because NaN compares false against every limit
+    if not np.isfinite(data).all():
+        row, column = np.argwhere(~np.isfinite(data))[0]
+        raise SoaError(f"{path}: {names[column]} is {data[row, column]} in row {row + 1}")
 
     # wrdata repeats the scale as a vector of its own, so a name may come twice with the same values
     columns = {}
@@ -139,6 +157,68 @@ def worst_pairs(devices, nodes, ratings, where):
     return rows
 
 
+def polarity(model, where):
+    if model.startswith("nfet") or model.endswith("nmos"):
+        return "n"
+    if model.startswith("pfet") or model.endswith("pmos"):
+        return "p"
+    raise SoaError(f"{where}: {model} is neither an NMOS nor a PMOS, so its junctions are unknown")
+
+
+def junctions(device, where):
+    """The diodes of one transistor as (name, anode terminal, cathode terminal); x stands for the substrate."""
+    if polarity(device.model, where) == "p":
+        return (("source-bulk", "s", "b"), ("drain-bulk", "d", "b"), ("well-substrate", "x", "b"))
+
+    # The block has no deep n-well, so an NMOS body on another net still sits in the substrate
+    found = (("source-bulk", "b", "s"), ("drain-bulk", "b", "d"))
+    if device.node("b") not in (SUBSTRATE, "gnd"):
+        found += (("source-substrate", "x", "s"), ("drain-substrate", "x", "d"))
+    return found
+
+
+def worst_junctions(devices, nodes, where):
+    """For every transistor its largest forward bias, as (device, junction, value, limit, index)."""
+    rows = []
+    length = len(next(iter(nodes.values())))
+    for device in devices:
+        net = {t: "0" if t == "x" or device.node(t) == "gnd" else device.node(t) for t in "dgsbx"}
+        best = None
+        for name, anode, cathode in junctions(device, where):
+            # Skip a junction shorted by its own wiring, which can never be biased
+            if net[anode] == net[cathode]:
+                continue
+            high = voltage(nodes, net[anode], where) or [0.0] * length
+            low = voltage(nodes, net[cathode], where) or [0.0] * length
+            for index, (a, c) in enumerate(zip(high, low)):
+                if best is None or a - c > best[2]:
+                    best = (device.name, name, a - c, FORWARD, index)
+        if best:
+            rows.append(best)
+    return rows
+
+
+def check_junctions(rows):
+    """The rows forward-biased past their limit and the worst row."""
+    if not rows:
+        raise SoaError("no transistor to check")
+    over = [row for row in rows if row[2] > row[3]]
+    return over, max(rows, key=lambda row: row[2])
+
+
+def moment(nodes, state, index, where):
+    """The time of one row of a run in s, or None at an operating point."""
+    if STATES[state]["analysis"] == "op":
+        return None
+    if "time" not in nodes:
+        raise SoaError(f"{where}: no time in the {state} run")
+    return nodes["time"][index]
+
+
+def when(seconds):
+    return "operating point" if seconds is None else f"{seconds * 1e6:.3f} us"
+
+
 def check_soa(rows):
     """The rows over their rating and the worst row, by margin."""
     if not rows:
@@ -155,10 +235,11 @@ def run_state(netlist_path, corner, state, folder, probes=()):
 
 
 def soa(netlist_path, work, jobs=2, log=print):
-    """Every rated device in every state at every corner, with the worst pair of each."""
+    """Every rated device in every state at every corner with its worst pair, and every transistor with its
+    worst junction, each as (corner, state, device, pair or junction, value, limit, time)."""
     devices = transistors(netlist_path)
     ratings = RATINGS["sky130"]
-    results = []
+    results, diodes = [], []
     tasks = [(corner, state) for corner in kits.corners().values() for state in STATES]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_state, netlist_path, corner, state, work): (corner["name"], state)
@@ -166,9 +247,13 @@ def soa(netlist_path, work, jobs=2, log=print):
         for future, (corner_name, state) in futures.items():
             nodes, folder = future.result()
             rows = worst_pairs(devices, nodes, ratings, folder)
-            log(f"soa: {corner_name}, {state}: {len(rows)} thin-oxide devices read")
-            results += [(corner_name, state, *row) for row in rows]
-    return results
+            results += [(corner_name, state, *row[:4], moment(nodes, state, row[4], folder)) for row in rows]
+            forward = worst_junctions(devices, nodes, folder)
+            diodes += [(corner_name, state, *row[:4], moment(nodes, state, row[4], folder)) for row in forward]
+            _, worst = check_junctions(forward)
+            log(f"soa: {corner_name}, {state}: {len(rows)} thin-oxide devices read, worst junction {worst[0]} "
+                f"{worst[1]} {round(worst[2], 3) + 0.0:+.3f} V at {when(moment(nodes, state, worst[4], folder))}")
+    return results, diodes
 
 
 def headroom(netlist_path, work, jobs=2, log=print):
@@ -196,6 +281,30 @@ def headroom(netlist_path, work, jobs=2, log=print):
                 rows.append((corner_name, state, device.name, abs(vds), abs(vdsat), abs(vds) - abs(vdsat)))
             log(f"soa: headroom at {corner_name}, {state} read")
     return rows
+
+
+def report(results, diodes, out=print):
+    """Print every row past its limit and the worst row of each check, and return whether any failed."""
+    # Thin-oxide ratings
+    over, worst = check_soa([row[2:] for row in results])
+    for corner_name, state, name, pair, value, rating, seconds in results:
+        if value > rating:
+            out(f"soa: {name} at {corner_name}, {state}, {when(seconds)}: |V{pair}| = {value:.3f} V over "
+                f"{rating:g} V")
+    where = next(row for row in results if row[2:] == worst)
+    out(f"soa: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V against {worst[3]:g} V at {where[0]}, "
+        f"{where[1]}, {when(worst[4])}")
+
+    # Junctions
+    forward, highest = check_junctions([row[2:] for row in diodes])
+    for corner_name, state, name, junction, value, limit, seconds in diodes:
+        if value > limit:
+            out(f"soa: {name} {junction} forward by {value:.3f} V over {limit:g} V at {corner_name}, {state}, "
+                f"{when(seconds)}")
+    where = next(row for row in diodes if row[2:] == highest)
+    out(f"soa: worst junction {highest[0]} {highest[1]} forward by {highest[2]:.3f} V against {highest[3]:g} V "
+        f"at {where[0]}, {where[1]}, {when(highest[4])}")
+    return bool(over or forward)
 
 
 def _headroom_state(netlist_path, corner, state, work, probes):
@@ -232,15 +341,8 @@ def run(check, arguments):
     try:
         kits.SKY130.check()
         if check == "soa":
-            results = soa(arguments.netlist, arguments.work, arguments.jobs)
-            over, worst = check_soa([row[2:] for row in results])
-            for corner_name, state, name, pair, value, rating, index in results:
-                if (name, pair, value, rating, index) in over:
-                    print(f"soa: {name} at {corner_name}, {state}: |V{pair}| = {value:.3f} V over {rating:g} V")
-            where = next(row for row in results if row[2:] == worst)
-            print(f"soa: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V against {worst[3]:g} V "
-                  f"at {where[0]}, {where[1]}")
-            failed = bool(over)
+            results, diodes = soa(arguments.netlist, arguments.work, arguments.jobs)
+            failed = report(results, diodes)
         else:
             rows = headroom(arguments.netlist, arguments.work, arguments.jobs)
             out, least = check_headroom(rows)

@@ -9,6 +9,7 @@ from godwit import ROOT, kits, regulator, soa
 from godwit.soa import SoaError
 
 NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -58,6 +59,115 @@ def test_thick_devices_are_not_held_to_the_thin_rating():
         soa.check_soa(rows)
 
 
+# Junctions
+
+@pytest.mark.parametrize("value, over", [(0.29, False), (0.31, True)])
+def test_a_junction_just_past_the_limit_fails(value, over):
+    nodes = {"time": [0.0, 1e-6], "dn": [0.0, -value], "dp": [1.8, 1.8 + value], "vreg": [1.8, 1.8]}
+    devices = [device("XMN", "nfet_01v8", ("dn", "0", "0", "0")),
+               device("XMP", "pfet_01v8", ("dp", "vreg", "vreg", "vreg"))]
+    rows = soa.worst_junctions(devices, nodes, "case")
+    print(f"forced {value} V: {rows}")
+    assert [row[:2] for row in rows] == [("XMN", "drain-bulk"), ("XMP", "drain-bulk")]
+    assert all(row[2] == pytest.approx(value) and row[4] == 1 for row in rows)
+    found, _ = soa.check_junctions(rows)
+    assert len(found) == (2 if over else 0)
+
+
+@pytest.mark.parametrize("model, junction, drain, source, bulk, forward", [
+    ("nfet_01v8", "source-bulk", 1.4, 0.6, 1.4, 0.8),
+    ("nfet_01v8", "drain-bulk", 0.6, 1.4, 1.4, 0.8),
+    ("nfet_01v8", "source-substrate", 1.0, -0.4, -1.0, 0.4),
+    ("nfet_01v8", "drain-substrate", -0.4, 1.0, -1.0, 0.4),
+    ("pfet_01v8_lvt", "source-bulk", 0.6, 1.4, 0.6, 0.8),
+    ("pfet_01v8_lvt", "drain-bulk", 1.4, 0.6, 0.6, 0.8),
+    ("pfet_01v8_lvt", "well-substrate", -1.0, -1.0, -0.4, 0.4),
+])
+def test_every_junction_is_read(model, junction, drain, source, bulk, forward):
+    nodes = {"time": [0.0], "d": [drain], "g": [0.0], "s": [source], "b": [bulk]}
+    row = soa.worst_junctions([device("XM1", model)], nodes, "case")[0]
+    print(f"{model} {junction}: {row[1]} {row[2]:+.3f} V")
+    assert row[1] == junction and row[2] == pytest.approx(forward)
+
+
+def test_a_reverse_bias_is_no_forward_bias():
+    nodes = {"time": [0.0], "d": [0.2], "vreg": [1.9]}
+    row = soa.worst_junctions([device("XMP", "pfet_01v8", ("d", "vreg", "vreg", "vreg"))], nodes, "case")[0]
+    assert row[1] == "drain-bulk" and row[2] == pytest.approx(-1.7)
+    assert soa.check_junctions([row])[0] == []
+
+
+@pytest.mark.parametrize("order", [(0.35, 0.5), (0.5, 0.35)])
+def test_worst_junction_is_found_in_either_order(order):
+    nodes = {"time": [0.0, 1e-6], "a": [-order[0], 0.0], "b": [0.0, -order[1]]}
+    devices = [device("XMA", nodes=("a", "a", "0", "0")), device("XMB", nodes=("b", "b", "0", "0"))]
+    rows = soa.worst_junctions(devices, nodes, "case")
+    over, worst = soa.check_junctions(rows)
+    assert len(over) == 2
+    assert worst[0] == ("XMA" if order[0] > order[1] else "XMB") and worst[2] == pytest.approx(0.5)
+
+    # The worst time point of one device, early or late
+    nodes = {"time": [0.0, 1e-6], "d": [-order[0], -order[1]]}
+    row = soa.worst_junctions([device("XMX", nodes=("d", "d", "0", "0"))], nodes, "case")[0]
+    assert row[2] == pytest.approx(0.5) and row[4] == (0 if order[0] > order[1] else 1)
+
+
+def test_a_failing_junction_is_reported_with_its_state_and_time():
+    results = [("tt", "load step from rest", "xboost/XMI", "ds", 1.9, 1.95, 80.06e-6)]
+    diodes = [("tt", "load step from rest", "xboost/XMX", "drain-bulk", 0.31, 0.3, 80.101e-6),
+              ("ss_hot", "settled", "xboost/XMI", "drain-bulk", 0.29, 0.3, None)]
+    lines = []
+    assert soa.report(results, diodes, lines.append)
+    print("\n".join(lines))
+    assert "soa: xboost/XMX drain-bulk forward by 0.310 V over 0.3 V at tt, load step from rest, 80.101 us" in lines
+    assert not any("ss_hot" in line for line in lines)
+    lines = []
+    assert not soa.report(results, diodes[1:], lines.append)
+    assert lines[-1] == ("soa: worst junction xboost/XMI drain-bulk forward by 0.290 V against 0.3 V at ss_hot, "
+                         "settled, operating point")
+
+
+def test_a_recorded_dip_of_the_boost_node_fails():
+    """Node voltages of the boost cell around the return edge of the load release and return at tt, cut from a
+    godwit soa run of the committed sizes."""
+    nodes = soa.read_nodes(CASES / "soa_boost_return_tt.txt")
+    devices = [device("xboost/XMI", "pfet_01v8_lvt", ("xdut.bx", "xdut.vbp", "xdut.vreg", "xdut.vreg")),
+               device("xboost/XMX", "nfet_01v8", ("xdut.bx", "xdut.bx", "0", "0")),
+               device("xboost/XMY", "nfet_01v8", ("xdut.xboost.bz", "xdut.bx", "0", "0")),
+               device("xboost/XMV", "nfet_01v8", ("vout", "xdut.bx", "0", "0"))]
+    rows = soa.worst_junctions(devices, nodes, "case")
+    over, worst = soa.check_junctions(rows)
+    lowest = min(nodes["xdut.bx"])
+    print(f"BX falls to {lowest:.4f} V, the check reads {worst[0]} {worst[1]} {worst[2]:+.4f} V "
+          f"at {nodes['time'][worst[4]] * 1e6:.3f} us")
+    assert [row[0] for row in over] == ["xboost/XMX"]
+    assert worst[1] == "drain-bulk" and worst[2] == pytest.approx(-lowest)
+    assert nodes["time"][worst[4]] == pytest.approx(21.162e-6, abs=1e-9)
+
+
+def test_a_junction_against_a_hand_calculation(tmp_path):
+    """Dividers of two 1 kOhm resistors pull the drains of diode-connected devices to half their sources, so at
+    1 us the NMOS drain sits at -0.45 V over a grounded body and the PMOS drain at 1.35 V over a well at 1.0 V."""
+    cell = CASES / "junction_cell.spice"
+    devices = soa.transistors(cell, top="cell", bench=("dn", "dp", "w", "0"))
+    text = "\n".join(["* junction hand check", *kits.SKY130.corner_library(kits.corners()["tt"]),
+                      f".include {cell}", "Xdut dn dp w 0 cell", "Vw w 0 1.0",
+                      "Vn topn 0 pwl(0 0 1u -0.9)", "Rn1 topn dn 1k", "Rn2 dn 0 1k",
+                      "Vp topp 0 pwl(0 2.0 1u 2.7)", "Rp1 topp dp 1k", "Rp2 dp 0 1k",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "tran 10n 1u",
+                      "wrdata nodes.txt all", "echo soa run finished", ".endc", ".end", ""])
+    print("running the junction cell at tt")
+    kits.SKY130.run(tmp_path, text, "soa run finished", 300, SoaError)
+    nodes = soa.read_nodes(tmp_path / "nodes.txt")
+    rows = {row[0]: row for row in soa.worst_junctions(devices, nodes, tmp_path)}
+    for name, hand in (("XMN", 0.9 / 2), ("XMP", 2.7 / 2 - 1.0)):
+        row = rows[name]
+        print(f"{name}: {row[1]} {row[2]:.4f} V at {nodes['time'][row[4]] * 1e6:.3f} us, by hand {hand:.4f} V")
+        assert row[1] == "drain-bulk" and row[2] == pytest.approx(hand, abs=2e-3)
+        assert nodes["time"][row[4]] == pytest.approx(1e-6)
+    assert len(soa.check_junctions(list(rows.values()))[0]) == 2
+
+
 # Headroom
 
 @pytest.mark.parametrize("margin, out", [(0.001, False), (-0.001, True)])
@@ -82,6 +192,7 @@ def test_least_headroom_is_found_in_either_order(order):
     ("time v(a)\n0.0 1.x\n", "unreadable line"),
     ("time v(a)\n", "no values"),
     ("time v(a) v(a)\n0.0 1.0 2.0\n", "two columns named v\\(a\\) differ"),
+    ("time v(a)\n0.0 1.0\n1e-9 nan\n", "v\\(a\\) is nan in row 2"),
 ])
 def test_unreadable_node_voltages_fail(tmp_path, text, says):
     path = tmp_path / "nodes.txt"
@@ -96,6 +207,18 @@ def test_missing_node_voltages_fail(tmp_path):
     nodes = {"time": [0.0], "d": [1.0]}
     with pytest.raises(SoaError, match="no voltage of node g"):
         soa.worst_pairs([device("XM1")], nodes, {"nfet_01v8": 1.95}, "case")
+    with pytest.raises(SoaError, match="no voltage of node b"):
+        soa.worst_junctions([device("XM1")], {"time": [0.0], "d": [1.0], "s": [0.0]}, "case")
+
+
+def test_a_junction_that_cannot_be_decided_fails():
+    nodes = {"time": [0.0], "d": [1.0], "g": [0.0], "s": [0.0], "b": [0.0]}
+    with pytest.raises(SoaError, match="neither an NMOS nor a PMOS"):
+        soa.worst_junctions([device("XR1", "res_xhigh_po_0p35")], nodes, "case")
+    with pytest.raises(SoaError, match="no transistor to check"):
+        soa.check_junctions([])
+    with pytest.raises(SoaError, match="no time in the load step from rest run"):
+        soa.moment({"v(vout)": [1.0, 0.9]}, "load step from rest", 1, "case")
 
 
 # The regulator
@@ -124,23 +247,68 @@ def test_one_device_against_a_hand_reading(netlist_built, tmp_path):
 
 
 @pytest.mark.parametrize("state", ["settled", "settled at 4 mA", "bias held off", "load step and release"])
-def test_thin_devices_within_their_rating(netlist_built, tmp_path, state):
+def test_ratings_and_junctions_hold(netlist_built, tmp_path, state):
     devices = soa.transistors(netlist_built)
     for corner in kits.corners().values():
         nodes, folder = soa.run_state(netlist_built, corner, state, tmp_path)
         over, worst = soa.check_soa(soa.worst_pairs(devices, nodes, soa.RATINGS["sky130"], folder))
-        print(f"{corner['name']}, {state}: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
-        assert not over
+        forward, highest = soa.check_junctions(soa.worst_junctions(devices, nodes, folder))
+        print(f"{corner['name']}, {state}: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V, "
+              f"junction {highest[0]} {highest[1]} {highest[2]:+.3f} V")
+        assert not over and not forward
+
+
+@pytest.fixture(scope="module")
+def tt_runs(netlist_built, tmp_path_factory):
+    """The node voltages of each state at tt, run once for the tests that share them."""
+    folder, runs = tmp_path_factory.mktemp("tt"), {}
+
+    def run(state):
+        if state not in runs:
+            print(f"running {state} at tt")
+            runs[state] = soa.run_state(netlist_built, kits.corners()["tt"], state, folder)
+        return runs[state]
+    return run
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss godwit:soa:vin_ramp: VBPC and NRDY rise above VREG after a "
                                        "100 ns VIN ramp")
-def test_thin_devices_within_their_rating_on_a_fast_vin_ramp(netlist_built, tmp_path):
+def test_thin_devices_within_their_rating_on_a_fast_vin_ramp(netlist_built, tt_runs):
     devices = soa.transistors(netlist_built)
-    corner = kits.corners()["tt"]
-    nodes, folder = soa.run_state(netlist_built, corner, "VIN ramp in 100 ns", tmp_path)
+    nodes, folder = tt_runs("VIN ramp in 100 ns")
     over, worst = soa.check_soa(soa.worst_pairs(devices, nodes, soa.RATINGS["sky130"], folder))
     print(f"tt, VIN ramp: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
+    assert not over
+
+
+def test_junctions_stay_off_on_a_fast_vin_ramp(netlist_built, tt_runs):
+    nodes, folder = tt_runs("VIN ramp in 100 ns")
+    forward, highest = soa.check_junctions(soa.worst_junctions(soa.transistors(netlist_built), nodes, folder))
+    print(f"tt, VIN ramp: worst junction {highest[0]} {highest[1]} {highest[2]:+.3f} V")
+    assert not forward
+
+
+# BX is coupled to VOUT through CR, so a fast dip of VOUT takes it below VSS
+BOOST_DIP = ("xdut.bx falls to about -0.5 V on a fast dip of VOUT from rest, which opens the drain junction of "
+             "xboost/XMX and puts 2.3 V to 2.5 V across xboost/XMI and XMY")
+
+
+@pytest.mark.xfail(strict=True, reason=BOOST_DIP)
+@pytest.mark.parametrize("state", ["load step from rest", "load release and return"])
+def test_junctions_stay_off_in_the_load_sequences(netlist_built, tt_runs, state):
+    nodes, folder = tt_runs(state)
+    forward, highest = soa.check_junctions(soa.worst_junctions(soa.transistors(netlist_built), nodes, folder))
+    print(f"tt, {state}: worst junction {highest[0]} {highest[1]} {highest[2]:+.3f} V "
+          f"at {soa.when(soa.moment(nodes, state, highest[4], folder))}")
+    assert not forward
+
+
+@pytest.mark.xfail(strict=True, reason=BOOST_DIP)
+@pytest.mark.parametrize("state", ["load step from rest", "load release and return"])
+def test_thin_devices_within_their_rating_in_the_load_sequences(netlist_built, tt_runs, state):
+    nodes, folder = tt_runs(state)
+    over, worst = soa.check_soa(soa.worst_pairs(soa.transistors(netlist_built), nodes, soa.RATINGS["sky130"], folder))
+    print(f"tt, {state}: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
     assert not over
 
 

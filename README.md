@@ -60,7 +60,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make agreement-check` | the same, writing nothing | 20 s |
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
 | `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`); it stops today at ss_cold and ss_hot_low, where the startup bench prints no figure, so the committed page was written with `python -m godwit.crossings --write --without startup --why ...` | 10 min on 8 cores, not pinned |
-| `make soa` | holds every thin-oxide device against its rating, settled and over the transients, and fails today on the listed fast VIN ramp (`godwit soa`, `doc/sky130/soa.md`) | 33 s |
+| `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, settled and over the transients, and fails today on the listed fast VIN ramp and on both load sequences from rest (`godwit soa`, `doc/sky130/soa.md`) | 35 s |
 | `make headroom` | lists the signal-path devices that leave saturation at every corner and crossing (`godwit headroom`) | 4 s |
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
 | `make clean` | removes `build/` and the netlists | |
