@@ -13,16 +13,20 @@ BOLTZMANN_Q = 8.617333e-5
 # Devices by schematic name
 TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MB1",
                "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MI", "MX",
-               "MY", "MU", "MZ", "MW", "MV")
+               "MY", "MU", "MZ", "MW", "MV", "MIB", "MQR", "MXR", "MQC", "MQ", "MXD", "MZP", "MYP", "MUN", "MZN", "MWN",
+               "MLK", "MLD", "MLN")
 RESISTORS = ("R1A", "R1B", "R2A", "R2B", "RB", "RN", "RP")
-CAPACITORS = ("CCN", "CCP", "CR", "CF")
+CAPACITORS = ("CCN", "CCP", "CR", "CF", "CD")
+
+# Dip booster devices that the load-sequence study sized
+DIP_BOOSTER = ("MQR", "MXR", "MQC", "MQ", "MXD", "MZP", "MYP", "MZN", "MWN", "MLK", "MLD", "MLN")
 
 # Signal-path devices
 SIGNAL_PATH = ("MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MP")
 
 # Mirror copies and their units
-COPIES = {"MT": "MB3", "MB4": "MB3", "MB5": "MB3", "MI": "MB3", "MU": "MB3", "M2A": "MB1", "M2B": "MB1",
-          "MB7": "MB1", "MS2": "MB1", "MY": "MX", "MV": "MX"}
+COPIES = {"MT": "MB3", "MB4": "MB3", "MB5": "MB3", "MI": "MB3", "MU": "MB3", "MIB": "MB3", "M2A": "MB1", "M2B": "MB1",
+          "MB7": "MB1", "MS2": "MB1", "MUN": "MB1", "MY": "MX", "MV": "MX"}
 
 
 @dataclass(frozen=True)
@@ -288,9 +292,17 @@ class Model:
             divider = np.full(count, vout / (upper + lower))
             release = self.copy("MV", points["MX"], np.full(count, vout))
             pass_current = iload + divider + release
+
+            # Dip booster: the replica, the MQ branch that copies it, and MYP's copy of that branch
+            replica = self.copy("MIB", points["MB3"], vreg - 2 * bx)
+            points["MXD"] = self.point("MXD", replica, bx)
+            points["MZP"] = self.point("MZP", replica, 0.5)
+            bd, dz = points["MXD"].vgs, vreg - points["MZP"].vgs
+            points["MQ"] = self.point("MQ", replica, dz - bd, bd)
+            dip = replica * (2 + design.transistors["MYP"].width / design.transistors["MZP"].width)
             start = design.device("MS3").current(self.condition.process, self.condition.temp, vreg, vreg, 0.0)
             currents = {"bias": bias, "start-up pull-up": start, "amplifier": tail + 2 * branch,
-                        "booster": boost + mirrored, "release load": release, "divider": divider}
+                        "booster": boost + mirrored, "release load": release, "dip booster": dip, "divider": divider}
             iq = sum(currents.values())
             vreg = self.limiter(iq + iload)
             bz = vreg
@@ -318,7 +330,7 @@ class Model:
         bz, into = self.booster_idle(points, vreg, vg)
         nodes = {"VIN": vin, "VREG": vreg, "VOUT": vout, "VG": vg, "FA": fold, "FB": fold, "PA": top, "PB": top,
                  "DA": diode, "VCS": common, "VBN": vbn, "VBP": vbp, "VBNC": vbnc, "VBPC": vbpc,
-                 "BX": bx, "BZ": bz}
+                 "BX": bx, "BZ": bz, "BD": bd, "DZ": dz}
 
         # Operating point per load
         def number(value, k):
@@ -362,6 +374,9 @@ class Model:
         mos("MP", "VOUT", "VG", "0", "0")
         mos("MX", "BX", "BX", "0", "0")
         mos("MV", "VOUT", "BX", "0", "0")
+        mos("MXD", "BD", "BD", "0", "0")
+        mos("MQ", "DZ", "0", "BD", "0")
+        mos("MZP", "DZ", "DZ", "0", "0")
 
         # Divider, compensation, booster and load
         branches.append(("g", "VSENSE", "VFB", 1 / upper))
@@ -370,6 +385,7 @@ class Model:
         branches.append(("c", "FB", "VOUT", self.farads("CCN")))
         branches.append(("c", "PB", "VOUT", self.farads("CCP")))
         branches.append(("c", "BX", "VOUT", self.farads("CR")))
+        branches.append(("c", "BD", "VOUT", self.farads("CD")))
         branches.append(("c", "VSENSE", "VFB", self.farads("CF")))
         branches.append(("c", "VOUT", "0", self.cl))
         return branches

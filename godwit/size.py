@@ -44,7 +44,7 @@ def load_budget(path=BUDGET):
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}")
     needed = {"bias": ("unit_ua", "multiplier", "tail", "sink", "cascode_bias", "booster", "booster_pull_up",
-                       "release_load", "ready", "highest_iq_ua", "booster_idle_na"),
+                       "release_load", "ready", "highest_iq_ua", "booster_idle_na", "dip_bias", "dip_threshold"),
               "headroom": ("sink", "mirror"), "offset": ("vout_sigma", "widest_pair"),
               "pass": ("device", "length", "finger", "margin", "weight"),
               "limiter": ("device", "length", "finger", "drop", "widening"),
@@ -129,7 +129,7 @@ def budget_problems(budget, corners):
     bias = budget["bias"]
     number("bias.unit_ua", bias["unit_ua"], above=0)
     for key in ("multiplier", "tail", "sink", "cascode_bias", "booster", "booster_pull_up", "release_load", "ready",
-                "highest_iq_ua", "booster_idle_na"):
+                "highest_iq_ua", "booster_idle_na", "dip_bias", "dip_threshold"):
         number(f"bias.{key}", bias[key], above=0)
     if _number(bias["sink"]) and _number(bias["tail"]) and bias["sink"] <= bias["tail"] / 2:
         bad("bias.sink", bias["sink"], f"must be above half of bias.tail ({bias['tail']!r}), which it carries")
@@ -179,7 +179,7 @@ def budget_problems(budget, corners):
         bad("fixed", fixed, "is not a table of parts")
         fixed = {}
     else:
-        problems += [f"fixed has no {part}" for part in ("CR", "CF") if part not in fixed]
+        problems += [f"fixed has no {part}" for part in ("CR", "CF", "CD") if part not in fixed]
     for part, spec in fixed.items():
         key = f"fixed.{part}"
         if not isinstance(spec, dict):
@@ -373,8 +373,9 @@ def size(budget, table, log=print):
             ("MB2", "MB1", bias["multiplier"], "K of the beta multiplier"), ("MB7", "MB1", bias["cascode_bias"], "VBPC branch"),
             ("MS2", "MB1", bias["ready"], "ready pull-down, above MS3's pull-up at every corner"),
             ("MT", "MB3", bias["tail"], "tail"), ("MB4", "MB3", 1, "VBN branch"), ("MB5", "MB3", bias["cascode_bias"], "VBNC branch"),
-            ("MI", "MB3", bias["booster"], "booster bias"), ("MU", "MB3", bias["booster_pull_up"],
-                                                             "booster pull-up")):
+            ("MI", "MB3", bias["booster"], "booster bias"), ("MU", "MB3", bias["booster_pull_up"], "booster pull-up"),
+            ("MIB", "MB3", bias["dip_bias"], "dip booster replica"),
+            ("MUN", "MB1", bias["dip_threshold"], "dip booster threshold, above the MYP copy of the MQ branch")):
         parts[name] = _copy(name, parts[base], units)
         rules[name] = f"{units:g} x {base}, {about}"
 
@@ -397,6 +398,7 @@ def size(budget, table, log=print):
                   for name, spec in budget["fixed"].items() if "device" in spec})
     parts["MV"] = _copy("MV", parts["MX"], bias["release_load"])
     rules.update({name: "carried from the load-release and start-up studies" for name in budget["fixed"]})
+    rules.update({name: "carried from the load-sequence study" for name in regulator.DIP_BOOSTER if name in rules})
     rules["MV"] = f"{bias['release_load']:g} x MX, a load on VOUT that the release lifts with BX"
 
     # Bias resistors
@@ -430,8 +432,10 @@ def size(budget, table, log=print):
         f"divider strings {length:g} um")
 
     # Widen the pair to the offset budget
-    capacitors = {"CCN": 5, "CCP": 10, "CR": budget["fixed"]["CR"]["units"], "CF": budget["fixed"]["CF"]["units"]}
+    capacitors = {"CCN": 5, "CCP": 10, "CR": budget["fixed"]["CR"]["units"], "CF": budget["fixed"]["CF"]["units"],
+                  "CD": budget["fixed"]["CD"]["units"]}
     rules["CR"] = "carried from the load-release study"
+    rules["CD"] = "carried from the load-sequence study"
     rules["CF"] = "feed-forward across R1, carried from the start-up and load-release study"
     role = roles["pair"]
     width, found = _width(unit * bias["tail"] / 2, role["device"], role["length"], role["gm_id"], 0.5)

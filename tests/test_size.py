@@ -200,8 +200,8 @@ def test_writing_the_same_sizes_changes_nothing(schematics):
 
 
 def test_a_missing_instance_or_property_fails(schematics):
-    with pytest.raises(SchematicError, match="no instance MQ"):
-        schematic.write(schematics, {"MQ": {"W": "1"}})
+    with pytest.raises(SchematicError, match="no instance MNONE"):
+        schematic.write(schematics, {"MNONE": {"W": "1"}})
     with pytest.raises(SchematicError, match="no sized nf"):
         schematic.write(schematics, {"RB": {"nf": "2"}})
 
@@ -312,10 +312,10 @@ def test_loads_solved_together_match_each_solved_alone(nominal):
 
 def test_iq_matches_the_budget_by_hand(nominal):
     # Units of I0 = 0.2 uA: the beta multiplier 2, the cascode biases 2, the tail 5, the mirror 2 x 4.5, the
-    # booster 1 + 3 and the release load 6, so 28 units, with the divider's 0.5 uA and the start-up
-    # pull-up's 0.15 uA
+    # booster 1 + 3, the release load 6 and the dip booster's replica, MQ branch and MYP copy 3, so 31 units,
+    # with the divider's 0.5 uA and the start-up pull-up's 0.15 uA
     model, _ = nominal
-    hand = 28 * 0.2 + 0.5 + 0.15
+    hand = 31 * 0.2 + 0.5 + 0.15
     assert model.operating_point(0.0)["iq"] * 1e6 == pytest.approx(hand, rel=0.1)
 
 

@@ -136,3 +136,27 @@ N 1040 180 1000 180 {lab=VG}
 C {lab_pin.sym} 1000 180 0 0 {name=l214 sig_type=std_logic lab=VG}
 N 1040 200 1000 200 {lab=VOUT}
 C {lab_pin.sym} 1000 200 0 0 {name=l215 sig_type=std_logic lab=VOUT}
+N 1040 220 1000 220 {lab=BZ}
+C {lab_pin.sym} 1000 220 0 0 {name=l216 sig_type=std_logic lab=BZ}
+C {ldo_dip.sym} 1100 400 0 0 {name=xdip}
+N 1040 400 1000 400 {lab=VREG}
+C {lab_pin.sym} 1000 400 0 0 {name=l217 sig_type=std_logic lab=VREG}
+N 1040 420 1000 420 {lab=VSS}
+C {lab_pin.sym} 1000 420 0 0 {name=l218 sig_type=std_logic lab=VSS}
+N 1040 440 1000 440 {lab=VBP}
+C {lab_pin.sym} 1000 440 0 0 {name=l219 sig_type=std_logic lab=VBP}
+N 1040 460 1000 460 {lab=VBN}
+C {lab_pin.sym} 1000 460 0 0 {name=l220 sig_type=std_logic lab=VBN}
+N 1040 480 1000 480 {lab=BD}
+C {lab_pin.sym} 1000 480 0 0 {name=l221 sig_type=std_logic lab=BD}
+N 1040 500 1000 500 {lab=BX}
+C {lab_pin.sym} 1000 500 0 0 {name=l222 sig_type=std_logic lab=BX}
+N 1040 520 1000 520 {lab=BZ}
+C {lab_pin.sym} 1000 520 0 0 {name=l223 sig_type=std_logic lab=BZ}
+N 1040 540 1000 540 {lab=VG}
+C {lab_pin.sym} 1000 540 0 0 {name=l224 sig_type=std_logic lab=VG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -350 0 0 {name=CD model=cap_mim_m3_1 W=10.8 L=10.8 MF=30 spiceprefix=X}
+N 1150 -380 1150 -400 {lab=BD}
+C {lab_pin.sym} 1150 -400 0 1 {name=l225 sig_type=std_logic lab=BD}
+N 1150 -320 1150 -300 {lab=VOUT}
+C {lab_pin.sym} 1150 -300 0 1 {name=l226 sig_type=std_logic lab=VOUT}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 40 -10 40 110 {}
-L 4 40 110 -40 110 {}
-L 4 -40 110 -40 -10 {}
+L 4 40 -10 40 130 {}
+L 4 40 130 -40 130 {}
+L 4 -40 130 -40 -10 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VREG dir=inout}
 L 4 -60 0 -40 0 {}
 T {VREG} -35 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {VG} -35 74 0 0 0.2 0.2 {}
 B 5 -62.5 97.5 -57.5 102.5 {name=VOUT dir=inout}
 L 4 -60 100 -40 100 {}
 T {VOUT} -35 94 0 0 0.2 0.2 {}
-T {@symname} -35 115 0 0 0.25 0.25 {}
+B 5 -62.5 117.5 -57.5 122.5 {name=BZ dir=out}
+L 4 -60 120 -40 120 {}
+T {BZ} -35 114 0 0 0.2 0.2 {}
+T {@symname} -35 135 0 0 0.25 0.25 {}
 T {@name} -35 -30 0 0 0.25 0.25 {}

@@ -40,7 +40,7 @@ set trunk 3.0
 set power [power_item $follower $pass 4 $trunk]
 set capacitor [take XCR]
 set pair [pair_item [take xamp/XM1A] [take xamp/XM1B]]
-set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4] [mim_item [take XCF] 3]]
+set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4] [mim_item [take XCF] 3] [mim_item [take XCD] 6]]
 set bank [bank_item [list \
     [list [take XR1A] [take XR1B] [take XR2A] [take XR2B]] \
     [list [take xbias/XRB]] [list [take xbias/XRN]] [list [take xbias/XRP]]] 22.0 VSS]

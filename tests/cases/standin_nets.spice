@@ -9,7 +9,7 @@
 * VIN + 0.1 V. All three are 0 unless a test sets them.
 .param s_force_gain=0 s_force_offset=0 s_force_ramp=0
 
-.subckt standin_top fb pb bx nrdy vbp vbn vbnc vbpc vss
+.subckt standin_top fb pb bx nrdy vbp vbn vbnc vbpc bz bd vss
 rfb fb vss 1g
 rpb pb vss 1g
 rbx bx vss 1g
@@ -18,6 +18,8 @@ rvbp vbp vss 1g
 rvbn vbn vss 1g
 rvbnc vbnc vss 1g
 rvbpc vbpc vss 1g
+rbz bz vss 1g
+rbd bd vss 1g
 .ends
 
 .subckt standin_amp vss
@@ -39,4 +41,12 @@ rrdy rdy vss 1g
 
 .subckt standin_boost vss
 rbz bz vss 1g
+.ends
+
+.subckt standin_dip vss
+rvb vb vss 1g
+rxr xr vss 1g
+rdz dz vss 1g
+re e vss 1g
+rlk lk vss 1g
 .ends

@@ -70,3 +70,43 @@ CCN and CCP add up to 3.75 pF, over the 3 pF budget that the design review set f
 The aim of at most 100 mV for both the dip and the rise, within 8 uA of Iq, is not reached. The best figures after extraction are a dip of 230 mV and a rise of 142 mV, both at ff_cold, with Iq of 8.0 uA to 9.4 uA.
 
 The step droop misses its stretch row by 30 mV to 86 mV. A faster gate does not help, because VG already reaches its floor within the edge. A lower floor of the output branch or a wider MP is needed, and both belong to the sizing of the next release. The phase margin at no load misses 45 degrees by 0.9 degrees at ff_cold after extraction, and Iq misses its aim of 8 uA at tt and ff_cold. More minimum load would lift the margin but costs Iq, which is 0.6 uA from its row at ff_cold.
+
+## Load sequences from rest and after a release
+
+The specification also holds two load sequences at the three corners, each at most 400 mV. `benches/rest_step.sp` holds the load at 0 A for 80 us and then steps it to 4 mA in 100 ns (`rest_step_droop`). `benches/restep.sp` releases 4 mA in 100 ns, holds 0 A for 1 us and returns to 4 mA in 100 ns (`restep_droop`). Both take VOUT just before the sequence minus its lowest value after the last edge begins.
+
+From rest, VG must travel from the 0 A point to the 4 mA point, 0.43 V at tt and 0.49 V at ss_hot, against about 0.2 V from 0.4 mA. After a release the booster has left VG within 10 mV of VREG, so the travel grows to about 1 V. The amplifier slews VG with its 1.4 uA output branch, and CCN couples only about 0.5 pC from a dip, so the sized block lost VOUT completely on both sequences, and BX followed VOUT to about -0.5 V, which opened the drain junction of MX.
+
+### The dip booster
+
+The cell `ldo_dip` adds a path of the opposite sense to the release booster, with its own coupling capacitor.
+
+| part | connection | size | role |
+|---|---|---|---|
+| CD | VOUT to BD | MIM, 30 units of 10.8 um x 10.8 um (7.0 pF at tt) | couples a dip of VOUT into BD |
+| MIB, MQR, MXR | one unit from VBP into two nfet_01v8 diodes (VB, XR) | 0.8/8, 20/0.5, 2/1 | replica that sets VB |
+| MQ, MXD | common-gate nfet_01v8 from DZ into the diode MXD at BD | 20/0.5, 2/1 | one unit at rest, and an exponential rise when BD falls |
+| MZP, MYP | pfet_01v8 mirror from DZ onto E | 10/0.5, 10/0.5 | copies the MQ branch onto E |
+| MUN | two units of the sink diode MB1 on E | 5.3/16 | holds E near VSS until the copy passes two units |
+| MZN, MWN | nfet_01v8 mirror from E onto VG | 1.4/0.35, 8.4/0.35 | pulls VG down with six times the excess |
+| MLK, MLD, MLN | pfet_01v8 on BZ into an nfet_01v8 mirror onto E | 1/0.5, 1/0.5, 12/0.5 | hold E down while the release booster acts |
+| MQC | nfet_01v8 from VREG to BX, gate on XR | 4/0.5 | holds BX above about -0.1 V |
+
+Sizes are W / L in um. At rest MQ, MIB and MYP each carry one unit (0.2 uA at tt, 0.29 uA at ss_hot_low), and MWN, MLN and MQC are off, so the cell adds 0.6 uA to 0.9 uA of Iq and nothing into VG. When VOUT dips, BD follows it through CD, the MQ branch rises by a decade for each 80 mV or so, and once its copy on E passes MUN, MWN pulls VG down. The lockout keeps the booster from answering the sag that the release booster itself causes in the middle of a 100 ns release, which otherwise raised the load-release overshoot by up to 24 mV.
+
+### Options tried
+
+Each option was run on a copy of the schematic netlist with the cell edited by hand, in one ngspice deck that applies the four sequences in turn (0 A for 80 us then 4 mA, the release and return after 1 us, 0.4 mA to 4 mA, and the release to 0 A), with the load, capacitor and edges of the sign-off benches. The deck and the copies are not kept. Figures are the dip from rest, the dip after the return, the dip of the 0.4 mA step and the release overshoot, in mV at tt / ss_hot / ff_cold. A dip near 1000 mV means VOUT fell to VSS.
+
+| option | from rest | after a release | from 0.4 mA | release | note |
+|---|---|---|---|---|---|
+| committed block before | 955 / 980 / 882 | 999 / 999 / 999 | 361 / 403 / 318 | 167 / 176 / 152 | BX at -0.50 V to -0.54 V |
+| dip path from BX itself, MQ as the BX bias, MWN 12 um | 434 / 505 / 370 | 704 / 650 / 709 | 245 / 282 / 206 | 170 / 180 / 154 | BX above -0.01 V |
+| as above, MWN 24 um or 120 um | 1001 / 1000 / 1002 | 1000 / 999 / 1002 | | | rings for microseconds, because the fast loop through MP is unstable at 4 mA |
+| own capacitor CD of 20 units at BD | 430 / 494 / 367 | 508 / 564 / 481 | 243 / 281 / 205 | 176 / 176 / 157 | the release booster no longer fires after a dip |
+| as above, MYP at three units | 393 / 452 / 335 | 437 / 490 / 405 | 219 / 254 / 183 | 201 / 192 / 182 | the release overshoot fails |
+| pull-down stopped at a replica of MP's 4 mA gate | 508 / 640 / 620 | 842 / 429 / 559 | 343 / 380 / 316 | 212 / 228 / 180 | the replica's narrow device sits 120 mV to 150 mV off MP |
+| MW's pull-up through a pfet_01v8 diode, so that VG stops near the 0 A point | 417 / 475 / 357 | 10 / 104 / 0 | 228 / 264 / 192 | 449 / 429 / 455 | MP's tail current lifts VOUT after the release |
+| pfet_01v8_lvt pull-down of VG gated by DZ | 418 / 477 / 358 | 354 / 428 / 309 | 230 / 266 / 193 | 193 / 186 / 171 | leaks 0.1 uA from VG at ff and 85 C, so VOUT sits 29 mV to 42 mV high at 0 A |
+| about 80 sizings drawn at random around CD of 30 units (capacitor, branch currents, mirror ratios, lengths, device types) | 420 / 479 / 358 at best | 408 / 473 / 363 | | 191 / 184 / 173 | none below 466 mV from rest at ss_hot |
+| CD of 30 units with the lockout (chosen) | 408 / 466 / 348 | 508 / 566 / 466 | 226 / 262 / 190 | 167 / 177 / 153 | Iq +0.6 uA at tt |
