@@ -154,10 +154,24 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MI | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, booster bias |
 | MX | nfet_01v8 | 2 | 1 | 1 | carried from the load-release and start-up studies |
 | MY | nfet_01v8 | 6 | 1 | 3 | carried from the load-release and start-up studies |
-| MU | pfet_01v8_lvt | 6.4 | 8 | 8 | 8 x MB3, booster pull-up |
+| MU | pfet_01v8_lvt | 4 | 8 | 5 | 5 x MB3, booster pull-up |
 | MZ | pfet_01v8 | 2 | 0.5 | 1 | carried from the load-release and start-up studies |
 | MW | pfet_01v8 | 120 | 0.5 | 12 | carried from the load-release and start-up studies |
 | MV | nfet_01v8 | 12 | 1 | 6 | 6 x MX, a load on VOUT that the release lifts with BX |
+| MIB | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, dip booster replica |
+| MQR | nfet_01v8 | 20 | 0.5 | 4 | carried from the load-sequence study |
+| MXR | nfet_01v8 | 2 | 1 | 1 | carried from the load-sequence study |
+| MQC | nfet_01v8 | 4 | 0.5 | 1 | carried from the load-sequence study |
+| MQ | nfet_01v8 | 20 | 0.5 | 4 | carried from the load-sequence study |
+| MXD | nfet_01v8 | 2 | 1 | 1 | carried from the load-sequence study |
+| MZP | pfet_01v8 | 10 | 0.5 | 2 | carried from the load-sequence study |
+| MYP | pfet_01v8 | 10 | 0.5 | 2 | carried from the load-sequence study |
+| MUN | nfet_01v8 | 5.3 | 16 | 2 | 2 x MB1, dip booster threshold, above the MYP copy of the MQ branch |
+| MZN | nfet_01v8 | 1.4 | 0.35 | 1 | carried from the load-sequence study |
+| MWN | nfet_01v8 | 8.4 | 0.35 | 1 | carried from the load-sequence study |
+| MLK | pfet_01v8 | 1 | 0.5 | 1 | carried from the load-sequence study |
+| MLD | nfet_01v8 | 1 | 0.5 | 1 | carried from the load-sequence study |
+| MLN | nfet_01v8 | 12 | 0.5 | 1 | carried from the load-sequence study |
 
 | part | device | L (um) | kOhm at tt | rule |
 |---|---|---|---|---|
@@ -171,17 +185,18 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | units | pF at tt | rule |
 |---|---|---|---|---|
-| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 65.0 deg from 10 uA (holds 55 deg) and 41.1 deg at 0 A |
-| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 65.0 deg from 10 uA (holds 55 deg) and 41.1 deg at 0 A |
+| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 64.6 deg from 10 uA (holds 55 deg) and 40.5 deg at 0 A |
+| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 64.6 deg from 10 uA (holds 55 deg) and 40.5 deg at 0 A |
 | CR | cap_mim_m3_1 | 20 | 4.80 | carried from the load-release study |
 | CF | cap_mim_m3_1 | 6 | 1.44 | feed-forward across R1, carried from the start-up and load-release study |
+| CD | cap_mim_m3_1 | 30 | 7.19 | carried from the load-sequence study |
 
 | figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Iq at 0 A | uA | at most 9.5 | 6.47 | 6.03 | 6.94 | 6.45 | 8.66 | 6.1 | 6.41 | ss_hot_low | 0.842 |
-| phase margin, least from 10 uA | deg | at least 45 | 73.6 | 75.1 | 72.1 | 73.2 | 65.0 | 75.3 | 74.5 | ss_hot_low | 20.0 |
-| phase margin at 0 A (stretch) | deg | at least 45 | 46.6 | 48.8 | 44.8 | 45.6 | 41.1 | 48.2 | 47.8 | ss_hot_low | -3.94 |
-| unity-gain frequency at 10 uA | kHz | | 161.4 | 143.6 | 189.4 | 194.4 | 194.7 | 133.7 | 138.4 | | |
+| Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0137 |
+| phase margin, least from 10 uA | deg | at least 45 | 73.2 | 74.8 | 71.6 | 72.9 | 64.6 | 74.9 | 74.1 | ss_hot_low | 19.6 |
+| phase margin at 0 A (stretch) | deg | at least 45 | 45.8 | 48.1 | 44.1 | 45.1 | 40.5 | 47.4 | 47.1 | ss_hot_low | -4.5 |
+| unity-gain frequency at 10 uA | kHz | | 157.5 | 139.7 | 185.4 | 190.1 | 189.4 | 130.3 | 134.8 | | |
 | loop gain at 1 kHz, 4 mA | dB | | 43.1 | 41.6 | 44.9 | 44.8 | 45.8 | 41.1 | 41.5 | | |
 | gm1 over the F10 bound |  | at least 1 | 1.19 | 1.08 | 1.36 | 1.33 | 1.49 | 1.06 | 1.08 | ff_hot | 0.0562 |
 | DC loop gain at 4 mA | dB | | 91.7 | 89.0 | 91.7 | 77.7 | 87.6 | 88.2 | 92.4 | | |
@@ -190,7 +205,7 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.6 | 5.21 | 14.5 | 35.4 | 146.9 | ss_cold | 0.00969 |
 | VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
 | floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
-| booster current into VG at 0 A | nA | at most 10 | 7.33e-06 | 0.000567 | 4.64e-09 | 9.29e-10 | 0.000737 | 0.00158 | 0.00181 | ff_hot_high | 10 |
+| booster current into VG at 0 A | nA | at most 10 | 4.4e-05 | 0.00255 | 4.57e-08 | 5.51e-09 | 0.00399 | 0.00822 | 0.0113 | ff_hot_high | 9.99 |
 
 | device | least VDS - VDSAT (V) | corner | load |
 |---|---|---|---|
