@@ -39,7 +39,7 @@ N 280 -100 240 -100 {lab=BX}
 C {lab_pin.sym} 240 -100 0 0 {name=l111 sig_type=std_logic lab=BX}
 N 320 -100 360 -100 {lab=VSS}
 C {lab_pin.sym} 360 -100 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MU L=8 W=4 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MU L=8 W=6.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 320 -330 320 -350 {lab=VREG}
 C {lab_pin.sym} 320 -350 0 1 {name=l113 sig_type=std_logic lab=VREG}
 N 320 -270 320 -250 {lab=BZ}

@@ -154,7 +154,7 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MI | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, booster bias |
 | MX | nfet_01v8 | 2 | 1 | 1 | carried from the load-release and start-up studies |
 | MY | nfet_01v8 | 6 | 1 | 3 | carried from the load-release and start-up studies |
-| MU | pfet_01v8_lvt | 4 | 8 | 5 | 5 x MB3, booster pull-up |
+| MU | pfet_01v8_lvt | 6.4 | 8 | 8 | 8 x MB3, booster pull-up |
 | MZ | pfet_01v8 | 2 | 0.5 | 1 | carried from the load-release and start-up studies |
 | MW | pfet_01v8 | 120 | 0.5 | 12 | carried from the load-release and start-up studies |
 | MV | nfet_01v8 | 12 | 1 | 6 | 6 x MX, a load on VOUT that the release lifts with BX |
@@ -205,7 +205,7 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.6 | 5.21 | 14.5 | 35.4 | 146.9 | ss_cold | 0.00969 |
 | VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
 | floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
-| booster current into VG at 0 A | nA | at most 10 | 4.4e-05 | 0.00255 | 4.57e-08 | 5.51e-09 | 0.00399 | 0.00822 | 0.0113 | ff_hot_high | 9.99 |
+| booster current into VG at 0 A | nA | at most 10 | 7.33e-06 | 0.000567 | 4.64e-09 | 9.29e-10 | 0.000737 | 0.00158 | 0.00181 | ff_hot_high | 10 |
 
 | device | least VDS - VDSAT (V) | corner | load |
 |---|---|---|---|
