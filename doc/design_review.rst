@@ -101,7 +101,7 @@ A second reading raised three more cases. Cases G1 and G3 were confirmed by a tr
      - Without a limiter on SG13G2, a 100 ns VIN ramp from a discharged state can put 1.9 V across a thin input device and a thin sink before the bias starts. A check of the settled operating point misses it.
      - serious
      - The SOA check reads every time point of the start-up ramps and load steps, not only the operating point. Where a rating is exceeded, the device is made thick or the tail is held off until the sinks conduct.
-     - ``make soa`` (``godwit soa``) reads every thin-oxide device of the SKY130 regulator in the settled point at 0 and 4 mA, with the bias cell held off, over a 100 ns VIN ramp and over the load step and release, at VIN = 1.9 V and every corner. On the schematic netlist it finds that after the VIN ramp VBPC and NRDY rise above VREG, to 2.19 V and 2.12 V, which stands as ``godwit:soa:vin_ramp``. Every other state stays within 1.95 V. The SG13G2 port is not built (``godwit:soa:sg13g2``, ``ldo_sg13g2:*``).
+     - ``make soa`` (``godwit soa``) reads every thin-oxide device of the SKY130 regulator in the settled point at 0 and 4 mA, with the bias cell held off, over a 100 ns VIN ramp and over the load step and release, at VIN = 1.9 V and every corner. On the schematic netlist it found that after the VIN ramp VBPC and NRDY rose above VREG, to 2.19 V and 2.12 V. MHC now holds VBPC at VREG until the bias is ready, and MS2 is short, so the worst pair after the ramp is 1.920 V (XMI1 at ff_cold) and every state stays within 1.95 V (``doc/sky130/soa.md``). The SG13G2 port is not built (``godwit:soa:sg13g2``, ``ldo_sg13g2:*``).
    * - G3
      - A 0.4 mA to 4 mA step in 100 ns dips VOUT by several hundred millivolts, because the 1 uA amplifier moves the gate of MP by only tens of millivolts in that time.
      - serious

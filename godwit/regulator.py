@@ -12,8 +12,8 @@ BOLTZMANN_Q = 8.617333e-5
 
 # Devices by schematic name
 TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MB1",
-               "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MI", "MX",
-               "MY", "MU", "MZ", "MW", "MV")
+               "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MHC", "MI",
+               "MX", "MY", "MU", "MZ", "MW", "MV")
 RESISTORS = ("R1A", "R1B", "R2A", "R2B", "RB", "RN", "RP")
 CAPACITORS = ("CCN", "CCP", "CR", "CF")
 
@@ -22,7 +22,7 @@ SIGNAL_PATH = ("MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5
 
 # Mirror copies and their units
 COPIES = {"MT": "MB3", "MB4": "MB3", "MB5": "MB3", "MI": "MB3", "MU": "MB3", "M2A": "MB1", "M2B": "MB1",
-          "MB7": "MB1", "MS2": "MB1", "MY": "MX", "MV": "MX"}
+          "MB7": "MB1", "MY": "MX", "MV": "MX"}
 
 
 @dataclass(frozen=True)

@@ -44,7 +44,7 @@ def load_budget(path=BUDGET):
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}")
     needed = {"bias": ("unit_ua", "multiplier", "tail", "sink", "cascode_bias", "booster", "booster_pull_up",
-                       "release_load", "ready", "highest_iq_ua", "booster_idle_na"),
+                       "release_load", "highest_iq_ua", "booster_idle_na"),
               "headroom": ("sink", "mirror"), "offset": ("vout_sigma", "widest_pair"),
               "pass": ("device", "length", "finger", "margin", "weight"),
               "limiter": ("device", "length", "finger", "drop", "widening"),
@@ -128,7 +128,7 @@ def budget_problems(budget, corners):
     # Bias currents and counts
     bias = budget["bias"]
     number("bias.unit_ua", bias["unit_ua"], above=0)
-    for key in ("multiplier", "tail", "sink", "cascode_bias", "booster", "booster_pull_up", "release_load", "ready",
+    for key in ("multiplier", "tail", "sink", "cascode_bias", "booster", "booster_pull_up", "release_load",
                 "highest_iq_ua", "booster_idle_na"):
         number(f"bias.{key}", bias[key], above=0)
     if _number(bias["sink"]) and _number(bias["tail"]) and bias["sink"] <= bias["tail"] / 2:
@@ -371,7 +371,6 @@ def size(budget, table, log=print):
     for name, base, units, about in (
             ("M2A", "MB1", bias["sink"], "sink"), ("M2B", "MB1", bias["sink"], "sink"),
             ("MB2", "MB1", bias["multiplier"], "K of the beta multiplier"), ("MB7", "MB1", bias["cascode_bias"], "VBPC branch"),
-            ("MS2", "MB1", bias["ready"], "ready pull-down, above MS3's pull-up at every corner"),
             ("MT", "MB3", bias["tail"], "tail"), ("MB4", "MB3", 1, "VBN branch"), ("MB5", "MB3", bias["cascode_bias"], "VBNC branch"),
             ("MI", "MB3", bias["booster"], "booster bias"), ("MU", "MB3", bias["booster_pull_up"],
                                                              "booster pull-up")):
@@ -396,7 +395,7 @@ def size(budget, table, log=print):
     parts.update({name: _transistor(name, spec["device"], spec["width"], spec["length"], spec["fingers"])
                   for name, spec in budget["fixed"].items() if "device" in spec})
     parts["MV"] = _copy("MV", parts["MX"], bias["release_load"])
-    rules.update({name: "carried from the load-release and start-up studies" for name in budget["fixed"]})
+    rules.update({name: "carried from the load-release, start-up and rating studies" for name in budget["fixed"]})
     rules["MV"] = f"{bias['release_load']:g} x MX, a load on VOUT that the release lifts with BX"
 
     # Bias resistors

@@ -123,7 +123,7 @@ def test_one_device_against_a_hand_reading(netlist_built, tmp_path):
     assert row[2] == pytest.approx(hand, abs=1e-6)
 
 
-@pytest.mark.parametrize("state", ["settled", "settled at 4 mA", "bias held off", "load step and release"])
+@pytest.mark.parametrize("state", list(soa.STATES))
 def test_thin_devices_within_their_rating(netlist_built, tmp_path, state):
     devices = soa.transistors(netlist_built)
     for corner in kits.corners().values():
@@ -131,17 +131,6 @@ def test_thin_devices_within_their_rating(netlist_built, tmp_path, state):
         over, worst = soa.check_soa(soa.worst_pairs(devices, nodes, soa.RATINGS["sky130"], folder))
         print(f"{corner['name']}, {state}: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
         assert not over
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss godwit:soa:vin_ramp: VBPC and NRDY rise above VREG after a "
-                                       "100 ns VIN ramp")
-def test_thin_devices_within_their_rating_on_a_fast_vin_ramp(netlist_built, tmp_path):
-    devices = soa.transistors(netlist_built)
-    corner = kits.corners()["tt"]
-    nodes, folder = soa.run_state(netlist_built, corner, "VIN ramp in 100 ns", tmp_path)
-    over, worst = soa.check_soa(soa.worst_pairs(devices, nodes, soa.RATINGS["sky130"], folder))
-    print(f"tt, VIN ramp: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
-    assert not over
 
 
 # The specification's corners ahead of the crossings that the lock added

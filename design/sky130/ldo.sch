@@ -99,6 +99,8 @@ N 640 140 600 140 {lab=NRDY}
 C {lab_pin.sym} 600 140 0 0 {name=l49 sig_type=std_logic lab=NRDY}
 N 640 160 600 160 {lab=VG}
 C {lab_pin.sym} 600 160 0 0 {name=l50 sig_type=std_logic lab=VG}
+N 640 180 600 180 {lab=VBPC}
+C {lab_pin.sym} 600 180 0 0 {name=l51 sig_type=std_logic lab=VBPC}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -350 0 0 {name=CF model=cap_mim_m3_1 W=10.8 L=10.8 MF=6 spiceprefix=X}
 N 550 -380 550 -400 {lab=VFB}
 C {lab_pin.sym} 550 -400 0 1 {name=l904 sig_type=std_logic lab=VFB}

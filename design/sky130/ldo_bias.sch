@@ -115,7 +115,7 @@ N 980 -300 940 -300 {lab=VSS}
 C {lab_pin.sym} 940 -300 0 0 {name=l51 sig_type=std_logic lab=VSS}
 N 1020 -300 1060 -300 {lab=VREG}
 C {lab_pin.sym} 1060 -300 0 1 {name=l52 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MS2 L=16 W=5.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MS2 L=4.8 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1020 -180 1020 -200 {lab=NRDY}
 C {lab_pin.sym} 1020 -200 0 1 {name=l53 sig_type=std_logic lab=NRDY}
 N 1020 -120 1020 -100 {lab=VSS}

@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {VG hold switch} 0 -400 0 0 0.4 0.4 {}
+T {VG and VBPC hold switches} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VREG}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=NRDY}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=VG}
+C {iopin.sym} -400 -220 0 0 {name=p5 lab=VBPC}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MI1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 -230 20 -250 {lab=VREG}
 C {lab_pin.sym} 20 -250 0 1 {name=l5 sig_type=std_logic lab=VREG}
@@ -36,3 +37,12 @@ N 230 -200 190 -200 {lab=RDY}
 C {lab_pin.sym} 190 -200 0 0 {name=l15 sig_type=std_logic lab=RDY}
 N 270 -200 310 -200 {lab=VREG}
 C {lab_pin.sym} 310 -200 0 1 {name=l16 sig_type=std_logic lab=VREG}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -200 0 0 {name=MHC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 520 -230 520 -250 {lab=VREG}
+C {lab_pin.sym} 520 -250 0 1 {name=l17 sig_type=std_logic lab=VREG}
+N 520 -170 520 -150 {lab=VBPC}
+C {lab_pin.sym} 520 -150 0 1 {name=l18 sig_type=std_logic lab=VBPC}
+N 480 -200 440 -200 {lab=RDY}
+C {lab_pin.sym} 440 -200 0 0 {name=l19 sig_type=std_logic lab=RDY}
+N 520 -200 560 -200 {lab=VREG}
+C {lab_pin.sym} 560 -200 0 1 {name=l20 sig_type=std_logic lab=VREG}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -10 40 -10 {}
-L 4 40 -10 40 90 {}
-L 4 40 90 -40 90 {}
-L 4 -40 90 -40 -10 {}
+L 4 40 -10 40 110 {}
+L 4 40 110 -40 110 {}
+L 4 -40 110 -40 -10 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VREG dir=inout}
 L 4 -60 0 -40 0 {}
 T {VREG} -35 -6 0 0 0.2 0.2 {}
@@ -23,5 +23,8 @@ T {NRDY} -35 34 0 0 0.2 0.2 {}
 B 5 -62.5 57.5 -57.5 62.5 {name=VG dir=inout}
 L 4 -60 60 -40 60 {}
 T {VG} -35 54 0 0 0.2 0.2 {}
-T {@symname} -35 95 0 0 0.25 0.25 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=VBPC dir=inout}
+L 4 -60 80 -40 80 {}
+T {VBPC} -35 74 0 0 0.2 0.2 {}
+T {@symname} -35 115 0 0 0.25 0.25 {}
 T {@name} -35 -30 0 0 0.25 0.25 {}

@@ -226,6 +226,7 @@ proc mos_item {device {height 0}} {
     item::grow [expr {$left - 0.2}] $by0 [expr {$right + 0.2}] $top
     set result [item::end]
     dict set result thick [expr {[string match *g5v0* $model] || [string match *nvt* $model]}]
+    dict set result thick_well [string match *pfet_g5v0* $model]
     return $result
 }
 

@@ -10,9 +10,16 @@ proc plan::thick {item} {
     return [expr {[dict exists $item thick] && [dict get $item thick]}]
 }
 
-# Thick and thin oxide wells need 2 um between them (nwell.8)
-proc plan::well_gap {previous thick gap} {
-    if {$previous ne "" && $previous != $thick} {
+proc plan::thick_well {item} {
+    return [expr {[dict exists $item thick_well] && [dict get $item thick_well]}]
+}
+
+# Thick and thin oxide wells need 2 um between them, and so do two thick-oxide nwells (nwell.8)
+proc plan::well_gap {previous item gap} {
+    if {$previous eq ""} {
+        return 0.0
+    }
+    if {[thick $previous] != [thick $item] || ([thick_well $previous] && [thick_well $item])} {
         return [expr {max(0.0, 2.3 - $gap)}]
     }
     return 0.0
@@ -24,12 +31,11 @@ proc plan::span {items gap} {
     set previous ""
     foreach item $items {
         lassign [dict get $item bbox] x0 y0 x1 y1
-        set thick [thick $item]
         if {$previous ne ""} {
-            set width [expr {$width + $gap + [well_gap $previous $thick $gap]}]
+            set width [expr {$width + $gap + [well_gap $previous $item $gap]}]
         }
         set width [expr {$width + $x1 - $x0}]
-        set previous $thick
+        set previous $item
     }
     return $width
 }
@@ -42,9 +48,8 @@ proc plan::row {items x y gap} {
     set previous ""
     foreach item $items {
         lassign [dict get $item bbox] x0 y0 x1 y1
-        set thick [thick $item]
-        set x [expr {$x + [well_gap $previous $thick $gap]}]
-        set previous $thick
+        set x [expr {$x + [well_gap $previous $item $gap]}]
+        set previous $item
         set moved [item::shift $item [expr {$x - $x0}] [expr {$y - $y0}]]
         lappend placed $moved
         set x [expr {$x + $x1 - $x0 + $gap}]

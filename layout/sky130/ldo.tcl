@@ -69,7 +69,7 @@ proc lines {height} {
         {xamp/XM2A xamp/XM3A xamp/XM3B xamp/XM2B xboost/XML}
         {xamp/XM4A xamp/XM5A pair xamp/XM5B xamp/XM4B}
         {xbias/XMB2 xbias/XMB1 xbias/XMB7 xbias/XMS2 xbias/XMS1 xbias/XMB6 xhold/XMI2 xboost/XMX xboost/XMY}
-        {xamp/XMT xbias/XMB3 xbias/XMB4 xbias/XMB5 xbias/XMB8 xbias/XMS3 xhold/XMI1 xhold/XMH xboost/XMI
+        {xamp/XMT xbias/XMB3 xbias/XMB4 xbias/XMB5 xbias/XMB8 xbias/XMS3 xhold/XMI1 xhold/XMH xhold/XMHC xboost/XMI
             xboost/XMU xboost/XMZ xboost/XMW}
     } {
         set line {}

@@ -15,7 +15,7 @@ The nine benches in `benches/` drive the regulator from an ideal VIN, a 0.5 V re
 
 The small-signal benches solve the point with `op`, hold it, and reset the circuit before the analysis. The reset makes ngspice solve the analysis's own point afresh, exactly as `op` did. Without it ngspice starts from the last solution, and the loop, supply and noise figures moved by up to 4 ppm.
 
-The start-up bench leaves the ramp out because the block's nets follow VIN through its capacitances there. Over the 10 us ramp on the schematic at the seven corners, VFB dips to -0.27 V and VBPC rises to VIN + 0.23 V, and every net is back inside by 10.7 us, before the ramp ends at 11 us. After the ramp the nets keep about 0.1 V inside the range, as they do at every time point of the step and release benches (schematic, seven corners).
+The start-up bench leaves the ramp out because the block's nets follow VIN through its capacitances there. Over the 10 us ramp on the schematic at the seven corners, VFB dips to -0.27 V, and every net is back inside by 10.7 us, before the ramp ends at 11 us. Before the hold switch MHC was added, VBPC also rose to VIN + 0.23 V there (`doc/sky130/soa.md`). After the ramp the nets keep about 0.1 V inside the range, as they do at every time point of the step and release benches (schematic, seven corners).
 
 ## How a run is voided
 

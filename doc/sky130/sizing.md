@@ -32,7 +32,7 @@ The sizing is 14.9 times faster. The batch lookups alone, timed at 12.6 s in com
 | parts | rule |
 |---|---|
 | MB1, MB3 | units of the bias mirrors: I0 = 0.2 uA at the role's gm/ID and length from the budget |
-| M2A/B, MB2, MB7, MS2 | copies of MB1 at its finger width, so the ratio holds at every corner: 7 units in each sink, 4 in MB2, 1 in MB7 and 2 in MS2, which must outpull MS3 at every corner |
+| M2A/B, MB2, MB7 | copies of MB1 at its finger width, so the ratio holds at every corner: 7 units in each sink, 4 in MB2 and 1 in MB7 |
 | MT, MB4, MB5, MI, MU | copies of MB3 in the same way: 5 units in the tail, 1 in MB4, MB5 and MI, 8 in the booster's pull-up MU |
 | M4A/B, M3A/B, M5A/B | 0.9 uA branches at the role's gm/ID and length; MB6 and MB8 copy M3A and M5A at the same current density at I0 |
 | M1A/B | weak inversion at the pair's gm/ID, widened in 10 % steps until the VOUT sigma from mismatch meets the budget at tt |
@@ -42,7 +42,7 @@ The sizing is 14.9 times faster. The batch lookups alone, timed at 12.6 s in com
 | M00, MP | MP carries 4 mA x 1.3 with VG at the floor of the output branch, VFB + VDSAT(M3B), at every corner and crossing, and the widest need sets it. M00 keeps at most 0.12 V drop at 4 mA everywhere, and of eight widenings the sizing takes the one with the least width of M00 plus three times MP |
 | MV | 6 units of MX on BX: the minimum load at idle, and a load that the release lifts |
 | CCN, CCP | two thirds on PB, and as many units as F10 allows: at most 3 pF at tt, with gm1 at every corner and crossing at least 2 pi x 1 kHz x Cc x 200 / beta, while the least phase margin from 10 uA stays at 55 degrees |
-| MS1, MS3, MI1, MI2, MH, MX, MY, MZ, MW, CR, CF | carried from the start-up and load-release studies, because the model has no transients |
+| MS1, MS2, MS3, MI1, MI2, MH, MHC, MX, MY, MZ, MW, CR, CF | carried from the start-up, load-release and rating studies, because the model has no transients. MS2 is short and MHC holds VBPC, so that a fast VIN ramp can't lift NRDY or VBPC above VREG (`doc/sky130/soa.md`) |
 
 The model behind the figures solves the operating point from the tables: the bias cell's current from MB1 and MB2 with RB, every mirror copy at its own VDS, VREG behind M00, and the node voltages of the amplifier and MP. The loop gain comes from a nodal solution of every transistor of the signal path (gm, gmb, gds, the drain-to-body conductance, Cgs and Cgd), CCN, CCP, CR into the booster's diode, MV, CF across R1, the divider and the 50 pF load, broken at VSENSE as the loop bench breaks it. VDSAT is the Enz and Vittoz interpolation, 4 UT in weak inversion and VOV/n in strong, with n = 1 + gmb/gm. The offset sum is that of finding F3, with the divider strips' mismatch from the kit's coefficient for res_xhigh_po.
 
@@ -145,18 +145,19 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MB6 | nfet_g5v0d10v5 | 1.31 | 1 | 1 | 0.222222 x M3A, the same current density at 1 I0 |
 | MB7 | nfet_01v8 | 2.65 | 16 | 1 | 1 x MB1, VBPC branch |
 | MB8 | pfet_01v8_lvt | 1.535 | 1 | 1 | 0.222222 x M5A, the same current density at 1 I0 |
-| MS1 | nfet_01v8 | 1 | 1 | 1 | carried from the load-release and start-up studies |
-| MS2 | nfet_01v8 | 5.3 | 16 | 2 | 2 x MB1, ready pull-down, above MS3's pull-up at every corner |
-| MS3 | pfet_g5v0d10v5 | 0.42 | 20 | 1 | carried from the load-release and start-up studies |
-| MI1 | pfet_01v8 | 0.42 | 1 | 1 | carried from the load-release and start-up studies |
-| MI2 | nfet_01v8 | 0.42 | 1 | 1 | carried from the load-release and start-up studies |
-| MH | pfet_g5v0d10v5 | 1 | 0.5 | 1 | carried from the load-release and start-up studies |
+| MS1 | nfet_01v8 | 1 | 1 | 1 | carried from the load-release, start-up and rating studies |
+| MS2 | nfet_01v8 | 2.4 | 4.8 | 1 | carried from the load-release, start-up and rating studies |
+| MS3 | pfet_g5v0d10v5 | 0.42 | 20 | 1 | carried from the load-release, start-up and rating studies |
+| MI1 | pfet_01v8 | 0.42 | 1 | 1 | carried from the load-release, start-up and rating studies |
+| MI2 | nfet_01v8 | 0.42 | 1 | 1 | carried from the load-release, start-up and rating studies |
+| MH | pfet_g5v0d10v5 | 1 | 0.5 | 1 | carried from the load-release, start-up and rating studies |
+| MHC | pfet_g5v0d10v5 | 0.42 | 0.5 | 1 | carried from the load-release, start-up and rating studies |
 | MI | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, booster bias |
-| MX | nfet_01v8 | 2 | 1 | 1 | carried from the load-release and start-up studies |
-| MY | nfet_01v8 | 6 | 1 | 3 | carried from the load-release and start-up studies |
+| MX | nfet_01v8 | 2 | 1 | 1 | carried from the load-release, start-up and rating studies |
+| MY | nfet_01v8 | 6 | 1 | 3 | carried from the load-release, start-up and rating studies |
 | MU | pfet_01v8_lvt | 6.4 | 8 | 8 | 8 x MB3, booster pull-up |
-| MZ | pfet_01v8 | 2 | 0.5 | 1 | carried from the load-release and start-up studies |
-| MW | pfet_01v8 | 120 | 0.5 | 12 | carried from the load-release and start-up studies |
+| MZ | pfet_01v8 | 2 | 0.5 | 1 | carried from the load-release, start-up and rating studies |
+| MW | pfet_01v8 | 120 | 0.5 | 12 | carried from the load-release, start-up and rating studies |
 | MV | nfet_01v8 | 12 | 1 | 6 | 6 x MX, a load on VOUT that the release lifts with BX |
 
 | part | device | L (um) | kOhm at tt | rule |

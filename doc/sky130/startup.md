@@ -1,6 +1,6 @@
 # SKY130 regulator, start-up
 
-The regulator starts from a discharged state when VIN rises. The bias cell's start-up pull-up MS3 lifts NRDY as soon as VREG can turn it on, and NRDY turns on MS1, which pulls VBP down and starts the beta multiplier. Once the cell carries its current, MS2 pulls NRDY low again. While NRDY is high, the inverter MI1/MI2 holds RDY low, and the hold switch MH ties VG to VREG, so MP stays off. When NRDY falls, MH opens and the loop brings VOUT up from VREF.
+The regulator starts from a discharged state when VIN rises. The bias cell's start-up pull-up MS3 lifts NRDY as soon as VREG can turn it on, and NRDY turns on MS1, which pulls VBP down and starts the beta multiplier. Once the cell carries its current, MS2 pulls NRDY low again. While NRDY is high, the inverter MI1/MI2 holds RDY low, and the hold switch MH ties VG to VREG, so MP stays off. MHC ties VBPC to VREG at the same time, which keeps the amplifier's PMOS cascodes off. When NRDY falls, MH and MHC open and the loop brings VOUT up from VREF.
 
 Sign-off runs `benches/startup.sp`: a 10 us VIN ramp from 0 V at 0 A, printing `startup_us` (from the start of the ramp until VOUT stays within 1% of its final value) and `overshoot_mv` (the peak above the final value). A run that is still outside the band 5 us before the end of its 100 us window, or still moving by more than 0.2% over the last 5 us, prints no figure.
 
@@ -22,48 +22,48 @@ Made by `make startup` on the schematic netlist with ngspice-45 and open_pdks 3e
 
 | corner | ramp | load | hold asserted | ready (us) | VOUT at ready (V) | MP before ready (uA) | MH after (nA) | start-up (us) | overshoot (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100 ns | 0 A | yes | 0.66 | 0.175 | 0.1 | 4.79e-06 | 36.74 | 7.3 |
-| tt | 100 ns | 4 mA | yes | 0.66 | 0.000 | 0.1 | 5.96e-06 | 17.77 | 0.0 |
-| tt | 10 us | 0 A | yes | 7.78 | 0.139 | 0.0 | 4.78e-06 | 43.03 | 6.4 |
-| tt | 10 us | 4 mA | yes | 7.78 | 0.000 | 0.0 | 5.95e-06 | 26.18 | 0.0 |
-| tt | 1 ms | 0 A | yes | 467.88 | 0.047 | 0.0 | 5.34e-06 | 619.49 | 28.0 |
-| tt | 1 ms | 4 mA | yes | 467.88 | 0.000 | 0.0 | 6.04e-06 | 691.59 | 1.5 |
-| ss_hot | 100 ns | 0 A | yes | 1.05 | 0.163 | 0.2 | 7.6e-05 | 40.88 | 4.4 |
-| ss_hot | 100 ns | 4 mA | yes | 1.05 | 0.000 | 0.2 | 9.33e-05 | 22.24 | 0.0 |
-| ss_hot | 10 us | 0 A | yes | 8.77 | 0.143 | 0.0 | 7.6e-05 | 47.45 | 4.3 |
-| ss_hot | 10 us | 4 mA | yes | 8.76 | 0.000 | 0.0 | 9.33e-05 | 30.60 | 0.0 |
-| ss_hot | 1 ms | 0 A | yes | 488.30 | 0.046 | 0.0 | 8.56e-05 | 705.96 | 32.7 |
-| ss_hot | 1 ms | 4 mA | yes | 488.30 | 0.000 | 0.0 | 9.42e-05 | 781.11 | 1.5 |
-| ff_cold | 100 ns | 0 A | yes | 0.43 | 0.181 | 0.0 | 3.63e-08 | 30.53 | 8.2 |
-| ff_cold | 100 ns | 4 mA | yes | 0.43 | 0.000 | 0.0 | 4.61e-08 | 13.99 | 0.0 |
-| ff_cold | 10 us | 0 A | yes | 7.03 | 0.136 | 0.0 | 3.63e-08 | 36.77 | 8.8 |
-| ff_cold | 10 us | 4 mA | yes | 7.04 | 0.000 | 0.0 | 4.61e-08 | 22.51 | 0.0 |
-| ff_cold | 1 ms | 0 A | yes | 463.94 | 0.053 | 0.0 | 3.91e-08 | 548.96 | 19.0 |
-| ff_cold | 1 ms | 4 mA | yes | 463.94 | 0.000 | 0.0 | 4.72e-08 | 627.43 | 1.4 |
-| ss_cold | 100 ns | 0 A | yes | 1.04 | 0.154 | 0.0 | 1.3e-09 | 28.75 | 6.7 |
-| ss_cold | 100 ns | 4 mA | yes | 1.04 | 0.000 | 0.0 | 1.57e-09 | 16.27 | 0.0 |
-| ss_cold | 10 us | 0 A | yes | 9.41 | 0.142 | 0.0 | 1.3e-09 | 39.95 | 6.7 |
-| ss_cold | 10 us | 4 mA | yes | 9.41 | 0.000 | 0.0 | 1.57e-09 | 25.07 | 0.0 |
-| ss_cold | 1 ms | 0 A | yes | 625.48 | 0.041 | 0.0 | 1.28e-09 | 684.48 | 7.1 |
-| ss_cold | 1 ms | 4 mA | yes | 625.48 | 0.000 | 0.0 | 1.58e-09 | 896.80 | 1.0 |
-| ss_hot_low | 100 ns | 0 A | yes | 1.05 | 0.149 | 0.2 | 7.71e-05 | 23.38 | 12.9 |
-| ss_hot_low | 100 ns | 4 mA | yes | 1.05 | 0.000 | 0.2 | 9.33e-05 | 13.18 | 0.0 |
-| ss_hot_low | 10 us | 0 A | yes | 8.77 | 0.132 | 0.0 | 7.71e-05 | 30.91 | 10.9 |
-| ss_hot_low | 10 us | 4 mA | yes | 8.76 | 0.000 | 0.0 | 9.33e-05 | 21.94 | 0.0 |
-| ss_hot_low | 1 ms | 0 A | yes | 488.32 | 0.042 | 0.0 | 8.52e-05 | 703.00 | 28.6 |
-| ss_hot_low | 1 ms | 4 mA | yes | 488.30 | 0.000 | 0.0 | 9.41e-05 | 797.60 | 0.9 |
-| ff_hot | 100 ns | 0 A | yes | 0.75 | 0.165 | 1.8 | 0.000769 | 32.14 | 6.7 |
-| ff_hot | 100 ns | 4 mA | yes | 0.75 | 0.000 | 2.6 | 0.000991 | 21.85 | 0.0 |
-| ff_hot | 10 us | 0 A | yes | 7.94 | 0.134 | 0.1 | 0.000769 | 40.29 | 6.9 |
-| ff_hot | 10 us | 4 mA | yes | 7.94 | 0.000 | 0.2 | 0.000991 | 30.02 | 0.0 |
-| ff_hot | 1 ms | 0 A | yes | 441.02 | 0.090 | 0.0 | 0.000973 | 707.06 | 39.0 |
-| ff_hot | 1 ms | 4 mA | yes | 440.97 | 0.000 | 0.1 | 0.00102 | 716.66 | 1.7 |
-| ff_hot_high | 100 ns | 0 A | yes | 0.49 | 0.204 | 11.5 | 0.000765 | 35.71 | 6.7 |
-| ff_hot_high | 100 ns | 4 mA | yes | 0.49 | 0.000 | 18.2 | 0.000983 | 20.21 | 0.0 |
-| ff_hot_high | 10 us | 0 A | yes | 6.55 | 0.139 | 0.1 | 0.000763 | 43.19 | 6.9 |
-| ff_hot_high | 10 us | 4 mA | yes | 6.55 | 0.000 | 0.2 | 0.000982 | 28.64 | 0.0 |
-| ff_hot_high | 1 ms | 0 A | yes | 356.22 | 0.091 | 0.0 | 0.000973 | 563.07 | 44.6 |
-| ff_hot_high | 1 ms | 4 mA | yes | 356.16 | 0.000 | 0.1 | 0.00102 | 565.56 | 2.0 |
+| tt | 100 ns | 0 A | yes | 0.57 | 0.174 | 0.1 | 4.78e-06 | 36.23 | 6.3 |
+| tt | 100 ns | 4 mA | yes | 0.57 | 0.000 | 0.1 | 5.95e-06 | 18.13 | 0.0 |
+| tt | 10 us | 0 A | yes | 7.56 | 0.132 | 0.0 | 4.78e-06 | 43.13 | 7.2 |
+| tt | 10 us | 4 mA | yes | 7.55 | 0.000 | 0.0 | 5.95e-06 | 26.56 | 0.0 |
+| tt | 1 ms | 0 A | yes | 459.40 | 0.039 | 0.0 | 5.34e-06 | 619.49 | 28.0 |
+| tt | 1 ms | 4 mA | yes | 459.40 | 0.000 | 0.0 | 6.04e-06 | 691.57 | 1.5 |
+| ss_hot | 100 ns | 0 A | yes | 0.90 | 0.160 | 0.2 | 7.6e-05 | 39.44 | 4.3 |
+| ss_hot | 100 ns | 4 mA | yes | 0.90 | 0.000 | 0.2 | 9.33e-05 | 22.34 | 0.0 |
+| ss_hot | 10 us | 0 A | yes | 8.46 | 0.135 | 0.0 | 7.6e-05 | 46.95 | 4.9 |
+| ss_hot | 10 us | 4 mA | yes | 8.46 | 0.000 | 0.0 | 9.33e-05 | 30.89 | 0.0 |
+| ss_hot | 1 ms | 0 A | yes | 476.59 | 0.038 | 0.0 | 8.56e-05 | 705.96 | 32.7 |
+| ss_hot | 1 ms | 4 mA | yes | 476.53 | 0.000 | 0.0 | 9.42e-05 | 781.10 | 1.5 |
+| ff_cold | 100 ns | 0 A | yes | 0.38 | 0.185 | 0.0 | 3.63e-08 | 29.59 | 7.8 |
+| ff_cold | 100 ns | 4 mA | yes | 0.38 | 0.000 | 0.0 | 4.61e-08 | 14.50 | 0.0 |
+| ff_cold | 10 us | 0 A | yes | 6.87 | 0.130 | 0.0 | 3.63e-08 | 37.19 | 8.6 |
+| ff_cold | 10 us | 4 mA | yes | 6.88 | 0.000 | 0.0 | 4.61e-08 | 23.01 | -0.0 |
+| ff_cold | 1 ms | 0 A | yes | 459.51 | 0.046 | 0.0 | 3.91e-08 | 548.96 | 19.0 |
+| ff_cold | 1 ms | 4 mA | yes | 459.51 | 0.000 | 0.0 | 4.72e-08 | 627.42 | 1.4 |
+| ss_cold | 100 ns | 0 A | yes | 0.92 | 0.151 | 0.0 | 1.3e-09 | 28.34 | 5.4 |
+| ss_cold | 100 ns | 4 mA | yes | 0.92 | 0.000 | 0.0 | 1.57e-09 | 16.53 | 0.0 |
+| ss_cold | 10 us | 0 A | yes | 9.21 | 0.136 | 0.0 | 1.3e-09 | 40.14 | 6.8 |
+| ss_cold | 10 us | 4 mA | yes | 9.22 | 0.000 | 0.0 | 1.57e-09 | 25.44 | 0.0 |
+| ss_cold | 1 ms | 0 A | yes | 619.44 | 0.035 | 0.0 | 1.29e-09 | 684.81 | 7.1 |
+| ss_cold | 1 ms | 4 mA | yes | 619.44 | 0.000 | 0.0 | 1.58e-09 | 896.80 | 1.0 |
+| ss_hot_low | 100 ns | 0 A | yes | 0.90 | 0.151 | 0.2 | 7.71e-05 | 22.92 | 11.1 |
+| ss_hot_low | 100 ns | 4 mA | yes | 0.90 | 0.000 | 0.2 | 9.33e-05 | 13.41 | 0.0 |
+| ss_hot_low | 10 us | 0 A | yes | 8.45 | 0.127 | 0.0 | 7.71e-05 | 30.55 | 13.1 |
+| ss_hot_low | 10 us | 4 mA | yes | 8.45 | 0.000 | 0.0 | 9.33e-05 | 22.46 | 0.0 |
+| ss_hot_low | 1 ms | 0 A | yes | 476.59 | 0.034 | 0.0 | 8.52e-05 | 703.00 | 28.6 |
+| ss_hot_low | 1 ms | 4 mA | yes | 476.53 | 0.000 | 0.0 | 9.41e-05 | 797.59 | 0.9 |
+| ff_hot | 100 ns | 0 A | yes | 0.64 | 0.162 | 1.8 | 0.000769 | 32.20 | 6.9 |
+| ff_hot | 100 ns | 4 mA | yes | 0.64 | 0.000 | 2.6 | 0.000991 | 22.17 | 0.0 |
+| ff_hot | 10 us | 0 A | yes | 7.60 | 0.125 | 0.1 | 0.000769 | 39.98 | 6.3 |
+| ff_hot | 10 us | 4 mA | yes | 7.60 | 0.000 | 0.1 | 0.000991 | 30.48 | 0.0 |
+| ff_hot | 1 ms | 0 A | yes | 434.37 | 0.076 | 0.0 | 0.000973 | 707.06 | 39.0 |
+| ff_hot | 1 ms | 4 mA | yes | 434.32 | 0.000 | 0.0 | 0.00102 | 716.66 | 1.7 |
+| ff_hot_high | 100 ns | 0 A | yes | 0.42 | 0.204 | 11.5 | 0.000764 | 35.63 | 7.0 |
+| ff_hot_high | 100 ns | 4 mA | yes | 0.42 | 0.000 | 18.2 | 0.000983 | 20.67 | 0.0 |
+| ff_hot_high | 10 us | 0 A | yes | 6.28 | 0.130 | 0.1 | 0.000763 | 41.01 | 6.1 |
+| ff_hot_high | 10 us | 4 mA | yes | 6.29 | 0.000 | 0.1 | 0.000982 | 28.91 | 0.0 |
+| ff_hot_high | 1 ms | 0 A | yes | 349.51 | 0.077 | 0.0 | 0.000973 | 563.07 | 44.6 |
+| ff_hot_high | 1 ms | 4 mA | yes | 349.46 | 0.000 | 0.0 | 0.00102 | 565.58 | 2.0 |
 <!-- start-up table: end -->
 
 The table and the plots were made again by `make startup` on the committed sizes. The sentences below and the checks of the study's figures were written for the sizes of commit dc695f5 (MP of 2580 um) and quote that run. They have not been redone on these sizes, where the 10 us ramp at 0 A takes 31 us to 47 us on the schematic.
@@ -82,4 +82,4 @@ At 0 A VG rings for about 10 us after the hold opens, and VOUT rises in steps. T
 
 Sign-off does not re-simulate the study, so two of its kinds of figure were held against a second simulation of the same schematic netlist at tt. The start-up and overshoot of the 10 us ramp at 0 A (18.29 us, 13.0 mV in the table above) match the sign-off bench on that netlist (`signoff sim signoff/ldo_sky130.toml startup --schematic --corner tt --samples 0`: 18.31 us, 13.05 mV). The hold switch's current after the ramp was held against an operating point of the settled block (ngspice `op`, VIN at the corner's value, 0 A) on the sizes before the tables were rebuilt (commit bb1ed04): 4.7 fA at tt and 75 fA at ss_hot, against 5.0 fA and 79 fA, the largest over the run. After extraction, sign-off's start-up bench gives 20.50 / 22.97 / 19.11 us and 16.98 / 12.81 / 18.20 mV at tt / ss_hot / ff_cold (`signoff run signoff/ldo_sky130.toml` on the present sizes).
 
-The 100 ns ramp also lifts VBPC and NRDY above VREG for about 0.1 us, which `make soa` reports against the rating of the thin devices on those nets (`godwit:soa:vin_ramp`, `doc/sky130/soa.md`).
+The 100 ns ramp lifted VBPC and NRDY above VREG while VBN rose, past the rating of the thin devices on those nets. MHC and the shorter MS2 now keep both within 20 mV of VREG (`doc/sky130/soa.md`).
