@@ -246,7 +246,7 @@ def test_one_device_against_a_hand_reading(netlist_built, tmp_path):
     assert row[2] == pytest.approx(hand, abs=1e-6)
 
 
-@pytest.mark.parametrize("state", ["settled", "settled at 4 mA", "bias held off", "load step and release"])
+@pytest.mark.parametrize("state", list(soa.STATES))
 def test_ratings_and_junctions_hold(netlist_built, tmp_path, state):
     devices = soa.transistors(netlist_built)
     for corner in kits.corners().values():
@@ -256,60 +256,6 @@ def test_ratings_and_junctions_hold(netlist_built, tmp_path, state):
         print(f"{corner['name']}, {state}: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V, "
               f"junction {highest[0]} {highest[1]} {highest[2]:+.3f} V")
         assert not over and not forward
-
-
-@pytest.fixture(scope="module")
-def tt_runs(netlist_built, tmp_path_factory):
-    """The node voltages of each state at tt, run once for the tests that share them."""
-    folder, runs = tmp_path_factory.mktemp("tt"), {}
-
-    def run(state):
-        if state not in runs:
-            print(f"running {state} at tt")
-            runs[state] = soa.run_state(netlist_built, kits.corners()["tt"], state, folder)
-        return runs[state]
-    return run
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss godwit:soa:vin_ramp: VBPC and NRDY rise above VREG after a "
-                                       "100 ns VIN ramp")
-def test_thin_devices_within_their_rating_on_a_fast_vin_ramp(netlist_built, tt_runs):
-    devices = soa.transistors(netlist_built)
-    nodes, folder = tt_runs("VIN ramp in 100 ns")
-    over, worst = soa.check_soa(soa.worst_pairs(devices, nodes, soa.RATINGS["sky130"], folder))
-    print(f"tt, VIN ramp: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
-    assert not over
-
-
-def test_junctions_stay_off_on_a_fast_vin_ramp(netlist_built, tt_runs):
-    nodes, folder = tt_runs("VIN ramp in 100 ns")
-    forward, highest = soa.check_junctions(soa.worst_junctions(soa.transistors(netlist_built), nodes, folder))
-    print(f"tt, VIN ramp: worst junction {highest[0]} {highest[1]} {highest[2]:+.3f} V")
-    assert not forward
-
-
-# BX is coupled to VOUT through CR, so a fast dip of VOUT takes it below VSS
-BOOST_DIP = ("xdut.bx falls to about -0.5 V on a fast dip of VOUT from rest, which opens the drain junction of "
-             "xboost/XMX and puts 2.3 V to 2.5 V across xboost/XMI and XMY")
-
-
-@pytest.mark.xfail(strict=True, reason=BOOST_DIP)
-@pytest.mark.parametrize("state", ["load step from rest", "load release and return"])
-def test_junctions_stay_off_in_the_load_sequences(netlist_built, tt_runs, state):
-    nodes, folder = tt_runs(state)
-    forward, highest = soa.check_junctions(soa.worst_junctions(soa.transistors(netlist_built), nodes, folder))
-    print(f"tt, {state}: worst junction {highest[0]} {highest[1]} {highest[2]:+.3f} V "
-          f"at {soa.when(soa.moment(nodes, state, highest[4], folder))}")
-    assert not forward
-
-
-@pytest.mark.xfail(strict=True, reason=BOOST_DIP)
-@pytest.mark.parametrize("state", ["load step from rest", "load release and return"])
-def test_thin_devices_within_their_rating_in_the_load_sequences(netlist_built, tt_runs, state):
-    nodes, folder = tt_runs(state)
-    over, worst = soa.check_soa(soa.worst_pairs(soa.transistors(netlist_built), nodes, soa.RATINGS["sky130"], folder))
-    print(f"tt, {state}: worst {worst[0]} |V{worst[1]}| = {worst[2]:.3f} V")
-    assert not over
 
 
 # The specification's corners ahead of the crossings that the lock added
