@@ -31,111 +31,120 @@ N 280 -300 240 -300 {lab=VB}
 C {lab_pin.sym} 240 -300 0 0 {name=l107 sig_type=std_logic lab=VB}
 N 320 -300 360 -300 {lab=VSS}
 C {lab_pin.sym} 360 -300 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MXR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 -330 620 -350 {lab=XR}
-C {lab_pin.sym} 620 -350 0 1 {name=l109 sig_type=std_logic lab=XR}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MVB L=10 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 -330 620 -350 {lab=VSS}
+C {lab_pin.sym} 620 -350 0 1 {name=l109 sig_type=std_logic lab=VSS}
 N 620 -270 620 -250 {lab=VSS}
 C {lab_pin.sym} 620 -250 0 1 {name=l110 sig_type=std_logic lab=VSS}
-N 580 -300 540 -300 {lab=XR}
-C {lab_pin.sym} 540 -300 0 0 {name=l111 sig_type=std_logic lab=XR}
+N 580 -300 540 -300 {lab=VB}
+C {lab_pin.sym} 540 -300 0 0 {name=l111 sig_type=std_logic lab=VB}
 N 620 -300 660 -300 {lab=VSS}
 C {lab_pin.sym} 660 -300 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MQC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 920 -330 920 -350 {lab=VREG}
-C {lab_pin.sym} 920 -350 0 1 {name=l113 sig_type=std_logic lab=VREG}
-N 920 -270 920 -250 {lab=BX}
-C {lab_pin.sym} 920 -250 0 1 {name=l114 sig_type=std_logic lab=BX}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MXR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 920 -330 920 -350 {lab=XR}
+C {lab_pin.sym} 920 -350 0 1 {name=l113 sig_type=std_logic lab=XR}
+N 920 -270 920 -250 {lab=VSS}
+C {lab_pin.sym} 920 -250 0 1 {name=l114 sig_type=std_logic lab=VSS}
 N 880 -300 840 -300 {lab=XR}
 C {lab_pin.sym} 840 -300 0 0 {name=l115 sig_type=std_logic lab=XR}
 N 920 -300 960 -300 {lab=VSS}
 C {lab_pin.sym} 960 -300 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MQ L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 20 -130 20 -150 {lab=DZ}
-C {lab_pin.sym} 20 -150 0 1 {name=l117 sig_type=std_logic lab=DZ}
-N 20 -70 20 -50 {lab=BD}
-C {lab_pin.sym} 20 -50 0 1 {name=l118 sig_type=std_logic lab=BD}
-N -20 -100 -60 -100 {lab=VB}
-C {lab_pin.sym} -60 -100 0 0 {name=l119 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MQC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -130 20 -150 {lab=VREG}
+C {lab_pin.sym} 20 -150 0 1 {name=l117 sig_type=std_logic lab=VREG}
+N 20 -70 20 -50 {lab=BX}
+C {lab_pin.sym} 20 -50 0 1 {name=l118 sig_type=std_logic lab=BX}
+N -20 -100 -60 -100 {lab=XR}
+C {lab_pin.sym} -60 -100 0 0 {name=l119 sig_type=std_logic lab=XR}
 N 20 -100 60 -100 {lab=VSS}
 C {lab_pin.sym} 60 -100 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MXD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 320 -130 320 -150 {lab=BD}
-C {lab_pin.sym} 320 -150 0 1 {name=l121 sig_type=std_logic lab=BD}
-N 320 -70 320 -50 {lab=VSS}
-C {lab_pin.sym} 320 -50 0 1 {name=l122 sig_type=std_logic lab=VSS}
-N 280 -100 240 -100 {lab=BD}
-C {lab_pin.sym} 240 -100 0 0 {name=l123 sig_type=std_logic lab=BD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MQ L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 -130 320 -150 {lab=DZ}
+C {lab_pin.sym} 320 -150 0 1 {name=l121 sig_type=std_logic lab=DZ}
+N 320 -70 320 -50 {lab=BD}
+C {lab_pin.sym} 320 -50 0 1 {name=l122 sig_type=std_logic lab=BD}
+N 280 -100 240 -100 {lab=VB}
+C {lab_pin.sym} 240 -100 0 0 {name=l123 sig_type=std_logic lab=VB}
 N 320 -100 360 -100 {lab=VSS}
 C {lab_pin.sym} 360 -100 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MZP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 620 -130 620 -150 {lab=VREG}
-C {lab_pin.sym} 620 -150 0 1 {name=l125 sig_type=std_logic lab=VREG}
-N 620 -70 620 -50 {lab=DZ}
-C {lab_pin.sym} 620 -50 0 1 {name=l126 sig_type=std_logic lab=DZ}
-N 580 -100 540 -100 {lab=DZ}
-C {lab_pin.sym} 540 -100 0 0 {name=l127 sig_type=std_logic lab=DZ}
-N 620 -100 660 -100 {lab=VREG}
-C {lab_pin.sym} 660 -100 0 1 {name=l128 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MYP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MXD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 -130 620 -150 {lab=BD}
+C {lab_pin.sym} 620 -150 0 1 {name=l125 sig_type=std_logic lab=BD}
+N 620 -70 620 -50 {lab=VSS}
+C {lab_pin.sym} 620 -50 0 1 {name=l126 sig_type=std_logic lab=VSS}
+N 580 -100 540 -100 {lab=BD}
+C {lab_pin.sym} 540 -100 0 0 {name=l127 sig_type=std_logic lab=BD}
+N 620 -100 660 -100 {lab=VSS}
+C {lab_pin.sym} 660 -100 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MZP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 920 -130 920 -150 {lab=VREG}
 C {lab_pin.sym} 920 -150 0 1 {name=l129 sig_type=std_logic lab=VREG}
-N 920 -70 920 -50 {lab=E}
-C {lab_pin.sym} 920 -50 0 1 {name=l130 sig_type=std_logic lab=E}
+N 920 -70 920 -50 {lab=DZ}
+C {lab_pin.sym} 920 -50 0 1 {name=l130 sig_type=std_logic lab=DZ}
 N 880 -100 840 -100 {lab=DZ}
 C {lab_pin.sym} 840 -100 0 0 {name=l131 sig_type=std_logic lab=DZ}
 N 920 -100 960 -100 {lab=VREG}
 C {lab_pin.sym} 960 -100 0 1 {name=l132 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MUN L=16 W=5.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 20 70 20 50 {lab=E}
-C {lab_pin.sym} 20 50 0 1 {name=l133 sig_type=std_logic lab=E}
-N 20 130 20 150 {lab=VSS}
-C {lab_pin.sym} 20 150 0 1 {name=l134 sig_type=std_logic lab=VSS}
-N -20 100 -60 100 {lab=VBN}
-C {lab_pin.sym} -60 100 0 0 {name=l135 sig_type=std_logic lab=VBN}
-N 20 100 60 100 {lab=VSS}
-C {lab_pin.sym} 60 100 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MZN L=0.35 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MYP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 70 20 50 {lab=VREG}
+C {lab_pin.sym} 20 50 0 1 {name=l133 sig_type=std_logic lab=VREG}
+N 20 130 20 150 {lab=E}
+C {lab_pin.sym} 20 150 0 1 {name=l134 sig_type=std_logic lab=E}
+N -20 100 -60 100 {lab=DZ}
+C {lab_pin.sym} -60 100 0 0 {name=l135 sig_type=std_logic lab=DZ}
+N 20 100 60 100 {lab=VREG}
+C {lab_pin.sym} 60 100 0 1 {name=l136 sig_type=std_logic lab=VREG}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MUN L=16 W=5.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 70 320 50 {lab=E}
 C {lab_pin.sym} 320 50 0 1 {name=l137 sig_type=std_logic lab=E}
 N 320 130 320 150 {lab=VSS}
 C {lab_pin.sym} 320 150 0 1 {name=l138 sig_type=std_logic lab=VSS}
-N 280 100 240 100 {lab=E}
-C {lab_pin.sym} 240 100 0 0 {name=l139 sig_type=std_logic lab=E}
+N 280 100 240 100 {lab=VBN}
+C {lab_pin.sym} 240 100 0 0 {name=l139 sig_type=std_logic lab=VBN}
 N 320 100 360 100 {lab=VSS}
 C {lab_pin.sym} 360 100 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MWN L=0.35 W=8.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 70 620 50 {lab=VG}
-C {lab_pin.sym} 620 50 0 1 {name=l141 sig_type=std_logic lab=VG}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MZN L=0.35 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 70 620 50 {lab=E}
+C {lab_pin.sym} 620 50 0 1 {name=l141 sig_type=std_logic lab=E}
 N 620 130 620 150 {lab=VSS}
 C {lab_pin.sym} 620 150 0 1 {name=l142 sig_type=std_logic lab=VSS}
 N 580 100 540 100 {lab=E}
 C {lab_pin.sym} 540 100 0 0 {name=l143 sig_type=std_logic lab=E}
 N 620 100 660 100 {lab=VSS}
 C {lab_pin.sym} 660 100 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MLK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 920 70 920 50 {lab=VREG}
-C {lab_pin.sym} 920 50 0 1 {name=l145 sig_type=std_logic lab=VREG}
-N 920 130 920 150 {lab=LK}
-C {lab_pin.sym} 920 150 0 1 {name=l146 sig_type=std_logic lab=LK}
-N 880 100 840 100 {lab=BZ}
-C {lab_pin.sym} 840 100 0 0 {name=l147 sig_type=std_logic lab=BZ}
-N 920 100 960 100 {lab=VREG}
-C {lab_pin.sym} 960 100 0 1 {name=l148 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 20 270 20 250 {lab=LK}
-C {lab_pin.sym} 20 250 0 1 {name=l149 sig_type=std_logic lab=LK}
-N 20 330 20 350 {lab=VSS}
-C {lab_pin.sym} 20 350 0 1 {name=l150 sig_type=std_logic lab=VSS}
-N -20 300 -60 300 {lab=LK}
-C {lab_pin.sym} -60 300 0 0 {name=l151 sig_type=std_logic lab=LK}
-N 20 300 60 300 {lab=VSS}
-C {lab_pin.sym} 60 300 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MLN L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 320 270 320 250 {lab=E}
-C {lab_pin.sym} 320 250 0 1 {name=l153 sig_type=std_logic lab=E}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MWN L=0.35 W=8.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 920 70 920 50 {lab=VG}
+C {lab_pin.sym} 920 50 0 1 {name=l145 sig_type=std_logic lab=VG}
+N 920 130 920 150 {lab=VSS}
+C {lab_pin.sym} 920 150 0 1 {name=l146 sig_type=std_logic lab=VSS}
+N 880 100 840 100 {lab=E}
+C {lab_pin.sym} 840 100 0 0 {name=l147 sig_type=std_logic lab=E}
+N 920 100 960 100 {lab=VSS}
+C {lab_pin.sym} 960 100 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MLK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 270 20 250 {lab=VREG}
+C {lab_pin.sym} 20 250 0 1 {name=l149 sig_type=std_logic lab=VREG}
+N 20 330 20 350 {lab=LK}
+C {lab_pin.sym} 20 350 0 1 {name=l150 sig_type=std_logic lab=LK}
+N -20 300 -60 300 {lab=BZ}
+C {lab_pin.sym} -60 300 0 0 {name=l151 sig_type=std_logic lab=BZ}
+N 20 300 60 300 {lab=VREG}
+C {lab_pin.sym} 60 300 0 1 {name=l152 sig_type=std_logic lab=VREG}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 270 320 250 {lab=LK}
+C {lab_pin.sym} 320 250 0 1 {name=l153 sig_type=std_logic lab=LK}
 N 320 330 320 350 {lab=VSS}
 C {lab_pin.sym} 320 350 0 1 {name=l154 sig_type=std_logic lab=VSS}
 N 280 300 240 300 {lab=LK}
 C {lab_pin.sym} 240 300 0 0 {name=l155 sig_type=std_logic lab=LK}
 N 320 300 360 300 {lab=VSS}
 C {lab_pin.sym} 360 300 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MLN L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 270 620 250 {lab=E}
+C {lab_pin.sym} 620 250 0 1 {name=l157 sig_type=std_logic lab=E}
+N 620 330 620 350 {lab=VSS}
+C {lab_pin.sym} 620 350 0 1 {name=l158 sig_type=std_logic lab=VSS}
+N 580 300 540 300 {lab=LK}
+C {lab_pin.sym} 540 300 0 0 {name=l159 sig_type=std_logic lab=LK}
+N 620 300 660 300 {lab=VSS}
+C {lab_pin.sym} 660 300 0 1 {name=l160 sig_type=std_logic lab=VSS}
