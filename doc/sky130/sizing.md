@@ -125,10 +125,10 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | part | device | W (um) | L (um) | fingers | rule |
 |---|---|---|---|---|---|
 | M00 | nfet_03v3_nvt | 8750 | 0.5 | 875 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
-| MP | pfet_g5v0d10v5 | 7630 | 0.5 | 763 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V) |
+| MP | pfet_g5v0d10v5 | 7640 | 0.5 | 764 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V) |
 | MT | pfet_01v8_lvt | 4 | 8 | 5 | 5 x MB3, tail |
-| M1A | pfet_01v8_lvt | 40.5 | 4 | 6 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.14 mV at tt |
-| M1B | pfet_01v8_lvt | 40.5 | 4 | 6 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 4.14 mV at tt |
+| M1A | pfet_01v8_lvt | 95.9 | 4 | 14 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.57 mV at tt |
+| M1B | pfet_01v8_lvt | 95.9 | 4 | 14 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.57 mV at tt |
 | M2A | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M2B | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M3A | nfet_g5v0d10v5 | 5.9 | 1 | 1 | 0.9 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
@@ -161,6 +161,7 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MV | nfet_01v8 | 12 | 1 | 6 | 6 x MX, a load on VOUT that the release lifts with BX |
 | MIB | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, dip booster replica |
 | MQR | nfet_01v8 | 20 | 0.5 | 4 | carried from the load-sequence study |
+| MVB | nfet_01v8 | 40 | 10 | 4 | carried from the load-sequence study |
 | MXR | nfet_01v8 | 2 | 1 | 1 | carried from the load-sequence study |
 | MQC | nfet_01v8 | 4 | 0.5 | 1 | carried from the load-sequence study |
 | MQ | nfet_01v8 | 20 | 0.5 | 4 | carried from the load-sequence study |
@@ -186,8 +187,8 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | units | pF at tt | rule |
 |---|---|---|---|---|
-| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 64.6 deg from 10 uA (holds 55 deg) and 40.5 deg at 0 A |
-| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 64.6 deg from 10 uA (holds 55 deg) and 40.5 deg at 0 A |
+| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 59.6 deg from 10 uA (holds 55 deg) and 36.6 deg at 0 A |
+| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 59.6 deg from 10 uA (holds 55 deg) and 36.6 deg at 0 A |
 | CR | cap_mim_m3_1 | 20 | 4.80 | carried from the load-release study |
 | CF | cap_mim_m3_1 | 6 | 1.44 | feed-forward across R1, carried from the start-up and load-release study |
 | CD | cap_mim_m3_1 | 30 | 7.19 | carried from the load-sequence study |
@@ -195,24 +196,24 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0137 |
-| phase margin, least from 10 uA | deg | at least 45 | 73.2 | 74.8 | 71.6 | 72.9 | 64.6 | 74.9 | 74.1 | ss_hot_low | 19.6 |
-| phase margin at 0 A (stretch) | deg | at least 45 | 45.8 | 48.1 | 44.1 | 45.1 | 40.5 | 47.4 | 47.1 | ss_hot_low | -4.5 |
-| unity-gain frequency at 10 uA | kHz | | 157.5 | 139.7 | 185.4 | 190.1 | 189.4 | 130.3 | 134.8 | | |
-| loop gain at 1 kHz, 4 mA | dB | | 43.1 | 41.6 | 44.9 | 44.8 | 45.8 | 41.1 | 41.5 | | |
-| gm1 over the F10 bound |  | at least 1 | 1.19 | 1.08 | 1.36 | 1.33 | 1.49 | 1.06 | 1.08 | ff_hot | 0.0562 |
-| DC loop gain at 4 mA | dB | | 91.7 | 89.0 | 91.7 | 77.7 | 87.6 | 88.2 | 92.4 | | |
-| 3 sigma of VOUT from mismatch | mV | at most 15 | 12.4 | 12.4 | 12.4 | 12.6 | 12.1 | 12.3 | 12.3 | ss_cold | 2.43 |
+| phase margin, least from 10 uA | deg | at least 45 | 68.9 | 71.0 | 67.3 | 68.9 | 59.6 | 70.7 | 69.9 | ss_hot_low | 14.6 |
+| phase margin at 0 A (stretch) | deg | at least 45 | 42.4 | 44.8 | 40.7 | 41.9 | 36.6 | 44.1 | 43.7 | ss_hot_low | -8.4 |
+| unity-gain frequency at 10 uA | kHz | | 161.1 | 141.5 | 187.4 | 189.7 | 194.1 | 133.7 | 138.1 | | |
+| loop gain at 1 kHz, 4 mA | dB | | 43.8 | 42.2 | 45.4 | 45.3 | 46.5 | 41.9 | 42.2 | | |
+| gm1 over the F10 bound |  | at least 1 | 1.29 | 1.16 | 1.45 | 1.41 | 1.63 | 1.15 | 1.17 | ff_hot | 0.15 |
+| DC loop gain at 4 mA | dB | | 92.3 | 89.5 | 92.2 | 78.1 | 88.3 | 88.8 | 93.0 | | |
+| 3 sigma of VOUT from mismatch | mV | at most 15 | 10.7 | 10.7 | 10.8 | 11.0 | 10.4 | 10.6 | 10.6 | ss_cold | 4.03 |
 | limiter drop at 4 mA | mV | at most 120 | 25.0 | 25.0 | 25.0 | 66.3 | 25.0 | 25.0 | 25.0 | ss_cold | 53.7 |
-| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.6 | 5.21 | 14.5 | 35.4 | 146.9 | ss_cold | 0.00969 |
-| VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
+| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.4 | 16.7 | 159.8 | 5.21 | 14.5 | 35.4 | 147.1 | ss_cold | 0.00981 |
+| VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.29 | 0.507 | 0.622 | 1.04 | | |
 | floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
 | booster current into VG at 0 A | nA | at most 10 | 7.33e-06 | 0.000567 | 4.64e-09 | 9.29e-10 | 0.000737 | 0.00158 | 0.00181 | ff_hot_high | 10 |
 
 | device | least VDS - VDSAT (V) | corner | load |
 |---|---|---|---|
-| MT | 0.070 | ss_cold | 4 mA |
-| M1A | 0.359 | ff_hot_high | 0 mA |
-| M1B | 0.359 | ff_hot_high | 0 mA |
+| MT | 0.114 | ss_cold | 4 mA |
+| M1A | 0.315 | ff_hot_high | 0 mA |
+| M1B | 0.315 | ff_hot_high | 0 mA |
 | M2A | 0.027 | ss_cold | 4 mA |
 | M2B | 0.027 | ss_cold | 4 mA |
 | M3A | 0.370 | ss_cold | 4 mA |

@@ -85,6 +85,7 @@ The cell `ldo_dip` adds a path of the opposite sense to the release booster, wit
 |---|---|---|---|
 | CD | VOUT to BD | MIM, 30 units of 10.8 um x 10.8 um (7.0 pF at tt) | couples a dip of VOUT into BD |
 | MIB, MQR, MXR | one unit from VBP into two nfet_01v8 diodes (VB, XR) | 0.8/8, 20/0.5, 2/1 | replica that sets VB |
+| MVB | nfet_01v8 gate from VB to VSS | 40/10 in 4 fingers (about 3.4 pF) | holds VB while BD falls, so MQ's gate does not follow its source |
 | MQ, MXD | common-gate nfet_01v8 from DZ into the diode MXD at BD | 20/0.5, 2/1 | one unit at rest, and an exponential rise when BD falls |
 | MZP, MYP | pfet_01v8 mirror from DZ onto E | 10/0.5, 10/0.5 | copies the MQ branch onto E |
 | MUN | two units of the sink diode MB1 on E | 5.3/16 | holds E near VSS until the copy passes two units |
@@ -109,4 +110,7 @@ Each option was run on a copy of the schematic netlist with the cell edited by h
 | MW's pull-up through a pfet_01v8 diode, so that VG stops near the 0 A point | 417 / 475 / 357 | 10 / 104 / 0 | 228 / 264 / 192 | 449 / 429 / 455 | MP's tail current lifts VOUT after the release |
 | pfet_01v8_lvt pull-down of VG gated by DZ | 418 / 477 / 358 | 354 / 428 / 309 | 230 / 266 / 193 | 193 / 186 / 171 | leaks 0.1 uA from VG at ff and 85 C, so VOUT sits 29 mV to 42 mV high at 0 A |
 | about 80 sizings drawn at random around CD of 30 units (capacitor, branch currents, mirror ratios, lengths, device types) | 420 / 479 / 358 at best | 408 / 473 / 363 | | 191 / 184 / 173 | none below 466 mV from rest at ss_hot |
-| CD of 30 units with the lockout (chosen) | 408 / 466 / 348 | 508 / 566 / 466 | 226 / 262 / 190 | 167 / 177 / 153 | Iq +0.6 uA at tt |
+| CD of 30 units with the lockout | 408 / 466 / 348 | 508 / 566 / 466 | 226 / 262 / 190 | 167 / 177 / 153 | VB falls with BD through the Cgs of MQ |
+| as above, MU of five units | 407 / 466 / 348 | 506 / 571 / 467 | 226 / 262 / 189 | 158 / 166 / 144 | start-up stalls, see below |
+| as above, MU of eight units and a gate capacitor of 10/10 um on VB (MVB) | 291 / 343 / 248 | 336 / 413 / 304 | | 174 / 177 / 156 | |
+| as above, MVB of 40/10 um (chosen) | 284 / 336 / 242 | 325 / 403 / 294 | 174 / 201 / 146 | 176 / 177 / 159 | BX stays above VSS |
