@@ -25,7 +25,7 @@ N -20 -300 -60 -300 {lab=VBP}
 C {lab_pin.sym} -60 -300 0 0 {name=l12 sig_type=std_logic lab=VBP}
 N 20 -300 60 -300 {lab=VREG}
 C {lab_pin.sym} 60 -300 0 1 {name=l13 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=95.9 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=59.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -130 -180 -130 -200 {lab=VCS}
 C {lab_pin.sym} -130 -200 0 1 {name=l14 sig_type=std_logic lab=VCS}
 N -130 -120 -130 -100 {lab=FA}
@@ -34,7 +34,7 @@ N -170 -150 -210 -150 {lab=VFB}
 C {lab_pin.sym} -210 -150 0 0 {name=l16 sig_type=std_logic lab=VFB}
 N -130 -150 -90 -150 {lab=VCS}
 C {lab_pin.sym} -90 -150 0 1 {name=l17 sig_type=std_logic lab=VCS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=95.9 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=59.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 170 -180 170 -200 {lab=VCS}
 C {lab_pin.sym} 170 -200 0 1 {name=l18 sig_type=std_logic lab=VCS}
 N 170 -120 170 -100 {lab=FB}

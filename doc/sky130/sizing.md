@@ -125,10 +125,10 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | part | device | W (um) | L (um) | fingers | rule |
 |---|---|---|---|---|---|
 | M00 | nfet_03v3_nvt | 8750 | 0.5 | 875 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
-| MP | pfet_g5v0d10v5 | 7640 | 0.5 | 764 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V) |
+| MP | pfet_g5v0d10v5 | 7630 | 0.5 | 763 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V) |
 | MT | pfet_01v8_lvt | 4 | 8 | 5 | 5 x MB3, tail |
-| M1A | pfet_01v8_lvt | 95.9 | 4 | 14 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.57 mV at tt |
-| M1B | pfet_01v8_lvt | 95.9 | 4 | 14 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.57 mV at tt |
+| M1A | pfet_01v8_lvt | 59.5 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
+| M1B | pfet_01v8_lvt | 59.5 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
 | M2A | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M2B | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M3A | nfet_g5v0d10v5 | 5.9 | 1 | 1 | 0.9 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
@@ -187,8 +187,8 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | units | pF at tt | rule |
 |---|---|---|---|---|
-| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 59.6 deg from 10 uA (holds 55 deg) and 36.6 deg at 0 A |
-| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 59.6 deg from 10 uA (holds 55 deg) and 36.6 deg at 0 A |
+| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 62.5 deg from 10 uA (holds 55 deg) and 39.0 deg at 0 A |
+| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 62.5 deg from 10 uA (holds 55 deg) and 39.0 deg at 0 A |
 | CR | cap_mim_m3_1 | 20 | 4.80 | carried from the load-release study |
 | CF | cap_mim_m3_1 | 6 | 1.44 | feed-forward across R1, carried from the start-up and load-release study |
 | CD | cap_mim_m3_1 | 30 | 7.19 | carried from the load-sequence study |
@@ -196,24 +196,24 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0137 |
-| phase margin, least from 10 uA | deg | at least 45 | 68.9 | 71.0 | 67.3 | 68.9 | 59.6 | 70.7 | 69.9 | ss_hot_low | 14.6 |
-| phase margin at 0 A (stretch) | deg | at least 45 | 42.4 | 44.8 | 40.7 | 41.9 | 36.6 | 44.1 | 43.7 | ss_hot_low | -8.4 |
-| unity-gain frequency at 10 uA | kHz | | 161.1 | 141.5 | 187.4 | 189.7 | 194.1 | 133.7 | 138.1 | | |
-| loop gain at 1 kHz, 4 mA | dB | | 43.8 | 42.2 | 45.4 | 45.3 | 46.5 | 41.9 | 42.2 | | |
-| gm1 over the F10 bound |  | at least 1 | 1.29 | 1.16 | 1.45 | 1.41 | 1.63 | 1.15 | 1.17 | ff_hot | 0.15 |
-| DC loop gain at 4 mA | dB | | 92.3 | 89.5 | 92.2 | 78.1 | 88.3 | 88.8 | 93.0 | | |
-| 3 sigma of VOUT from mismatch | mV | at most 15 | 10.7 | 10.7 | 10.8 | 11.0 | 10.4 | 10.6 | 10.6 | ss_cold | 4.03 |
+| phase margin, least from 10 uA | deg | at least 45 | 71.3 | 73.1 | 69.7 | 71.3 | 62.5 | 73.0 | 72.2 | ss_hot_low | 17.5 |
+| phase margin at 0 A (stretch) | deg | at least 45 | 44.5 | 46.9 | 42.8 | 43.9 | 39.0 | 46.1 | 45.8 | ss_hot_low | -6.01 |
+| unity-gain frequency at 10 uA | kHz | | 160.8 | 142.1 | 188.4 | 191.6 | 193.7 | 133.5 | 137.9 | | |
+| loop gain at 1 kHz, 4 mA | dB | | 43.4 | 41.9 | 45.2 | 45.0 | 46.2 | 41.5 | 41.8 | | |
+| gm1 over the F10 bound |  | at least 1 | 1.24 | 1.12 | 1.41 | 1.37 | 1.56 | 1.1 | 1.13 | ff_hot | 0.103 |
+| DC loop gain at 4 mA | dB | | 92.0 | 89.2 | 92.0 | 77.9 | 87.9 | 88.5 | 92.7 | | |
+| 3 sigma of VOUT from mismatch | mV | at most 15 | 11.5 | 11.5 | 11.5 | 11.7 | 11.2 | 11.4 | 11.4 | ss_cold | 3.28 |
 | limiter drop at 4 mA | mV | at most 120 | 25.0 | 25.0 | 25.0 | 66.3 | 25.0 | 25.0 | 25.0 | ss_cold | 53.7 |
-| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.4 | 16.7 | 159.8 | 5.21 | 14.5 | 35.4 | 147.1 | ss_cold | 0.00981 |
-| VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.29 | 0.507 | 0.622 | 1.04 | | |
+| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.6 | 5.21 | 14.5 | 35.4 | 146.9 | ss_cold | 0.00624 |
+| VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
 | floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
 | booster current into VG at 0 A | nA | at most 10 | 7.33e-06 | 0.000567 | 4.64e-09 | 9.29e-10 | 0.000737 | 0.00158 | 0.00181 | ff_hot_high | 10 |
 
 | device | least VDS - VDSAT (V) | corner | load |
 |---|---|---|---|
-| MT | 0.114 | ss_cold | 4 mA |
-| M1A | 0.315 | ff_hot_high | 0 mA |
-| M1B | 0.315 | ff_hot_high | 0 mA |
+| MT | 0.090 | ss_cold | 4 mA |
+| M1A | 0.340 | ff_hot_high | 0 mA |
+| M1B | 0.340 | ff_hot_high | 0 mA |
 | M2A | 0.027 | ss_cold | 4 mA |
 | M2B | 0.027 | ss_cold | 4 mA |
 | M3A | 0.370 | ss_cold | 4 mA |
