@@ -101,7 +101,7 @@ A second reading raised three more cases. Cases G1 and G3 were confirmed by a tr
      - Without a limiter on SG13G2, a 100 ns VIN ramp from a discharged state can put 1.9 V across a thin input device and a thin sink before the bias starts. A check of the settled operating point misses it.
      - serious
      - The SOA check reads every time point of the start-up ramps and load steps, not only the operating point. Where a rating is exceeded, the device is made thick or the tail is held off until the sinks conduct.
-     - ``make soa`` (``godwit soa``) reads every thin-oxide device of the SKY130 regulator in the settled point at 0 and 4 mA, with the bias cell held off, over a 100 ns VIN ramp and over the load step and release, at VIN = 1.9 V and every corner. On the schematic netlist it found that after the VIN ramp VBPC and NRDY rose above VREG, to 2.19 V and 2.12 V. MHC now holds VBPC at VREG until the bias is ready, and MS2 is short, so the worst pair after the ramp is 1.920 V (XMI1 at ff_cold) and every state stays within 1.95 V (``doc/sky130/soa.md``). The SG13G2 port is not built (``godwit:soa:sg13g2``, ``ldo_sg13g2:*``).
+     - ``make soa`` (``godwit soa``) reads every thin-oxide device of the SKY130 regulator in the settled point at 0 and 4 mA, with the bias cell held off, over a 100 ns VIN ramp and over the load step and release, at VIN = 1.9 V and every corner. On the schematic netlist it found that after the VIN ramp VBPC and NRDY rose above VREG, to 2.19 V and 2.12 V. MHC now holds VBPC at VREG until the bias is ready, and MS2 is short, so the worst pair after the ramp is 1.919 V (XMS2 at ff_cold) and every state, the load sequences included, stays within 1.95 V (``doc/sky130/soa.md``). The SG13G2 port is not built (``godwit:soa:sg13g2``, ``ldo_sg13g2:*``).
    * - G3
      - A 0.4 mA to 4 mA step in 100 ns dips VOUT by several hundred millivolts, because the 1 uA amplifier moves the gate of MP by only tens of millivolts in that time.
      - serious
@@ -140,13 +140,13 @@ One reviewer worked the sized block through the crossings that the specification
    * - H4
      - 0 A held, then 4 mA in 100 ns: VOUT falls to 0.22 V to 0.41 V.
      - serious
-     - The locked row ``rest_step_droop``, at most 400 mV.
-     - Not benched yet. The row stands in ``signoff/pending``, and sign-off fails it for want of its bench.
+     - The locked row ``rest_step_droop``, at most 400 mV, and the dip booster.
+     - ``benches/rest_step.sp``. See case S1 below.
    * - H5
      - 4 mA to 0, 0.2 us to 3 us at 0 A, back to 4 mA: VOUT falls to a few mV, and BX at -0.56 V forward-biases MX.
      - serious
      - The locked row ``restep_droop``, at most 400 mV, and a junction check.
-     - Not benched yet, and the junction check is not written. The row stands in ``signoff/pending``.
+     - ``benches/restep.sp`` and ``make soa``. See cases S2 and S3 below.
    * - H6
      - The halved pass device at the three corners gives load regulation of 2.40 mV, so it is not caught. It gives 52 mV at ss_cold.
      - serious
@@ -239,3 +239,39 @@ The review of the sized second cut traced the crossing misses of cases H1 to H3 
      - serious
      - MY at three units of MX, the release load MV on BX, CF of 6 units and CR of 20 units, chosen on the schematic (``doc/sky130/sizing.md``, Choices in the budget).
      - ``unload_overshoot`` 197.5 mV and ``unload_recovery`` 15.9 us at worst, met with little margin. ``step_droop``, ``startup`` and ``area`` are stretch misses, listed.
+
+Load sequences
+--------------
+
+The two load sequences of cases H4 and H5 were benched and mended with a booster of the opposite sense to the release booster (``doc/sky130/transient.md``). The figures below are from ``signoff run signoff/ldo_sky130.toml`` on the committed sizes, the run that ``.ci/run`` repeats, and from ``make soa``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - From rest VG must travel from the 0 A point to the 4 mA point, 0.43 V at tt and 0.49 V at ss_hot, and the amplifier slews it with 1.4 uA. VOUT fell to VSS.
+     - serious
+     - The dip booster ``ldo_dip``: CD of 30 units into BD, a common-gate MQ whose branch rises by a decade for each 80 mV that BD falls, a mirror onto E against two units of MB1, and MWN pulling VG down with six times the excess. MVB holds the replica bias VB on MQ's gate, because MQ's Cgs otherwise pulled VB down with BD. On the schematic the dip from rest at ss_hot fell from 466 mV to 336 mV when MVB was added.
+     - ``rest_step_droop`` (``benches/rest_step.sp``): 316.8, 378.1 and 269.6 mV at tt, ss_hot and ff_cold, met. The stand-in tests in ``tests/test_benches.py`` hold the bench's figure against a hand calculation.
+   * - S2
+     - After a release the booster leaves VG within 10 mV of VREG, so the return must move VG by about 1 V.
+     - serious
+     - The same dip booster. Stopping the release booster at the 0 A point was tried and left MP's tail current to lift VOUT by 430 mV to 450 mV after the release, so it was not kept.
+     - ``restep_droop`` (``benches/restep.sp``): 332.2, 395.1 and 291.6 mV, met.
+   * - S3
+     - BX followed VOUT below VSS on both sequences and forward-biased MX's drain by up to 0.58 V, and put up to 2.48 V across MI and MY.
+     - serious
+     - The dip booster keeps the dip within 0.4 V, and MQC from VREG to BX, gated by the replica node XR, holds BX above VSS.
+     - ``make soa`` holds every junction within 0.3 V at every time point of the transient states and the VIN ramps, with tests just past the limit in ``tests/test_soa.py``: the worst is 0.282 V (xamp/XM1A on the fast VIN ramp at ss_cold), and 0.083 V in the load sequences.
+   * - S4
+     - In the middle of a 100 ns release the release booster lifts VG before the load has gone, VOUT sags, and the dip booster answered the sag and raised the release overshoot by up to 24 mV on the schematic.
+     - minor
+     - MLK, MLD and MLN hold E down while BZ is low.
+     - ``unload_overshoot`` on the schematic is within 1 mV of the block without the dip booster. After extraction it is 206.0 mV at ss_hot, 6 mV over its row, because the larger layout adds 29 mV in extraction where the earlier one added 21 mV. Listed (``ldo_sky130:spec:unload_overshoot``) with the attempts of ``doc/sky130/transient.md``.
+

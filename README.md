@@ -1,6 +1,6 @@
 # Godwit
 
-Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.2 uA to 7.2 uA at no load at the three corners of the specification after extraction, and 8.8 uA at the slow, hot crossing with low passives. `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
+Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.7 uA to 7.8 uA at no load at the three corners of the specification after extraction, and 9.7 uA at the slow, hot crossing with low passives. `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
 
 | port | function |
 |---|---|
@@ -32,7 +32,7 @@ On two cores the sign-off takes about 9 minutes and the tests about 3 minutes, a
 | spec, the benches at every corner and crossing and 40 mismatch samples | 400 s |
 | faults, the three planted faults | 140 s |
 
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: the two load sequences are not benched yet, and the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: the load release overshoots by 206 mV against 200 mV at ss_hot after extraction, and the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
 
 | file | contents |
 |---|---|
@@ -60,7 +60,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make agreement-check` | the same, writing nothing | 20 s |
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
 | `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`); it stops today at ss_cold and ss_hot_low, where the startup bench prints no figure, so the committed page was written with `python -m godwit.crossings --write --without startup --why ...` | 10 min on 8 cores, not pinned |
-| `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, settled and over the transients, and fails today on the listed fast VIN ramp and on both load sequences from rest (`godwit soa`, `doc/sky130/soa.md`) | 35 s |
+| `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, settled and over the transients (`godwit soa`, `doc/sky130/soa.md`) | 60 s |
 | `make headroom` | lists the signal-path devices that leave saturation at every corner and crossing (`godwit headroom`) | 4 s |
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
 | `make clean` | removes `build/` and the netlists | |

@@ -58,35 +58,39 @@ These values were chosen by trying the sizing and simulating the result on the s
 | sinks at gm/ID 16 and 0.06 V of sink headroom (`role.sink`, `headroom.sink`) | gm/ID 12 with 0.1 V, gm/ID 12 and 16 with RN cut by hand | the floor at ss_cold fell from about 0.29 V to 0.25 V on the bench, so MP needs less width there |
 | mirror at gm/ID 9 and 0.05 V of mirror headroom (`role.mirror`, `headroom.mirror`) | gm/ID 6.4 with 0.1 V | with the wider MP, VG at 0 A and ff_hot_high needs to sit within 0.37 V of VREG. With gm/ID 6.4 the PMOS cascode left saturation there and VOUT sat 3.75 mV high, and with gm/ID 9 0.76 mV at worst |
 | M00 widenings up to 6 (`limiter.widening`) | up to 2.5 | at ss_cold VREG rose from 1.413 V to 1.434 V and MP fell from 10430 um to 7630 um, and with it its gate charge on the load release |
-| I0 = 0.2 uA with the units doubled, the cascode biases at one unit (`bias`) | I0 of 0.5, 0.45 and 0.4 uA with one unit per bias branch | the beta multiplier and the VBNC and VBPC branches draw about 1 uA less, which holds Iq at ss_hot_low at 8.84 uA after extraction |
+| I0 = 0.2 uA with the units doubled, the cascode biases at one unit (`bias`) | I0 of 0.5, 0.45 and 0.4 uA with one unit per bias branch | the beta multiplier and the VBNC and VBPC branches draw about 1 uA less, which holds Iq at ss_hot_low at 9.70 uA after extraction with the dip booster |
 | MV of 6 units and no minimum-load strip (`bias.release_load`) | a 1 uA and a 2 uA strip RM from VOUT to ground, MV of 4 to 8 units | the strip made the C-extracted dc bench at ss_hot settle at VOUT = -9.5 V, a false point of the poly model. MV draws 1.2 uA at idle and more on the release, and the recovery fell from 24 us to 15 us at ss_hot on the schematic |
 | CF of 6 units across R1 (`fixed`) | 0, 2, 4, 6 and 8 units | the zero lifts the least margin at 0 A on the schematic from 36 to 50 degrees, keeps VFB from being pulled below ground on start-up, and shortens the release recovery. 8 units put the step's settling over its stretch row |
 | MY at 3 units of MX, CR of 20 units (`fixed`) | MY of 2, 2.5, 3 and 4 units, CR of 16 to 32 units | 3 units of MY bring the release to 174 mV on the schematic. 28 units of CR held VOUT back on start-up for over 80 us, because the booster takes a rising VOUT for a release, and 20 units start in 45 us on the schematic |
 | tail of 5 units (`bias.tail`) | 4 units | PSRR at 1 kHz and ff_hot rose from -42.3 dB to -43.1 dB on the schematic |
+| the dip booster `ldo_dip`, with CD of 30 units, MVB on VB and one unit in each branch (`fixed`, `bias.dip_bias`, `bias.dip_threshold`) | the options of `doc/sky130/transient.md` | the step from rest dips 378 mV and the step after a release 395 mV at ss_hot after extraction, where VOUT fell to VSS before |
+| MU of 8 units (`bias.booster_pull_up`) | 5, 6 and 7 units | fewer units answer the release sooner, but take the rising VOUT of start-up for a release and stall start-up |
+| VOUT sigma of 3.9 mV (`offset.vout_sigma`) | 4.2 mV and 3.6 mV | at 4.2 mV (pair of 40.5 um) the 40 extracted samples gave 15.4 mV at three sigma, over the row. At 3.6 mV (96 um) the pair's drain junction opened by 0.365 V on the fast VIN ramp at ss_cold (`make soa`) |
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` on the committed sizes (signoff 1.6c, 8 cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open only on the two load sequences and two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
+These figures come from `signoff run signoff/ldo_sky130.toml` on the committed sizes (signoff 1.6c, 8 cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open on the load release at ss_hot and two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| iq, iq_crossings (uA) | at most 10 | 6.62 | 6.15 | 7.18 | 6.64 | 8.84 | 6.23 | 6.59 |
-| phase_margin, least from 10 uA (deg) | at least 45 | 74.7 | 75.3 | 74.2 | | | | |
-| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -43.6 | -42.5 | -44.8 | -43.5 | -46.5 | -41.0 | -41.5 |
-| load_reg, load_reg_crossings (mV) | at most 5 | 0.56 | 0.56 | 0.57 | 0.65 | 0.58 | 1.49 | 1.50 |
-| line_reg, line_reg_crossings (mV) | at most 5 | 0.17 | 0.12 | 0.25 | 0.35 | 0.12 | 0.17 | 0.17 |
-| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.59 | 0.51 | 0.74 | 0.79 | 0.48 | 0.90 | 0.77 |
-| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.6, 11.0 | | | | | | |
-| unload_overshoot (mV) | at most 200 | 181.0 | 197.5 | 165.1 | 182.7 | 185.5 | 184.8 | 184.3 |
-| unload_recovery (us) | at most 20 | 11.3 | 12.3 | 9.0 | 3.6 | 11.7 | 15.9 | 14.3 |
-| phase_margin_no_load (stretch, deg) | at least 45 | 45.6 | 46.8 | 45.3 | | | | |
-| step_droop (stretch, mV) | at most 200 | 366.6 | 412.2 | 319.0 | | | | |
-| settling (stretch, us) | at most 7.9 | 6.2 | 7.4 | 5.0 | | | | |
-| noise_100k (stretch, nV/rtHz) | at most 312 | 256.3 | 268.5 | 236.8 | | | | |
-| startup (stretch, us) | at most 50 | 57.2 | 54.0 | 58.1 | | | | |
-| area (stretch, um2) | at most 40000 | 57602 | | | | | | |
+| iq, iq_crossings (uA) | at most 10 | 7.25 | 6.75 | 7.84 | 7.06 | 9.70 | 6.84 | 7.23 |
+| phase_margin, least from 10 uA (deg) | at least 45 | 71.9 | 72.7 | 71.5 | | | | |
+| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -44.0 | -43.0 | -45.1 | -43.8 | -47.1 | -41.4 | -41.9 |
+| load_reg, load_reg_crossings (mV) | at most 5 | 0.54 | 0.54 | 0.56 | 0.64 | 0.56 | 1.44 | 1.45 |
+| line_reg, line_reg_crossings (mV) | at most 5 | 0.16 | 0.11 | 0.24 | 0.34 | 0.12 | 0.17 | 0.17 |
+| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.58 | 0.49 | 0.73 | 0.77 | 0.46 | 0.84 | 0.77 |
+| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.5, 6.9 | | | | | | |
+| rest_step_droop, restep_droop (mV) | at most 400 | 316.8, 332.2 | 378.1, 395.1 | 269.6, 291.6 | | | | |
+| unload_overshoot (mV) | at most 200 | 189.6 | 206.0 | 175.4 | 193.7 | 195.0 | 194.1 | 191.8 |
+| unload_recovery (us) | at most 20 | 0.3 | 0.1 | 0.3 | 6.0 | 10.1 | 6.1 | 7.4 |
+| phase_margin_no_load (stretch, deg) | at least 45 | 43.2 | 44.5 | 42.9 | | | | |
+| step_droop (stretch, mV) | at most 200 | 197.0 | 226.9 | 168.2 | | | | |
+| settling (stretch, us) | at most 7.9 | 1.3 | 1.4 | 1.1 | | | | |
+| noise_100k (stretch, nV/rtHz) | at most 312 | 255.8 | 269.1 | 236.1 | | | | |
+| startup (stretch, us) | at most 50 | 50.9 | 42.5 | 47.8 | | | | |
+| area (stretch, um2) | at most 40000 | 82644 | | | | | | |
 
-Every binding row holds at its corners and crossings. The load release at ss_hot keeps only 2.5 mV to its row, and PSRR at ff_hot 1.0 dB. The step from 0.4 mA, the start-up and the area miss their stretch rows, because the pass device that ss_cold needs is three times the width of the second cut's, and its gate charge slows every large move of VG.
+Every binding row holds at its corners and crossings except the load release at ss_hot, which the larger layout with the dip booster takes 6 mV over its row (`doc/sky130/transient.md`). Iq at ss_hot_low keeps 0.3 uA to its row, the step from rest 22 mV and the step after a release 5 mV at ss_hot, and PSRR at ff_hot 1.4 dB. The step from 0.4 mA misses its stretch row at ss_hot, the start-up at tt, and the phase margin at 0 A and the area everywhere.
 
 ## Hand checks
 
@@ -94,13 +98,13 @@ One figure of each kind is held against the bench or a hand calculation by the t
 
 | figure | model | check | how | ratio or difference |
 |---|---|---|---|---|
-| Iq at 0 A, tt | 6.47 uA | 6.62 uA | dc bench after extraction, above | 0.98 |
-| Iq at 0 A, tt | 6.47 uA | 6.25 uA | 28 units of I0 = 0.2 uA, 0.5 uA of divider, 0.15 uA of start-up pull-up | 1.04 |
-| loop gain at 1 kHz, tt, 10 uA | 143.6 | 151.7 | beta gm1 / (2 pi 1 kHz (CCN + CCP + Cgd of MP)) | 0.95 |
+| Iq at 0 A, tt | 7.08 uA | 7.25 uA | dc bench after extraction, above | 0.98 |
+| Iq at 0 A, tt | 7.08 uA | 6.85 uA | 31 units of I0 = 0.2 uA, 0.5 uA of divider, 0.15 uA of start-up pull-up | 1.03 |
+| loop gain at 1 kHz, tt, 10 uA | 149.5 | 158.0 | beta gm1 / (2 pi 1 kHz (CCN + CCP + Cgd of MP)) | 0.95 |
 | floor of the output branch, ss_cold | 0.272 V at 4 mA | 0.249 V | `python -m godwit.floor`: VG where the closed-loop output resistance first reaches twice its least, in a load sweep at ss_cold | +23 mV |
 | BZ below VREG at 0 A, ff_hot_high | 83.8 mV | 82.9 mV | operating point in ngspice | +0.9 mV |
 | MW current into VG at 0 A, ff_hot_high | 1.81 pA | 1.37 pA | operating point in ngspice | 1.32 |
-| VOUT sigma from mismatch | 4.14 mV | 3.55 mV | mc_3sigma of the extracted sign-off above, over 3 | 1.17 |
+| VOUT sigma from mismatch | 3.84 mV | 3.50 mV | mc_3sigma of the extracted sign-off above, over 3 | 1.10 |
 
 The model's floor lies 23 mV above the bench's, so MP is sized with VG a little higher than the branch can reach, on the safe side.
 
@@ -108,9 +112,9 @@ The model's floor lies 23 mV above the bench's, so MP is sized with VG a little 
 
 | item | model | what is short |
 |---|---|---|
-| phase margin at 0 A (stretch) | 41.1 deg at ss_hot_low, 44.8 deg at ff_cold | the model reads 2 to 4 degrees under the bench, which gives 45.3 deg at ff_cold after extraction |
-| Iq at tt (F12) | 6.47 uA, 6.62 uA after extraction | the budget of about 6 uA of finding F12. Listed as `godwit:sizing:f12_iq` |
-| 3 sigma of VOUT | 12.4 mV at tt | the model's sum reads 17 % over the extracted 40 samples (10.6 mV) |
+| phase margin at 0 A (stretch) | 39.0 deg at ss_hot_low | the model reads under the bench, which gives 42.9 deg at ff_cold after extraction. Listed as `godwit:stretch:phase_margin_no_load` |
+| Iq at tt (F12) | 7.08 uA, 7.25 uA after extraction | the budget of about 6 uA of finding F12. Listed as `godwit:sizing:f12_iq` |
+| 3 sigma of VOUT | 11.5 mV at tt | the model's sum reads 10 % over the extracted 40 samples (10.5 mV) |
 
 The model has no transients, no PSRR and no regulation figures. Those rows come from sign-off only, and the booster, the hold switch and the start-up circuit are carried from their studies.
 

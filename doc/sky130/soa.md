@@ -15,10 +15,10 @@ Run `make soa` to hold the thin devices against their rating and every junction 
 | bias held off | operating point with VBP tied to VREG and VBN to VSS, the state before start-up | xbias/XMB4 | 1.899 V |
 | VIN ramp in 100 ns | VIN from 0 V to 1.9 V in 100 ns at no load, 40 us | xbias/XMS2 | 1.916 V, drain to source |
 | load step and release | 0.4 mA to 4 mA and 4 mA to 0 in 100 ns | xhold/XMI2 | 1.900 V |
-| load step from rest | 0 A held 80 us, then 4 mA in 100 ns | xboost/XMI | 2.293 V, drain to source |
-| load release and return | 4 mA to 0 in 100 ns, 1 us at 0 A, back to 4 mA in 100 ns | xboost/XMI | 2.427 V |
+| load step from rest | 0 A held 80 us, then 4 mA in 100 ns | xdip/XMQC | 1.900 V, drain to bulk |
+| load release and return | 4 mA to 0 in 100 ns, 1 us at 0 A, back to 4 mA in 100 ns | xhold/XMI2 | 1.900 V |
 
-The figures are from `pytest tests/test_soa.py -s` and `python -m godwit.cli soa` on the committed sizes. The other corners and crossings give the same devices within 20 mV, except that ss_cold gives less (1.815 V at 4 mA, 1.885 V with the bias held off) and ff_hot and ff_hot_high give 1.894 V at 4 mA. Every thin device stays within 1.95 V in every state at all seven, and the least margin is 30 mV, on xhold/XMI1 at ff_cold after the fast VIN ramp. The thick devices (g5v0d10v5 and the native nfet_03v3_nvt) are not held to the thin rating, because no node of the regulator comes near their 3.3 V and 5 V ratings.
+The figures are from `pytest tests/test_soa.py -s` and `python -m godwit.cli soa` on the committed sizes. The other corners and crossings give the same devices within 20 mV, except that ss_cold gives less (1.815 V at 4 mA, 1.885 V with the bias held off) and ff_hot and ff_hot_high give 1.894 V at 4 mA. Every thin device stays within 1.95 V in every state at all seven, and the least margin is 31 mV, on xbias/XMS2 (drain to source) at ff_cold after the fast VIN ramp. The thick devices (g5v0d10v5 and the native nfet_03v3_nvt) are not held to the thin rating, because no node of the regulator comes near their 3.3 V and 5 V ratings.
 
 ## Junctions
 
@@ -33,21 +33,18 @@ The figures are from `pytest tests/test_soa.py -s` and `python -m godwit.cli soa
 
 Every NMOS sits in the substrate, because the block has no deep n-well. Every NMOS body of the regulator is on VSS, so the substrate diodes of its n-type diffusions are its bulk diodes. A junction whose two ends its own wiring ties together (a source on its body) is skipped. A run that lacks a node, a time scale or a number, or a transistor that is neither NMOS nor PMOS, fails the check.
 
-In the settled states, with the bias held off and over the load step and release, no junction is forward-biased at any corner (the worst is 0.000 V, a drain at its own well such as xhold/XMI1 with RDY at VREG). The fast VIN ramp and the two load sequences give these worst junctions:
+In every state and at every corner and crossing no junction is forward-biased by more than 0.3 V. The worst junction of each transient state over the seven corners is listed below.
 
-| corner | VIN ramp in 100 ns, xbias/XMB8 drain-bulk | load step from rest, xboost/XMX drain-bulk | load release and return, xboost/XMX drain-bulk |
+| state | worst junction | forward bias | corner, time |
 |---|---|---|---|
-| tt | 0.253 V at 1.430 us | 0.403 V at 80.101 us | 0.527 V at 21.162 us |
-| ss_hot | 0.235 V at 1.516 us | 0.449 V at 80.059 us | 0.542 V at 21.161 us |
-| ff_cold | 0.261 V at 1.351 us | 0.302 V at 80.103 us | 0.495 V at 21.162 us |
-| ss_cold | 0.196 V at 1.496 us | 0.287 V at 80.102 us | 0.461 V at 21.162 us |
-| ss_hot_low | 0.235 V at 1.518 us | 0.423 V at 80.060 us | 0.544 V at 21.160 us |
-| ff_hot | 0.282 V at 1.382 us | 0.488 V at 80.059 us | 0.580 V at 21.160 us |
-| ff_hot_high | 0.282 V at 1.382 us | 0.488 V at 80.059 us | 0.580 V at 21.160 us |
+| VIN ramp in 100 ns | xamp/XM1A drain-bulk (FA above VCS) | 0.282 V | ss_cold, 1.162 us |
+| load step and release | xdip/XMUN drain-bulk | 0.001 V | tt, 25.077 us |
+| load step from rest | xdip/XMUN drain-bulk | 0.002 V | ss_hot, 80.066 us |
+| load release and return | xamp/XM4B drain-bulk | 0.083 V | ss_hot, 21.145 us |
 
-The junction check fails on both load sequences, at every corner and crossing on the release and return and at all but ss_cold on the step from rest. BX is coupled to VOUT through CR, and when VOUT dips during the 100 ns load edge from 0 A, BX follows it to between -0.29 V and -0.58 V. That opens the drain junction of the diode-connected xboost/XMX, whose node XMY and XMV share as their gate. The load step from 0.4 mA keeps BX at or above VSS. On the fast VIN ramp VBPC rises above VREG, as in Ratings, and opens the drain junction of xbias/XMB8 by up to 0.282 V, which is within the limit.
+Before the dip booster, BX followed VOUT to between -0.29 V and -0.58 V on both load sequences and opened the drain junction of xboost/XMX, and XMI and XMY saw 2.11 V to 2.48 V. The booster now holds VOUT within 0.4 V of its level, and the clamp MQC holds BX above VSS (design review, section Load sequences). The pair's drain junction on the fast VIN ramp sets the width of the pair that the offset budget may ask for: at 96 um it opened by 0.365 V at ss_cold, so the budget stops at a VOUT sigma of 3.9 mV (59.5 um).
 
-The figures are from `make soa` on the schematic netlist of the committed sizes, which took 35 s on two cores and ended with FAIL. The tests of the check (`pytest tests/test_soa.py -s`) compare its figure with a hand calculation on a cell of two diode-connected devices whose drains are pulled to -0.45 V and to 0.35 V above their well, and run the two load sequences at tt as expected failures.
+The figures are from `make soa` on the schematic netlist of the committed sizes (56 s, PASS) and `pytest tests/test_soa.py -s`. The tests of the check compare its figure with a hand calculation on a cell of two diode-connected devices whose drains are pulled to -0.45 V and to 0.35 V above their well, and hold every state at every corner and crossing.
 
 ## Fast VIN ramp
 

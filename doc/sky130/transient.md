@@ -114,3 +114,38 @@ Each option was run on a copy of the schematic netlist with the cell edited by h
 | as above, MU of five units | 407 / 466 / 348 | 506 / 571 / 467 | 226 / 262 / 189 | 158 / 166 / 144 | start-up stalls, see below |
 | as above, MU of eight units and a gate capacitor of 10/10 um on VB (MVB) | 291 / 343 / 248 | 336 / 413 / 304 | | 174 / 177 / 156 | |
 | as above, MVB of 40/10 um (chosen) | 284 / 336 / 242 | 325 / 403 / 294 | 174 / 201 / 146 | 176 / 177 / 159 | BX stays above VSS |
+
+Start-up limits how sensitive the release booster may be. With MU at five or six units the booster takes the rising VOUT of start-up for a release, holds VG up, and the block settles into a slow relaxation with VOUT near 0.4 V (startup bench on the schematic, tt: VOUT 0.38 V at 100 us). With seven units the schematic starts in 28 us to 46 us at every corner and crossing, but the extracted block does not settle within 100 us at tt and ff_cold. MU stays at eight units.
+
+### Results after extraction
+
+These figures are from `signoff run signoff/ldo_sky130.toml` on the committed sizes, the run that `.ci/run` repeats. Before is the sized block without the dip booster, from the same command at the end of the crossing mends.
+
+| row | limit | before, tt / ss_hot / ff_cold | after, tt / ss_hot / ff_cold |
+|---|---|---|---|
+| rest_step_droop | at most 400 mV | no figure, VOUT fell to VSS | 316.8 / 378.1 / 269.6 |
+| restep_droop | at most 400 mV | no figure, VOUT fell to VSS | 332.2 / 395.1 / 291.6 |
+| step_droop (stretch) | at most 200 mV | 366.6 / 412.2 / 319.0 | 197.0 / 226.9 / 168.2 |
+| unload_overshoot | at most 200 mV | 181.0 / 197.5 / 165.1 | 189.6 / 206.0 / 175.4 |
+| unload_recovery | at most 20 us | 11.3 / 12.3 / 9.0 | 0.29 / 0.09 / 0.30 |
+| iq | at most 10 uA | 6.62 / 6.15 / 7.18 | 7.25 / 6.75 / 7.84 |
+| startup (stretch) | at most 50 us | 57.2 / 54.0 / 58.1 | 50.9 / 42.5 / 47.8 |
+| phase_margin_no_load (stretch) | at least 45 deg | 45.6 / 46.8 / 45.3 | 43.2 / 44.5 / 42.9 |
+
+At the crossings Iq reaches 9.70 uA (ss_hot_low) and the release overshoot 195.0 mV. The mismatch rows give 10.5 mV (three sigma) with the pair widened to 59.5 um, and the area grows to 82644 um2.
+
+### Load release after extraction
+
+The release overshoot misses its row at ss_hot by 6 mV after extraction, although the schematic gives 176.7 mV there, as it did without the dip booster. The layout of the larger block adds 29 mV in extraction, where the earlier layout added 21 mV. The extracted netlist with every device of the dip booster taken out still gives 205.1 mV at ss_hot, so the difference comes from the layout and not from the new cell. These attempts were made. The figures marked schematic come from the combined deck on the schematic netlist, the others from the extracted block (`signoff sim signoff/ldo_sky130.toml unload` and `startup`, or the combined deck on the extracted netlist):
+
+| attempt | release overshoot at ss_hot | start-up |
+|---|---|---|
+| MU of five units | schematic 160 mV | stalls at every corner |
+| MU of seven units, with the pair then at 96 um | 201.6 mV | does not settle within 100 us at tt and ff_cold |
+| MY of 3.5 units of MX (W 7 um), with the pair then at 96 um | 188.2 mV | stalls at every corner |
+| CR of 26 units | schematic 175.0 mV | with MU of seven, 72 us to 88 us on the schematic and no figure at tt |
+| MW of 160 um | schematic 190.2 mV | not run |
+| pass devices drawn in eight rows | 217.1 mV | not run |
+
+The miss stands in `signoff/pending` as `ldo_sky130:spec:unload_overshoot`. A booster that answers sooner needs start-up to hold it off, for example a timer released by the ready signal. A first try on the schematic held BZ at VREG until a gate capacitor, reset while NRDY is high, charged from one unit of current (its delay was sized by hand and not measured). It started in 17 us to 32 us with MU of five or six units, but VOUT then overshot by 49 mV to 185 mV at start-up, so it was not kept.
+
