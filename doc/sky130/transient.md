@@ -1,6 +1,6 @@
 # SKY130 regulator, load steps and load release
 
-`godwit size` has since resized the block from its budget, and mended it for the crossings with a stronger booster, the release load MV and the feed-forward capacitor CF (`doc/sky130/sizing.md`, Choices in the budget). The figures on this page are those of the hand-sized second cut.
+`godwit size` has since resized the block from its budget, and mended it for the crossings with a stronger booster, the release load MV and the feed-forward capacitor CF (`doc/sky130/sizing.md`, Choices in the budget). The figures up to the section Load sequences from rest and after a release are those of the hand-sized second cut, and the figures of that section are those of the committed sizes.
 
 The second cut of the SKY130 regulator keeps the amplifier, the bias cell, the limiter and the pass device of the first cut, and changes how the loop is compensated and how fast MP's gate can move. It replaces the Miller capacitor and its series resistor with two capacitors on the low-impedance nodes of the amplifier's output branch, adds a release booster that pulls the gate of MP up when the load falls away, and adds a minimum load that keeps the loop stable at no load.
 
