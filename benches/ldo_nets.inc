@@ -22,6 +22,6 @@ set block_nets = ( vout xdut.vreg xdut.vg xdut.vfb xdut.fb xdut.pb xdut.bx xdut.
 set block_nets = ( $block_nets xdut.vbp xdut.vbn xdut.vbnc xdut.vbpc )
 set block_nets = ( $block_nets xdut.xamp.vcs xdut.xamp.fa xdut.xamp.pa xdut.xamp.da )
 set block_nets = ( $block_nets xdut.xbias.nr xdut.xbias.nn xdut.xbias.np )
-set block_nets = ( $block_nets xdut.xhold.rdy xdut.bz xdut.bd )
-set block_nets = ( $block_nets xdut.xdip.vb xdut.xdip.xr xdut.xdip.dz xdut.xdip.e xdut.xdip.lk )
+set block_nets = ( $block_nets xdut.xhold.rdy xdut.xboost.bz xdut.bd xdut.lk )
+set block_nets = ( $block_nets xdut.xdip.vb xdut.xdip.xr xdut.xdip.dz xdut.xdip.e )
 .endc

@@ -83,7 +83,7 @@ def test_the_booster_idle_state_matches_ngspice(tmp_path, design):
     lines = [f"* booster idle {corner['name']}", *kits.SKY130.corner_library(corner),
              f".include {NETLIST}", *soa.testbench(f"{corner['vdd']:g}", "0"),
              ".option noopiter gminsteps=0 reltol=1e-5 rshunt=1e14", ".nodeset v(vout)=1 v(xdut.vfb)=0.5",
-             ".control", "op", "print v(xdut.vreg) - v(xdut.bz)",
+             ".control", "op", "print v(xdut.vreg) - v(xdut.xboost.bz)",
              "print @m.xdut.xboost.xmw.msky130_fd_pr__pfet_01v8[id]", "echo idle run finished", ".endc", ".end", ""]
     out = kits.SKY130.run(tmp_path, "\n".join(lines), "idle run finished", 60, AssertionError)
     values = [float(line.split("=")[1]) for line in out.splitlines() if " = " in line and "TEMP" not in line]

@@ -138,8 +138,8 @@ N 1040 180 1000 180 {lab=VG}
 C {lab_pin.sym} 1000 180 0 0 {name=l214 sig_type=std_logic lab=VG}
 N 1040 200 1000 200 {lab=VOUT}
 C {lab_pin.sym} 1000 200 0 0 {name=l215 sig_type=std_logic lab=VOUT}
-N 1040 220 1000 220 {lab=BZ}
-C {lab_pin.sym} 1000 220 0 0 {name=l216 sig_type=std_logic lab=BZ}
+N 1040 220 1000 220 {lab=LK}
+C {lab_pin.sym} 1000 220 0 0 {name=l216 sig_type=std_logic lab=LK}
 C {ldo_dip.sym} 1100 400 0 0 {name=xdip}
 N 1040 400 1000 400 {lab=VREG}
 C {lab_pin.sym} 1000 400 0 0 {name=l217 sig_type=std_logic lab=VREG}
@@ -153,8 +153,8 @@ N 1040 480 1000 480 {lab=BD}
 C {lab_pin.sym} 1000 480 0 0 {name=l221 sig_type=std_logic lab=BD}
 N 1040 500 1000 500 {lab=BX}
 C {lab_pin.sym} 1000 500 0 0 {name=l222 sig_type=std_logic lab=BX}
-N 1040 520 1000 520 {lab=BZ}
-C {lab_pin.sym} 1000 520 0 0 {name=l223 sig_type=std_logic lab=BZ}
+N 1040 520 1000 520 {lab=LK}
+C {lab_pin.sym} 1000 520 0 0 {name=l223 sig_type=std_logic lab=LK}
 N 1040 540 1000 540 {lab=VG}
 C {lab_pin.sym} 1000 540 0 0 {name=l224 sig_type=std_logic lab=VG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -350 0 0 {name=CD model=cap_mim_m3_1 W=10.8 L=10.8 MF=30 spiceprefix=X}

@@ -11,7 +11,7 @@ C {ipin.sym} -400 -360 0 0 {name=p3 lab=VBP}
 C {iopin.sym} -400 -340 0 0 {name=p5 lab=BX}
 C {iopin.sym} -400 -320 0 0 {name=p6 lab=VG}
 C {iopin.sym} -400 -300 0 0 {name=p7 lab=VOUT}
-C {opin.sym} -400 -280 0 0 {name=p8 lab=BZ}
+C {opin.sym} -400 -280 0 0 {name=p8 lab=LK}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MI L=8 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -330 20 -350 {lab=VREG}
 C {lab_pin.sym} 20 -350 0 1 {name=l101 sig_type=std_logic lab=VREG}
@@ -75,3 +75,12 @@ N 580 -100 540 -100 {lab=BX}
 C {lab_pin.sym} 540 -100 0 0 {name=l131 sig_type=std_logic lab=BX}
 N 620 -100 660 -100 {lab=VSS}
 C {lab_pin.sym} 660 -100 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MLK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 920 -130 920 -150 {lab=VREG}
+C {lab_pin.sym} 920 -150 0 1 {name=l140 sig_type=std_logic lab=VREG}
+N 920 -70 920 -50 {lab=LK}
+C {lab_pin.sym} 920 -50 0 1 {name=l141 sig_type=std_logic lab=LK}
+N 880 -100 840 -100 {lab=BZ}
+C {lab_pin.sym} 840 -100 0 0 {name=l142 sig_type=std_logic lab=BZ}
+N 920 -100 960 -100 {lab=VREG}
+C {lab_pin.sym} 960 -100 0 1 {name=l143 sig_type=std_logic lab=VREG}

@@ -29,8 +29,8 @@ T {VG} -35 74 0 0 0.2 0.2 {}
 B 5 -62.5 97.5 -57.5 102.5 {name=VOUT dir=inout}
 L 4 -60 100 -40 100 {}
 T {VOUT} -35 94 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=BZ dir=out}
+B 5 -62.5 117.5 -57.5 122.5 {name=LK dir=out}
 L 4 -60 120 -40 120 {}
-T {BZ} -35 114 0 0 0.2 0.2 {}
+T {LK} -35 114 0 0 0.2 0.2 {}
 T {@symname} -35 135 0 0 0.25 0.25 {}
 T {@name} -35 -30 0 0 0.25 0.25 {}

@@ -11,7 +11,7 @@ C {ipin.sym} -400 -360 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=BD}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=BX}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=BZ}
+C {ipin.sym} -400 -280 0 0 {name=p7 lab=LK}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=VG}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MIB L=8 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -330 20 -350 {lab=VREG}
@@ -121,30 +121,21 @@ N 880 100 840 100 {lab=E}
 C {lab_pin.sym} 840 100 0 0 {name=l147 sig_type=std_logic lab=E}
 N 920 100 960 100 {lab=VSS}
 C {lab_pin.sym} 960 100 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MLK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 20 270 20 250 {lab=VREG}
-C {lab_pin.sym} 20 250 0 1 {name=l149 sig_type=std_logic lab=VREG}
-N 20 330 20 350 {lab=LK}
-C {lab_pin.sym} 20 350 0 1 {name=l150 sig_type=std_logic lab=LK}
-N -20 300 -60 300 {lab=BZ}
-C {lab_pin.sym} -60 300 0 0 {name=l151 sig_type=std_logic lab=BZ}
-N 20 300 60 300 {lab=VREG}
-C {lab_pin.sym} 60 300 0 1 {name=l152 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 320 270 320 250 {lab=LK}
-C {lab_pin.sym} 320 250 0 1 {name=l153 sig_type=std_logic lab=LK}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 270 20 250 {lab=LK}
+C {lab_pin.sym} 20 250 0 1 {name=l149 sig_type=std_logic lab=LK}
+N 20 330 20 350 {lab=VSS}
+C {lab_pin.sym} 20 350 0 1 {name=l150 sig_type=std_logic lab=VSS}
+N -20 300 -60 300 {lab=LK}
+C {lab_pin.sym} -60 300 0 0 {name=l151 sig_type=std_logic lab=LK}
+N 20 300 60 300 {lab=VSS}
+C {lab_pin.sym} 60 300 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MLN L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 270 320 250 {lab=E}
+C {lab_pin.sym} 320 250 0 1 {name=l153 sig_type=std_logic lab=E}
 N 320 330 320 350 {lab=VSS}
 C {lab_pin.sym} 320 350 0 1 {name=l154 sig_type=std_logic lab=VSS}
 N 280 300 240 300 {lab=LK}
 C {lab_pin.sym} 240 300 0 0 {name=l155 sig_type=std_logic lab=LK}
 N 320 300 360 300 {lab=VSS}
 C {lab_pin.sym} 360 300 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MLN L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 270 620 250 {lab=E}
-C {lab_pin.sym} 620 250 0 1 {name=l157 sig_type=std_logic lab=E}
-N 620 330 620 350 {lab=VSS}
-C {lab_pin.sym} 620 350 0 1 {name=l158 sig_type=std_logic lab=VSS}
-N 580 300 540 300 {lab=LK}
-C {lab_pin.sym} 540 300 0 0 {name=l159 sig_type=std_logic lab=LK}
-N 620 300 660 300 {lab=VSS}
-C {lab_pin.sym} 660 300 0 1 {name=l160 sig_type=std_logic lab=VSS}

@@ -29,9 +29,9 @@ T {BD} -35 74 0 0 0.2 0.2 {}
 B 5 -62.5 97.5 -57.5 102.5 {name=BX dir=inout}
 L 4 -60 100 -40 100 {}
 T {BX} -35 94 0 0 0.2 0.2 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=BZ dir=in}
+B 5 -62.5 117.5 -57.5 122.5 {name=LK dir=in}
 L 4 -60 120 -40 120 {}
-T {BZ} -35 114 0 0 0.2 0.2 {}
+T {LK} -35 114 0 0 0.2 0.2 {}
 B 5 -62.5 137.5 -57.5 142.5 {name=VG dir=inout}
 L 4 -60 140 -40 140 {}
 T {VG} -35 134 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ vwave vout vss pwl(0 1
 rd1 vsense vfb 1meg
 rd2 vfb vss 1meg
 rvg vg vss 1g
-xtop fb pb bx nrdy vbp vbn vbnc vbpc bz bd vss standin_top
+xtop fb pb bx nrdy vbp vbn vbnc vbpc lk bd vss standin_top
 xamp vss standin_amp
 xbias vin vss standin_bias
 xhold vss standin_hold

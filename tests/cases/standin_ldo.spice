@@ -16,7 +16,7 @@ g2 vreg vout nset ng {s_gm2}
 ro vout vss {s_ro}
 gline vout vss vin vss {s_gline}
 rvg vg vss 1g
-xtop fb pb bx nrdy vbp vbn vbnc vbpc bz bd vss standin_top
+xtop fb pb bx nrdy vbp vbn vbnc vbpc lk bd vss standin_top
 xamp vss standin_amp
 xbias vin vss standin_bias
 xhold vss standin_hold

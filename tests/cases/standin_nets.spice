@@ -9,7 +9,7 @@
 * VIN + 0.1 V. All three are 0 unless a test sets them.
 .param s_force_gain=0 s_force_offset=0 s_force_ramp=0
 
-.subckt standin_top fb pb bx nrdy vbp vbn vbnc vbpc bz bd vss
+.subckt standin_top fb pb bx nrdy vbp vbn vbnc vbpc lk bd vss
 rfb fb vss 1g
 rpb pb vss 1g
 rbx bx vss 1g
@@ -18,7 +18,7 @@ rvbp vbp vss 1g
 rvbn vbn vss 1g
 rvbnc vbnc vss 1g
 rvbpc vbpc vss 1g
-rbz bz vss 1g
+rlk lk vss 1g
 rbd bd vss 1g
 .ends
 
@@ -48,5 +48,4 @@ rvb vb vss 1g
 rxr xr vss 1g
 rdz dz vss 1g
 re e vss 1g
-rlk lk vss 1g
 .ends

@@ -9,7 +9,7 @@ l1 n1 vout {s_l + 1e-12}
 rvreg vreg vss 1g
 rvg vg vss 1g
 rvfb vfb vss 1g
-xtop fb pb bx nrdy vbp vbn vbnc vbpc bz bd vss standin_top
+xtop fb pb bx nrdy vbp vbn vbnc vbpc lk bd vss standin_top
 xamp vss standin_amp
 xbias vin vss standin_bias
 xhold vss standin_hold
