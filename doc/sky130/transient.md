@@ -90,7 +90,7 @@ The cell `ldo_dip` adds a path of the opposite sense to the release booster, wit
 | MZP, MYP | pfet_01v8 mirror from DZ onto E | 10/0.5, 10/0.5 | copies the MQ branch onto E |
 | MUN | two units of the sink diode MB1 on E | 5.3/16 | holds E near VSS until the copy passes two units |
 | MZN, MWN | nfet_01v8 mirror from E onto VG | 1.4/0.35, 8.4/0.35 | pulls VG down with six times the excess |
-| MLK, MLD, MLN | pfet_01v8 on BZ into an nfet_01v8 mirror onto E | 1/0.5, 1/0.5, 12/0.5 | hold E down while the release booster acts |
+| MLK, MLD, MLN | pfet_01v8 on BZ (in `ldo_boost`) into an nfet_01v8 mirror onto E through LK | 1/0.5, 1/0.5, 12/0.5 | hold E down while the release booster acts |
 | MQC | nfet_01v8 from VREG to BX, gate on XR | 4/0.5 | holds BX above about -0.1 V |
 
 Sizes are W / L in um. At rest MQ, MIB and MYP each carry one unit (0.2 uA at tt, 0.29 uA at ss_hot_low), and MWN, MLN and MQC are off, so the cell adds 0.6 uA to 0.9 uA of Iq and nothing into VG. When VOUT dips, BD follows it through CD, the MQ branch rises by a decade for each 80 mV or so, and once its copy on E passes MUN, MWN pulls VG down. The lockout keeps the booster from answering the sag that the release booster itself causes in the middle of a 100 ns release, which otherwise raised the load-release overshoot by up to 24 mV.
@@ -136,7 +136,7 @@ At the crossings Iq reaches 9.70 uA (ss_hot_low) and the release overshoot 195.0
 
 ### Load release after extraction
 
-The release overshoot misses its row at ss_hot by 6 mV after extraction, although the schematic gives 176.7 mV there, as it did without the dip booster. The layout of the larger block adds 29 mV in extraction, where the earlier layout added 21 mV. The extracted netlist with every device of the dip booster taken out still gives 205.1 mV at ss_hot, so the difference comes from the layout and not from the new cell. These attempts were made. The figures marked schematic come from the combined deck on the schematic netlist, the others from the extracted block (`signoff sim signoff/ldo_sky130.toml unload` and `startup`, or the combined deck on the extracted netlist):
+With the lockout switch MLK first drawn in `ldo_dip`, BZ became a net of the top level, and the layout ran its spine beside that of BX (27 fF between them). When BX rises on a release, that coupling lifts BZ and slows the booster, and the release overshoot at ss_hot rose to 206.0 mV after extraction, 6 mV over its row, although the schematic gives 176.7 mV there. The extracted netlist with that one capacitor taken out gave 191.8 mV (combined deck on the extracted netlist, ss_hot). MLK now sits in `ldo_boost` beside MZ and MW, so BZ stays inside the cell and only LK leaves it. Before the cause was found, these attempts were made. The figures marked schematic come from the combined deck on the schematic netlist, the others from the extracted block (`signoff sim signoff/ldo_sky130.toml unload` and `startup`, or the combined deck on the extracted netlist):
 
 | attempt | release overshoot at ss_hot | start-up |
 |---|---|---|
@@ -147,5 +147,5 @@ The release overshoot misses its row at ss_hot by 6 mV after extraction, althoug
 | MW of 160 um | schematic 190.2 mV | not run |
 | pass devices drawn in eight rows | 217.1 mV | not run |
 
-The miss stands in `signoff/pending` as `ldo_sky130:spec:unload_overshoot`. A booster that answers sooner needs start-up to hold it off, for example a timer released by the ready signal. A first try on the schematic held BZ at VREG until a gate capacitor, reset while NRDY is high, charged from one unit of current (its delay was sized by hand and not measured). It started in 17 us to 32 us with MU of five or six units, but VOUT then overshot by 49 mV to 185 mV at start-up, so it was not kept.
+A booster that answers sooner needs start-up to hold it off, for example a timer released by the ready signal. A first try on the schematic held BZ at VREG until a gate capacitor, reset while NRDY is high, charged from one unit of current (its delay was sized by hand and not measured). It started in 17 us to 32 us with MU of five or six units, but VOUT then overshot by 49 mV to 185 mV at start-up, so it was not kept.
 
