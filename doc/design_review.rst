@@ -258,12 +258,12 @@ The two load sequences of cases H4 and H5 were benched and mended with a booster
      - From rest VG must travel from the 0 A point to the 4 mA point, 0.43 V at tt and 0.49 V at ss_hot, and the amplifier slews it with 1.4 uA. VOUT fell to VSS.
      - serious
      - The dip booster ``ldo_dip``: CD of 30 units into BD, a common-gate MQ whose branch rises by a decade for each 80 mV that BD falls, a mirror onto E against two units of MB1, and MWN pulling VG down with six times the excess. MVB holds the replica bias VB on MQ's gate, because MQ's Cgs otherwise pulled VB down with BD. On the schematic the dip from rest at ss_hot fell from 466 mV to 336 mV when MVB was added.
-     - ``rest_step_droop`` (``benches/rest_step.sp``): 316.8, 378.1 and 269.6 mV at tt, ss_hot and ff_cold, met. The stand-in tests in ``tests/test_benches.py`` hold the bench's figure against a hand calculation.
+     - ``rest_step_droop`` (``benches/rest_step.sp``): 316.4, 377.8 and 268.9 mV at tt, ss_hot and ff_cold, met. The stand-in tests in ``tests/test_benches.py`` hold the bench's figure against a hand calculation.
    * - S2
      - After a release the booster leaves VG within 10 mV of VREG, so the return must move VG by about 1 V.
      - serious
      - The same dip booster. Stopping the release booster at the 0 A point was tried and left MP's tail current to lift VOUT by 430 mV to 450 mV after the release, so it was not kept.
-     - ``restep_droop`` (``benches/restep.sp``): 332.2, 395.1 and 291.6 mV, met.
+     - ``restep_droop`` (``benches/restep.sp``): 299.8, 357.5 and 258.9 mV, met.
    * - S3
      - BX followed VOUT below VSS on both sequences and forward-biased MX's drain by up to 0.58 V, and put up to 2.48 V across MI and MY.
      - serious
@@ -272,6 +272,6 @@ The two load sequences of cases H4 and H5 were benched and mended with a booster
    * - S4
      - In the middle of a 100 ns release the release booster lifts VG before the load has gone, VOUT sags, and the dip booster answered the sag and raised the release overshoot by up to 24 mV on the schematic.
      - minor
-     - MLK, MLD and MLN hold E down while BZ is low.
-     - ``unload_overshoot`` on the schematic is within 1 mV of the block without the dip booster. After extraction it is 206.0 mV at ss_hot, 6 mV over its row, because the larger layout adds 29 mV in extraction where the earlier one added 21 mV. Listed (``ldo_sky130:spec:unload_overshoot``) with the attempts of ``doc/sky130/transient.md``.
+     - MLK, MLD and MLN hold E down while BZ is low. MLK sits in the booster cell, so that BZ stays local: drawn in the dip cell, BZ's spine ran beside BX's (27 fF) and the extracted overshoot rose to 206.0 mV at ss_hot.
+     - ``unload_overshoot`` on the schematic is within 1 mV of the block without the dip booster. After extraction it is 199.5 mV at ss_hot, met with 0.5 mV to spare, and 183.4 mV to 188.8 mV elsewhere.
 

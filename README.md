@@ -32,7 +32,7 @@ On two cores the sign-off takes about 9 minutes and the tests about 3 minutes, a
 | spec, the benches at every corner and crossing and 40 mismatch samples | 400 s |
 | faults, the three planted faults | 140 s |
 
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: the load release overshoots by 206 mV against 200 mV at ss_hot after extraction, and the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
 
 | file | contents |
 |---|---|

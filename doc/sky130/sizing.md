@@ -63,13 +63,13 @@ These values were chosen by trying the sizing and simulating the result on the s
 | CF of 6 units across R1 (`fixed`) | 0, 2, 4, 6 and 8 units | the zero lifts the least margin at 0 A on the schematic from 36 to 50 degrees, keeps VFB from being pulled below ground on start-up, and shortens the release recovery. 8 units put the step's settling over its stretch row |
 | MY at 3 units of MX, CR of 20 units (`fixed`) | MY of 2, 2.5, 3 and 4 units, CR of 16 to 32 units | 3 units of MY bring the release to 174 mV on the schematic. 28 units of CR held VOUT back on start-up for over 80 us, because the booster takes a rising VOUT for a release, and 20 units start in 45 us on the schematic |
 | tail of 5 units (`bias.tail`) | 4 units | PSRR at 1 kHz and ff_hot rose from -42.3 dB to -43.1 dB on the schematic |
-| the dip booster `ldo_dip`, with CD of 30 units, MVB on VB and one unit in each branch (`fixed`, `bias.dip_bias`, `bias.dip_threshold`) | the options of `doc/sky130/transient.md` | the step from rest dips 378 mV and the step after a release 395 mV at ss_hot after extraction, where VOUT fell to VSS before |
+| the dip booster `ldo_dip`, with CD of 30 units, MVB on VB and one unit in each branch (`fixed`, `bias.dip_bias`, `bias.dip_threshold`) | the options of `doc/sky130/transient.md` | the step from rest dips 378 mV and the step after a release 357 mV at ss_hot after extraction, where VOUT fell to VSS before |
 | MU of 8 units (`bias.booster_pull_up`) | 5, 6 and 7 units | fewer units answer the release sooner, but take the rising VOUT of start-up for a release and stall start-up |
 | VOUT sigma of 3.9 mV (`offset.vout_sigma`) | 4.2 mV and 3.6 mV | at 4.2 mV (pair of 40.5 um) the 40 extracted samples gave 15.4 mV at three sigma, over the row. At 3.6 mV (96 um) the pair's drain junction opened by 0.365 V on the fast VIN ramp at ss_cold (`make soa`) |
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` on the committed sizes (signoff 1.6c, 8 cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open on the load release at ss_hot and two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
+These figures come from `signoff run signoff/ldo_sky130.toml` on the committed sizes (signoff 1.6c, 8 cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open only on two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
@@ -79,18 +79,18 @@ These figures come from `signoff run signoff/ldo_sky130.toml` on the committed s
 | load_reg, load_reg_crossings (mV) | at most 5 | 0.54 | 0.54 | 0.56 | 0.64 | 0.56 | 1.44 | 1.45 |
 | line_reg, line_reg_crossings (mV) | at most 5 | 0.16 | 0.11 | 0.24 | 0.34 | 0.12 | 0.17 | 0.17 |
 | vout_dc, vout_dc_crossings (mV) | at most 5 | 0.58 | 0.49 | 0.73 | 0.77 | 0.46 | 0.84 | 0.77 |
-| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.5, 6.9 | | | | | | |
-| rest_step_droop, restep_droop (mV) | at most 400 | 316.8, 332.2 | 378.1, 395.1 | 269.6, 291.6 | | | | |
-| unload_overshoot (mV) | at most 200 | 189.6 | 206.0 | 175.4 | 193.7 | 195.0 | 194.1 | 191.8 |
-| unload_recovery (us) | at most 20 | 0.3 | 0.1 | 0.3 | 6.0 | 10.1 | 6.1 | 7.4 |
-| phase_margin_no_load (stretch, deg) | at least 45 | 43.2 | 44.5 | 42.9 | | | | |
-| step_droop (stretch, mV) | at most 200 | 197.0 | 226.9 | 168.2 | | | | |
+| mc_3sigma, mc_every_sample (mV) | at most 15 | 11.8, 9.6 | | | | | | |
+| rest_step_droop, restep_droop (mV) | at most 400 | 316.4, 299.8 | 377.8, 357.5 | 268.9, 258.9 | | | | |
+| unload_overshoot (mV) | at most 200 | 183.4 | 199.5 | 169.2 | 187.2 | 188.8 | 188.0 | 188.0 |
+| unload_recovery (us) | at most 20 | 5.2 | 5.7 | 3.9 | 4.1 | 11.0 | 13.9 | 15.0 |
+| phase_margin_no_load (stretch, deg) | at least 45 | 43.1 | 44.4 | 42.7 | | | | |
+| step_droop (stretch, mV) | at most 200 | 197.4 | 226.7 | 167.8 | | | | |
 | settling (stretch, us) | at most 7.9 | 1.3 | 1.4 | 1.1 | | | | |
 | noise_100k (stretch, nV/rtHz) | at most 312 | 255.8 | 269.1 | 236.1 | | | | |
-| startup (stretch, us) | at most 50 | 50.9 | 42.5 | 47.8 | | | | |
+| startup (stretch, us) | at most 50 | 41.9 | 39.0 | 41.9 | | | | |
 | area (stretch, um2) | at most 40000 | 82644 | | | | | | |
 
-Every binding row holds at its corners and crossings except the load release at ss_hot, which the larger layout with the dip booster takes 6 mV over its row (`doc/sky130/transient.md`). Iq at ss_hot_low keeps 0.3 uA to its row, the step from rest 22 mV and the step after a release 5 mV at ss_hot, and PSRR at ff_hot 1.4 dB. The step from 0.4 mA misses its stretch row at ss_hot, the start-up at tt, and the phase margin at 0 A and the area everywhere.
+Every binding row holds at its corners and crossings. The load release at ss_hot keeps only 0.5 mV to its row, Iq at ss_hot_low 0.3 uA and the step from rest 22 mV at ss_hot. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
 
 ## Hand checks
 
@@ -104,7 +104,7 @@ One figure of each kind is held against the bench or a hand calculation by the t
 | floor of the output branch, ss_cold | 0.272 V at 4 mA | 0.249 V | `python -m godwit.floor`: VG where the closed-loop output resistance first reaches twice its least, in a load sweep at ss_cold | +23 mV |
 | BZ below VREG at 0 A, ff_hot_high | 83.8 mV | 82.9 mV | operating point in ngspice | +0.9 mV |
 | MW current into VG at 0 A, ff_hot_high | 1.81 pA | 1.37 pA | operating point in ngspice | 1.32 |
-| VOUT sigma from mismatch | 3.84 mV | 3.50 mV | mc_3sigma of the extracted sign-off above, over 3 | 1.10 |
+| VOUT sigma from mismatch | 3.84 mV | 3.95 mV | mc_3sigma of the extracted sign-off above, over 3 | 0.97 |
 
 The model's floor lies 23 mV above the bench's, so MP is sized with VG a little higher than the branch can reach, on the safe side.
 
@@ -114,7 +114,7 @@ The model's floor lies 23 mV above the bench's, so MP is sized with VG a little 
 |---|---|---|
 | phase margin at 0 A (stretch) | 39.0 deg at ss_hot_low | the model reads under the bench, which gives 42.9 deg at ff_cold after extraction. Listed as `godwit:stretch:phase_margin_no_load` |
 | Iq at tt (F12) | 7.08 uA, 7.25 uA after extraction | the budget of about 6 uA of finding F12. Listed as `godwit:sizing:f12_iq` |
-| 3 sigma of VOUT | 11.5 mV at tt | the model's sum reads 10 % over the extracted 40 samples (10.5 mV) |
+| 3 sigma of VOUT | 11.5 mV at tt | the model's sum reads 3 % under the extracted 40 samples (11.8 mV) |
 
 The model has no transients, no PSRR and no regulation figures. Those rows come from sign-off only, and the booster, the hold switch and the start-up circuit are carried from their studies.
 

@@ -123,20 +123,20 @@ These figures are from `signoff run signoff/ldo_sky130.toml` on the committed si
 
 | row | limit | before, tt / ss_hot / ff_cold | after, tt / ss_hot / ff_cold |
 |---|---|---|---|
-| rest_step_droop | at most 400 mV | no figure, VOUT fell to VSS | 316.8 / 378.1 / 269.6 |
-| restep_droop | at most 400 mV | no figure, VOUT fell to VSS | 332.2 / 395.1 / 291.6 |
-| step_droop (stretch) | at most 200 mV | 366.6 / 412.2 / 319.0 | 197.0 / 226.9 / 168.2 |
-| unload_overshoot | at most 200 mV | 181.0 / 197.5 / 165.1 | 189.6 / 206.0 / 175.4 |
-| unload_recovery | at most 20 us | 11.3 / 12.3 / 9.0 | 0.29 / 0.09 / 0.30 |
+| rest_step_droop | at most 400 mV | no figure, VOUT fell to VSS | 316.4 / 377.8 / 268.9 |
+| restep_droop | at most 400 mV | no figure, VOUT fell to VSS | 299.8 / 357.5 / 258.9 |
+| step_droop (stretch) | at most 200 mV | 366.6 / 412.2 / 319.0 | 197.4 / 226.7 / 167.8 |
+| unload_overshoot | at most 200 mV | 181.0 / 197.5 / 165.1 | 183.4 / 199.5 / 169.2 |
+| unload_recovery | at most 20 us | 11.3 / 12.3 / 9.0 | 5.2 / 5.7 / 3.9 |
 | iq | at most 10 uA | 6.62 / 6.15 / 7.18 | 7.25 / 6.75 / 7.84 |
-| startup (stretch) | at most 50 us | 57.2 / 54.0 / 58.1 | 50.9 / 42.5 / 47.8 |
-| phase_margin_no_load (stretch) | at least 45 deg | 45.6 / 46.8 / 45.3 | 43.2 / 44.5 / 42.9 |
+| startup (stretch) | at most 50 us | 57.2 / 54.0 / 58.1 | 41.9 / 39.0 / 41.9 |
+| phase_margin_no_load (stretch) | at least 45 deg | 45.6 / 46.8 / 45.3 | 43.1 / 44.4 / 42.7 |
 
-At the crossings Iq reaches 9.70 uA (ss_hot_low) and the release overshoot 195.0 mV. The mismatch rows give 10.5 mV (three sigma) with the pair widened to 59.5 um, and the area grows to 82644 um2.
+At the crossings Iq reaches 9.70 uA (ss_hot_low) and the release overshoot 188.8 mV. The release overshoot at ss_hot keeps only 0.5 mV to its row. The mismatch rows give 11.8 mV (three sigma) and 9.6 mV for the worst sample with the pair widened to 59.5 um, and the area grows to 82644 um2.
 
 ### Load release after extraction
 
-With the lockout switch MLK first drawn in `ldo_dip`, BZ became a net of the top level, and the layout ran its spine beside that of BX (27 fF between them). When BX rises on a release, that coupling lifts BZ and slows the booster, and the release overshoot at ss_hot rose to 206.0 mV after extraction, 6 mV over its row, although the schematic gives 176.7 mV there. The extracted netlist with that one capacitor taken out gave 191.8 mV (combined deck on the extracted netlist, ss_hot). MLK now sits in `ldo_boost` beside MZ and MW, so BZ stays inside the cell and only LK leaves it. Before the cause was found, these attempts were made. The figures marked schematic come from the combined deck on the schematic netlist, the others from the extracted block (`signoff sim signoff/ldo_sky130.toml unload` and `startup`, or the combined deck on the extracted netlist):
+With the lockout switch MLK first drawn in `ldo_dip`, BZ became a net of the top level, and the layout ran its spine beside that of BX (27 fF between them). When BX rises on a release, that coupling lifts BZ and slows the booster, and the release overshoot at ss_hot rose to 206.0 mV after extraction, 6 mV over its row, although the schematic gives 176.7 mV there. The extracted netlist with that one capacitor taken out gave 191.8 mV (combined deck on the extracted netlist, ss_hot). MLK now sits in `ldo_boost` beside MZ and MW, so BZ stays inside the cell and only LK leaves it, and the overshoot at ss_hot is 199.5 mV after extraction (`signoff run signoff/ldo_sky130.toml` in `.ci/run`). Before the cause was found, these attempts were made. The figures marked schematic come from the combined deck on the schematic netlist, the others from the extracted block (`signoff sim signoff/ldo_sky130.toml unload` and `startup`, or the combined deck on the extracted netlist):
 
 | attempt | release overshoot at ss_hot | start-up |
 |---|---|---|
