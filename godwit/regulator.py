@@ -295,11 +295,14 @@ class Model:
 
             # Dip booster: the replica, the MQ branch that copies it, and MYP's copy of that branch
             replica = self.copy("MIB", points["MB3"], vreg - 2 * bx)
-            points["MXD"] = self.point("MXD", replica, bx)
-            points["MZP"] = self.point("MZP", replica, 0.5)
+            widths = {name: design.transistors[name].width for name in ("MQ", "MQR", "MYP", "MZP")}
+            branch_dz = replica * widths["MQ"] / widths["MQR"]
+            points["MXD"] = self.point("MXD", branch_dz, bx)
+            points["MXD"] = self.point("MXD", branch_dz, points["MXD"].vgs)
+            points["MZP"] = self.point("MZP", branch_dz, 0.5)
             bd, dz = points["MXD"].vgs, vreg - points["MZP"].vgs
-            points["MQ"] = self.point("MQ", replica, dz - bd, bd)
-            dip = replica * (2 + design.transistors["MYP"].width / design.transistors["MZP"].width)
+            points["MQ"] = self.point("MQ", branch_dz, dz - bd, bd)
+            dip = replica + branch_dz * (1 + widths["MYP"] / widths["MZP"])
             start = design.device("MS3").current(self.condition.process, self.condition.temp, vreg, vreg, 0.0)
             currents = {"bias": bias, "start-up pull-up": start, "amplifier": tail + 2 * branch,
                         "booster": boost + mirrored, "release load": release, "dip booster": dip, "divider": divider}
