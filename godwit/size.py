@@ -285,18 +285,17 @@ def _width(current, device, length, gm_id, vds):
     return current / found["id_w"], found
 
 
-def _fingers(width, widest=7.0, even=False):
+def _fingers(width, widest=7.0, multiple=1):
     """Finger count that keeps each finger at most widest, and the width rounded up to whole steps per finger."""
     count = max(1, math.ceil(width / widest - 1e-9))
-    if even:
-        count += count % 2
+    count = math.ceil(count / multiple) * multiple
     finger = math.ceil(width / count / STEP - 1e-9) * STEP
     return round(finger * count, 3), count
 
 
-def _transistor(name, device, width, length, fingers=None, widest=7.0, even=False):
+def _transistor(name, device, width, length, fingers=None, widest=7.0, multiple=1):
     if fingers is None:
-        width, fingers = _fingers(width, widest, even)
+        width, fingers = _fingers(width, widest, multiple)
     return Transistor(name, KIT, device, round(width, 3), round(length, 3), fingers)
 
 
@@ -381,8 +380,9 @@ def size(budget, table, log=print):
     # Size the branch devices
     role = roles["mirror"]
     width, found = _width(branch, role["device"], role["length"], role["gm_id"], 0.3)
+    # Two rows of two fingers each, ABBA over BAAB
     for name in ("M4A", "M4B"):
-        parts[name] = _transistor(name, role["device"], width, role["length"])
+        parts[name] = _transistor(name, role["device"], width, role["length"], multiple=2)
         rules[name] = f"{branch * 1e6:g} uA at gm/ID = {role['gm_id']:g} /V, VSG = {found['vgs']:.3f} V"
     for kind, pair, half in (("ncascode", ("M3A", "M3B"), "MB6"), ("pcascode", ("M5A", "M5B"), "MB8")):
         role = roles[kind]
@@ -443,9 +443,9 @@ def size(budget, table, log=print):
                        MP=_transistor("MP", budget["pass"]["device"], 2400, budget["pass"]["length"],
                                       widest=budget["pass"]["finger"]))
     while True:
-        # Even fingers for the common-centroid row
+        # Fingers in pairs sharing a drain, an even count of pairs, so the row reads ABBA...ABBA
         for name in ("M1A", "M1B"):
-            provisional[name] = _transistor(name, role["device"], width, role["length"], even=True)
+            provisional[name] = _transistor(name, role["device"], width, role["length"], multiple=4)
         design = regulator.Design(provisional, resistors, capacitors)
         model = regulator.Model(design, table, nominal, budget["vref"], budget["load_pf"] * 1e-12)
         sigma = model.offset(model.operating_point(0.0))["vout"]

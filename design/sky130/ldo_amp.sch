@@ -25,7 +25,7 @@ N -20 -300 -60 -300 {lab=VBP}
 C {lab_pin.sym} -60 -300 0 0 {name=l12 sig_type=std_logic lab=VBP}
 N 20 -300 60 -300 {lab=VREG}
 C {lab_pin.sym} 60 -300 0 1 {name=l13 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=59.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -150 0 0 {name=M1A L=4 W=59.4 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -130 -180 -130 -200 {lab=VCS}
 C {lab_pin.sym} -130 -200 0 1 {name=l14 sig_type=std_logic lab=VCS}
 N -130 -120 -130 -100 {lab=FA}
@@ -34,7 +34,7 @@ N -170 -150 -210 -150 {lab=VFB}
 C {lab_pin.sym} -210 -150 0 0 {name=l16 sig_type=std_logic lab=VFB}
 N -130 -150 -90 -150 {lab=VCS}
 C {lab_pin.sym} -90 -150 0 1 {name=l17 sig_type=std_logic lab=VCS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=59.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -150 0 0 {name=M1B L=4 W=59.4 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 170 -180 170 -200 {lab=VCS}
 C {lab_pin.sym} 170 -200 0 1 {name=l18 sig_type=std_logic lab=VCS}
 N 170 -120 170 -100 {lab=FB}
@@ -43,7 +43,7 @@ N 130 -150 90 -150 {lab=VREF}
 C {lab_pin.sym} 90 -150 0 0 {name=l20 sig_type=std_logic lab=VREF}
 N 170 -150 210 -150 {lab=VCS}
 C {lab_pin.sym} 210 -150 0 1 {name=l21 sig_type=std_logic lab=VCS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M4A L=16 W=18.45 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M4A L=16 W=18.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 420 -430 420 -450 {lab=VREG}
 C {lab_pin.sym} 420 -450 0 1 {name=l22 sig_type=std_logic lab=VREG}
 N 420 -370 420 -350 {lab=PA}
@@ -52,7 +52,7 @@ N 380 -400 340 -400 {lab=DA}
 C {lab_pin.sym} 340 -400 0 0 {name=l24 sig_type=std_logic lab=DA}
 N 420 -400 460 -400 {lab=VREG}
 C {lab_pin.sym} 460 -400 0 1 {name=l25 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M4B L=16 W=18.45 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M4B L=16 W=18.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 720 -430 720 -450 {lab=VREG}
 C {lab_pin.sym} 720 -450 0 1 {name=l26 sig_type=std_logic lab=VREG}
 N 720 -370 720 -350 {lab=PB}

@@ -80,7 +80,7 @@ N 520 30 520 50 {lab=VSS}
 C {lab_pin.sym} 520 50 0 1 {name=l36 sig_type=std_logic lab=VSS}
 N 500 0 460 0 {lab=VSS}
 C {lab_pin.sym} 460 0 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 770 -350 0 0 {name=RP L=184.55 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 770 -350 0 0 {name=RP L=184.15 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 770 -380 770 -400 {lab=VREG}
 C {lab_pin.sym} 770 -400 0 1 {name=l38 sig_type=std_logic lab=VREG}
 N 770 -320 770 -300 {lab=NP}

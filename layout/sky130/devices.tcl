@@ -528,6 +528,7 @@ proc pair_item {first second} {
         [list $common $y_body]]
     set top [expr {$by1 + 0.4}]
     risers $places $bars $top
+    label_nets $places [expr {$top - 0.3}]
     item::grow $bx0 $by0 $bx1 $top
     return [item::end]
 }
@@ -739,4 +740,194 @@ proc mim_item {device columns} {
     item::pin $top_net $x_top $top
     item::grow 0 0 $width $top
     return [item::end]
+}
+
+# One row of k unit pairs: ABBA repeated for even k, or for k = 3 mod 4 a row that reads
+# the same mirrored with A and B exchanged, about a dummy in the middle
+proc centroid_row {pairs} {
+    if {$pairs == 0} {
+        return ""
+    }
+    if {$pairs % 2 == 0} {
+        return [string repeat ABBA [expr {$pairs / 2}]]
+    }
+    if {$pairs % 4 != 3} {
+        return ""
+    }
+    set cells [dict create 0 D]
+    set total 0
+    for {set p $pairs} {$p > 0} {incr p -1} {
+        if {$total <= 0} {
+            dict set cells $p A
+            dict set cells [expr {-$p}] B
+            incr total $p
+        } else {
+            dict set cells $p B
+            dict set cells [expr {-$p}] A
+            incr total [expr {-$p}]
+        }
+    }
+    set row ""
+    for {set i [expr {-$pairs}]} {$i <= $pairs} {incr i} {
+        append row [dict get $cells $i]
+    }
+    return $row
+}
+
+proc pad_row {row width} {
+    set extra [expr {($width - [string length $row]) / 2}]
+    return "[string repeat D $extra]$row[string repeat D $extra]"
+}
+
+# Rows of a common-centroid array of units per device, at most two rows of equal length,
+# each with a dummy at both ends
+proc centroid_rows {units} {
+    set best ""
+    for {set first $units} {$first >= ($units + 1) / 2} {incr first -1} {
+        set lower [centroid_row $first]
+        set upper [centroid_row [expr {$units - $first}]]
+        if {$lower ne "" && ($upper ne "" || $first == $units)} {
+            set best [list $lower $upper]
+        }
+    }
+    if {$best eq ""} {
+        return ""
+    }
+    lassign $best lower upper
+    if {$upper eq ""} {
+        return [list "D${lower}D"]
+    }
+    if {$upper eq $lower} {
+        set upper [string map {A B B A} $upper]
+    }
+
+    # Odd and even rows meet at a middle dummy
+    if {[string length $lower] % 2 != [string length $upper] % 2} {
+        if {[string length $lower] % 2 == 0} {
+            set half [expr {[string length $lower] / 2}]
+            set lower "[string range $lower 0 [expr {$half - 1}]]D[string range $lower $half end]"
+        } else {
+            set half [expr {[string length $upper] / 2}]
+            set upper "[string range $upper 0 [expr {$half - 1}]]D[string range $upper $half end]"
+        }
+    }
+    set width [expr {max([string length $lower], [string length $upper])}]
+    return [list "D[pad_row $lower $width]D" "D[pad_row $upper $width]D"]
+}
+
+# Two devices that share gate, source and body as an array of single-finger cells in
+# common-centroid rows, the guard rings of neighbouring cells overlapping. Dummies have
+# drain, source and gate on the body.
+proc array_item {first second} {
+    lassign [dict get $first nets] a_drain gate source body
+    lassign [dict get $second nets] b_drain b_gate b_source b_body
+    foreach key {w l nf} {
+        if {[netlist::size $first $key 1] != [netlist::size $second $key 1]} {
+            fail "[dict get $first name] and [dict get $second name] differ in [string toupper $key],\
+                so they cannot share one common-centroid array"
+        }
+    }
+    if {$b_gate ne $gate || $b_source ne $source || $b_body ne $body || $source ne $body} {
+        fail "[dict get $first name] and [dict get $second name] must share gate, source and body,\
+            with the source on the body"
+    }
+    set units [expr {int([netlist::size $first nf 1])}]
+    set finger [expr {[netlist::size $first w] / $units}]
+    set rows [centroid_rows $units]
+    if {$rows eq ""} {
+        fail "[dict get $first name] has $units fingers, which no common-centroid array of two rows can place"
+    }
+    set shape [dev::mos_cell [dict get $first name]_unit [dict get $first model] [format %.2f $finger] \
+        [format %.2f [netlist::size $first l]] 1 {}]
+    lassign [dict get $shape ring] rx0 ry0 rx1 ry1
+    set pitch_x [expr {$rx1 - $rx0}]
+    set pitch_y [expr {$ry1 - $ry0}]
+    lassign [dict get $shape columns] drain_x source_x
+    set finger_x [lindex [dict get $shape fingers] 0]
+    lassign [dict get $shape contact] c0 c1
+    lassign [dict get $shape bbox] bx0 by0 bx1 by1
+    set middle [expr {($c0 + $c1) / 2.0}]
+    set step [expr {min(1.5, ($c1 - $c0) / 3.0)}]
+    set left [expr {$drain_x - 0.2}]
+
+    item::begin
+    set bars {}
+    set r 0
+    set widest 0
+    foreach row $rows {
+        set oy [expr {$r * $pitch_y}]
+        set count [string length $row]
+        set widest [expr {max($widest, $count)}]
+        set right [expr {($count - 1) * $pitch_x + $source_x + 0.2}]
+        set a_columns {}
+        set b_columns {}
+        set common_columns {}
+        set gates {}
+        for {set c 0} {$c < $count} {incr c} {
+            set ox [expr {$c * $pitch_x}]
+            item::cell [dict get $shape cell] $ox $oy
+            set kind [string index $row $c]
+            lappend common_columns [expr {$ox + $source_x}]
+            switch $kind {
+                A {
+                    lappend a_columns [expr {$ox + $drain_x}]
+                    lappend gates [expr {$ox + $finger_x}]
+                }
+                B {
+                    lappend b_columns [expr {$ox + $drain_x}]
+                    lappend gates [expr {$ox + $finger_x}]
+                }
+                default {
+                    # Tie the dummy's drain to the body bar and its gate to the ring above
+                    lappend common_columns [expr {$ox + $drain_x}]
+                    set x [expr {$ox + $finger_x}]
+                    item::rect li [expr {$x - 0.2}] [expr {$oy + [dict get $shape gate_top]}] \
+                        [expr {$x + 0.2}] [expr {$oy + [dict get $shape ring_top]}]
+                }
+            }
+        }
+        bar [expr {$oy + $middle + $step}] $left $right $a_columns
+        bar [expr {$oy + $middle}] $left $right $common_columns
+        bar [expr {$oy + $middle - $step}] $left $right $b_columns
+        set y_gate [expr {$oy + [dict get $shape gate_top]}]
+        bar $y_gate $left $right $gates
+        lappend bars [list $a_drain [expr {$oy + $middle + $step}]] [list $source [expr {$oy + $middle}]] \
+            [list $b_drain [expr {$oy + $middle - $step}]] [list $gate $y_gate]
+        incr r
+    }
+
+    # Straps over the ring above every row. They also close the gaps that the cells leave
+    # between the metal of their ring tops, which would break metal 1 spacing.
+    set r 0
+    foreach row $rows {
+        set y_body [expr {[dict get $shape ring_top] + $r * $pitch_y}]
+        set count [string length $row]
+        if {$r + 1 < [llength $rows]} {
+            set count [expr {max($count, [string length [lindex $rows $r+1]])}]
+        }
+        item::rect m1 [expr {$rx0 - 0.1}] [expr {$y_body - 0.13}] [expr {($count - 1) * $pitch_x + $rx1 + 0.1}] \
+            [expr {$y_body + 0.13}]
+        lappend bars [list $body $y_body]
+        incr r
+    }
+    set right [expr {($widest - 1) * $pitch_x + $source_x + 0.2}]
+
+    set top [expr {$by1 + ([llength $rows] - 1) * $pitch_y + 0.4}]
+    set places [slots [list $a_drain $gate $source $b_drain] [expr {($left + $right) / 2.0}]]
+    risers $places $bars $top
+    label_nets $places [expr {$top - 0.3}]
+    item::grow $bx0 $by0 [expr {($widest - 1) * $pitch_x + $bx1}] $top
+    set result [item::end]
+    dict set result rows $rows
+    return $result
+}
+
+# Label each riser with the leaf name of its net, so that a layout check can find the group's
+# nets. The nets that the floorplan labels on their spines keep that one label.
+proc label_nets {places y} {
+    dict for {net x} $places {
+        if {$net ni $plan::forced} {
+            item::label [lindex [split $net /] end] m2 $x $y
+        }
+    }
 }

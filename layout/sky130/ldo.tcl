@@ -30,6 +30,10 @@ proc take {name} {
 }
 set taken {}
 
+# Nets labelled on their spines
+set labelled {VSENSE VREF VSS VG VFB VREG}
+set plan::forced $labelled
+
 # Draw the special structures. The pass devices carry up to 4 mA, and their 3 um
 # metal 3 trunks hold 20 mA at the kit's 6.8 mA/um for met3, to keep the drop small.
 # The power item drawn here in 4 rows only gives the outline for other row counts.
@@ -40,6 +44,8 @@ set trunk 3.0
 set power [power_item $follower $pass 4 $trunk]
 set capacitor [take XCR]
 set pair [pair_item [take xamp/XM1A] [take xamp/XM1B]]
+set sinks [array_item [take xamp/XM2A] [take xamp/XM2B]]
+set mirror [array_item [take xamp/XM4A] [take xamp/XM4B]]
 set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4] [mim_item [take XCF] 3] [mim_item [take XCD] 6]]
 set bank [bank_item [list \
     [list [take XR1A] [take XR1B] [take XR2A] [take XR2B]] \
@@ -56,8 +62,8 @@ foreach device $devices {
 # Draw the remaining transistors, folded to the height, and sort them into lines.
 # A name that the netlist lacks is skipped, and a device that no line names joins the last.
 proc lines {height} {
-    global devices taken pair
-    set items [dict create pair $pair]
+    global devices taken pair sinks mirror
+    set items [dict create pair $pair sinks $sinks mirror $mirror]
     foreach device $devices {
         set name [dict get $device name]
         if {$name ni $taken} {
@@ -66,8 +72,8 @@ proc lines {height} {
     }
     set result {}
     foreach names {
-        {xamp/XM2A xamp/XM3A xamp/XM3B xamp/XM2B xboost/XML}
-        {xamp/XM4A xamp/XM5A pair xamp/XM5B xamp/XM4B}
+        {xamp/XM3A sinks xamp/XM3B}
+        {mirror xamp/XM5A pair xamp/XM5B}
         {xbias/XMB2 xbias/XMB1 xbias/XMB7 xbias/XMS2 xbias/XMS1 xbias/XMB6 xhold/XMI2 xboost/XMX xboost/XMY}
         {xamp/XMT xbias/XMB3 xbias/XMB4 xbias/XMB5 xbias/XMB8 xbias/XMS3 xhold/XMI1 xhold/XMH xhold/XMHC xboost/XMI
             xboost/XMU xboost/XMZ xboost/XMW}
@@ -161,8 +167,6 @@ proc better {plan other} {
 # the width of the rows. Each choice is placed without painting to measure the block.
 puts "ldo.tcl: drawing the amplifier, bias and hold devices and planning the rows"
 set gap 1.6
-set labelled {VSENSE VREF VSS VG VFB VREG}
-set plan::forced $labelled
 set most 40
 foreach array [dict get $power arrays] {
     set most [expr {min($most, [lindex $array 0])}]

@@ -131,14 +131,14 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | M00 | nfet_03v3_nvt | 8750 | 0.5 | 875 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
 | MP | pfet_g5v0d10v5 | 7630 | 0.5 | 763 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V) |
 | MT | pfet_01v8_lvt | 4 | 8 | 5 | 5 x MB3, tail |
-| M1A | pfet_01v8_lvt | 59.5 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
-| M1B | pfet_01v8_lvt | 59.5 | 4 | 10 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
+| M1A | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
+| M1B | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
 | M2A | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M2B | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M3A | nfet_g5v0d10v5 | 5.9 | 1 | 1 | 0.9 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
 | M3B | nfet_g5v0d10v5 | 5.9 | 1 | 1 | 0.9 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
-| M4A | pfet_01v8_lvt | 18.45 | 16 | 3 | 0.9 uA at gm/ID = 9 /V, VSG = 0.633 V |
-| M4B | pfet_01v8_lvt | 18.45 | 16 | 3 | 0.9 uA at gm/ID = 9 /V, VSG = 0.633 V |
+| M4A | pfet_01v8_lvt | 18.6 | 16 | 4 | 0.9 uA at gm/ID = 9 /V, VSG = 0.633 V |
+| M4B | pfet_01v8_lvt | 18.6 | 16 | 4 | 0.9 uA at gm/ID = 9 /V, VSG = 0.633 V |
 | M5A | pfet_01v8_lvt | 6.9 | 1 | 1 | 0.9 uA at gm/ID = 15 /V, VGS = 0.453 V |
 | M5B | pfet_01v8_lvt | 6.9 | 1 | 1 | 0.9 uA at gm/ID = 15 /V, VGS = 0.453 V |
 | MB1 | nfet_01v8 | 2.65 | 16 | 1 | I0 = 0.2 uA at gm/ID = 16 /V, diode at VGS = 0.613 V |
@@ -187,7 +187,7 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | R2B | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
 | RB | res_xhigh_po_0p35 | 41.05 | 303 | 60.5 mV between VGS(MB1) and VGS(MB2) at I0, 302 kOhm |
 | RN | res_xhigh_po_0p35 | 125.4 | 925 | folding nodes at 2/(gm/ID) of the sinks plus 0.06 V, 0.185 V |
-| RP | res_xhigh_po_0p35 | 184.55 | 1361 | VSD of the mirror at 2/(gm/ID) plus 0.05 V, 0.272 V |
+| RP | res_xhigh_po_0p35 | 184.15 | 1358 | VSD of the mirror at 2/(gm/ID) plus 0.05 V, 0.272 V |
 
 | part | device | units | pF at tt | rule |
 |---|---|---|---|---|
@@ -200,15 +200,15 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0137 |
-| phase margin, least from 10 uA | deg | at least 45 | 71.3 | 73.1 | 69.7 | 71.3 | 62.5 | 73.0 | 72.2 | ss_hot_low | 17.5 |
+| phase margin, least from 10 uA | deg | at least 45 | 71.3 | 73.1 | 69.7 | 71.2 | 62.5 | 73.0 | 72.2 | ss_hot_low | 17.5 |
 | phase margin at 0 A (stretch) | deg | at least 45 | 44.5 | 46.9 | 42.8 | 43.9 | 39.0 | 46.1 | 45.8 | ss_hot_low | -6.01 |
-| unity-gain frequency at 10 uA | kHz | | 160.8 | 142.1 | 188.4 | 191.6 | 193.7 | 133.5 | 137.9 | | |
+| unity-gain frequency at 10 uA | kHz | | 160.8 | 142.0 | 188.4 | 191.6 | 193.6 | 133.4 | 137.9 | | |
 | loop gain at 1 kHz, 4 mA | dB | | 43.4 | 41.9 | 45.2 | 45.0 | 46.2 | 41.5 | 41.8 | | |
 | gm1 over the F10 bound |  | at least 1 | 1.24 | 1.12 | 1.41 | 1.37 | 1.56 | 1.1 | 1.13 | ff_hot | 0.103 |
 | DC loop gain at 4 mA | dB | | 92.0 | 89.2 | 92.0 | 77.9 | 87.9 | 88.5 | 92.7 | | |
 | 3 sigma of VOUT from mismatch | mV | at most 15 | 11.5 | 11.5 | 11.5 | 11.7 | 11.2 | 11.4 | 11.4 | ss_cold | 3.28 |
 | limiter drop at 4 mA | mV | at most 120 | 25.0 | 25.0 | 25.0 | 66.3 | 25.0 | 25.0 | 25.0 | ss_cold | 53.7 |
-| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.6 | 5.21 | 14.5 | 35.4 | 146.9 | ss_cold | 0.00624 |
+| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.6 | 5.21 | 14.5 | 35.4 | 146.9 | ss_cold | 0.00625 |
 | VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
 | floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
 | booster current into VG at 0 A | nA | at most 10 | 7.33e-06 | 0.000567 | 4.64e-09 | 9.29e-10 | 0.000737 | 0.00158 | 0.00181 | ff_hot_high | 10 |
@@ -225,6 +225,6 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | M4A | 0.018 | ff_hot | 0 mA |
 | M4B | 0.018 | ff_hot | 0 mA |
 | M5A | -0.013 | ff_hot_high | 4 mA |
-| M5B | -0.109 | ff_hot_high | 0 mA |
+| M5B | -0.110 | ff_hot_high | 0 mA |
 | MP | 0.287 | ss_hot_low | 4 mA |
 <!-- sizing report: end -->
