@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: kit kits all install netlist agreement-netlist agreement agreement-check soa headroom layout tables tables-check passives size size-check startup crossings plots test signoff clean
+.PHONY: kit kits all install netlist agreement-netlist agreement agreement-check soa headroom layout layoutcheck tables tables-check passives size size-check startup crossings plots test signoff clean
 
 all: netlist layout
 
@@ -58,6 +58,10 @@ build/sky130/ldo.gds: design/sky130/ldo.spice $(wildcard layout/sky130/*.tcl) | 
 	mkdir -p build/sky130
 	LDO_NETLIST=design/sky130/ldo.spice LDO_GDS=$@ \
 	  magic -dnull -noconsole -rcfile $(KIT_MAGICRC) layout/sky130/ldo.tcl < /dev/null
+
+# Check the matched groups of the layout for common centroid, dummies and rings
+layoutcheck: layout
+	$(PYTHON) -m godwit.cli layoutcheck build/sky130/ldo.gds
 
 # Sweep every device of both kits into tables/
 tables: kits

@@ -90,6 +90,16 @@ def _size(arguments, command):
     return 0
 
 
+def _layoutcheck(arguments):
+    # Import the check only here, so that the other commands run without klayout
+    try:
+        from godwit import layoutcheck
+    except ImportError as error:
+        print(f"layoutcheck: cannot load klayout.db ({error}), so the layout cannot be read", file=sys.stderr)
+        return 2
+    return layoutcheck.run(arguments)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="godwit")
@@ -107,6 +117,14 @@ def main(argv=None):
                                 "junction against forward bias"),
                          ("headroom", "report every signal-path device that leaves saturation")):
         soa.add_arguments(commands.add_parser(check, help=about))
+    placement = commands.add_parser("layoutcheck", help="check the matched groups of the layout for common "
+                                                        "centroid, dummies and guard rings")
+    placement.add_argument("layout", help="GDS of the regulator")
+    placement.add_argument("--netlist", default=str(ROOT / "design" / "sky130" / "ldo.spice"),
+                           help="schematic netlist that names the devices of the groups")
+    placement.add_argument("--groups", default=str(ROOT / "layout" / "sky130" / "groups.toml"),
+                           help="matched groups and the substrate rail")
+    placement.add_argument("--top", default="ldo", help="top subcircuit of the netlist")
     sizing = commands.add_parser("size", help="size the SKY130 regulator from its budget and the tables")
     sizing.add_argument("--budget", default=str(size.BUDGET), help="sizing budget")
     sizing.add_argument("--write", action="store_true", help="write the sizes into the schematics")
@@ -119,6 +137,8 @@ def main(argv=None):
         return _size(arguments, shlex.join(["godwit", *argv]))
     if arguments.command in ("soa", "headroom"):
         return soa.run(arguments.command, arguments)
+    if arguments.command == "layoutcheck":
+        return _layoutcheck(arguments)
     arguments.given = argv[1:]
     try:
         return _tables(arguments)
