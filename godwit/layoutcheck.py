@@ -71,7 +71,9 @@ class Gate:
 class Extraction:
     gates: list
     names: set
+    repeated: set
     l2n: object
+    rails: object
     taps: dict
     licon: object
     dbu: float
@@ -240,14 +242,42 @@ def extract(layout):
         gates.append(Gate(kind, key[0] * dbu, key[1] * dbu, box.bottom * dbu, box.top * dbu, box,
                           device.parameter("L"), device.parameter("W"), net(device, terminals["G"]),
                           (net(device, terminals["S"]), net(device, terminals["D"])), net(device, terminals["B"])))
-    names = {found.name.upper() for found in circuit.each_net() if found.name}
+    names, repeated = set(), set()
+    for found in circuit.each_net():
+        if found.name:
+            name = found.name.upper()
+            (repeated if name in names else names).add(name)
 
     # Take the taps and contacts as plain merged regions for the ring geometry
     plain = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in
              ("tap", "psdm", "nsdm", "nwell", "licon")}
     taps = {"p": {"plain": ((plain["tap"] & plain["psdm"]) - plain["nwell"]).merged(), "layer": layers["ptap"]},
             "n": {"plain": (plain["tap"] & plain["nsdm"] & plain["nwell"]).merged(), "layer": layers["ntap"]}}
-    return Extraction(gates, names, l2n, taps, plain["licon"], dbu)
+    return Extraction(gates, names, repeated, l2n, metal_nets(layout, top), taps, plain["licon"], dbu)
+
+
+def metal_nets(layout, top):
+    """Connectivity from the taps up through the metal stack, with neither substrate nor well joining taps."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    drawn = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name) for name in
+             ("tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5",
+              "capm")}
+    texts = {name: l2n.make_text_layer(layout.layer(LAYERS[name][0], 5), f"{name} text") for name in LABELLED}
+    layers = dict(drawn)
+    layers["via3 cap"] = drawn["via3"] & drawn["capm"]
+    layers["via3 plain"] = drawn["via3"] - drawn["capm"]
+    for name in ("via3 cap", "via3 plain"):
+        l2n.register(layers[name], name)
+    for name in layers:
+        if name != "via3":
+            l2n.connect(layers[name])
+    l2n.connect(layers["tap"], layers["licon"])
+    for lower, upper in STACK:
+        l2n.connect(layers[lower], layers[upper])
+    for name, text in texts.items():
+        l2n.connect(layers[name], text)
+    l2n.extract_netlist()
+    return {"l2n": l2n, "tap": layers["tap"]}
 
 
 # Checks
@@ -271,6 +301,9 @@ def label_misses(extraction, names):
     """A line for every needed net that no label names alone."""
     lines = []
     for name in names:
+        if name in extraction.repeated:
+            lines.append(f"{name} labels more than one net")
+            continue
         if name in extraction.names:
             continue
         joined = sorted(label for label in extraction.names if name in label.split(","))
@@ -338,9 +371,15 @@ def dummy_faults(gate, reference):
     return faults
 
 
-def symmetric(word):
+def symmetric(word, xs):
+    """A row reads the same mirrored, or mirrored with A and B exchanged while its own A and B centres coincide."""
     mirror = word[::-1]
-    return word == mirror or word == mirror.translate(str.maketrans("AB", "BA"))
+    if word == mirror:
+        return True
+    if word != mirror.translate(str.maketrans("AB", "BA")):
+        return False
+    centres = [sum(x for letter, x in zip(word, xs) if letter == kind) / word.count(kind) for kind in "AB"]
+    return abs(centres[0] - centres[1]) <= GRID + SLACK
 
 
 def ring(extraction, kind, gates, expected):
@@ -366,7 +405,7 @@ def ring(extraction, kind, gates, expected):
         name = ""
         if not contacts.is_empty():
             spot = next(iter((contacts & shape).each())).bbox().center()
-            found = extraction.l2n.probe_net(extraction.taps[kind]["layer"], kdb.DPoint(spot.x * dbu, spot.y * dbu))
+            found = extraction.rails["l2n"].probe_net(extraction.rails["tap"], kdb.DPoint(spot.x * dbu, spot.y * dbu))
             name = found.name.upper() if found is not None and found.name else ""
         count = contacts.count()
         passed = count >= 1 and name == expected
@@ -405,7 +444,7 @@ def check_group(report, extraction, name, a, b, substrate):
         xs = [gate.x for _, gate in elements]
         sums = [xs[i] + xs[-1 - i] for i in range((len(xs) + 1) // 2)]
         spread = max(sums) - min(sums)
-        shape = symmetric(word)
+        shape = symmetric(word, xs)
         report.line(f"{name} row {number} at y {um(row[0][1].y)} um {word}, mirror sums spread {um(spread)} um"
                     f"{'' if shape else ', not symmetric'}", shape and spread <= GRID + SLACK)
         enclosed += [gate for letter, gate in elements if letter is None]

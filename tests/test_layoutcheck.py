@@ -58,7 +58,7 @@ def test_aabb_misses_the_centroid(layouts, capsys):
     code, output, results = check(capsys, layouts / "aabb.gds")
     assert code == 1
     assert not results["centroid"][1]
-    assert output.splitlines()[-1] == "layoutcheck: FAIL (1 miss)"
+    assert output.splitlines()[-1] == "layoutcheck: FAIL (2 misses)"
 
 
 def test_aabb_offset_is_the_hand_figure(layouts, capsys):
@@ -71,9 +71,8 @@ def test_aabb_offset_is_the_hand_figure(layouts, capsys):
     assert float(found[2]) == 0.0
 
 
-@pytest.mark.xfail(strict=True, reason="DAABBD equals its mirror with A and B exchanged, which the row rule "
-                                       "accepts, so only the centroid catches it")
 def test_aabb_misses_its_row_pattern(layouts, capsys):
+    # DAABBD equals its mirror with A and B exchanged, but its own A and B centres lie 4 um apart
     _, _, results = check(capsys, layouts / "aabb.gds")
     assert not results["row 1"][1]
 
@@ -87,8 +86,6 @@ def test_ten_unit_row_misses_the_centroid_by_a_fifth_of_a_unit(layouts, capsys):
     assert "dx 0.800 um dy 0.000 um (A 10, B 10 fingers)" in results["centroid"][0]
 
 
-@pytest.mark.xfail(strict=True, reason="ABBAABBAAB in units equals its mirror with A and B exchanged, which the "
-                                       "row rule accepts, so only the centroid catches it")
 def test_ten_unit_row_misses_its_row_pattern(layouts, capsys):
     _, _, results = check(capsys, layouts / "ten_units.gds")
     assert not results["row 1"][1]
@@ -230,10 +227,12 @@ def test_ports_take_the_names_of_the_nets_they_are_bound_to():
     assert parts["xamp/xm2a"].gate == "VBN" and parts["xamp/xm2a"].polarity == "n"
 
 
-@pytest.mark.parametrize("word, passed", [("DABBAD", True), ("DBAADBBAD", True), ("DAABBD", True),
+# A row mirrored with A and B exchanged passes only where its own A and B centres coincide, so a cross-coupled
+# pair of rows (AB over BA) fails this rule
+@pytest.mark.parametrize("word, passed", [("DABBAD", True), ("DBAADBBAD", True), ("DAABBD", False), ("DABD", False),
                                           ("DABBA", False), ("DAABBBABBAAABD", False)])
 def test_row_rule(word, passed):
-    assert layoutcheck.symmetric(word) is passed
+    assert layoutcheck.symmetric(word, [2.0 * index for index in range(len(word))]) is passed
 
 
 # Inputs that cannot be read
@@ -286,3 +285,17 @@ def test_bad_groups_file_fails(layouts, groups, text):
     done = run_command(layouts / "good.gds", "--netlist", NETLIST, "--groups", CASES / groups)
     assert done.returncode == 2
     assert text in done.stderr
+
+
+def test_substrate_ring_must_reach_its_rail_through_its_own_metal(layouts, capsys):
+    # The only VSS label sits on a tap outside the ring, which the substrate alone joins to the ring
+    code, _, results = check(capsys, layouts / "substrate_ring_unwired.gds")
+    assert code == 1
+    assert not results["substrate ring"][1]
+    assert "unlabelled net" in results["substrate ring"][0]
+
+
+def test_one_label_on_two_nets_fails(layouts, capsys):
+    code, _, results = check(capsys, layouts / "fa_on_two_nets.gds")
+    assert code == 1
+    assert "FA labels more than one net" in results["nets"][0]

@@ -118,10 +118,12 @@ def element(drawing, kind, x, polarity, change):
 
 
 def draw(pattern, polarity="p", changes=None, substrate_rings=("closed",), well_ring=True, well_net=None,
-         well_contacts="all", substrate_net="VSS", omit=(), short=None, lone_gate=False):
+         well_contacts="all", substrate_net="VSS", omit=(), short=None, lone_gate=False, loose_tap=None,
+         stray_label=None):
     """A layout of one row spelled in A, B, D, U and X, where X is a dummy with a gate 0.1 um too long.
     changes maps an element index to its offsets dx, dy, dl and dw in um. substrate_rings lists the p-tap rings
-    from the inside out, each closed or with a gap. short names a second label on the source rail."""
+    from the inside out, each closed or with a gap. short names a second label on the source rail. loose_tap
+    labels a p-tap outside the rings, and stray_label an isolated piece of metal 1."""
     drawing = Drawing()
     changes = changes or {}
     nets = NETS[polarity]
@@ -172,10 +174,25 @@ def draw(pattern, polarity="p", changes=None, substrate_rings=("closed",), well_
         grown = 1.5 * index
         drawing.ring((substrate_inner[0] - grown, substrate_inner[1] - grown, substrate_inner[2] + grown,
                       substrate_inner[3] + grown), ["tap", "psdm"], gap=kind == "gap")
+        if substrate_net and substrate_net not in omit:
+            drawing.text("li text", substrate_net, substrate_inner[0] - grown - RING / 2, 0.0)
     if polarity == "n":
         drawing.cut("mcon", reach, SOURCE_RAIL, 0.17)
-    if substrate_net and substrate_net not in omit:
-        drawing.text("li text", substrate_net, substrate_inner[0] - RING / 2, 0.0)
+
+    # Tap the substrate outside the rings and label only that tap
+    if loose_tap:
+        x, y = last + 8.0, 0.0
+        drawing.box("tap", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        drawing.box("psdm", x - 0.625, y - 0.625, x + 0.625, y + 0.625)
+        drawing.box("li", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        drawing.cut("licon", x, y, 0.17)
+        drawing.text("li text", loose_tap, x, y)
+
+    # Label an isolated piece of metal with the name of a net of the row
+    if stray_label:
+        x, y = last + 8.0, 6.0
+        drawing.box("met1", x - 0.5, y - 0.2, x + 0.5, y + 0.2)
+        drawing.text("met1 text", stray_label, x, y)
 
     # Leave a gate with diffusion on one side only, which the extraction must refuse
     if lone_gate:
@@ -210,6 +227,8 @@ CASES = {
     "stranger_beyond_dummy": dict(pattern="DABBADX"),
     "stranger_before_dummy": dict(pattern="DABBAXD"),
     "untied_end": dict(pattern="DABBAU"),
+    "substrate_ring_unwired": dict(pattern="DABBAD", substrate_net=None, loose_tap="VSS"),
+    "fa_on_two_nets": dict(pattern="DABBAD", stray_label="FA"),
     "nmos": dict(pattern="DABBAD", polarity="n"),
     "nmos_gap": dict(pattern="DABBAD", polarity="n", substrate_rings=("gap",)),
 }
