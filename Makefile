@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 SKY130_SCH := $(wildcard design/sky130/*.sch) $(wildcard design/sky130/*.sym)
 
-.PHONY: kit kits all install netlist agreement-netlist agreement agreement-check soa headroom layout layoutcheck tables tables-check passives size size-check startup crossings plots test signoff clean
+.PHONY: kit kits all install netlist agreement-netlist agreement agreement-check soa headroom layout layoutcheck layout-picture tables tables-check passives size size-check startup crossings plots test signoff clean
 
 all: netlist layout
 
@@ -62,6 +62,10 @@ build/sky130/ldo.gds: design/sky130/ldo.spice $(wildcard layout/sky130/*.tcl) | 
 # Check the matched groups of the layout for common centroid, dummies and rings
 layoutcheck: layout
 	$(PYTHON) -m godwit.cli layoutcheck build/sky130/ldo.gds
+
+# Draw the built block and its amplifier rows into doc/sky130/
+layout-picture: layout
+	$(PYTHON) layout/sky130/picture.py build/sky130/ldo.gds doc/sky130
 
 # Sweep every device of both kits into tables/
 tables: kits

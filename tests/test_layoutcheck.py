@@ -1,6 +1,8 @@
 """Layout check of the matched groups on drawn test layouts."""
 
+import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -299,3 +301,66 @@ def test_one_label_on_two_nets_fails(layouts, capsys):
     code, _, results = check(capsys, layouts / "fa_on_two_nets.gds")
     assert code == 1
     assert "FA labels more than one net" in results["nets"][0]
+
+
+# The regulator's own layout and its planted faults
+
+LAYOUT = ROOT / "build" / "sky130" / "ldo.gds"
+PLANTED = {"pair_aabb": ("pair centroid", "pair row 1"), "dummy_left_out": ("sinks dummies", "mirror dummies"),
+           "ring_gap": ("pair substrate ring",)}
+
+
+def draw_patched(tmp_path, patch):
+    """Draw the regulator with the layout generator of a copy that carries one patch."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "layout", copy / "layout")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{patch}.patch")], cwd=copy,
+                   check=True)
+    gds = tmp_path / "ldo.gds"
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+    env = dict(os.environ, LDO_NETLIST=str(ROOT / "design" / "sky130" / "ldo.spice"), LDO_GDS=str(gds))
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(copy / "layout" / "sky130" / "ldo.tcl")],
+                   cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=600)
+    return gds
+
+
+def test_committed_layout_passes():
+    print(f"checking {LAYOUT}")
+    done = run_command(LAYOUT)
+    assert done.returncode == 0, done.stdout[-3000:] + done.stderr
+    assert done.stdout.splitlines()[-1] == "layoutcheck: PASS"
+
+
+@pytest.mark.parametrize("patch", sorted(PLANTED))
+def test_planted_layout_fails(tmp_path, patch):
+    print(f"drawing the regulator with tests/faults/{patch}.patch")
+    done = run_command(draw_patched(tmp_path, patch))
+    assert done.returncode == 1, done.stdout[-3000:] + done.stderr
+    missed = [line for line in done.stdout.splitlines() if line.endswith(": miss")]
+    for check in PLANTED[patch]:
+        assert any(line.startswith(f"layoutcheck: {check}") for line in missed), done.stdout[-3000:]
+
+
+def test_planted_pair_offset_is_the_hand_figure(tmp_path):
+    # The kit steps the pair's fingers at L + 0.29 um = 4.29 um. AABB puts the twelve M1A fingers at indices 1 to 12
+    # and the twelve M1B fingers at 13 to 24, so the B centroid lies 12 x 4.29 = 51.48 um right of the A one.
+    done = run_command(draw_patched(tmp_path, "pair_aabb"))
+    found = re.search(r"pair centroid dx (-?\d+\.\d+) um dy (-?\d+\.\d+) um", done.stdout)
+    assert float(found[1]) == pytest.approx(12 * (4.0 + 0.29), abs=0.005)
+    assert float(found[2]) == 0.0
+
+
+@pytest.mark.parametrize("cut", [0, 1000, None])
+def test_truncated_regulator_layout_fails(tmp_path, cut):
+    data = LAYOUT.read_bytes()
+    gds = tmp_path / "ldo.gds"
+    gds.write_bytes(data[: len(data) // 2] if cut is None else data[:cut])
+    print(f"checking {len(gds.read_bytes())} bytes of {LAYOUT.name}")
+    done = run_command(gds)
+    assert done.returncode == 2, done.stdout + done.stderr
+
+
+def test_missing_regulator_layout_fails(tmp_path):
+    done = run_command(tmp_path / "absent.gds")
+    assert done.returncode == 2
+    assert "absent.gds" in done.stderr

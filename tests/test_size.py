@@ -172,7 +172,7 @@ def test_fingers_stay_within_the_widest_and_round_up():
     assert size._fingers(40.1, widest=7.0) == (40.2, 6)
     assert size._fingers(58.5, widest=7.0) == (58.5, 9)
     assert size._fingers(58.5, widest=7.0, multiple=2) == (58.5, 10)
-    assert size._fingers(58.5, widest=7.0, multiple=4) == (60.0, 12)
+    assert size._fingers(58.5, widest=7.0, multiple=4) == (58.8, 12)
 
 
 # Schematics

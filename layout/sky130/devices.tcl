@@ -465,6 +465,10 @@ proc pair_item {first second} {
         set units $nf
         set finger [expr {$w / (2.0 * $nf)}]
     }
+    if {$units % 2} {
+        fail "[dict get $first name] makes $units units of two fingers, and only an even count reads ABBA\
+            with both centroids on one point"
+    }
     set order {}
     for {set i 0} {$i < 2 * $units} {incr i} {
         lappend order [string index ABBA [expr {$i % 4}]]

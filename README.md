@@ -30,7 +30,7 @@ On two cores the sign-off takes about 9 minutes and the tests about 3 minutes, a
 |---|---|
 | lock, pex, lvs, drc | 31 s together |
 | spec, the benches at every corner and crossing and 40 mismatch samples | 400 s |
-| faults, the three planted faults | 140 s |
+| faults, the five planted faults | 140 s |
 
 The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
 
@@ -48,6 +48,8 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make install` | installs the package with pip, with pytest and matplotlib | 7 s when the packages are cached |
 | `make netlist` | netlists the schematics with xschem into `design/sky130/ldo.spice` | 1 s |
 | `make layout` | draws the layout with Magic into `build/sky130/ldo.gds` | 4 s |
+| `make layoutcheck` | checks the pair, the sinks and the mirror of the built layout for a common centroid, dummies and guard rings (`godwit layoutcheck`, `doc/sky130/layout.md`) | |
+| `make layout-picture` | draws the block and its amplifier rows from the built layout into `doc/sky130/` | |
 | `make signoff` | netlist, layout and `signoff run signoff/ldo_sky130.toml` | 9 min |
 | `make test` | netlists and layout, then the pytest suite | 3 min |
 | `make size` | sizes the regulator from `design/sky130/budget.toml`, writes the sizes into the schematics and the report into `doc/sky130/sizing.md`, then netlists and draws it (`godwit size --write --report`) | |
@@ -67,7 +69,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 
 The times were taken one target after another, each pinned to two cores of an 8-core machine. `make size` was not timed and is `make size-check` plus the netlist and the layout, and `make tables` is the run that made the committed tables (`doc/tables.md`). The stage times of the sign-off come from `.ci/run` on a clean clone.
 
-`godwit` has the subcommands `tables`, `size`, `soa` and `headroom`, and `godwit COMMAND --help` lists their options. The make targets call them and the modules `godwit.agreement`, `godwit.startup`, `godwit.crossings`, `godwit.plots` and `godwit.passives`.
+`godwit` has the subcommands `tables`, `size`, `soa`, `headroom` and `layoutcheck`, and `godwit COMMAND --help` lists their options. The make targets call them and the modules `godwit.agreement`, `godwit.startup`, `godwit.crossings`, `godwit.plots` and `godwit.passives`.
 
 ## Tools
 
@@ -81,6 +83,7 @@ You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/p
 | ngspice | the benches |
 | netgen, KLayout | called by `signoff` |
 | Python 3.11 with NumPy, pytest and matplotlib | the package, its tests, and the plots of the tables and the start-up study (`make install`) |
+| the klayout Python module | the layout check and the pictures of the layout |
 
 `.ci/run` installs the project, builds everything from source, runs the tests and the sign-off, and prints the open items.
 
@@ -90,7 +93,7 @@ You need these on PATH, with the process kits under `$PDK_ROOT` (default `/opt/p
 |---|---|
 | `design/sky130/` | xschem schematics and symbols (`make netlist` writes `ldo.spice` here), and the sizing budget |
 | `design/sg13g2/` | the SG13G2 agreement amplifier |
-| `layout/sky130/` | the Magic layout generator |
+| `layout/sky130/` | the Magic layout generator, the matched groups that the layout check reads, and the script that draws the pictures |
 | `benches/` | ngspice testbenches, each printing `name = value` lines |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `godwit/` | the Python package and its `godwit` command |
