@@ -442,16 +442,21 @@ proc power_item {follower pass rows trunk_width} {
     return $result
 }
 
+# Refuse a matched group whose devices differ in W, L or finger count
+proc same_size {first second what} {
+    foreach key {w l nf} {
+        if {[netlist::size $first $key 1] != [netlist::size $second $key 1]} {
+            fail "[dict get $first name] and [dict get $second name] differ in [string toupper $key],\
+                so they cannot share one common-centroid $what"
+        }
+    }
+}
+
 # Input pair as one row of fingers in ABBA order with a dummy at each end
 proc pair_item {first second} {
     lassign [dict get $first nets] a_drain a_gate common a_body
     lassign [dict get $second nets] b_drain b_gate b_source b_body
-    foreach key {w l nf} {
-        if {[netlist::size $first $key 1] != [netlist::size $second $key 1]} {
-            fail "[dict get $first name] and [dict get $second name] differ in [string toupper $key],\
-                so they cannot share one common-centroid row"
-        }
-    }
+    same_size $first $second row
     if {[lsort -unique [list $common $a_body $b_source $b_body]] ne [list $common]} {
         fail "[dict get $first name] and [dict get $second name] must share one source and body net"
     }
@@ -825,12 +830,7 @@ proc centroid_rows {units} {
 proc array_item {first second} {
     lassign [dict get $first nets] a_drain gate source body
     lassign [dict get $second nets] b_drain b_gate b_source b_body
-    foreach key {w l nf} {
-        if {[netlist::size $first $key 1] != [netlist::size $second $key 1]} {
-            fail "[dict get $first name] and [dict get $second name] differ in [string toupper $key],\
-                so they cannot share one common-centroid array"
-        }
-    }
+    same_size $first $second array
     if {$b_gate ne $gate || $b_source ne $source || $b_body ne $body || $source ne $body} {
         fail "[dict get $first name] and [dict get $second name] must share gate, source and body,\
             with the source on the body"
