@@ -24,13 +24,13 @@ Then run the tests, which build the netlists they read first:
 make test
 ```
 
-On two cores the sign-off takes about 9 minutes and the tests about 3 minutes, and the set-up takes as long as pip needs to fetch NumPy, pytest and matplotlib. The sign-off prints nothing while a stage runs. On two cores its stages take about these times (`.ci/run` on a clean clone):
+On two cores the sign-off takes about 34 minutes and the tests about 5 minutes, and the set-up takes as long as pip needs to fetch NumPy, pytest and matplotlib. The sign-off prints nothing while a stage runs. On two cores its stages take about these times (`.ci/run` on a clean clone at 72495d9, pinned to two cores of an 8-core machine, 39 minutes in all):
 
 | stage | time |
 |---|---|
-| lock, pex, lvs, drc | 31 s together |
-| spec, the benches at every corner and crossing and 40 mismatch samples | 400 s |
-| faults, the five planted faults | 140 s |
+| lock, pex, lvs, drc | 84 s together |
+| spec, the benches at every corner and crossing and 40 mismatch samples | 1750 s |
+| faults, the five planted faults | 288 s |
 
 The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
 
@@ -48,10 +48,10 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make install` | installs the package with pip, with pytest and matplotlib | 7 s when the packages are cached |
 | `make netlist` | netlists the schematics with xschem into `design/sky130/ldo.spice` | 1 s |
 | `make layout` | draws the layout with Magic into `build/sky130/ldo.gds` | 4 s |
-| `make layoutcheck` | checks the pair, the sinks and the mirror of the built layout for a common centroid, dummies and guard rings (`godwit layoutcheck`, `doc/sky130/layout.md`) | |
+| `make layoutcheck` | checks the pair, the sinks and the mirror of the built layout for a common centroid, dummies and guard rings (`godwit layoutcheck`, `doc/sky130/layout.md`) | 8 s |
 | `make layout-picture` | draws the block and its amplifier rows from the built layout into `doc/sky130/` | |
-| `make signoff` | netlist, layout and `signoff run signoff/ldo_sky130.toml` | 9 min |
-| `make test` | netlists and layout, then the pytest suite | 3 min |
+| `make signoff` | netlist, layout and `signoff run signoff/ldo_sky130.toml` | 34 min |
+| `make test` | netlists and layout, then the pytest suite | 5 min |
 | `make size` | sizes the regulator from `design/sky130/budget.toml`, writes the sizes into the schematics and the report into `doc/sky130/sizing.md`, then netlists and draws it (`godwit size --write --report`) | |
 | `make size-check` | sizes again and fails unless the schematics hold the sizes (`godwit size --check`) | 25 s |
 | `make tables` | sweeps the device tables of both kits into `tables/` (`godwit tables`, `doc/tables.md`) | 8 min on four cores |
@@ -67,7 +67,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
 | `make clean` | removes `build/` and the netlists | |
 
-The times were taken one target after another, each pinned to two cores of an 8-core machine. `make size` was not timed and is `make size-check` plus the netlist and the layout, and `make tables` is the run that made the committed tables (`doc/tables.md`). The stage times of the sign-off come from `.ci/run` on a clean clone.
+The times were taken one target after another, each pinned to two cores of an 8-core machine. `make size` was not timed and is `make size-check` plus the netlist and the layout, and `make tables` is the run that made the committed tables (`doc/tables.md`). The times of the sign-off, its stages, the tests and the layout check come from that `.ci/run`.
 
 `godwit` has the subcommands `tables`, `size`, `soa`, `headroom` and `layoutcheck`, and `godwit COMMAND --help` lists their options. The make targets call them and the modules `godwit.agreement`, `godwit.startup`, `godwit.crossings`, `godwit.plots` and `godwit.passives`.
 

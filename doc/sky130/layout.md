@@ -1,6 +1,6 @@
 # Layout of the SKY130 regulator
 
-The block is drawn by Magic from the sizes in `design/sky130/ldo.spice` (`make layout`, `layout/sky130/ldo.tcl`). Every device is a cell of the kit's own generators, and the generator places, wires and flattens them into `build/sky130/ldo.gds`. The block measures 270.15 um by 310.32 um as drawn, and sign-off reads its area as 83873 um2 (signoff run signoff/ldo_sky130.toml at 261f6bc).
+The block is drawn by Magic from the sizes in `design/sky130/ldo.spice` (`make layout`, `layout/sky130/ldo.tcl`). Every device is a cell of the kit's own generators, and the generator places, wires and flattens them into `build/sky130/ldo.gds`. The block measures 270.15 um by 310.32 um as drawn, and sign-off reads its area as 83873 um2 (signoff run signoff/ldo_sky130.toml in `.ci/run` on a clean clone at 72495d9).
 
 ![The whole block](layout.png)
 
@@ -46,7 +46,7 @@ The generator picks the rows from the finger count. An even count of two-finger 
 
 It prints one line per check and group with its figure, ends with `layoutcheck: PASS` or `layoutcheck: FAIL (N misses)`, and exits 0, 1 on a miss, or 2 when the layout, netlist or groups file cannot be read. CI runs it on the layout that it has just built (`.ci/run`, step `layout check`).
 
-This is the output on the committed layout (`make layoutcheck` at 261f6bc):
+This is the output on the committed layout (`make layoutcheck` at 72495d9, the same in `.ci/run` on a clean clone):
 
 ```
 layoutcheck: 1773 gate fingers and 15 labelled nets extracted in 8.5 s
@@ -99,8 +99,8 @@ One figure was worked by hand from the drawn coordinates. The kit steps the pair
 
 ## Opened divider fault
 
-The fault `open_divider` of `signoff/ldo_sky130.toml` applies `tests/faults/open_divider.patch`, which leaves the strip ends of the upper divider strings XR1A and XR1B without their stubs to the VFB track, so the net between the divider strings is open in the layout while the schematic joins them. It is built with `make -B netlist layout`, and sign-off's LVS catches it. The last sign-off (signoff run signoff/ldo_sky130.toml at 261f6bc) reported that the layout holds 6 poly resistors against 5 in the schematic (parallel ones counted as one) and 33 nets against 31, with VFB and two floating strip ends unmatched.
+The fault `open_divider` of `signoff/ldo_sky130.toml` applies `tests/faults/open_divider.patch`, which leaves the strip ends of the upper divider strings XR1A and XR1B without their stubs to the VFB track, so the net between the divider strings is open in the layout while the schematic joins them. It is built with `make -B netlist layout`, and sign-off's LVS catches it. The last sign-off (signoff run signoff/ldo_sky130.toml in `.ci/run` on a clean clone at 72495d9) reported that the layout holds 6 poly resistors against 5 in the schematic (parallel ones counted as one) and 33 nets against 31, with VFB and two floating strip ends unmatched.
 
 ## Pictures
 
-`make layout-picture` (`layout/sky130/picture.py`) draws `layout.png` and `layout_amplifier.png` with the klayout module from the built GDS, in the kit's layer colours. The amplifier picture is cut to the substrate ring around the amplifier rows. The committed pictures were drawn from the layout at 261f6bc.
+`make layout-picture` (`layout/sky130/picture.py`) draws `layout.png` and `layout_amplifier.png` with the klayout module from the built GDS, in the kit's layer colours. The amplifier picture is cut to the substrate ring around the amplifier rows. The committed pictures were drawn from the layout at 72495d9.
