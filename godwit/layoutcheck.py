@@ -251,8 +251,8 @@ def extract(layout):
     # Take the taps and contacts as plain merged regions for the ring geometry
     plain = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in
              ("tap", "psdm", "nsdm", "nwell", "licon")}
-    taps = {"p": {"plain": ((plain["tap"] & plain["psdm"]) - plain["nwell"]).merged(), "layer": layers["ptap"]},
-            "n": {"plain": (plain["tap"] & plain["nsdm"] & plain["nwell"]).merged(), "layer": layers["ntap"]}}
+    taps = {"p": ((plain["tap"] & plain["psdm"]) - plain["nwell"]).merged(),
+            "n": (plain["tap"] & plain["nsdm"] & plain["nwell"]).merged()}
     return Extraction(gates, names, repeated, l2n, metal_nets(layout, top), taps, plain["licon"], dbu)
 
 
@@ -390,7 +390,7 @@ def ring(extraction, kind, gates, expected):
     for gate in gates:
         targets.insert(gate.box)
     candidates = []
-    for polygon in extraction.taps[kind]["plain"].each():
+    for polygon in extraction.taps[kind].each():
         hull = kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
         shape = kdb.Region(polygon)
         if (targets - hull).is_empty() and shape.interacting(targets).is_empty():

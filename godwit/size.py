@@ -380,7 +380,7 @@ def size(budget, table, log=print):
     # Size the branch devices
     role = roles["mirror"]
     width, found = _width(branch, role["device"], role["length"], role["gm_id"], 0.3)
-    # Two rows of two fingers each, ABBA over BAAB
+    # An even finger count, so that the mirror array reads ABBA over BAAB
     for name in ("M4A", "M4B"):
         parts[name] = _transistor(name, role["device"], width, role["length"], multiple=2)
         rules[name] = f"{branch * 1e6:g} uA at gm/ID = {role['gm_id']:g} /V, VSG = {found['vgs']:.3f} V"

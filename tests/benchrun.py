@@ -48,3 +48,11 @@ def resolved(line):
 
 def errors(log):
     return [line.strip() for line in log.splitlines() if ERROR.search(line)]
+
+
+def draw_layout(netlist, gds, script=ROOT / "layout" / "sky130" / "ldo.tcl", seconds=600):
+    """Run the layout generator with Magic on a netlist, writing gds."""
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+    env = dict(os.environ, LDO_NETLIST=str(netlist), LDO_GDS=str(gds))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], cwd=ROOT, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=seconds)

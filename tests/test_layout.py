@@ -1,21 +1,13 @@
 """The layout generator refuses a netlist without sizes."""
 
-import os
 import re
 import subprocess
 
 import pytest
 
-from benchrun import ROOT
+from benchrun import ROOT, draw_layout
 
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
 NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
-
-
-def draw(netlist, gds, seconds=600):
-    env = dict(os.environ, LDO_NETLIST=str(netlist), LDO_GDS=str(gds))
-    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(ROOT / "layout/sky130/ldo.tcl")],
-                          cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=seconds)
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +22,7 @@ def test_missing_size_stops_the_layout(netlist, tmp_path, device, size):
     text, count = re.subn(rf"(?m)^({device} [^\n]*?) {size}=\S+", r"\1", netlist)
     assert count == 1
     (tmp_path / "ldo.spice").write_text(text)
-    done = draw(tmp_path / "ldo.spice", tmp_path / "ldo.gds")
+    done = draw_layout(tmp_path / "ldo.spice", tmp_path / "ldo.gds")
     assert done.returncode != 0
     assert device in done.stderr and size in done.stderr, done.stderr[-500:]
     assert not (tmp_path / "ldo.gds").exists()
@@ -41,12 +33,12 @@ def test_garbled_size_stops_the_layout(netlist, tmp_path):
     text, count = re.subn(r"(?m)^(XMP [^\n]*?) W=\S+", r"\1 W=wide", netlist)
     assert count == 1
     (tmp_path / "ldo.spice").write_text(text)
-    done = draw(tmp_path / "ldo.spice", tmp_path / "ldo.gds")
+    done = draw_layout(tmp_path / "ldo.spice", tmp_path / "ldo.gds")
     assert done.returncode != 0
     assert "XMP" in done.stderr and "wide" in done.stderr, done.stderr[-500:]
 
 
 def test_missing_netlist_stops_the_layout(tmp_path):
-    done = draw(tmp_path / "absent.spice", tmp_path / "ldo.gds")
+    done = draw_layout(tmp_path / "absent.spice", tmp_path / "ldo.gds")
     assert done.returncode != 0
     assert "absent.spice" in done.stderr

@@ -1,6 +1,5 @@
 """Layout check of the matched groups on drawn test layouts."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -8,7 +7,7 @@ import sys
 
 import pytest
 
-from benchrun import ROOT
+from benchrun import ROOT, draw_layout
 from godwit import cli, layoutcheck
 
 CASES = ROOT / "tests" / "cases" / "layoutcheck"
@@ -317,10 +316,8 @@ def draw_patched(tmp_path, patch):
     subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{patch}.patch")], cwd=copy,
                    check=True)
     gds = tmp_path / "ldo.gds"
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
-    env = dict(os.environ, LDO_NETLIST=str(ROOT / "design" / "sky130" / "ldo.spice"), LDO_GDS=str(gds))
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(copy / "layout" / "sky130" / "ldo.tcl")],
-                   cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=600)
+    done = draw_layout(ROOT / "design" / "sky130" / "ldo.spice", gds, copy / "layout" / "sky130" / "ldo.tcl")
+    assert done.returncode == 0, done.stderr[-2000:]
     return gds
 
 
