@@ -243,7 +243,7 @@ The review of the sized second cut traced the crossing misses of cases H1 to H3 
 Load sequences
 --------------
 
-The two load sequences of cases H4 and H5 were benched and mended with a booster of the opposite sense to the release booster (``doc/sky130/transient.md``). The figures below are from ``signoff run signoff/ldo_sky130.toml`` on the committed sizes, the run that ``.ci/run`` repeats, and from ``make soa``.
+The two load sequences of cases H4 and H5 were benched and mended with a booster of the opposite sense to the release booster (``doc/sky130/transient.md``). The figures below are from ``signoff run signoff/ldo_sky130.toml`` in ``.ci/run`` on a clean clone at 72495d9, on the committed sizes, and from ``make soa`` on the same sizes.
 
 .. list-table::
    :header-rows: 1
@@ -258,20 +258,20 @@ The two load sequences of cases H4 and H5 were benched and mended with a booster
      - From rest VG must travel from the 0 A point to the 4 mA point, 0.43 V at tt and 0.49 V at ss_hot, and the amplifier slews it with 1.4 uA. VOUT fell to VSS.
      - serious
      - The dip booster ``ldo_dip``: CD of 30 units into BD, a common-gate MQ whose branch rises by a decade for each 80 mV that BD falls, a mirror onto E against two units of MB1, and MWN pulling VG down with six times the excess. MVB holds the replica bias VB on MQ's gate, because MQ's Cgs otherwise pulled VB down with BD. On the schematic the dip from rest at ss_hot fell from 466 mV to 336 mV when MVB was added.
-     - ``rest_step_droop`` (``benches/rest_step.sp``): 316.4, 377.8 and 268.9 mV at tt, ss_hot and ff_cold, met. The stand-in tests in ``tests/test_benches.py`` hold the bench's figure against a hand calculation.
+     - ``rest_step_droop`` (``benches/rest_step.sp``): 316.1, 377.2 and 268.6 mV at tt, ss_hot and ff_cold, met. The stand-in tests in ``tests/test_benches.py`` hold the bench's figure against a hand calculation.
    * - S2
      - After a release the booster leaves VG within 10 mV of VREG, so the return must move VG by about 1 V.
      - serious
      - The same dip booster. Stopping the release booster at the 0 A point was tried and left MP's tail current to lift VOUT by 430 mV to 450 mV after the release, so it was not kept.
-     - ``restep_droop`` (``benches/restep.sp``): 299.8, 357.5 and 258.9 mV, met.
+     - ``restep_droop`` (``benches/restep.sp``): 301.2, 356.8 and 258.2 mV, met.
    * - S3
      - BX followed VOUT below VSS on both sequences and forward-biased MX's drain by up to 0.58 V, and put up to 2.48 V across MI and MY.
      - serious
      - The dip booster keeps the dip within 0.4 V, and MQC from VREG to BX, gated by the replica node XR, holds BX above VSS.
-     - ``make soa`` holds every junction within 0.3 V at every time point of the transient states and the VIN ramps, with tests just past the limit in ``tests/test_soa.py``: the worst is 0.282 V (xamp/XM1A on the fast VIN ramp at ss_cold), and 0.083 V in the load sequences.
+     - ``make soa`` holds every junction within 0.3 V at every time point of the transient states and the VIN ramps, with tests just past the limit in ``tests/test_soa.py``: the worst is 0.279 V (xamp/XM1A on the fast VIN ramp at ss_cold), and 0.084 V in the load sequences.
    * - S4
      - In the middle of a 100 ns release the release booster lifts VG before the load has gone, VOUT sags, and the dip booster answered the sag and raised the release overshoot by up to 24 mV on the schematic.
      - minor
      - MLK, MLD and MLN hold E down while BZ is low. MLK sits in the booster cell, so that BZ stays local: drawn in the dip cell, BZ's spine ran beside BX's (27 fF) and the extracted overshoot rose to 206.0 mV at ss_hot.
-     - ``unload_overshoot`` on the schematic is within 1 mV of the block without the dip booster. After extraction it is 199.5 mV at ss_hot, met with 0.5 mV to spare, and 183.4 mV to 188.8 mV elsewhere.
+     - ``unload_overshoot`` on the schematic is within 1 mV of the block without the dip booster. After extraction it is 199.6 mV at ss_hot, met with 0.4 mV to spare, and 169.1 mV to 188.6 mV elsewhere.
 

@@ -12,7 +12,7 @@
 
 `make size` prints each step as it goes, and the sizing in it takes about 25 s on two cores (`make size-check` pinned to two cores). The budget is checked in full before the sizing starts, and each value of the wrong type, sign or range is reported on a line of its own that names the file, the key and the value. The schematics and the report are checked before the run and written together after it, so a failed run leaves both as they were. Run `signoff run signoff/ldo_sky130.toml` afterwards, because the model below does not hold the transient, PSRR and regulation rows.
 
-A size that the kit cannot draw stops the run with an error: a finger narrower than 0.42 um, a length below the device's shortest, a width per finger or length off the 5 nm grid, or a MIM array of less than one unit. The sizing rounds on purpose in three places, each finger up to 0.05 um, each strip up to 0.05 um, and the finger of a mirror copy that is no whole count of its unit's fingers (M2A and M2B are 3.5 units of MB1) to the nearest 5 nm, and it says so in the rule of the part.
+A size that the kit cannot draw stops the run with an error: a finger narrower than 0.42 um, a length below the device's shortest, a width per finger or length off the 5 nm grid, or a MIM array of less than one unit. The sizing rounds on purpose in three places, each finger up to 0.05 um, each strip up to 0.05 um, and the finger of a mirror copy that is no whole count of its unit's fingers (MB6 and MB8 are 0.222222 units of M3A and M5A) to the nearest 5 nm, and it says so in the rule of the part.
 
 ## Run time
 
@@ -69,28 +69,28 @@ These values were chosen by trying the sizing and simulating the result on the s
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` on the committed sizes (signoff 1.6c, 8 cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open only on two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
+These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 72495d9, on the committed sizes (signoff 1.6c, two cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open only on two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
 | iq, iq_crossings (uA) | at most 10 | 7.25 | 6.75 | 7.84 | 7.06 | 9.70 | 6.84 | 7.23 |
-| phase_margin, least from 10 uA (deg) | at least 45 | 71.9 | 72.7 | 71.5 | | | | |
-| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -44.0 | -43.0 | -45.1 | -43.8 | -47.1 | -41.4 | -41.9 |
-| load_reg, load_reg_crossings (mV) | at most 5 | 0.54 | 0.54 | 0.56 | 0.64 | 0.56 | 1.44 | 1.45 |
-| line_reg, line_reg_crossings (mV) | at most 5 | 0.16 | 0.11 | 0.24 | 0.34 | 0.12 | 0.17 | 0.17 |
-| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.58 | 0.49 | 0.73 | 0.77 | 0.46 | 0.84 | 0.77 |
-| mc_3sigma, mc_every_sample (mV) | at most 15 | 11.8, 9.6 | | | | | | |
-| rest_step_droop, restep_droop (mV) | at most 400 | 316.4, 299.8 | 377.8, 357.5 | 268.9, 258.9 | | | | |
-| unload_overshoot (mV) | at most 200 | 183.4 | 199.5 | 169.2 | 187.2 | 188.8 | 188.0 | 188.0 |
-| unload_recovery (us) | at most 20 | 5.2 | 5.7 | 3.9 | 4.1 | 11.0 | 13.9 | 15.0 |
-| phase_margin_no_load (stretch, deg) | at least 45 | 43.1 | 44.4 | 42.7 | | | | |
-| step_droop (stretch, mV) | at most 200 | 197.4 | 226.7 | 167.8 | | | | |
-| settling (stretch, us) | at most 7.9 | 1.3 | 1.4 | 1.1 | | | | |
-| noise_100k (stretch, nV/rtHz) | at most 312 | 255.8 | 269.1 | 236.1 | | | | |
-| startup (stretch, us) | at most 50 | 41.9 | 39.0 | 41.9 | | | | |
-| area (stretch, um2) | at most 40000 | 82644 | | | | | | |
+| phase_margin, least from 10 uA (deg) | at least 45 | 71.2 | 72.1 | 70.6 | 69.7 | 60.4 | 74.7 | 73.9 |
+| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -43.9 | -42.9 | -45.1 | -43.7 | -47.0 | -41.4 | -41.8 |
+| load_reg, load_reg_crossings (mV) | at most 5 | 0.64 | 0.64 | 0.66 | 0.71 | 0.65 | 1.69 | 1.73 |
+| line_reg, line_reg_crossings (mV) | at most 5 | 0.18 | 0.12 | 0.27 | 0.35 | 0.13 | 0.18 | 0.18 |
+| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.67 | 0.55 | 0.85 | 0.85 | 0.51 | 1.00 | 0.92 |
+| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.2 (-10.6 below the mean), 9.0 | | | | | | |
+| rest_step_droop, restep_droop (mV) | at most 400 | 316.1, 301.2 | 377.2, 356.8 | 268.6, 258.2 | | | | |
+| unload_overshoot (mV) | at most 200 | 185.1 | 199.6 | 169.1 | 186.9 | 188.6 | 187.6 | 188.1 |
+| unload_recovery (us) | at most 20 | 5.2 | 5.6 | 4.0 | 0.1 | 11.1 | 13.6 | 15.0 |
+| phase_margin_no_load (stretch, deg) | at least 45 | 42.9 | 44.3 | 42.5 | | | | |
+| step_droop (stretch, mV) | at most 200 | 197.3 | 226.6 | 167.8 | | | | |
+| settling (stretch, us) | at most 7.9 | 1.3 | 1.4 | 1.2 | | | | |
+| noise_100k (stretch, nV/rtHz) | at most 312 | 259.3 | 273.1 | 238.7 | | | | |
+| startup (stretch, us) | at most 50 | 41.3 | 39.1 | 41.5 | | | | |
+| area (stretch, um2) | at most 40000 | 83873 | | | | | | |
 
-Every binding row holds at its corners and crossings. The load release at ss_hot keeps only 0.5 mV to its row, Iq at ss_hot_low 0.3 uA and the step from rest 22 mV at ss_hot. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
+Every binding row holds at its corners and crossings. The load release at ss_hot keeps only 0.4 mV to its row, Iq at ss_hot_low 0.3 uA and the step from rest 23 mV at ss_hot. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
 
 ## Hand checks
 
@@ -104,7 +104,7 @@ One figure of each kind is held against the bench or a hand calculation by the t
 | floor of the output branch, ss_cold | 0.272 V at 4 mA | 0.249 V | `python -m godwit.floor`: VG where the closed-loop output resistance first reaches twice its least, in a load sweep at ss_cold | +23 mV |
 | BZ below VREG at 0 A, ff_hot_high | 83.8 mV | 82.9 mV | operating point in ngspice | +0.9 mV |
 | MW current into VG at 0 A, ff_hot_high | 1.81 pA | 1.37 pA | operating point in ngspice | 1.32 |
-| VOUT sigma from mismatch | 3.84 mV | 3.95 mV | mc_3sigma of the extracted sign-off above, over 3 | 0.97 |
+| VOUT sigma from mismatch | 3.84 mV | 3.48 mV | the 40 extracted samples of the sign-off above, whose mean plus and minus three sigma are 10.22 mV and -10.65 mV, so (10.22 + 10.65) / 6 | 1.10 |
 
 The model's floor lies 23 mV above the bench's, so MP is sized with VG a little higher than the branch can reach, on the safe side.
 
@@ -112,9 +112,9 @@ The model's floor lies 23 mV above the bench's, so MP is sized with VG a little 
 
 | item | model | what is short |
 |---|---|---|
-| phase margin at 0 A (stretch) | 39.0 deg at ss_hot_low | the model reads under the bench, which gives 42.9 deg at ff_cold after extraction. Listed as `godwit:stretch:phase_margin_no_load` |
+| phase margin at 0 A (stretch) | 39.0 deg at ss_hot_low | the model reads under the bench, which gives 42.5 deg at ff_cold after extraction. Listed as `godwit:stretch:phase_margin_no_load` |
 | Iq at tt (F12) | 7.08 uA, 7.25 uA after extraction | the budget of about 6 uA of finding F12. Listed as `godwit:sizing:f12_iq` |
-| 3 sigma of VOUT | 11.5 mV at tt | the model's sum reads 3 % under the extracted 40 samples (11.8 mV) |
+| 3 sigma of VOUT | 11.5 mV at tt | the model's sum reads 10 % over the three sigma of the 40 extracted samples (10.4 mV), within the spread of a 40-sample estimate (about 11 % at one sigma) |
 
 The model has no transients, no PSRR and no regulation figures. Those rows come from sign-off only, and the booster, the hold switch and the start-up circuit are carried from their studies.
 

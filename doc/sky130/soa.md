@@ -10,15 +10,15 @@ Run `make soa` to hold the thin devices against their rating and every junction 
 
 | state | run | worst device (tt) | worst pair |
 |---|---|---|---|
-| settled | operating point at no load | xhold/XMI2 | 1.900 V, drain to source |
-| settled at 4 mA | operating point at 4 mA | xhold/XMI2 | 1.882 V |
+| settled | operating point at no load | xdip/XMQC | 1.900 V, drain to bulk |
+| settled at 4 mA | operating point at 4 mA | xdip/XMQC | 1.882 V |
 | bias held off | operating point with VBP tied to VREG and VBN to VSS, the state before start-up | xbias/XMB4 | 1.899 V |
-| VIN ramp in 100 ns | VIN from 0 V to 1.9 V in 100 ns at no load, 40 us | xbias/XMS2 | 1.916 V, drain to source |
-| load step and release | 0.4 mA to 4 mA and 4 mA to 0 in 100 ns | xhold/XMI2 | 1.900 V |
+| VIN ramp in 100 ns | VIN from 0 V to 1.9 V in 100 ns at no load, 40 us | xhold/XMI1 | 1.916 V, gate to drain |
+| load step and release | 0.4 mA to 4 mA and 4 mA to 0 in 100 ns | xdip/XMQC | 1.900 V |
 | load step from rest | 0 A held 80 us, then 4 mA in 100 ns | xdip/XMQC | 1.900 V, drain to bulk |
-| load release and return | 4 mA to 0 in 100 ns, 1 us at 0 A, back to 4 mA in 100 ns | xhold/XMI2 | 1.900 V |
+| load release and return | 4 mA to 0 in 100 ns, 1 us at 0 A, back to 4 mA in 100 ns | xdip/XMQC | 1.900 V |
 
-The figures are from `pytest tests/test_soa.py -s` and `python -m godwit.cli soa` on the committed sizes. The other corners and crossings give the same devices within 20 mV, except that ss_cold gives less (1.815 V at 4 mA, 1.885 V with the bias held off) and ff_hot and ff_hot_high give 1.894 V at 4 mA. Every thin device stays within 1.95 V in every state at all seven, and the least margin is 31 mV, on xbias/XMS2 (drain to source) at ff_cold after the fast VIN ramp. The thick devices (g5v0d10v5 and the native nfet_03v3_nvt) are not held to the thin rating, because no node of the regulator comes near their 3.3 V and 5 V ratings.
+The figures are from `pytest tests/test_soa.py -s` and `python -m godwit.cli soa` on the committed sizes at 72495d9. Several devices sit at exactly VIN in the settled and load states, and the table names the one that the check prints first. The other corners and crossings give the same devices within 20 mV, except that ss_cold gives less (1.815 V at 4 mA, 1.885 V with the bias held off) and ff_hot and ff_hot_high give 1.894 V at 4 mA. Every thin device stays within 1.95 V in every state at all seven, and the least margin is 31 mV, on xbias/XMS2 (drain to source) at ff_cold after the fast VIN ramp. The thick devices (g5v0d10v5 and the native nfet_03v3_nvt) are not held to the thin rating, because no node of the regulator comes near their 3.3 V and 5 V ratings.
 
 ## Junctions
 
@@ -37,14 +37,14 @@ In every state and at every corner and crossing no junction is forward-biased by
 
 | state | worst junction | forward bias | corner, time |
 |---|---|---|---|
-| VIN ramp in 100 ns | xamp/XM1A drain-bulk (FA above VCS) | 0.282 V | ss_cold, 1.162 us |
+| VIN ramp in 100 ns | xamp/XM1A drain-bulk (FA above VCS) | 0.279 V | ss_cold, 1.162 us |
 | load step and release | xdip/XMUN drain-bulk | 0.001 V | tt, 25.077 us |
 | load step from rest | xdip/XMUN drain-bulk | 0.002 V | ss_hot, 80.066 us |
-| load release and return | xamp/XM4B drain-bulk | 0.083 V | ss_hot, 21.145 us |
+| load release and return | xamp/XM4B drain-bulk | 0.084 V | ss_hot, 21.145 us |
 
 Before the dip booster, BX followed VOUT to between -0.29 V and -0.58 V on both load sequences and opened the drain junction of xboost/XMX, and XMI and XMY saw 2.11 V to 2.48 V. The booster now holds VOUT within 0.4 V of its level, and the clamp MQC holds BX above VSS (design review, section Load sequences). The pair's drain junction on the fast VIN ramp sets the width of the pair that the offset budget may ask for: at 96 um it opened by 0.365 V at ss_cold, so the budget stops at a VOUT sigma of 3.9 mV (59.5 um).
 
-The figures are from `make soa` on the schematic netlist of the committed sizes (56 s, PASS) and `pytest tests/test_soa.py -s`. The tests of the check compare its figure with a hand calculation on a cell of two diode-connected devices whose drains are pulled to -0.45 V and to 0.35 V above their well, and hold every state at every corner and crossing.
+The figures are from `make soa` on the schematic netlist of the committed sizes at 72495d9 (49 s, PASS) and `pytest tests/test_soa.py -s`. The tests of the check compare its figure with a hand calculation on a cell of two diode-connected devices whose drains are pulled to -0.45 V and to 0.35 V above their well, and hold every state at every corner and crossing.
 
 ## Fast VIN ramp
 

@@ -119,20 +119,20 @@ Start-up limits how sensitive the release booster may be. With MU at five or six
 
 ### Results after extraction
 
-These figures are from `signoff run signoff/ldo_sky130.toml` on the committed sizes, the run that `.ci/run` repeats. Before is the sized block without the dip booster, from the same command at the end of the crossing mends.
+These figures are from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 72495d9, on the committed sizes with the common-centroid layout of the amplifier (`doc/sky130/layout.md`). Before is the sized block without the dip booster, from the same command at the end of the crossing mends.
 
 | row | limit | before, tt / ss_hot / ff_cold | after, tt / ss_hot / ff_cold |
 |---|---|---|---|
-| rest_step_droop | at most 400 mV | no figure, VOUT fell to VSS | 316.4 / 377.8 / 268.9 |
-| restep_droop | at most 400 mV | no figure, VOUT fell to VSS | 299.8 / 357.5 / 258.9 |
-| step_droop (stretch) | at most 200 mV | 366.6 / 412.2 / 319.0 | 197.4 / 226.7 / 167.8 |
-| unload_overshoot | at most 200 mV | 181.0 / 197.5 / 165.1 | 183.4 / 199.5 / 169.2 |
-| unload_recovery | at most 20 us | 11.3 / 12.3 / 9.0 | 5.2 / 5.7 / 3.9 |
+| rest_step_droop | at most 400 mV | no figure, VOUT fell to VSS | 316.1 / 377.2 / 268.6 |
+| restep_droop | at most 400 mV | no figure, VOUT fell to VSS | 301.2 / 356.8 / 258.2 |
+| step_droop (stretch) | at most 200 mV | 366.6 / 412.2 / 319.0 | 197.3 / 226.6 / 167.8 |
+| unload_overshoot | at most 200 mV | 181.0 / 197.5 / 165.1 | 185.1 / 199.6 / 169.1 |
+| unload_recovery | at most 20 us | 11.3 / 12.3 / 9.0 | 5.2 / 5.6 / 4.0 |
 | iq | at most 10 uA | 6.62 / 6.15 / 7.18 | 7.25 / 6.75 / 7.84 |
-| startup (stretch) | at most 50 us | 57.2 / 54.0 / 58.1 | 41.9 / 39.0 / 41.9 |
-| phase_margin_no_load (stretch) | at least 45 deg | 45.6 / 46.8 / 45.3 | 43.1 / 44.4 / 42.7 |
+| startup (stretch) | at most 50 us | 57.2 / 54.0 / 58.1 | 41.3 / 39.1 / 41.5 |
+| phase_margin_no_load (stretch) | at least 45 deg | 45.6 / 46.8 / 45.3 | 42.9 / 44.3 / 42.5 |
 
-At the crossings Iq reaches 9.70 uA (ss_hot_low) and the release overshoot 188.8 mV. The release overshoot at ss_hot keeps only 0.5 mV to its row. The mismatch rows give 11.8 mV (three sigma) and 9.6 mV for the worst sample with the pair widened to 59.5 um, and the area grows to 82644 um2.
+At the crossings Iq reaches 9.70 uA (ss_hot_low) and the release overshoot 188.6 mV. The release overshoot at ss_hot keeps only 0.4 mV to its row. The mismatch rows give 10.2 mV (three sigma above the mean, 10.6 mV below it) and 9.0 mV for the worst sample with the pair at 59.4 um in 12 fingers, and the area grows to 83873 um2. The same command at c996056, with the pair at 59.5 um in 10 fingers and the sinks and mirror drawn as plain devices, gave every row within 2 mV, 0.1 uA or 0.6 us of these, and 11.8 mV at three sigma.
 
 ### Load release after extraction
 
