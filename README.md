@@ -1,6 +1,6 @@
 # Godwit
 
-Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.7 uA to 7.8 uA at no load at the three corners of the specification after extraction, and 9.7 uA at the slow, hot crossing with low passives. `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
+Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.7 uA to 7.8 uA at no load at the three corners of the specification after extraction, and 9.7 uA at the slow, hot crossing with low passives (`.ci/run` on a clean clone at 72495d9). `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
 
 | port | function |
 |---|---|
