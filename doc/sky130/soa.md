@@ -42,7 +42,7 @@ In every state and at every corner and crossing no junction is forward-biased by
 | load step from rest | xdip/XMUN drain-bulk | 0.002 V | ss_hot, 80.066 us |
 | load release and return | xamp/XM4B drain-bulk | 0.084 V | ss_hot, 21.145 us |
 
-Before the dip booster, BX followed VOUT to between -0.29 V and -0.58 V on both load sequences and opened the drain junction of xboost/XMX, and XMI and XMY saw 2.11 V to 2.48 V. The booster now holds VOUT within 0.4 V of its level, and the clamp MQC holds BX above VSS (design review, section Load sequences). The pair's drain junction on the fast VIN ramp sets the width of the pair that the offset budget may ask for: at 96 um it opened by 0.365 V at ss_cold, so the budget stops at a VOUT sigma of 3.9 mV (59.5 um).
+Before the dip booster, BX followed VOUT to between -0.29 V and -0.58 V on both load sequences and opened the drain junction of xboost/XMX, and XMI and XMY saw 2.11 V to 2.48 V. The booster now holds VOUT within 0.4 V of its level, and the clamp MQC holds BX above VSS (design review, section Load sequences). The pair's drain junction on the fast VIN ramp sets the width of the pair that the offset budget may ask for: at 96 um it opened by 0.365 V at ss_cold, so the budget stops at a VOUT sigma of 3.9 mV (59.4 um in 12 fingers).
 
 The figures are from `make soa` on the schematic netlist of the committed sizes at 72495d9 (49 s, PASS) and `pytest tests/test_soa.py -s`. The tests of the check compare its figure with a hand calculation on a cell of two diode-connected devices whose drains are pulled to -0.45 V and to 0.35 V above their well, and hold every state at every corner and crossing.
 

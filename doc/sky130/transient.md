@@ -136,7 +136,7 @@ At the crossings Iq reaches 9.70 uA (ss_hot_low) and the release overshoot 188.6
 
 ### Load release after extraction
 
-With the lockout switch MLK first drawn in `ldo_dip`, BZ became a net of the top level, and the layout ran its spine beside that of BX (27 fF between them). When BX rises on a release, that coupling lifts BZ and slows the booster, and the release overshoot at ss_hot rose to 206.0 mV after extraction, 6 mV over its row, although the schematic gives 176.7 mV there. The extracted netlist with that one capacitor taken out gave 191.8 mV (combined deck on the extracted netlist, ss_hot). MLK now sits in `ldo_boost` beside MZ and MW, so BZ stays inside the cell and only LK leaves it, and the overshoot at ss_hot is 199.5 mV after extraction (`signoff run signoff/ldo_sky130.toml` in `.ci/run`). Before the cause was found, these attempts were made. The figures marked schematic come from the combined deck on the schematic netlist, the others from the extracted block (`signoff sim signoff/ldo_sky130.toml unload` and `startup`, or the combined deck on the extracted netlist):
+With the lockout switch MLK first drawn in `ldo_dip`, BZ became a net of the top level, and the layout ran its spine beside that of BX (27 fF between them). When BX rises on a release, that coupling lifts BZ and slows the booster, and the release overshoot at ss_hot rose to 206.0 mV after extraction, 6 mV over its row, although the schematic gives 176.7 mV there. The extracted netlist with that one capacitor taken out gave 191.8 mV (combined deck on the extracted netlist, ss_hot). MLK now sits in `ldo_boost` beside MZ and MW, so BZ stays inside the cell and only LK leaves it, and the overshoot at ss_hot is 199.5 mV after extraction (`signoff run signoff/ldo_sky130.toml` in `.ci/run` at c996056, and 199.6 mV at 72495d9 with the common-centroid layout). Before the cause was found, these attempts were made. The figures marked schematic come from the combined deck on the schematic netlist, the others from the extracted block (`signoff sim signoff/ldo_sky130.toml unload` and `startup`, or the combined deck on the extracted netlist):
 
 | attempt | release overshoot at ss_hot | start-up |
 |---|---|---|
