@@ -234,6 +234,23 @@ proc per_row {fingers rows} {
     return [expr {max(1, int(round(double($fingers) / $rows)))}]
 }
 
+# Row pitch of a power device, from one finger of its width. The pitch follows the
+# finger width alone, so a narrow follower takes more rows than a wide pass device.
+proc power_pitch {device} {
+    set name [dict get $device name]
+    set w [netlist::size $device w]
+    set nf [expr {int([netlist::size $device nf 1])}]
+    set shape [dev::mos_cell ${name}_pitch [dict get $device model] [format %.2f [expr {$w / $nf}]] \
+        [format %.2f [netlist::size $device l]] 1 {viasrc 100 viadrn 100 viagb 100}]
+    lassign [dict get $shape ring] rx0 ry0 rx1 ry1
+    return [expr {$ry1 - $ry0}]
+}
+
+# Rows of the follower that stack as high as the pass device's rows
+proc follower_rows {rows pass_pitch follower_pitch} {
+    return [expr {max(1, int(round($rows * $pass_pitch / $follower_pitch)))}]
+}
+
 # A power device as stacked rows of fingers whose guard rings overlap
 proc power_rows {device rows} {
     set name [dict get $device name]
@@ -254,17 +271,24 @@ proc power_rows {device rows} {
     return $shape
 }
 
-# Outline of the power item at another row count, scaled from one already drawn.
-# The generator steps its fingers at a fixed pitch, so the width follows the fingers in a row.
+# Outline of the power item at another row count of the pass device, scaled from one
+# already drawn. The generator steps its fingers at a fixed pitch, so the width follows
+# the fingers in a row, and the height the taller of the two stacks.
 proc power_extent {item rows} {
     lassign [dict get $item bbox] x0 y0 x1 y1
+    lassign [dict get $item arrays] follower pass
+    set pass_pitch [lindex $pass 3]
+    set counts [list [follower_rows $rows $pass_pitch [lindex $follower 3]] $rows]
     set width [expr {$x1 - $x0}]
-    set height [expr {$y1 - $y0 + ($rows - [dict get $item rows]) * [dict get $item row_pitch]}]
-    foreach array [dict get $item arrays] {
-        lassign $array fingers drawn pitch
-        set width [expr {$width + ([per_row $fingers $rows] - $drawn) * $pitch}]
+    set drawn_stack 0.0
+    set stack 0.0
+    foreach array [list $follower $pass] count $counts {
+        lassign $array fingers drawn pitch row_pitch drawn_rows
+        set width [expr {$width + ([per_row $fingers $count] - $drawn) * $pitch}]
+        set drawn_stack [expr {max($drawn_stack, $drawn_rows * $row_pitch)}]
+        set stack [expr {max($stack, $count * $row_pitch)}]
     }
-    return [list $width $height]
+    return [list $width [expr {$y1 - $y0 + $stack - $drawn_stack}]]
 }
 
 # Rows of one power array: straps, gate bars and ring bars, in local coordinates
@@ -345,8 +369,8 @@ proc power_item {follower pass rows trunk_width} {
         fail "[dict get $follower name] and [dict get $pass name] are no longer a follower driving a\
             pass device from a shared node, which the power floorplan assumes"
     }
-    set first [power_rows $follower $rows]
     set second [power_rows $pass $rows]
+    set first [power_rows $follower [follower_rows $rows [dict get $second pitch] [power_pitch $follower]]]
 
     # Columns from left to right: VIN trunk, follower, ground collector, VREG trunk, pass device, gate collector, VOUT trunk
     lassign [dict get $first ring] ax0 ay0 ax1 ay1
@@ -371,7 +395,8 @@ proc power_item {follower pass rows trunk_width} {
     lassign [power_array $first $f_drain $f_source [expr {$in_x0 + 0.2}] $ground_x1] a_straps a_rings
 
     # Trunks and collectors. Every strap is doubled on metal 3 to cut the drop along the rows.
-    set rows_top [expr {max($ay0 + $rows * [dict get $first pitch], $by0 + $rows * [dict get $second pitch])}]
+    set rows_top [expr {max($ay0 + [dict get $first rows] * [dict get $first pitch], \
+        $by0 + $rows * [dict get $second pitch])}]
     set bottom [expr {min($ay0, $by0) - 0.6}]
     set top [expr {$rows_top + 1.6}]
     set in_straps {}
@@ -406,7 +431,7 @@ proc power_item {follower pass rows trunk_width} {
         item::via via2 [expr {$bx0 + $shift + 0.1}] [expr {$y0 + 0.05}] [expr {$bx1 + $shift - 0.1}] [expr {$y1 - 0.05}]
     }
     set a_gates {}
-    for {set r 0} {$r < $rows} {incr r} {
+    for {set r 0} {$r < [dict get $first rows]} {incr r} {
         set oy [expr {$r * [dict get $first pitch]}]
         lappend a_gates [expr {$oy + [dict get $first gate_top]}] [expr {$oy + [dict get $first gate_bottom]}]
     }
@@ -434,10 +459,9 @@ proc power_item {follower pass rows trunk_width} {
     item::grow $in_x0 [expr {min([lindex $a_box 1], [lindex $b_box 1], $bottom)}] $out_x1 $pin_top
     set result [item::end]
     dict set result rows $rows
-    dict set result row_pitch [expr {max([dict get $first pitch], [dict get $second pitch])}]
     foreach shape [list $first $second] {
         dict lappend result arrays [list [dict get $shape count] [dict get $shape per_row] \
-            [dict get $shape finger_pitch]]
+            [dict get $shape finger_pitch] [dict get $shape pitch] [dict get $shape rows]]
     }
     return $result
 }
