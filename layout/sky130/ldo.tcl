@@ -61,6 +61,8 @@ foreach device $devices {
 
 # Draw the remaining transistors, folded to the height, and sort them into lines.
 # A name that the netlist lacks is skipped, and a device that no line names joins the last.
+# Every device on BZ shares the last line, because BZ's capacitance slows the release
+# booster: 25 fF more on BZ raised the extracted release overshoot by 6.5 mV.
 proc lines {height} {
     global devices taken pair sinks mirror
     set items [dict create pair $pair sinks $sinks mirror $mirror]
@@ -74,9 +76,9 @@ proc lines {height} {
     foreach names {
         {xamp/XM3A sinks xamp/XM3B}
         {mirror xamp/XM5A pair xamp/XM5B}
-        {xbias/XMB2 xbias/XMB1 xbias/XMB7 xbias/XMS2 xbias/XMS1 xbias/XMB6 xhold/XMI2 xboost/XMX xboost/XMY}
+        {xbias/XMB2 xbias/XMB1 xbias/XMB7 xbias/XMS2 xbias/XMS1 xbias/XMB6 xhold/XMI2 xboost/XMX}
         {xamp/XMT xbias/XMB3 xbias/XMB4 xbias/XMB5 xbias/XMB8 xbias/XMS3 xhold/XMI1 xhold/XMH xhold/XMHC xboost/XMI
-            xboost/XMU xboost/XMZ xboost/XMW}
+            xboost/XMY xboost/XMU xboost/XMZ xboost/XMW xboost/XMLK}
     } {
         set line {}
         foreach name $names {
