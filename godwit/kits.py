@@ -1,8 +1,10 @@
 """Process kits and their devices."""
 
 import argparse
+import functools
 import json
 import os
+import re
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -267,6 +269,65 @@ def read_wrdata(path, error):
     if not rows:
         raise error(f"{path}: no values")
     return [name.lower() for name in header], np.array(rows)
+
+
+# Bounds of one model card, in metres
+CARD_BOUNDS = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([^\s+]+)", re.IGNORECASE)
+
+
+def model_cards_path():
+    """The SKY130 transistor models that sign-off loads, in the combined library."""
+    return SKY130.root / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+
+
+@functools.cache
+def _model_cards(path, subckt):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no model file")
+    text = path.read_text()
+    begin = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s", text, re.MULTILINE | re.IGNORECASE)
+    if begin is None:
+        raise KitError(f"{path}: no subcircuit {subckt}")
+    end = text.find(".ends", begin.end())
+    if end < 0:
+        raise KitError(f"{path}: subcircuit {subckt} has no .ends")
+    cards = []
+    for card in re.split(r"^\.model\s", text[begin.end():end], flags=re.MULTILINE | re.IGNORECASE)[1:]:
+        bounds = {}
+        for key, value in CARD_BOUNDS.findall(card):
+            try:
+                bounds[key.lower()] = float(value) * 1e6
+            except ValueError:
+                raise KitError(f"{path}: {subckt} card '{card.split()[0]}' has {key} = {value}, not a number")
+        if set(bounds) != {"lmin", "lmax", "wmin", "wmax"}:
+            raise KitError(f"{path}: {subckt} card '{card.split()[0]}' lacks "
+                           f"{', '.join(sorted({'lmin', 'lmax', 'wmin', 'wmax'} - set(bounds)))}")
+        cards.append((bounds["lmin"], bounds["lmax"], bounds["wmin"], bounds["wmax"]))
+    if not cards:
+        raise KitError(f"{path}: subcircuit {subckt} holds no model card")
+    return tuple(cards)
+
+
+def finger_range(device_name, length, path=None):
+    """Least and greatest finger width in um that the SKY130 model cards of a device hold at a length.
+
+    ngspice picks a card by W/nf under ngbehavior=hsa, so a finger outside every card of its length leaves the
+    device without a model. The cards of one length must join into one range.
+    """
+    found = device("sky130", device_name)
+    cards = sorted((wmin, wmax) for lmin, lmax, wmin, wmax in _model_cards(str(path or model_cards_path()),
+                                                                            found.subckt)
+                   if lmin * (1 - 1e-6) <= length <= lmax * (1 + 1e-6))
+    if not cards:
+        raise KitError(f"{device_name}: no model card holds L = {length:g} um")
+    least, greatest = cards[0]
+    for wmin, wmax in cards[1:]:
+        if wmin > greatest * (1 + 1e-6):
+            raise KitError(f"{device_name}: the model cards at L = {length:g} um leave {greatest:g} um to "
+                           f"{wmin:g} um uncovered")
+        greatest = max(greatest, wmax)
+    return least, greatest
 
 
 def job_count(text):

@@ -147,15 +147,29 @@ def budget_problems(budget, corners):
     number("offset.vout_sigma", budget["offset"]["vout_sigma"], above=0, high=0.1)
     number("offset.widest_pair", budget["offset"]["widest_pair"], above=0)
 
+    def finger(key, name, length, value):
+        """A widest finger that the device's model cards hold at its length."""
+        if number(key, value, above=0) is None or name is None or length is None:
+            return
+        try:
+            least, greatest = kits.finger_range(name, length)
+        except kits.KitError as error:
+            bad(key, value, f"can't be held against the model cards ({error})")
+            return
+        if not least <= value <= greatest:
+            bad(key, value, f"lies outside the {least:g} um to {greatest:g} um that the model cards of {name} "
+                            f"hold at L = {length:g} um")
+
     # Pass device and limiter
+    for section in ("pass", "limiter"):
+        spec = budget[section]
+        name = device(f"{section}.device", spec["device"])
+        length = table_length(f"{section}.length", name, spec["length"])
+        finger(f"{section}.finger", name, length, spec["finger"])
     spec = budget["pass"]
-    table_length("pass.length", device("pass.device", spec["device"]), spec["length"])
-    number("pass.finger", spec["finger"], above=0)
     number("pass.margin", spec["margin"], low=1)
     number("pass.weight", spec["weight"], above=0)
     spec = budget["limiter"]
-    table_length("limiter.length", device("limiter.device", spec["device"]), spec["length"])
-    number("limiter.finger", spec["finger"], above=0)
     number("limiter.drop", spec["drop"], above=0, high=1)
     widening = spec["widening"]
     if not isinstance(widening, list) or not widening:
@@ -328,6 +342,14 @@ def check_drawable(design):
             problems.append(f"{name}: L = {device.length:g} um is shorter than {shortest:g} um")
         if not on_grid(finger) or not on_grid(device.length):
             problems.append(f"{name}: W/nf = {finger:g} um or L = {device.length:g} um is off the {GRID:g} um grid")
+        try:
+            least, greatest = kits.finger_range(device.device, device.length)
+        except kits.KitError as error:
+            problems.append(f"{name}: {error}")
+            continue
+        if not least - 1e-9 <= finger <= greatest + 1e-9:
+            problems.append(f"{name}: fingers of {finger:g} um have no model card, which holds {least:g} um to "
+                            f"{greatest:g} um at L = {device.length:g} um")
     for name, (model, width, length) in design.resistors.items():
         if length < SMALLEST_STRIP or not on_grid(length):
             problems.append(f"{name}: a {model} strip of {length:g} um is too short or off the grid")
@@ -470,10 +492,10 @@ def size(budget, table, log=print):
     provisional["M00"] = parts["M00"]
     rules["M00"] = (f"{scale:g} x the narrowest that keeps {budget['limiter']['drop']:g} V at "
                     f"{budget['iload_ma']:g} mA at every corner and crossing, for the least width of M00 and "
-                    f"{budget['pass']['weight']:g} x MP")
+                    f"{budget['pass']['weight']:g} x MP, in fingers of at most {budget['limiter']['finger']:g} um")
     rules["MP"] = (f"{budget['iload_ma']:g} mA x {budget['pass']['margin']:g} with VG at the floor of the output "
                    f"branch at every corner and crossing, widest at {name} (VREG = {vreg:.3f} V, floor "
-                   f"{floor:.3f} V)")
+                   f"{floor:.3f} V), in fingers of at most {budget['pass']['finger']:g} um")
     log(f"size: limiter M00 {parts['M00'].width:g} um, pass device MP {parts['MP'].width:g} um")
 
     # Size the compensation

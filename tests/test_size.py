@@ -2,18 +2,20 @@
 
 import json
 import math
+import re
 import shutil
 from dataclasses import replace
 
 import pytest
 
-from godwit import ROOT, evaluation, passives, regulator, schematic, size
+from godwit import ROOT, evaluation, kits, passives, regulator, schematic, size
 from godwit.device import EngineError, Point, Transistor
 from godwit.passives import PassiveError
 from godwit.schematic import SchematicError
 from godwit.size import SizingError
 
 NETLIST = ROOT / "design" / "sky130" / "ldo.spice"
+CARDS = ROOT / "tests" / "cases" / "model_cards"
 
 
 @pytest.fixture(scope="module")
@@ -159,6 +161,52 @@ def test_a_size_below_the_kit_or_off_grid_fails(design, part, drawable):
     else:
         with pytest.raises(SizingError, match="cannot draw"):
             size.check_drawable(trial)
+
+
+@pytest.mark.parametrize("part, drawable", [
+    (small(101.0, length=0.5, device="nfet_03v3_nvt"), True), (small(101.5, length=0.5, device="nfet_03v3_nvt"), False),
+    (small(1010.0, length=0.5, device="pfet_g5v0d10v5"), True),
+    (small(1010.5, length=0.5, device="pfet_g5v0d10v5"), False),
+])
+def test_a_finger_outside_the_model_cards_fails(design, part, drawable):
+    trial = with_part(design, part)
+    if drawable:
+        size.check_drawable(trial)
+    else:
+        with pytest.raises(SizingError, match="no model card"):
+            size.check_drawable(trial)
+
+
+def test_the_model_cards_give_the_finger_range_of_each_power_device():
+    # The combined library's native cards stop at 101 um, its thick PMOS cards at 1010 um
+    assert kits.finger_range("nfet_03v3_nvt", 0.5) == pytest.approx((0.42, 101.0))
+    assert kits.finger_range("pfet_g5v0d10v5", 0.5) == pytest.approx((0.42, 1010.0))
+    with pytest.raises(kits.KitError, match="no model card holds L = 1"):
+        kits.finger_range("nfet_03v3_nvt", 1.0)
+
+
+@pytest.mark.parametrize("name, problem", [("gap.spice", "leave 4 um to 10 um uncovered"),
+                                           ("garbled.spice", "wmax = four, not a number"),
+                                           ("no_wmax.spice", "lacks wmax"), ("missing.spice", "no model file")])
+def test_model_cards_with_a_hole_or_garbled_or_missing_fail(name, problem):
+    with pytest.raises(kits.KitError, match=problem):
+        kits.finger_range("nfet_03v3_nvt", 0.5, CARDS / name)
+
+
+@pytest.mark.parametrize("section, value, accepted", [("limiter", 101, True), ("limiter", 101.5, False),
+                                                      ("pass", 1010, True), ("pass", 1010.5, False),
+                                                      ("pass", 0.4, False)])
+def test_a_budget_finger_outside_the_model_cards_fails(tmp_path, section, value, accepted):
+    budget = size.BUDGET.read_text()
+    head, tail = budget.split(f"[{section}]\n", 1)
+    tail = re.sub(r"(?m)^finger = \S+$", f"finger = {value}", tail, count=1)
+    path = tmp_path / "budget.toml"
+    path.write_text(f"{head}[{section}]\n{tail}")
+    if accepted:
+        assert size.load_budget(path)[section]["finger"] == value
+    else:
+        with pytest.raises(SizingError, match=f"{section}.finger = {value} lies outside"):
+            size.load_budget(path)
 
 
 def test_partial_mim_units_fail(design):

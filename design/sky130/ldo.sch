@@ -10,7 +10,7 @@ C {iopin.sym} -500 -480 0 0 {name=p2 lab=VOUT}
 C {iopin.sym} -500 -460 0 0 {name=p3 lab=VSENSE}
 C {iopin.sym} -500 -440 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -500 -420 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=8750 nf=875 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=8747.2 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 N 20 -430 20 -450 {lab=VIN}
 C {lab_pin.sym} 20 -450 0 1 {name=l6 sig_type=std_logic lab=VIN}
 N 20 -370 20 -350 {lab=VREG}
@@ -19,7 +19,7 @@ N -20 -400 -60 -400 {lab=VIN}
 C {lab_pin.sym} -60 -400 0 0 {name=l8 sig_type=std_logic lab=VIN}
 N 20 -400 60 -400 {lab=VSS}
 C {lab_pin.sym} 60 -400 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=7630 nf=763 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=7626.85 nf=77 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 -230 20 -250 {lab=VREG}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 sig_type=std_logic lab=VREG}
 N 20 -170 20 -150 {lab=VOUT}
