@@ -38,15 +38,17 @@ if inside eq $#block_nets
   let sound = 1
 end
 
-* Reset the circuit, so that the small-signal analysis solves its operating point
-* afresh, exactly as op did. Without it ngspice starts from the last solution and
-* lands a few ppm away.
+* Reset the circuit before each small-signal analysis, so that it solves its operating
+* point afresh, exactly as op did. Without it ngspice starts from the last solution,
+* and at ff_hot and 4 mA source stepping from there failed and its transient fallback
+* left VOUT at 0.60 V with the release booster unsettled.
 reset
 
 * Loop gain, void without a sound point
 ac dec 40 1 1g
 let v1 = v(vout)
 let i1 = i(vpr)
+reset
 alter vpr acmag=0
 alter ipr acmag=1
 ac dec 40 1 1g
