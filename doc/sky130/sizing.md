@@ -48,6 +48,53 @@ The model behind the figures solves the operating point from the tables: the bia
 
 The booster's idle state is solved as well. MU carries what MY sinks from BZ, and the drop of BZ below VREG is the VSG of MW. Below the tables' range the current of MW is carried down along the slope of weak inversion from the least VGS the table holds, and junction and gate-induced leakage are left out. The report holds that current below 10 nA at every corner and crossing, and it holds Iq at 0 A below 9.5 uA at the highest one, because I0 rises by about 40 % with low passives at 85 C.
 
+## Finger width of the pass device and the limiter
+
+Every finger of M00 and MP is a device of the extracted netlist, and ngspice evaluates the kit's model once for each, so the finger width sets the cost of every bench on the extracted block. The budget gives the widest finger of each (`pass.finger`, `limiter.finger`), and the sizing takes the fewest fingers that keep each finger within it. Both are 100 um, so M00 is 88 fingers of 99.4 um and MP 77 fingers of 99.05 um, where they were 875 and 763 fingers of 10 um.
+
+A finger must lie on a model card. ngspice picks the card by W/nf under `ngbehavior=hsa`, and a finger outside every card of its length leaves the device without a model ("could not find a valid modelname"). The combined SKY130 library that sign-off loads holds nfet_03v3_nvt at L = 0.5 um from 0.42 um to 101 um per finger and pfet_g5v0d10v5 from 0.42 um to 1010 um. The kit's discrete library holds the native device at 10 um only, so a finger study run on it would stop at 10 um. `godwit size` reads the cards of the combined library (`libs.tech/combined/continuous/models_fet.spice`) and refuses a budget finger, or a sized finger of any transistor, that no card holds at the device's length.
+
+### Study
+
+The block was sized by `make size` with both fingers at 10, 40 and 100 um, on the layout of commit acb14b8, then drawn, extracted with `signoff extract` and run with `signoff sim signoff/ldo_sky130.toml BENCH --corner CORNER`. The run times are those of ngspice alone on the sign-off deck of the run, each on one core of an 8-core machine with the five other runs of the table on five other cores.
+
+| finger | M00 fingers | MP fingers | extracted devices | loop run, tt, 4 mA | unload run, tt | gate RC of an MP finger | drop in one side of MP at 4 mA | area |
+|---|---|---|---|---|---|---|---|---|
+| 10 um | 875 | 763 | 1918 | 24.1 s | 111.3 s | 0.9 ps | 0.19 mV | 83586 um2 |
+| 40 um | 219 | 191 | 692 | 5.7 s | 43.7 s | 14 ps | 0.19 mV | 78777 um2 |
+| 100 um | 88 | 77 | 445 | 4.3 s | 30.1 s | 84 ps | 0.43 mV | 87411 um2 |
+
+| figure | corner | 10 um | 40 um | 100 um |
+|---|---|---|---|---|
+| phase margin at 10 uA (deg) | tt | 71.4 | 72.0 | 72.2 |
+| phase margin at 4 mA (deg) | tt | 90.6 | 90.6 | 90.7 |
+| phase margin at 0 A (deg) | tt | 42.9 | 43.7 | 43.9 |
+| loop gain at 4 mA (dB) | tt | 80.38 | 80.39 | 80.36 |
+| unity-gain frequency at 10 uA (kHz) | tt | 125.4 | 127.8 | 128.2 |
+| phase margin at 10 uA (deg) | ss_cold | 69.8 | 70.3 | 70.6 |
+| phase margin at 4 mA (deg) | ss_cold | 89.8 | 89.8 | 90.0 |
+| loop gain at 4 mA (dB) | ss_cold | 74.08 | 72.66 | 72.59 |
+| load regulation (mV) | tt | 0.640 | 0.627 | 0.627 |
+| load regulation (mV) | ss_cold | 0.707 | 0.740 | 0.742 |
+| VG at 4 mA (V) | ss_cold | 0.278 | 0.269 | 0.269 |
+| release overshoot (mV) | tt | 171.4 | 169.3 | 171.6 |
+| release overshoot (mV) | ss_cold | 174.3 | 173.3 | 175.1 |
+| release overshoot (mV) | ss_hot | 187.6 | 185.5 | 188.0 |
+| release recovery (us) | tt | 11.8 | 13.2 | 13.2 |
+| release recovery (us) | ss_hot | 15.3 | 15.4 | 14.8 |
+
+The gate RC is that of one finger contacted at both ends, R/12 times C, with poly at 48.2 Ohm per square (Magic's extraction table) and Cgg/W of 1.07 fF/um (the pfet_g5v0d10v5 table at tt, L = 0.5 um, VSG = 1.0 V). Even at 100 um it is 1e-4 of the loop's time constant (1/(2 pi x 190 kHz) = 0.84 us) and under 0.1 % of the 100 ns load edge.
+
+The drop is worked by hand from the drawn geometry: a finger pitch of 0.79 um, metal 1 columns of 0.23 um at 0.125 Ohm per square over the drain and source contacts, each tied up on half the finger's height, and metal 2 and metal 3 straps (0.125 and 0.047 Ohm per square) over the other half that carry a row's current to the trunk. At 10 um the straps of seven rows carry it (0.19 mV), at 100 um the columns do (0.35 mV in the column, 0.09 mV in the strap of the one row). Both sides of MP at 100 um drop 0.87 mV, which is 0.2 % of MP's 0.43 V at ss_cold and 4 mA, and the drop lies inside the loop, because VSENSE is taken at the load. M00's fingers are drawn alike and drop as much.
+
+The benches' own noise is small. Halving the unload bench's largest time step from 50 ns to 10 ns moved the overshoot by at most 0.12 mV on all three layouts. The step from 10 um to 40 um moves MP from the 7 um to 15 um card to the 20 um to 1010 um card, and on the schematic netlist, where the layout has no part, that alone lowers the release overshoot at tt from 176.6 mV to 168.6 mV (`signoff sim ... unload --corner tt --schematic`). From 40 um to 100 um the card stays and the overshoot moves by 0.3 mV on the schematic. The loop gain at ss_cold and 4 mA drops 1.4 dB with the card as well, where VG sits at its floor, and load regulation there rises by 35 uV.
+
+The first extracted layouts differed by more. At 100 um the release overshoot at tt was 189.5 mV against 185.1 mV at 10 um and 182.2 mV at 40 um, because the wider block gave the release booster's node BZ 25 fF more wiring. Adding capacitance to one net at a time on the 40 um block showed why: 25 fF more on BZ raised the overshoot by 6.5 mV, while 20 fF to 43 fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes moved it by at most 1.3 mV. The layout now keeps every device on BZ in one line (`lines` in `layout/sky130/ldo.tcl`), BZ needs no spine and carries 36 fF in all three layouts, and the figures above come from those layouts.
+
+### Choice
+
+The sizing takes 100 um for both. It is the widest finger that the native device's cards hold, its extracted figures lie within 2.5 mV, 0.3 degrees and 0.07 dB of the 40 um layout, and within 0.8 mV and 1.1 degrees of the 10 um layout, apart from the 1.5 dB of loop gain and 35 uV of load regulation at ss_cold that the change of model card brings, its gate RC and its drop are negligible beside the loop and the 4 mA budget, and one loop run costs 5.6 times less and one unload run 3.7 times less than at 10 um. The price is the area, 87411 um2 against 83586 um2, because MP and M00 each fill one row of 100 um fingers, and the block's aspect ratio of 1.18.
+
 ## Choices in the budget
 
 These values were chosen by trying the sizing and simulating the result on the schematic netlist (`signoff sim build/scratch/NAME.toml dc load line psrr loop unload step startup noise --schematic --samples 0` on scratch configurations during design, only the chosen sizes kept), and then by the sign-off below.
@@ -128,8 +175,8 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | W (um) | L (um) | fingers | rule |
 |---|---|---|---|---|---|
-| M00 | nfet_03v3_nvt | 8750 | 0.5 | 875 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP |
-| MP | pfet_g5v0d10v5 | 7630 | 0.5 | 763 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V) |
+| M00 | nfet_03v3_nvt | 8747.2 | 0.5 | 88 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP, in fingers of at most 100 um |
+| MP | pfet_g5v0d10v5 | 7626.85 | 0.5 | 77 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V), in fingers of at most 100 um |
 | MT | pfet_01v8_lvt | 4 | 8 | 5 | 5 x MB3, tail |
 | M1A | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
 | M1B | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
@@ -202,13 +249,13 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0137 |
 | phase margin, least from 10 uA | deg | at least 45 | 71.3 | 73.1 | 69.7 | 71.2 | 62.5 | 73.0 | 72.2 | ss_hot_low | 17.5 |
 | phase margin at 0 A (stretch) | deg | at least 45 | 44.5 | 46.9 | 42.8 | 43.9 | 39.0 | 46.1 | 45.8 | ss_hot_low | -6.01 |
-| unity-gain frequency at 10 uA | kHz | | 160.8 | 142.0 | 188.4 | 191.6 | 193.6 | 133.4 | 137.9 | | |
+| unity-gain frequency at 10 uA | kHz | | 160.8 | 142.1 | 188.4 | 191.6 | 193.7 | 133.5 | 137.9 | | |
 | loop gain at 1 kHz, 4 mA | dB | | 43.4 | 41.9 | 45.2 | 45.0 | 46.2 | 41.5 | 41.8 | | |
 | gm1 over the F10 bound |  | at least 1 | 1.24 | 1.12 | 1.41 | 1.37 | 1.56 | 1.1 | 1.13 | ff_hot | 0.103 |
 | DC loop gain at 4 mA | dB | | 92.0 | 89.2 | 92.0 | 77.9 | 87.9 | 88.5 | 92.7 | | |
 | 3 sigma of VOUT from mismatch | mV | at most 15 | 11.5 | 11.5 | 11.5 | 11.7 | 11.2 | 11.4 | 11.4 | ss_cold | 3.28 |
 | limiter drop at 4 mA | mV | at most 120 | 25.0 | 25.0 | 25.0 | 66.3 | 25.0 | 25.0 | 25.0 | ss_cold | 53.7 |
-| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.6 | 5.21 | 14.5 | 35.4 | 146.9 | ss_cold | 0.00625 |
+| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.5 | 5.2 | 14.5 | 35.4 | 146.8 | ss_cold | 0.00412 |
 | VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
 | floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
 | booster current into VG at 0 A | nA | at most 10 | 7.33e-06 | 0.000567 | 4.64e-09 | 9.29e-10 | 0.000737 | 0.00158 | 0.00181 | ff_hot_high | 10 |
