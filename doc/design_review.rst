@@ -275,3 +275,23 @@ The two load sequences of cases H4 and H5 were benched and mended with a booster
      - MLK, MLD and MLN hold E down while BZ is low. MLK sits in the booster cell, so that BZ stays local: drawn in the dip cell, BZ's spine ran beside BX's (27 fF) and the extracted overshoot rose to 206.0 mV at ss_hot.
      - ``unload_overshoot`` on the schematic is within 1 mV of the block without the dip booster. After extraction it is 199.6 mV at ss_hot, met with 0.4 mV to spare, and 169.1 mV to 188.6 mV elsewhere.
 
+
+Review of the mended block
+--------------------------
+
+The mended block was measured after extraction on a fresh clone, with seeds not used before, through load sequences that its benches did not run, and for the cost of one extracted run. The cases of that review that this repository has mended are below, and the others stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - J6
+     - One loop run on the extracted block at tt and 4 mA took 45.8 s, because 1638 of its 1918 devices were the 10 um fingers of M00 and MP, and the sign-off took 30 of the 37 minutes of CI on two cores.
+     - serious
+     - M00 and MP in fingers of at most 100 um, the widest finger that the native device's model cards hold, chosen by a study of 10, 40 and 100 um. ``godwit size`` refuses a finger that no model card of the combined library holds. Every device on the release booster's BZ shares one line of the layout, because the wider floorplan gave BZ 25 fF more and the release overshoot 6.5 mV more.
+     - The finger study (``doc/sky130/sizing.md``, Finger width of the pass device and the limiter): 445 extracted devices, and on one core 4.3 s against 24.1 s for a loop run and 30.1 s against 111.3 s for an unload run. ``test_a_finger_outside_the_model_cards_fails``, ``test_a_budget_finger_outside_the_model_cards_fails`` and ``test_model_cards_with_a_hole_or_garbled_or_missing_fail`` in ``tests/test_size.py``. The stage times of ``.ci/run`` on two cores before and after are in the README.

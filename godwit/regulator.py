@@ -15,7 +15,9 @@ TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A
                "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MHC", "MI",
                "MX", "MY", "MU", "MZ", "MW", "MV", "MIB", "MQR", "MVB", "MXR", "MQC", "MQ", "MXD", "MZP", "MYP",
                "MUN", "MZN", "MWN", "MLK", "MLD", "MLN")
-RESISTORS = ("R1A", "R1B", "R2A", "R2B", "RB", "RN", "RP")
+UPPER = ("R1A", "R1B", "R1C", "R1D")
+LOWER = ("R2A", "R2B", "R2C", "R2D")
+RESISTORS = UPPER + LOWER + ("RB", "RN", "RP")
 CAPACITORS = ("CCN", "CCP", "CR", "CF", "CD")
 
 # Dip booster devices that the load-sequence study sized
@@ -156,8 +158,8 @@ class Model:
         return self.passives.capacitance(self.condition.name, self.design.capacitors[name])
 
     def divider(self):
-        upper = _parallel(self.ohms("R1A"), self.ohms("R1B"))
-        lower = _parallel(self.ohms("R2A"), self.ohms("R2B"))
+        upper = _parallel(*(self.ohms(name) for name in UPPER))
+        lower = _parallel(*(self.ohms(name) for name in LOWER))
         return upper, lower
 
     def point(self, name, current, vds, vsb=0.0):
@@ -457,10 +459,11 @@ class Model:
                   "mirror": points["M4A"].gm / gm1 * sigma("M4A")}
         inputs = math.sqrt(sum(value ** 2 for value in shares.values()))
 
-        # Each of R1 and R2 is two strings in parallel
-        upper = [self.passives.mismatch(*self.design.resistors[name][1:]) for name in ("R1A", "R1B")]
-        lower = [self.passives.mismatch(*self.design.resistors[name][1:]) for name in ("R2A", "R2B")]
-        relative = math.sqrt(sum(value ** 2 for value in upper) / 4 + sum(value ** 2 for value in lower) / 4)
+        # Each of R1 and R2 is strings in parallel
+        upper = [self.passives.mismatch(*self.design.resistors[name][1:]) for name in UPPER]
+        lower = [self.passives.mismatch(*self.design.resistors[name][1:]) for name in LOWER]
+        relative = math.sqrt(sum(value ** 2 for value in upper) / len(upper) ** 2
+                             + sum(value ** 2 for value in lower) / len(lower) ** 2)
         vout = self.vref / op["beta"]
         divider = vout * (1 - op["beta"]) * relative
         total = math.sqrt((inputs / op["beta"]) ** 2 + divider ** 2)

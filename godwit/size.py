@@ -180,7 +180,8 @@ def budget_problems(budget, corners):
 
     # Divider and compensation
     number("divider.ohms", budget["divider"]["ohms"], above=0)
-    number("divider.strings", budget["divider"]["strings"], low=1, high=2, whole=True)
+    strings = len(regulator.UPPER)
+    number("divider.strings", budget["divider"]["strings"], low=strings, high=strings, whole=True)
     spec = budget["compensation"]
     number("compensation.limit_pf", spec["limit_pf"], above=0)
     number("compensation.ccp_share", spec["ccp_share"], low=0, high=1)
@@ -446,7 +447,7 @@ def size(budget, table, log=print):
     # Divider
     divider = budget["divider"]
     length = _strip(table, divider["ohms"] * divider["strings"])
-    for name in ("R1A", "R1B", "R2A", "R2B")[:2 * divider["strings"]]:
+    for name in regulator.UPPER + regulator.LOWER:
         resistors[name] = (model, strip, length)
         rules[name] = f"{divider['strings']} strings of {divider['ohms'] * divider['strings'] / 1e6:g} MOhm at tt"
     log(f"size: RB {resistors['RB'][2]:g} um, RN {resistors['RN'][2]:g} um, RP {resistors['RP'][2]:g} um, "

@@ -79,7 +79,7 @@ BUDGET_CASES = [
     ("unit_ua = 0.2", "unit_ua = -0.2", "bias.unit_ua", "-0.2"),
     ("highest_iq_ua = 9.5", "highest_iq_ua = -9.5", "bias.highest_iq_ua", "-9.5"),
     ("booster_idle_na = 10", 'booster_idle_na = "ten"', "bias.booster_idle_na", "'ten'"),
-    ("strings = 2", "strings = 1.5", "divider.strings", "1.5"),
+    ("strings = 4", "strings = 1.5", "divider.strings", "1.5"),
     ("ccp_share = 0.667", "ccp_share = 1.5", "compensation.ccp_share", "1.5"),
     ("largest_units = 16", "largest_units = 0", "compensation.largest_units", "0"),
     ('device = "nfet_03v3_nvt"', 'device = "nfet_nokit"', "limiter.device", "'nfet_nokit'"),

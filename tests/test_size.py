@@ -293,8 +293,10 @@ def test_strip_mismatch_matches_the_kit_coefficient(table):
 
 
 def test_a_strip_outside_the_table_fails(table):
+    # The table's strips end at 600 um
+    assert table.resistance("tt", 600) > 0
     with pytest.raises(PassiveError, match="outside"):
-        table.resistance("tt", 400)
+        table.resistance("tt", 600.5)
     with pytest.raises(PassiveError, match="no corner"):
         table.resistance("nokit", 100)
 
@@ -393,8 +395,9 @@ def test_offset_matches_the_pelgrom_sum_by_hand(nominal, design, table):
 
     inputs = math.sqrt(share("M1A", points["M1A"].gm) ** 2 + share("M2A", points["M2A"].gm) ** 2
                        + share("M4A", points["M4A"].gm) ** 2)
+    # Four strings in each of R1 and R2, so each averages four strips
     strip = table.mismatch(0.35, design.resistors["R1A"][2])
-    hand = math.sqrt((inputs / 0.5) ** 2 + (0.5 * strip) ** 2)
+    hand = math.sqrt((inputs / 0.5) ** 2 + (0.5 * strip * math.sqrt(2 / 4)) ** 2)
     assert model.offset(op)["vout"] == pytest.approx(hand, rel=0.02)
 
 

@@ -10,7 +10,7 @@ C {iopin.sym} -500 -480 0 0 {name=p2 lab=VOUT}
 C {iopin.sym} -500 -460 0 0 {name=p3 lab=VSENSE}
 C {iopin.sym} -500 -440 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -500 -420 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=8747.2 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M00 L=0.5 W=8750 nf=350 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 N 20 -430 20 -450 {lab=VIN}
 C {lab_pin.sym} 20 -450 0 1 {name=l6 sig_type=std_logic lab=VIN}
 N 20 -370 20 -350 {lab=VREG}
@@ -19,7 +19,7 @@ N -20 -400 -60 -400 {lab=VIN}
 C {lab_pin.sym} -60 -400 0 0 {name=l8 sig_type=std_logic lab=VIN}
 N 20 -400 60 -400 {lab=VSS}
 C {lab_pin.sym} 60 -400 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=7626.85 nf=77 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=MP L=0.5 W=7634.7 nf=306 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 -230 20 -250 {lab=VREG}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 sig_type=std_logic lab=VREG}
 N 20 -170 20 -150 {lab=VOUT}
@@ -28,34 +28,62 @@ N -20 -200 -60 -200 {lab=VG}
 C {lab_pin.sym} -60 -200 0 0 {name=l12 sig_type=std_logic lab=VG}
 N 20 -200 60 -200 {lab=VREG}
 C {lab_pin.sym} 60 -200 0 1 {name=l13 sig_type=std_logic lab=VREG}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -350 0 0 {name=R1A L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -350 0 0 {name=R1A L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 300 -380 300 -400 {lab=VSENSE}
 C {lab_pin.sym} 300 -400 0 1 {name=l14 sig_type=std_logic lab=VSENSE}
 N 300 -320 300 -300 {lab=VFB}
 C {lab_pin.sym} 300 -300 0 1 {name=l15 sig_type=std_logic lab=VFB}
 N 280 -350 240 -350 {lab=VSS}
 C {lab_pin.sym} 240 -350 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -350 0 0 {name=R1B L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -350 0 0 {name=R1B L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 450 -380 450 -400 {lab=VSENSE}
 C {lab_pin.sym} 450 -400 0 1 {name=l17 sig_type=std_logic lab=VSENSE}
 N 450 -320 450 -300 {lab=VFB}
 C {lab_pin.sym} 450 -300 0 1 {name=l18 sig_type=std_logic lab=VFB}
 N 430 -350 390 -350 {lab=VSS}
 C {lab_pin.sym} 390 -350 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -150 0 0 {name=R2A L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -150 0 0 {name=R2A L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 300 -180 300 -200 {lab=VFB}
 C {lab_pin.sym} 300 -200 0 1 {name=l20 sig_type=std_logic lab=VFB}
 N 300 -120 300 -100 {lab=VSS}
 C {lab_pin.sym} 300 -100 0 1 {name=l21 sig_type=std_logic lab=VSS}
 N 280 -150 240 -150 {lab=VSS}
 C {lab_pin.sym} 240 -150 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -150 0 0 {name=R2B L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -150 0 0 {name=R2B L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 450 -180 450 -200 {lab=VFB}
 C {lab_pin.sym} 450 -200 0 1 {name=l23 sig_type=std_logic lab=VFB}
 N 450 -120 450 -100 {lab=VSS}
 C {lab_pin.sym} 450 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 430 -150 390 -150 {lab=VSS}
 C {lab_pin.sym} 390 -150 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -350 0 0 {name=R1C L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 1300 -380 1300 -400 {lab=VSENSE}
+C {lab_pin.sym} 1300 -400 0 1 {name=l940 sig_type=std_logic lab=VSENSE}
+N 1300 -320 1300 -300 {lab=VFB}
+C {lab_pin.sym} 1300 -300 0 1 {name=l941 sig_type=std_logic lab=VFB}
+N 1280 -350 1240 -350 {lab=VSS}
+C {lab_pin.sym} 1240 -350 0 0 {name=l942 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1450 -350 0 0 {name=R1D L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 1450 -380 1450 -400 {lab=VSENSE}
+C {lab_pin.sym} 1450 -400 0 1 {name=l943 sig_type=std_logic lab=VSENSE}
+N 1450 -320 1450 -300 {lab=VFB}
+C {lab_pin.sym} 1450 -300 0 1 {name=l944 sig_type=std_logic lab=VFB}
+N 1430 -350 1390 -350 {lab=VSS}
+C {lab_pin.sym} 1390 -350 0 0 {name=l945 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -150 0 0 {name=R2C L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 1300 -180 1300 -200 {lab=VFB}
+C {lab_pin.sym} 1300 -200 0 1 {name=l946 sig_type=std_logic lab=VFB}
+N 1300 -120 1300 -100 {lab=VSS}
+C {lab_pin.sym} 1300 -100 0 1 {name=l947 sig_type=std_logic lab=VSS}
+N 1280 -150 1240 -150 {lab=VSS}
+C {lab_pin.sym} 1240 -150 0 0 {name=l948 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1450 -150 0 0 {name=R2D L=542.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 1450 -180 1450 -200 {lab=VFB}
+C {lab_pin.sym} 1450 -200 0 1 {name=l949 sig_type=std_logic lab=VFB}
+N 1450 -120 1450 -100 {lab=VSS}
+C {lab_pin.sym} 1450 -100 0 1 {name=l950 sig_type=std_logic lab=VSS}
+N 1430 -150 1390 -150 {lab=VSS}
+C {lab_pin.sym} 1390 -150 0 0 {name=l951 sig_type=std_logic lab=VSS}
 C {ldo_amp.sym} -100 100 0 0 {name=xamp}
 N -160 100 -200 100 {lab=VREG}
 C {lab_pin.sym} -200 100 0 0 {name=l31 sig_type=std_logic lab=VREG}

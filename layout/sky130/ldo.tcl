@@ -48,7 +48,7 @@ set sinks [array_item [take xamp/XM2A] [take xamp/XM2B]]
 set mirror [array_item [take xamp/XM4A] [take xamp/XM4B]]
 set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4] [mim_item [take XCF] 3] [mim_item [take XCD] 6]]
 set bank [bank_item [list \
-    [list [take XR1A] [take XR1B] [take XR2A] [take XR2B]] \
+    [list [take XR1A] [take XR1B] [take XR1C] [take XR1D] [take XR2A] [take XR2B] [take XR2C] [take XR2D]] \
     [list [take xbias/XRB]] [list [take xbias/XRN]] [list [take xbias/XRP]]] 22.0 VSS]
 set top_line [concat $mims [list $bank]]
 

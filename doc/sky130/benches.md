@@ -13,7 +13,11 @@ The eleven benches in `benches/` drive the regulator from an ideal VIN, a 0.5 V 
 | step, unload, rest_step, restep | every time point, from the operating point at 0 s to the end | |
 | startup | 0 s, and every time point once VIN has reached its final value | the VIN ramp |
 
-The small-signal benches solve the point with `op`, hold it, and reset the circuit before the analysis. The reset makes ngspice solve the analysis's own point afresh, exactly as `op` did. Without it ngspice starts from the last solution, and the loop, supply and noise figures moved by up to 4 ppm.
+The small-signal benches solve the point with `op`, hold it, and reset the circuit before each analysis. The reset makes ngspice solve the analysis's own point afresh, exactly as `op` did. Without it ngspice starts from the last solution, and the loop, supply and noise figures moved by up to 4 ppm.
+
+The loop bench runs two analyses, one for each source of the Tian probe, and it resets before the second one as well. Until 787ff07 it reset only before the first, and the second started from the first one's solution. At ff_hot and 4 mA on the 10 um fingers, source stepping from there failed and ngspice fell back to its transient operating point, which sign-off noted for the bench (`.ci/run` on a clean clone at f7c0c94, pinned to two cores). That point was not settled: VOUT sat at 0.597 V against 0.999 V, the release booster's BZ at 0.881 V against 1.400 V and the lockout LK at 0.400 V against 0.013 V, so the second analysis ran about another point than the one held. The loop gain mixes both analyses, and with the reset the figures there moved from 77.27 dB and 91.884 deg to 77.22 dB and 91.882 deg (the run's deck with the reset added, run alone in ngspice).
+
+Source stepping still lands on a false point now and then, and the check voids that run. In the sign-off of the 100 um fingers (`signoff run signoff/ldo_sky130.toml --only spec` at 2fb8f32) one of 80 mismatch runs of the psrr bench (ss_hot, sample 3) put VFB at -1606 V, and in the run at f7c0c94 one of 120 mismatch runs of the dc bench (ff_cold, sample 1) put VBP and NR outside the range. Dynamic gmin stepping found the right point in both, but run first on every bench of the 2fb8f32 sign-off it put VFB or VOUT outside the range in eight runs, so source stepping stays first. The void runs stand against `iq_mismatch` and `psrr_1k_mismatch`, which are open in `signoff/pending`.
 
 The start-up bench leaves the ramp out because the block's nets follow VIN through its capacitances there. Over the 10 us ramp on the schematic at the seven corners, VFB dips to -0.27 V, and every net is back inside by 10.7 us, before the ramp ends at 11 us. Before the hold switch MHC was added, VBPC also rose to VIN + 0.23 V there (`doc/sky130/soa.md`). After the ramp the nets keep about 0.1 V inside the range, as they do at every time point of the step and release benches (schematic, seven corners).
 

@@ -38,7 +38,7 @@ The sizing is 14.9 times faster. The batch lookups alone, timed at 12.6 s in com
 | M1A/B | weak inversion at the pair's gm/ID, widened in 10 % steps until the VOUT sigma from mismatch meets the budget at tt |
 | RB | the VGS difference of MB1 and MB2 at I0 over I0, solved with MB2's source lifted by RB |
 | RN, RP | the folding nodes at 2/(gm/ID) of the sinks plus 0.06 V, and the mirror's VSD at 2/(gm/ID) plus 0.05 V |
-| R1A/B, R2A/B | two strings of 2 MOhm in parallel for each of R1 and R2 at tt |
+| R1A to R1D, R2A to R2D | four strings of 4 MOhm in parallel for each of R1 and R2 at tt |
 | M00, MP | MP carries 4 mA x 1.3 with VG at the floor of the output branch, VFB + VDSAT(M3B), at every corner and crossing, and the widest need sets it. M00 keeps at most 0.12 V drop at 4 mA everywhere, and of eight widenings the sizing takes the one with the least width of M00 plus three times MP |
 | MV | 6 units of MX on BX: the minimum load at idle, and a load that the release lifts |
 | CCN, CCP | two thirds on PB, and as many units as F10 allows: at most 3 pF at tt, with gm1 at every corner and crossing at least 2 pi x 1 kHz x Cc x 200 / beta, while the least phase margin from 10 uA stays at 55 degrees |
@@ -50,50 +50,51 @@ The booster's idle state is solved as well. MU carries what MY sinks from BZ, an
 
 ## Finger width of the pass device and the limiter
 
-Every finger of M00 and MP is a device of the extracted netlist, and ngspice evaluates the kit's model once for each, so the finger width sets the cost of every bench on the extracted block. The budget gives the widest finger of each (`pass.finger`, `limiter.finger`), and the sizing takes the fewest fingers that keep each finger within it. Both are 100 um, so M00 is 88 fingers of 99.4 um and MP 77 fingers of 99.05 um, where they were 875 and 763 fingers of 10 um.
+Every finger of M00 and MP is a device of the extracted netlist, and ngspice evaluates the kit's model once for each, so the finger width sets the cost of every bench on the extracted block. The budget gives the widest finger of each (`pass.finger`, `limiter.finger`), and the sizing takes the fewest fingers that keep each finger within it. Both are 25 um, so M00 is 350 fingers of 25 um and MP 306 fingers of 24.95 um, where they were 875 and 763 fingers of 10 um.
 
-A finger must lie on a model card. ngspice picks the card by W/nf under `ngbehavior=hsa`, and a finger outside every card of its length leaves the device without a model ("could not find a valid modelname"). The combined SKY130 library that sign-off loads holds nfet_03v3_nvt at L = 0.5 um from 0.42 um to 101 um per finger and pfet_g5v0d10v5 from 0.42 um to 1010 um. The kit's discrete library holds the native device at 10 um only, so a finger study run on it would stop at 10 um. `godwit size` reads the cards of the combined library (`libs.tech/combined/continuous/models_fet.spice`) and refuses a budget finger, or a sized finger of any transistor, that no card holds at the device's length.
+Two rules bound the finger. It must lie on a model card: ngspice picks the card by W/nf under `ngbehavior=hsa`, and a finger outside every card of its length leaves the device without a model ("could not find a valid modelname"). The combined SKY130 library that sign-off loads holds nfet_03v3_nvt at L = 0.5 um from 0.42 um to 101 um per finger and pfet_g5v0d10v5 from 0.42 um to 1010 um. The kit's discrete library holds the native device at 10 um only. `godwit size` reads the cards of the combined library (`libs.tech/combined/continuous/models_fet.spice`) and refuses a budget finger, or a sized finger of any transistor, that no card holds at the device's length. The finger must also keep its middle within 15 um of a tap (Magic's LU.2 for N-diffusion and LU.3 for P-diffusion). The generator's guard ring taps each row above and below its fingers, so the sign-off DRC passes with fingers of 27 um (M00 325, MP 283) and fails LU.2 at 28 um. That rule is left to sign-off's DRC.
 
 ### Study
 
-The block was sized by `make size` with both fingers at 10, 40 and 100 um, on the layout of commit acb14b8, then drawn, extracted with `signoff extract` and run with `signoff sim signoff/ldo_sky130.toml BENCH --corner CORNER`. The run times are those of ngspice alone on the sign-off deck of the run, each on one core of an 8-core machine with the five other runs of the table on five other cores.
+The block was sized by `make size` with both fingers at 10, 25, 40 and 100 um, on the layout of commit acb14b8 (25 um on 0194c5b, whose layout is the same), then drawn, extracted with `signoff extract` and run with `signoff sim signoff/ldo_sky130.toml BENCH --corner CORNER`. The run times are those of ngspice alone on the sign-off deck of the run, each on one core of an 8-core machine with the seven other runs of the table on the seven other cores. DRC is `signoff run signoff/ldo_sky130.toml --only drc` on the same layouts.
 
-| finger | M00 fingers | MP fingers | extracted devices | loop run, tt, 4 mA | unload run, tt | gate RC of an MP finger | drop in one side of MP at 4 mA | area |
-|---|---|---|---|---|---|---|---|---|
-| 10 um | 875 | 763 | 1918 | 24.1 s | 111.3 s | 0.9 ps | 0.19 mV | 83586 um2 |
-| 40 um | 219 | 191 | 692 | 5.7 s | 43.7 s | 14 ps | 0.19 mV | 78777 um2 |
-| 100 um | 88 | 77 | 445 | 4.3 s | 30.1 s | 84 ps | 0.43 mV | 87411 um2 |
+| finger | M00 fingers | MP fingers | extracted devices | DRC | loop run, tt, 4 mA | unload run, tt | gate RC of an MP finger | drop in one side of MP at 4 mA | area |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 um | 875 | 763 | 1918 | clean | LOOP10 | UNLOAD10 | 0.9 ps | 0.19 mV | 83586 um2 |
+| 25 um | 350 | 306 | 937 | clean | LOOP25 | UNLOAD25 | 5.3 ps | 0.18 mV | 84207 um2 |
+| 40 um | 219 | 191 | 692 | 124 LU.3 and 150 LU.2 errors | LOOP40 | UNLOAD40 | 14 ps | 0.19 mV | 78777 um2 |
+| 100 um | 88 | 77 | 445 | 42 LU.3 and 53 LU.2 errors | LOOP100 | UNLOAD100 | 84 ps | 0.43 mV | 87411 um2 |
 
-| figure | corner | 10 um | 40 um | 100 um |
-|---|---|---|---|---|
-| phase margin at 10 uA (deg) | tt | 71.4 | 72.0 | 72.2 |
-| phase margin at 4 mA (deg) | tt | 90.6 | 90.6 | 90.7 |
-| phase margin at 0 A (deg) | tt | 42.9 | 43.7 | 43.9 |
-| loop gain at 4 mA (dB) | tt | 80.38 | 80.39 | 80.36 |
-| unity-gain frequency at 10 uA (kHz) | tt | 125.4 | 127.8 | 128.2 |
-| phase margin at 10 uA (deg) | ss_cold | 69.8 | 70.3 | 70.6 |
-| phase margin at 4 mA (deg) | ss_cold | 89.8 | 89.8 | 90.0 |
-| loop gain at 4 mA (dB) | ss_cold | 74.08 | 72.66 | 72.59 |
-| load regulation (mV) | tt | 0.640 | 0.627 | 0.627 |
-| load regulation (mV) | ss_cold | 0.707 | 0.740 | 0.742 |
-| VG at 4 mA (V) | ss_cold | 0.278 | 0.269 | 0.269 |
-| release overshoot (mV) | tt | 171.4 | 169.3 | 171.6 |
-| release overshoot (mV) | ss_cold | 174.3 | 173.3 | 175.1 |
-| release overshoot (mV) | ss_hot | 187.6 | 185.5 | 188.0 |
-| release recovery (us) | tt | 11.8 | 13.2 | 13.2 |
-| release recovery (us) | ss_hot | 15.3 | 15.4 | 14.8 |
+| figure | corner | 10 um | 25 um | 40 um | 100 um |
+|---|---|---|---|---|---|
+| phase margin at 10 uA (deg) | tt | 71.4 | 71.8 | 72.0 | 72.2 |
+| phase margin at 4 mA (deg) | tt | 90.6 | 90.5 | 90.6 | 90.7 |
+| phase margin at 0 A (deg) | tt | 42.9 | 43.5 | 43.7 | 43.9 |
+| loop gain at 4 mA (dB) | tt | 80.38 | 80.36 | 80.39 | 80.36 |
+| unity-gain frequency at 10 uA (kHz) | tt | 125.4 | 127.1 | 127.8 | 128.2 |
+| phase margin at 10 uA (deg) | ss_cold | 69.8 | 70.2 | 70.3 | 70.6 |
+| phase margin at 4 mA (deg) | ss_cold | 89.8 | 89.7 | 89.8 | 90.0 |
+| loop gain at 4 mA (dB) | ss_cold | 74.08 | 72.72 | 72.66 | 72.59 |
+| load regulation (mV) | tt | 0.640 | 0.627 | 0.627 | 0.627 |
+| load regulation (mV) | ss_cold | 0.707 | 0.738 | 0.740 | 0.742 |
+| VG at 4 mA (V) | ss_cold | 0.278 | 0.270 | 0.269 | 0.269 |
+| release overshoot (mV) | tt | 171.4 | 169.8 | 169.3 | 171.6 |
+| release overshoot (mV) | ss_cold | 174.3 | 173.8 | 173.3 | 175.1 |
+| release overshoot (mV) | ss_hot | 187.6 | 186.1 | 185.5 | 188.0 |
+| release recovery (us) | tt | 11.8 | 12.9 | 13.2 | 13.2 |
+| release recovery (us) | ss_hot | 15.3 | 15.5 | 15.4 | 14.8 |
 
 The gate RC is that of one finger contacted at both ends, R/12 times C, with poly at 48.2 Ohm per square (Magic's extraction table) and Cgg/W of 1.07 fF/um (the pfet_g5v0d10v5 table at tt, L = 0.5 um, VSG = 1.0 V). Even at 100 um it is 1e-4 of the loop's time constant (1/(2 pi x 190 kHz) = 0.84 us) and under 0.1 % of the 100 ns load edge.
 
-The drop is worked by hand from the drawn geometry: a finger pitch of 0.79 um, metal 1 columns of 0.23 um at 0.125 Ohm per square over the drain and source contacts, each tied up on half the finger's height, and metal 2 and metal 3 straps (0.125 and 0.047 Ohm per square) over the other half that carry a row's current to the trunk. At 10 um the straps of seven rows carry it (0.19 mV), at 100 um the columns do (0.35 mV in the column, 0.09 mV in the strap of the one row). Both sides of MP at 100 um drop 0.87 mV, which is 0.2 % of MP's 0.43 V at ss_cold and 4 mA, and the drop lies inside the loop, because VSENSE is taken at the load. M00's fingers are drawn alike and drop as much.
+The drop is worked by hand from the drawn geometry: a finger pitch of 0.79 um, metal 1 columns of 0.23 um at 0.125 Ohm per square over the drain and source contacts, each tied up on half the finger's height, and metal 2 and metal 3 straps (0.125 and 0.047 Ohm per square) over the other half that carry a row's current to the trunk. At 10 um the straps of seven rows carry it (0.19 mV), at 25 um those of three rows (0.16 mV, and 0.02 mV in the columns), at 100 um the columns of one row (0.35 mV, and 0.09 mV in the strap). Even both sides of MP at 100 um drop only 0.87 mV, 0.2 % of MP's 0.43 V at ss_cold and 4 mA, and the drop lies inside the loop, because VSENSE is taken at the load. M00's fingers are drawn alike and drop as much.
 
-The benches' own noise is small. Halving the unload bench's largest time step from 50 ns to 10 ns moved the overshoot by at most 0.12 mV on all three layouts. The step from 10 um to 40 um moves MP from the 7 um to 15 um card to the 20 um to 1010 um card, and on the schematic netlist, where the layout has no part, that alone lowers the release overshoot at tt from 176.6 mV to 168.6 mV (`signoff sim ... unload --corner tt --schematic`). From 40 um to 100 um the card stays and the overshoot moves by 0.3 mV on the schematic. The loop gain at ss_cold and 4 mA drops 1.4 dB with the card as well, where VG sits at its floor, and load regulation there rises by 35 uV.
+The benches' own noise is small. Halving the unload bench's largest time step from 50 ns to 10 ns moved the overshoot by at most 0.12 mV on the 10, 40 and 100 um layouts. The step from 10 um to 25 um moves MP from the 7 um to 15 um card to the 20 um to 1010 um card, and on the schematic netlist, where the layout has no part, that alone lowers the release overshoot at tt from 176.6 mV to 168.6 mV at 40 um (`signoff sim ... unload --corner tt --schematic`). From 40 um to 100 um the card stays and the overshoot moves by 0.3 mV on the schematic. The loop gain at ss_cold and 4 mA drops 1.4 dB with the card as well, where VG sits at its floor, and load regulation there rises by 31 uV to 35 uV.
 
-The first extracted layouts differed by more. At 100 um the release overshoot at tt was 189.5 mV against 185.1 mV at 10 um and 182.2 mV at 40 um, because the wider block gave the release booster's node BZ 25 fF more wiring. Adding capacitance to one net at a time on the 40 um block showed why: 25 fF more on BZ raised the overshoot by 6.5 mV, while 20 fF to 43 fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes moved it by at most 1.3 mV. The layout now keeps every device on BZ in one line (`lines` in `layout/sky130/ldo.tcl`), BZ needs no spine and carries 36 fF in all three layouts, and the figures above come from those layouts.
+The first extracted layouts differed by more. At 100 um the release overshoot at tt was 189.5 mV against 185.1 mV at 10 um and 182.2 mV at 40 um, because the wider block gave the release booster's node BZ 25 fF more wiring. Adding capacitance to one net at a time on the 40 um block showed why: 25 fF more on BZ raised the overshoot by 6.5 mV, while 20 fF to 43 fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes moved it by at most 1.3 mV. The layout now keeps every device on BZ in one line (`lines` in `layout/sky130/ldo.tcl`), BZ needs no spine and carries about 36 fF in every layout, and the figures above come from those layouts.
 
 ### Choice
 
-The sizing takes 100 um for both. It is the widest finger that the native device's cards hold, its extracted figures lie within 2.5 mV, 0.3 degrees and 0.07 dB of the 40 um layout, and within 0.8 mV and 1.1 degrees of the 10 um layout, apart from the 1.5 dB of loop gain and 35 uV of load regulation at ss_cold that the change of model card brings, its gate RC and its drop are negligible beside the loop and the 4 mA budget, and one loop run costs 5.6 times less and one unload run 3.7 times less than at 10 um. The price is the area, 87411 um2 against 83586 um2, because MP and M00 each fill one row of 100 um fingers, and the block's aspect ratio of 1.18.
+The sizing takes 25 um for both. The latch-up rules, not the models or the loop, set the widest finger: 40 um and 100 um fail LU.2 and LU.3, 27 um passes and 28 um fails, and 25 um keeps 1 um of the 15 um to spare for 5 % more devices than 27 um. Its extracted figures lie within 1.9 mV and 0.7 degrees of the 10 um layout, apart from the 1.4 dB of loop gain and 31 uV of load regulation at ss_cold that the change of model card brings, its gate RC and its drop are negligible beside the loop and the 4 mA budget, and one loop run costs LOOPRATIO times less and one unload run UNLOADRATIO times less than at 10 um. With the four divider strings that followed (Choices in the budget) the block measures 271.35 um by 314.89 um, 85447 um2.
 
 ## Choices in the budget
 
@@ -104,6 +105,7 @@ These values were chosen by trying the sizing and simulating the result on the s
 | MZ and MW in pfet_01v8 at L = 0.5 um (`fixed`) | pfet_01v8_lvt at L = 1 um, as before | the lvt MW sourced 0.18 uA to 0.23 uA into VG at ff and 85 C (design review H2). The standard-VT device at the same drop sources about 1 pA, and VOUT at ff_hot_high and 0 A moved from 49.9 mV low to 0.85 mV |
 | sinks at gm/ID 16 and 0.06 V of sink headroom (`role.sink`, `headroom.sink`) | gm/ID 12 with 0.1 V, gm/ID 12 and 16 with RN cut by hand | the floor at ss_cold fell from about 0.29 V to 0.25 V on the bench, so MP needs less width there |
 | mirror at gm/ID 9 and 0.05 V of mirror headroom (`role.mirror`, `headroom.mirror`) | gm/ID 6.4 with 0.1 V | with the wider MP, VG at 0 A and ff_hot_high needs to sit within 0.37 V of VREG. With gm/ID 6.4 the PMOS cascode left saturation there and VOUT sat 3.75 mV high, and with gm/ID 9 0.76 mV at worst |
+| fingers of at most 100 um for MP and M00 (`pass.finger`, `limiter.finger`) | 10 um and 40 um | the study above: 445 extracted devices against 1918, figures within 2.5 mV and 1.1 degrees of the other two once BZ stays in one line, and the widest finger that the native device's cards hold |
 | M00 widenings up to 6 (`limiter.widening`) | up to 2.5 | at ss_cold VREG rose from 1.413 V to 1.434 V and MP fell from 10430 um to 7630 um, and with it its gate charge on the load release |
 | I0 = 0.2 uA with the units doubled, the cascode biases at one unit (`bias`) | I0 of 0.5, 0.45 and 0.4 uA with one unit per bias branch | the beta multiplier and the VBNC and VBPC branches draw about 1 uA less, which holds Iq at ss_hot_low at 9.70 uA after extraction with the dip booster |
 | MV of 6 units and no minimum-load strip (`bias.release_load`) | a 1 uA and a 2 uA strip RM from VOUT to ground, MV of 4 to 8 units | the strip made the C-extracted dc bench at ss_hot settle at VOUT = -9.5 V, a false point of the poly model. MV draws 1.2 uA at idle and more on the release, and the recovery fell from 24 us to 15 us at ss_hot on the schematic |
@@ -112,32 +114,36 @@ These values were chosen by trying the sizing and simulating the result on the s
 | tail of 5 units (`bias.tail`) | 4 units | PSRR at 1 kHz and ff_hot rose from -42.3 dB to -43.1 dB on the schematic |
 | the dip booster `ldo_dip`, with CD of 30 units, MVB on VB and one unit in each branch (`fixed`, `bias.dip_bias`, `bias.dip_threshold`) | the options of `doc/sky130/transient.md` | the step from rest dips 378 mV and the step after a release 357 mV at ss_hot after extraction, where VOUT fell to VSS before |
 | MU of 8 units (`bias.booster_pull_up`) | 5, 6 and 7 units | fewer units answer the release sooner, but take the rising VOUT of start-up for a release and stall start-up |
-| VOUT sigma of 3.9 mV (`offset.vout_sigma`) | 4.2 mV and 3.6 mV | at 4.2 mV (pair of 40.5 um) the 40 extracted samples gave 15.4 mV at three sigma, over the row. At 3.6 mV (96 um) the pair's drain junction opened by 0.365 V on the fast VIN ramp at ss_cold (`make soa`) |
+| four strings in each of R1 and R2 (`divider.strings`) | two strings of 2 MOhm | with fingers of 25 um the 40 extracted samples at tt gave 15.49 mV at three sigma (`signoff run signoff/ldo_sky130.toml --only drc,lvs,pex,spec` on 0194c5b with the budget's fingers at 25 um and two strings), over the row, on a sigma of 4.72 mV where the model gives 3.84 mV. The layouts of the finger study drew 3.20 mV to 3.92 mV from the same seeds (`signoff sim signoff/ldo_sky130.toml dc --corner tt --samples 40 --at iload=0` on the 10, 40 and 100 um layouts), so the row held only while the draw was kind. The divider was the largest share of the model's sum (2.38 mV of VOUT), and four times its poly area halves it |
+| VOUT sigma of 3.3 mV (`offset.vout_sigma`) | 3.9 mV, 4.2 mV and 3.6 mV | with four strings the pair meets 3.9 mV at 40.8 um, so the sizing would have narrowed it and given the divider's gain back. 3.3 mV keeps the pair at 59.4 um and the model's sum at 3.24 mV. at 4.2 mV (pair of 40.5 um) the 40 extracted samples gave 15.4 mV at three sigma, over the row. At 3.6 mV (96 um) the pair's drain junction opened by 0.365 V on the fast VIN ramp at ss_cold (`make soa`) |
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 72495d9, on the committed sizes (signoff 1.6c, two cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`, open only on two faults). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
+These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at RUNCOMMIT, on the committed sizes (signoff 1.6c, two cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| iq, iq_crossings (uA) | at most 10 | 7.25 | 6.75 | 7.84 | 7.06 | 9.70 | 6.84 | 7.23 |
-| phase_margin, least from 10 uA (deg) | at least 45 | 71.2 | 72.1 | 70.6 | 69.7 | 60.4 | 74.7 | 73.9 |
-| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -43.9 | -42.9 | -45.1 | -43.7 | -47.0 | -41.4 | -41.8 |
-| load_reg, load_reg_crossings (mV) | at most 5 | 0.64 | 0.64 | 0.66 | 0.71 | 0.65 | 1.69 | 1.73 |
-| line_reg, line_reg_crossings (mV) | at most 5 | 0.18 | 0.12 | 0.27 | 0.35 | 0.13 | 0.18 | 0.18 |
-| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.67 | 0.55 | 0.85 | 0.85 | 0.51 | 1.00 | 0.92 |
-| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.2 (-10.6 below the mean), 9.0 | | | | | | |
-| rest_step_droop, restep_droop (mV) | at most 400 | 316.1, 301.2 | 377.2, 356.8 | 268.6, 258.2 | | | | |
-| unload_overshoot (mV) | at most 200 | 185.1 | 199.6 | 169.1 | 186.9 | 188.6 | 187.6 | 188.1 |
-| unload_recovery (us) | at most 20 | 5.2 | 5.6 | 4.0 | 0.1 | 11.1 | 13.6 | 15.0 |
-| phase_margin_no_load (stretch, deg) | at least 45 | 42.9 | 44.3 | 42.5 | | | | |
-| step_droop (stretch, mV) | at most 200 | 197.3 | 226.6 | 167.8 | | | | |
+| iq, iq_crossings (uA) | at most 10 | 7.24 | 6.74 | 7.84 | 7.06 | 9.70 | 6.83 | 7.23 |
+| iq_mismatch, mean plus three sigma (uA) | at most 10 | | | 9.45 | | 11.34 | | |
+| phase_margin, least from 10 uA (deg) | at least 45 | 71.3 | 72.2 | 70.7 | 69.6 | 60.4 | 74.7 | 74.1 |
+| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -43.7 | -42.7 | -44.9 | -42.9 | -46.7 | -41.2 | -41.7 |
+| psrr_1k_mismatch, mean plus three sigma (dB) | at most -40 | | -41.54 | | | | -40.08 | |
+| load_reg, load_reg_crossings (mV) | at most 5 | 0.63 | 0.62 | 0.65 | 0.74 | 0.63 | 1.52 | 1.51 |
+| line_reg, line_reg_crossings (mV) | at most 5 | 0.18 | 0.13 | 0.28 | 0.39 | 0.13 | 0.19 | 0.19 |
+| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.68 | 0.55 | 0.87 | 0.90 | 0.52 | 1.01 | 0.82 |
+| mc_3sigma, mc_every_sample (mV) | at most 15 | 5.6 (-7.8 below the mean), 7.2 | | | | | | |
+| rest_step_droop, rest_step_droop_crossings (mV) | at most 400 | 313.0 | 371.5 | 266.0 | 452.0 | 365.4 | 359.3 | 341.9 |
+| restep_droop, restep_droop_crossings (mV) | at most 400 | 306.1 | 338.7 | 213.2 | 408.4 | 410.2 | 424.1 | 391.3 |
+| unload_overshoot (mV) | at most 200 | 169.8 | 186.1 | 156.7 | 173.8 | 175.9 | 174.5 | 174.1 |
+| unload_recovery (us) | at most 20 | 13.0 | 15.7 | 11.2 | 9.6 | 15.6 | 15.7 | 15.0 |
+| phase_margin_no_load (stretch, deg) | at least 45 | 42.7 | 44.0 | 42.4 | | | | |
+| step_droop (stretch, mV) | at most 200 | 195.0 | 224.4 | 166.0 | | | | |
 | settling (stretch, us) | at most 7.9 | 1.3 | 1.4 | 1.2 | | | | |
-| noise_100k (stretch, nV/rtHz) | at most 312 | 259.3 | 273.1 | 238.7 | | | | |
-| startup (stretch, us) | at most 50 | 41.3 | 39.1 | 41.5 | | | | |
-| area (stretch, um2) | at most 40000 | 83873 | | | | | | |
+| noise_100k (stretch, nV/rtHz) | at most 312 | 263.9 | 278.8 | 242.2 | | | | |
+| startup (stretch, us) | at most 50 | 56.7 | 45.5 | 54.9 | | | | |
+| area (stretch, um2) | at most 40000 | 85486 | | | | | | |
 
-Every binding row holds at its corners and crossings. The load release at ss_hot keeps only 0.4 mV to its row, Iq at ss_hot_low 0.3 uA and the step from rest 23 mV at ss_hot. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
+Every binding row of the specification that held before these changes still holds. The four rows that the lock added are met in part: `psrr_1k_mismatch` holds with 0.08 dB to spare at ff_hot, and `iq_mismatch`, `rest_step_droop_crossings` and `restep_droop_crossings` miss and stand in `signoff/pending`. The load release keeps 13.9 mV to its row at ss_hot, where the fingers of 10 um with BZ's spine kept 0.4 mV. The step from 0.4 mA and start-up miss their stretch rows at one and two corners, and the phase margin at 0 A and the area miss theirs everywhere.
 
 ## Hand checks
 
@@ -175,11 +181,11 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | W (um) | L (um) | fingers | rule |
 |---|---|---|---|---|---|
-| M00 | nfet_03v3_nvt | 8747.2 | 0.5 | 88 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP, in fingers of at most 100 um |
-| MP | pfet_g5v0d10v5 | 7626.85 | 0.5 | 77 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V), in fingers of at most 100 um |
+| M00 | nfet_03v3_nvt | 8750 | 0.5 | 350 | 5 x the narrowest that keeps 0.12 V at 4 mA at every corner and crossing, for the least width of M00 and 3 x MP, in fingers of at most 25 um |
+| MP | pfet_g5v0d10v5 | 7634.7 | 0.5 | 306 | 4 mA x 1.3 with VG at the floor of the output branch at every corner and crossing, widest at ss_cold (VREG = 1.434 V, floor 0.272 V), in fingers of at most 25 um |
 | MT | pfet_01v8_lvt | 4 | 8 | 5 | 5 x MB3, tail |
-| M1A | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
-| M1B | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.84 mV at tt |
+| M1A | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.24 mV at tt |
+| M1B | pfet_01v8_lvt | 59.4 | 4 | 12 | weak inversion (gm/ID at least 17 /V), widened until VOUT sigma is 3.24 mV at tt |
 | M2A | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M2B | nfet_01v8 | 18.55 | 16 | 7 | 7 x MB1, sink |
 | M3A | nfet_g5v0d10v5 | 5.9 | 1 | 1 | 0.9 uA at gm/ID = 17.5 /V, VGS = 0.778 V |
@@ -228,10 +234,14 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | L (um) | kOhm at tt | rule |
 |---|---|---|---|---|
-| R1A | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
-| R1B | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
-| R2A | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
-| R2B | res_xhigh_po_0p35 | 271.2 | 2000 | 2 strings of 2 MOhm at tt |
+| R1A | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
+| R1B | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
+| R1C | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
+| R1D | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
+| R2A | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
+| R2B | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
+| R2C | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
+| R2D | res_xhigh_po_0p35 | 542.35 | 4000 | 4 strings of 4 MOhm at tt |
 | RB | res_xhigh_po_0p35 | 41.05 | 303 | 60.5 mV between VGS(MB1) and VGS(MB2) at I0, 302 kOhm |
 | RN | res_xhigh_po_0p35 | 125.4 | 925 | folding nodes at 2/(gm/ID) of the sinks plus 0.06 V, 0.185 V |
 | RP | res_xhigh_po_0p35 | 184.15 | 1358 | VSD of the mirror at 2/(gm/ID) plus 0.05 V, 0.272 V |
@@ -246,17 +256,17 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0137 |
+| Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0136 |
 | phase margin, least from 10 uA | deg | at least 45 | 71.3 | 73.1 | 69.7 | 71.2 | 62.5 | 73.0 | 72.2 | ss_hot_low | 17.5 |
-| phase margin at 0 A (stretch) | deg | at least 45 | 44.5 | 46.9 | 42.8 | 43.9 | 39.0 | 46.1 | 45.8 | ss_hot_low | -6.01 |
-| unity-gain frequency at 10 uA | kHz | | 160.8 | 142.1 | 188.4 | 191.6 | 193.7 | 133.5 | 137.9 | | |
+| phase margin at 0 A (stretch) | deg | at least 45 | 44.5 | 46.8 | 42.8 | 43.9 | 39.0 | 46.1 | 45.8 | ss_hot_low | -6.02 |
+| unity-gain frequency at 10 uA | kHz | | 160.7 | 142.0 | 188.3 | 191.5 | 193.6 | 133.4 | 137.8 | | |
 | loop gain at 1 kHz, 4 mA | dB | | 43.4 | 41.9 | 45.2 | 45.0 | 46.2 | 41.5 | 41.8 | | |
 | gm1 over the F10 bound |  | at least 1 | 1.24 | 1.12 | 1.41 | 1.37 | 1.56 | 1.1 | 1.13 | ff_hot | 0.103 |
 | DC loop gain at 4 mA | dB | | 92.0 | 89.2 | 92.0 | 77.9 | 87.9 | 88.5 | 92.7 | | |
-| 3 sigma of VOUT from mismatch | mV | at most 15 | 11.5 | 11.5 | 11.5 | 11.7 | 11.2 | 11.4 | 11.4 | ss_cold | 3.28 |
+| 3 sigma of VOUT from mismatch | mV | at most 15 | 9.72 | 9.72 | 9.71 | 9.96 | 9.37 | 9.59 | 9.57 | ss_cold | 5.04 |
 | limiter drop at 4 mA | mV | at most 120 | 25.0 | 25.0 | 25.0 | 66.3 | 25.0 | 25.0 | 25.0 | ss_cold | 53.7 |
-| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.3 | 16.7 | 159.5 | 5.2 | 14.5 | 35.4 | 146.8 | ss_cold | 0.00412 |
-| VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.289 | 0.507 | 0.622 | 1.04 | | |
+| MP current with VG at the floor (F2) | mA | at least 5.2 | 64.4 | 16.7 | 159.7 | 5.21 | 14.5 | 35.4 | 147.0 | ss_cold | 0.00944 |
+| VG at 4 mA | V | | 0.692 | 0.507 | 0.861 | 0.29 | 0.507 | 0.622 | 1.04 | | |
 | floor of the output branch at 4 mA | V | | 0.325 | 0.362 | 0.279 | 0.272 | 0.38 | 0.363 | 0.368 | | |
 | booster current into VG at 0 A | nA | at most 10 | 7.33e-06 | 0.000567 | 4.64e-09 | 9.29e-10 | 0.000737 | 0.00158 | 0.00181 | ff_hot_high | 10 |
 
