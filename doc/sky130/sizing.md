@@ -60,10 +60,10 @@ The block was sized by `make size` with both fingers at 10, 25, 40 and 100 um, o
 
 | finger | M00 fingers | MP fingers | extracted devices | DRC | loop run, tt, 4 mA | unload run, tt | gate RC of an MP finger | drop in one side of MP at 4 mA | area |
 |---|---|---|---|---|---|---|---|---|---|
-| 10 um | 875 | 763 | 1918 | clean | LOOP10 | UNLOAD10 | 0.9 ps | 0.19 mV | 83586 um2 |
-| 25 um | 350 | 306 | 937 | clean | LOOP25 | UNLOAD25 | 5.3 ps | 0.18 mV | 84207 um2 |
-| 40 um | 219 | 191 | 692 | 124 LU.3 and 150 LU.2 errors | LOOP40 | UNLOAD40 | 14 ps | 0.19 mV | 78777 um2 |
-| 100 um | 88 | 77 | 445 | 42 LU.3 and 53 LU.2 errors | LOOP100 | UNLOAD100 | 84 ps | 0.43 mV | 87411 um2 |
+| 10 um | 875 | 763 | 1918 | clean | 22.0 s | 95.8 s | 0.9 ps | 0.19 mV | 83586 um2 |
+| 25 um | 350 | 306 | 937 | clean | 10.1 s | 54.8 s | 5.3 ps | 0.18 mV | 84207 um2 |
+| 40 um | 219 | 191 | 692 | 124 LU.3 and 150 LU.2 errors | 5.5 s | 40.2 s | 14 ps | 0.19 mV | 78777 um2 |
+| 100 um | 88 | 77 | 445 | 42 LU.3 and 53 LU.2 errors | 4.2 s | 33.3 s | 84 ps | 0.43 mV | 87411 um2 |
 
 | figure | corner | 10 um | 25 um | 40 um | 100 um |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The first extracted layouts differed by more. At 100 um the release overshoot at
 
 ### Choice
 
-The sizing takes 25 um for both. The latch-up rules, not the models or the loop, set the widest finger: 40 um and 100 um fail LU.2 and LU.3, 27 um passes and 28 um fails, and 25 um keeps 1 um of the 15 um to spare for 5 % more devices than 27 um. Its extracted figures lie within 1.9 mV and 0.7 degrees of the 10 um layout, apart from the 1.4 dB of loop gain and 31 uV of load regulation at ss_cold that the change of model card brings, its gate RC and its drop are negligible beside the loop and the 4 mA budget, and one loop run costs LOOPRATIO times less and one unload run UNLOADRATIO times less than at 10 um. With the four divider strings that followed (Choices in the budget) the block measures 271.35 um by 314.89 um, 85447 um2.
+The sizing takes 25 um for both. The latch-up rules, not the models or the loop, set the widest finger: 40 um and 100 um fail LU.2 and LU.3, 27 um passes and 28 um fails, and 25 um keeps 1 um of the 15 um to spare for 5 % more devices than 27 um. Its extracted figures lie within 1.9 mV and 0.7 degrees of the 10 um layout, apart from the 1.4 dB of loop gain and 31 uV of load regulation at ss_cold that the change of model card brings, its gate RC and its drop are negligible beside the loop and the 4 mA budget, and one loop run costs 2.2 times less and one unload run 1.7 times less than at 10 um. With the four divider strings that followed (Choices in the budget) the block measures 271.35 um by 314.89 um, 85447 um2.
 
 ## Choices in the budget
 
