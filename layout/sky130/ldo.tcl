@@ -47,9 +47,12 @@ set pair [pair_item [take xamp/XM1A] [take xamp/XM1B]]
 set sinks [array_item [take xamp/XM2A] [take xamp/XM2B]]
 set mirror [array_item [take xamp/XM4A] [take xamp/XM4B]]
 set mims [list [mim_item [take XCCN] 3] [mim_item [take XCCP] 4] [mim_item [take XCF] 3] [mim_item [take XCD] 6]]
+# Strips are cut into pieces of at most 66 um, because every piece is a device of the
+# extracted netlist: with four strings in each divider resistor, pieces of 22 um made
+# one unload run four times slower (184 s against 46 s at tt).
 set bank [bank_item [list \
     [list [take XR1A] [take XR1B] [take XR1C] [take XR1D] [take XR2A] [take XR2B] [take XR2C] [take XR2D]] \
-    [list [take xbias/XRB]] [list [take xbias/XRN]] [list [take xbias/XRP]]] 22.0 VSS]
+    [list [take xbias/XRB]] [list [take xbias/XRN]] [list [take xbias/XRP]]] 66.0 VSS]
 set top_line [concat $mims [list $bank]]
 
 # Check that every device left is a transistor

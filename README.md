@@ -1,6 +1,6 @@
 # Godwit
 
-Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.7 uA to 7.8 uA at no load at the three corners of the specification after extraction, and 9.7 uA at the slow, hot crossing with low passives (`.ci/run` on a clean clone at 72495d9). `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
+Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.7 uA to 7.8 uA at no load at the three corners of the specification after extraction, and 9.7 uA at the slow, hot crossing with low passives (`.ci/run` on a clean clone at c9a7c4c). `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
 
 | port | function |
 |---|---|
@@ -24,15 +24,17 @@ Then run the tests, which build the netlists they read first:
 make test
 ```
 
-On two cores the sign-off takes about 34 minutes and the tests about 5 minutes, and the set-up takes as long as pip needs to fetch NumPy, pytest and matplotlib. The sign-off prints nothing while a stage runs. On two cores its stages take about these times (`.ci/run` on a clean clone at 72495d9, pinned to two cores of an 8-core machine, 39 minutes in all):
+On two cores the sign-off takes about SIGNOFFMIN minutes and the tests about TESTMIN minutes, and the set-up takes as long as pip needs to fetch NumPy, pytest and matplotlib. The sign-off prints nothing while a stage runs. The table gives its stages and benches on two cores before and after M00 and MP were drawn in fingers of 25 um instead of 10 um (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter), both from `.ci/run` on a clean clone pinned to two cores of an 8-core machine while other simulations ran on the other cores: at f7c0c94, the locked rows of the load sequences at the crossings and of Iq and PSRR over mismatch already in, and at c9a7c4c. A bench line gives its runs and the span from its first deck to its last log, so the spans overlap.
 
-| stage | time |
-|---|---|
-| lock, pex, lvs, drc | 84 s together |
-| spec, the benches at every corner and crossing and 40 mismatch samples | 1750 s |
-| faults, the five planted faults | 288 s |
+| part | 10 um fingers, f7c0c94 | 25 um fingers, c9a7c4c |
+|---|---|---|
+TIMETABLE
 
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
+The sign-off is not yet within the 12 minutes on two cores that leave room for the SG13G2 port. The latch-up rules bound the finger at 27 um, so the extracted block keeps 937 devices, and the 200 mismatch runs that the locked rows added to the dc and psrr benches take most of the spec stage.
+
+Sign-off extracts the capacitance of the wiring only. With its resistance as well (`parasitics = "rc"` on the cell, `.ci/run` at c9a7c4c with that one line added), extraction took 148 s against 36 s on two cores, a dc run 72 s to 335 s against about 5 s, and a loop run 284 s to 533 s against about 10 s, so the whole sign-off would take many hours, and it was stopped after the tests and the first runs. CI keeps C extraction. On those runs and on `signoff sim` runs of the load, line and dc benches at tt, the figures at tt moved by little: Iq by 0.004 uA, the phase margin at 10 uA by 0.003 degrees, load regulation by 0.5 uV and line regulation by 0.4 uV, while the wiring took 0.7 mV off VREG and 1.3 mV off VG at 4 mA.
+
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low and the two load sequences at the crossings miss their rows, and the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
 
 | file | contents |
 |---|---|
@@ -61,7 +63,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make agreement` | holds the loop equations against ngspice on the agreement amplifier of both kits and writes `doc/agreement.md` | 20 s |
 | `make agreement-check` | the same, writing nothing | 20 s |
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
-| `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`); it stops today at ss_cold and ss_hot_low, where the startup bench prints no figure, so the committed page was written with `python -m godwit.crossings --write --without startup --why ...` | 10 min on 8 cores, not pinned |
+| `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`) | 28 min on four cores, with other runs on the other cores |
 | `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, settled and over the transients (`godwit soa`, `doc/sky130/soa.md`) | 60 s |
 | `make headroom` | lists the signal-path devices that leave saturation at every corner and crossing (`godwit headroom`) | 4 s |
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |

@@ -1,6 +1,6 @@
 # Layout of the SKY130 regulator
 
-The block is drawn by Magic from the sizes in `design/sky130/ldo.spice` (`make layout`, `layout/sky130/ldo.tcl`). Every device is a cell of the kit's own generators, and the generator places, wires and flattens them into `build/sky130/ldo.gds`. The block measures 271.35 um by 310.32 um as drawn (`make layout` at the commit that took fingers of 25 um), an aspect ratio of 1.14, and sign-off reads its area as AREA25 um2 (RUN25). With M00 and MP in fingers of 10 um it measured 270.15 um by 310.32 um and 83873 um2 (`.ci/run` on a clean clone at 72495d9). Fingers of 100 um would have made it 321.24 um by 272.10 um, because each pass device then fills one row, and they fail the latch-up rules (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter).
+The block is drawn by Magic from the sizes in `design/sky130/ldo.spice` (`make layout`, `layout/sky130/ldo.tcl`). Every device is a cell of the kit's own generators, and the generator places, wires and flattens them into `build/sky130/ldo.gds`. The block measures 328.71 um by 272.73 um as drawn, an aspect ratio of 1.21, and sign-off reads its area as 89685 um2 (`signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at AFTERRUN). With M00 and MP in fingers of 10 um and two strings in each divider resistor it measured 270.15 um by 310.32 um and 83873 um2 (`.ci/run` on a clean clone at 72495d9). The fingers of 25 um cost little area; the four divider strings, cut into pieces of at most 66 um so that the extracted netlist keeps few resistor devices, made the top line of the block wider (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter, and Choices in the budget).
 
 ![The whole block](layout.png)
 
@@ -11,7 +11,7 @@ From the bottom up, the rows hold:
 | power | M00 and MP in three rows of 25 um fingers each, with their metal 3 trunks for VIN, VREG and VOUT, and the MIM array of CR beside them. The floorplan gives M00 its own row count, so that its stack is as high as MP's when the two have fingers of different widths |
 | amplifier | the sinks array with M3A and M3B, then the mirror array, M5A, the input pair and M5B, all inside one substrate ring |
 | bias and hold | the bias cell, the hold devices and the two boosters, shelved to the width of the block. Every device on the release booster's BZ shares one line, so BZ needs no spine |
-| top | the MIM arrays of CCN, CCP, CF and CD, and the resistor bank with the interleaved divider strings |
+| top | the MIM arrays of CCN, CCP, CF and CD, and the resistor bank with the eight interleaved divider strings, four in each of R1 and R2, in pieces of at most 66 um |
 
 Every net that joins rows runs on a metal 3 bus above its row and a metal 4 spine in the channel on the right. The ports and the probed nets (VSENSE, VREF, VSS, VG, VFB, VREG) carry their labels on the spines, and the nets of the matched groups carry theirs on their risers (FA, FB, VCS, VBN, DA, PA, PB).
 
@@ -103,4 +103,4 @@ The fault `open_divider` of `signoff/ldo_sky130.toml` applies `tests/faults/open
 
 ## Pictures
 
-`make layout-picture` (`layout/sky130/picture.py`) draws `layout.png` and `layout_amplifier.png` with the klayout module from the built GDS, in the kit's layer colours. The amplifier picture is cut to the substrate ring around the amplifier rows. The committed pictures were drawn from the layout at 72495d9.
+`make layout-picture` (`layout/sky130/picture.py`) draws `layout.png` and `layout_amplifier.png` with the klayout module from the built GDS, in the kit's layer colours. The amplifier picture is cut to the substrate ring around the amplifier rows. The committed pictures were drawn from the layout at AFTERRUN.

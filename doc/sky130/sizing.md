@@ -94,7 +94,7 @@ The first extracted layouts differed by more. At 100 um the release overshoot at
 
 ### Choice
 
-The sizing takes 25 um for both. The latch-up rules, not the models or the loop, set the widest finger: 40 um and 100 um fail LU.2 and LU.3, 27 um passes and 28 um fails, and 25 um keeps 1 um of the 15 um to spare for 5 % more devices than 27 um. Its extracted figures lie within 1.9 mV and 0.7 degrees of the 10 um layout, apart from the 1.4 dB of loop gain and 31 uV of load regulation at ss_cold that the change of model card brings, its gate RC and its drop are negligible beside the loop and the 4 mA budget, and one loop run costs 2.2 times less and one unload run 1.7 times less than at 10 um. With the four divider strings that followed (Choices in the budget) the block measures 271.35 um by 314.89 um, 85447 um2.
+The sizing takes 25 um for both. The latch-up rules, not the models or the loop, set the widest finger: 40 um and 100 um fail LU.2 and LU.3, 27 um passes and 28 um fails, and 25 um keeps the middle of every finger 1 um nearer its taps than 27 um does, for 5 % more devices. Its extracted figures lie within 1.6 mV and 0.6 degrees of the 10 um layout, apart from the 1.4 dB of loop gain and 31 uV of load regulation at ss_cold that the change of model card brings, its gate RC and its drop are negligible beside the loop and the 4 mA budget, and one loop run costs 2.2 times less and one unload run 1.7 times less than at 10 um. With the four divider strings that followed (Choices in the budget), drawn in pieces of at most 66 um, the block measures 328.71 um by 272.73 um, 89650 um2.
 
 ## Choices in the budget
 
@@ -123,27 +123,27 @@ These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a 
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| iq, iq_crossings (uA) | at most 10 | 7.24 | 6.74 | 7.84 | 7.06 | 9.70 | 6.83 | 7.23 |
-| iq_mismatch, mean plus three sigma (uA) | at most 10 | | | 9.45 | | 11.34 | | |
-| phase_margin, least from 10 uA (deg) | at least 45 | 71.3 | 72.2 | 70.7 | 69.6 | 60.4 | 74.7 | 74.1 |
-| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -43.7 | -42.7 | -44.9 | -42.9 | -46.7 | -41.2 | -41.7 |
-| psrr_1k_mismatch, mean plus three sigma (dB) | at most -40 | | -41.54 | | | | -40.08 | |
+| iq, iq_crossings (uA) | at most 10 | 7.24 | 6.74 | 7.83 | 7.05 | 9.68 | 6.83 | 7.22 |
+| iq_mismatch, mean plus three sigma (uA) | at most 10 | | | 9.43 | | 11.32 | | |
+| phase_margin, least from 10 uA (deg) | at least 45 | 71.8 | 72.5 | 71.3 | 70.3 | 60.9 | 75.2 | 74.5 |
+| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -43.9 | -42.9 | -45.0 | -43.0 | -46.9 | -41.3 | -41.8 |
+| psrr_1k_mismatch, mean plus three sigma (dB) | at most -40 | | -41.50 | | | | -40.06 | |
 | load_reg, load_reg_crossings (mV) | at most 5 | 0.63 | 0.62 | 0.65 | 0.74 | 0.63 | 1.52 | 1.51 |
 | line_reg, line_reg_crossings (mV) | at most 5 | 0.18 | 0.13 | 0.28 | 0.39 | 0.13 | 0.19 | 0.19 |
-| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.68 | 0.55 | 0.87 | 0.90 | 0.52 | 1.01 | 0.82 |
-| mc_3sigma, mc_every_sample (mV) | at most 15 | 5.6 (-7.8 below the mean), 7.2 | | | | | | |
-| rest_step_droop, rest_step_droop_crossings (mV) | at most 400 | 313.0 | 371.5 | 266.0 | 452.0 | 365.4 | 359.3 | 341.9 |
-| restep_droop, restep_droop_crossings (mV) | at most 400 | 306.1 | 338.7 | 213.2 | 408.4 | 410.2 | 424.1 | 391.3 |
-| unload_overshoot (mV) | at most 200 | 169.8 | 186.1 | 156.7 | 173.8 | 175.9 | 174.5 | 174.1 |
-| unload_recovery (us) | at most 20 | 13.0 | 15.7 | 11.2 | 9.6 | 15.6 | 15.7 | 15.0 |
-| phase_margin_no_load (stretch, deg) | at least 45 | 42.7 | 44.0 | 42.4 | | | | |
-| step_droop (stretch, mV) | at most 200 | 195.0 | 224.4 | 166.0 | | | | |
-| settling (stretch, us) | at most 7.9 | 1.3 | 1.4 | 1.2 | | | | |
-| noise_100k (stretch, nV/rtHz) | at most 312 | 263.9 | 278.8 | 242.2 | | | | |
-| startup (stretch, us) | at most 50 | 56.7 | 45.5 | 54.9 | | | | |
-| area (stretch, um2) | at most 40000 | 85486 | | | | | | |
+| vout_dc, vout_dc_crossings (mV) | at most 5 | 0.68 | 0.55 | 0.87 | 0.90 | 0.52 | 1.00 | 0.82 |
+| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.9 (-10.9 below the mean), 10.3 | | | | | | |
+| rest_step_droop, rest_step_droop_crossings (mV) | at most 400 | 302.8 | 360.8 | 256.9 | 434.9 | 351.2 | 347.2 | 334.0 |
+| restep_droop, restep_droop_crossings (mV) | at most 400 | 252.3 | 310.9 | 208.4 | 393.8 | 383.6 | 421.5 | 386.9 |
+| unload_overshoot (mV) | at most 200 | 170.9 | 187.1 | 157.8 | 175.0 | 176.6 | 175.8 | 174.9 |
+| unload_recovery (us) | at most 20 | 13.6 | 15.3 | 11.0 | 9.2 | 15.2 | 15.5 | 15.0 |
+| phase_margin_no_load (stretch, deg) | at least 45 | 43.3 | 44.5 | 43.1 | | | | |
+| step_droop (stretch, mV) | at most 200 | 185.1 | 214.2 | 156.9 | | | | |
+| settling (stretch, us) | at most 7.9 | 1.1 | 1.2 | 1.2 | | | | |
+| noise_100k (stretch, nV/rtHz) | at most 312 | 259.4 | 273.5 | 238.8 | | | | |
+| startup (stretch, us) | at most 50 | 58.9 | 45.8 | 59.5 | | | | |
+| area (stretch, um2) | at most 40000 | 89685 | | | | | | |
 
-Every binding row of the specification that held before these changes still holds. The four rows that the lock added are met in part: `psrr_1k_mismatch` holds with 0.08 dB to spare at ff_hot, and `iq_mismatch`, `rest_step_droop_crossings` and `restep_droop_crossings` miss and stand in `signoff/pending`. The load release keeps 13.9 mV to its row at ss_hot, where the fingers of 10 um with BZ's spine kept 0.4 mV. The step from 0.4 mA and start-up miss their stretch rows at one and two corners, and the phase margin at 0 A and the area miss theirs everywhere.
+Every binding row of the specification that held before these changes still holds. The four rows that the lock added are met in part: `psrr_1k_mismatch` holds with 0.06 dB to spare at ff_hot, and `iq_mismatch`, `rest_step_droop_crossings` and `restep_droop_crossings` miss and stand in `signoff/pending`. The load release keeps 12.9 mV to its row at ss_hot, where the fingers of 10 um with BZ's spine kept 0.4 mV. The step from 0.4 mA and start-up miss their stretch rows at one and two corners, and the phase margin at 0 A and the area miss theirs everywhere.
 
 ## Hand checks
 
@@ -151,13 +151,13 @@ One figure of each kind is held against the bench or a hand calculation by the t
 
 | figure | model | check | how | ratio or difference |
 |---|---|---|---|---|
-| Iq at 0 A, tt | 7.08 uA | 7.25 uA | dc bench after extraction, above | 0.98 |
+| Iq at 0 A, tt | 7.08 uA | 7.24 uA | dc bench after extraction, above | 0.98 |
 | Iq at 0 A, tt | 7.08 uA | 6.85 uA | 31 units of I0 = 0.2 uA, 0.5 uA of divider, 0.15 uA of start-up pull-up | 1.03 |
 | loop gain at 1 kHz, tt, 10 uA | 149.5 | 158.0 | beta gm1 / (2 pi 1 kHz (CCN + CCP + Cgd of MP)) | 0.95 |
 | floor of the output branch, ss_cold | 0.272 V at 4 mA | 0.249 V | `python -m godwit.floor`: VG where the closed-loop output resistance first reaches twice its least, in a load sweep at ss_cold | +23 mV |
 | BZ below VREG at 0 A, ff_hot_high | 83.8 mV | 82.9 mV | operating point in ngspice | +0.9 mV |
 | MW current into VG at 0 A, ff_hot_high | 1.81 pA | 1.37 pA | operating point in ngspice | 1.32 |
-| VOUT sigma from mismatch | 3.84 mV | 3.48 mV | the 40 extracted samples of the sign-off above, whose mean plus and minus three sigma are 10.22 mV and -10.65 mV, so (10.22 + 10.65) / 6 | 1.10 |
+| VOUT sigma from mismatch | 3.24 mV | 3.10 mV | 300 extracted samples at tt (`signoff sim signoff/ldo_sky130.toml dc --corner tt --samples 300 --at iload=0` at 8c2636d), mean -0.23 mV, largest error 12.67 mV. The 40 samples of the sign-off above give 2.24 mV, a low draw | 1.05 |
 
 The model's floor lies 23 mV above the bench's, so MP is sized with VG a little higher than the branch can reach, on the safe side.
 
@@ -165,9 +165,8 @@ The model's floor lies 23 mV above the bench's, so MP is sized with VG a little 
 
 | item | model | what is short |
 |---|---|---|
-| phase margin at 0 A (stretch) | 39.0 deg at ss_hot_low | the model reads under the bench, which gives 42.5 deg at ff_cold after extraction. Listed as `godwit:stretch:phase_margin_no_load` |
-| Iq at tt (F12) | 7.08 uA, 7.25 uA after extraction | the budget of about 6 uA of finding F12. Listed as `godwit:sizing:f12_iq` |
-| 3 sigma of VOUT | 11.5 mV at tt | the model's sum reads 10 % over the three sigma of the 40 extracted samples (10.4 mV), within the spread of a 40-sample estimate (about 11 % at one sigma) |
+| phase margin at 0 A (stretch) | 39.0 deg at ss_hot_low | the model reads under the bench, which gives 42.4 deg at ff_cold after extraction. Listed as `godwit:stretch:phase_margin_no_load` |
+| Iq at tt (F12) | 7.08 uA, 7.24 uA after extraction | the budget of about 6 uA of finding F12. Listed as `godwit:sizing:f12_iq` |
 
 The model has no transients, no PSRR and no regulation figures. Those rows come from sign-off only, and the booster, the hold switch and the start-up circuit are carried from their studies.
 
