@@ -294,4 +294,4 @@ The mended block was measured after extraction on a fresh clone, with seeds not 
      - One loop run on the extracted block at tt and 4 mA took 45.8 s, because 1638 of its 1918 devices were the 10 um fingers of M00 and MP, and the sign-off took 30 of the 37 minutes of CI on two cores.
      - serious
      - M00 and MP in fingers of at most 25 um, chosen by a study of 10, 25, 40 and 100 um. The latch-up rules LU.2 and LU.3 bound the finger (27 um passes, 28 um fails), well inside the 101 um that the native device's model cards hold. ``godwit size`` refuses a finger that no model card of the combined library holds. Every device on the release booster's BZ shares one line of the layout, because a wider floorplan gave BZ 25 fF more and the release overshoot 6.5 mV more.
-     - The finger study (``doc/sky130/sizing.md``, Finger width of the pass device and the limiter): 937 extracted devices, and on one core 10.1 s against 22.0 s for a loop run and 54.8 s against 95.8 s for an unload run. ``test_a_finger_outside_the_model_cards_fails``, ``test_a_budget_finger_outside_the_model_cards_fails`` and ``test_model_cards_with_a_hole_or_garbled_or_missing_fail`` in ``tests/test_size.py``. The stage times of ``.ci/run`` on two cores before and after are in the README.
+     - The finger study (``doc/sky130/sizing.md``, Finger width of the pass device and the limiter): 937 extracted devices, and on one core 10.1 s against 22.0 s for a loop run and 54.8 s against 95.8 s for an unload run. ``test_a_size_below_the_kit_off_grid_or_off_the_model_cards_fails``, ``test_a_budget_finger_outside_the_model_cards_fails`` and ``test_model_cards_with_a_hole_or_garbled_or_missing_fail`` in ``tests/test_size.py``. The stage times of ``.ci/run`` on two cores before and after are in the README.

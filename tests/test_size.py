@@ -149,31 +149,23 @@ def with_part(design, part):
     return replace(design, transistors=dict(design.transistors, MX=part))
 
 
-@pytest.mark.parametrize("part, drawable", [
-    (small(0.42), True), (small(0.415), False), (small(0.84, fingers=2), True), (small(0.83, fingers=2), False),
-    (small(1.0, length=0.15), True), (small(1.0, length=0.145), False), (small(1.0, length=1.0025), False),
-    (small(1.0, length=0.35, device="pfet_01v8_lvt"), True), (small(1.0, length=0.3, device="pfet_01v8_lvt"), False),
+@pytest.mark.parametrize("part, drawable, problem", [
+    (small(0.42), True, ""), (small(0.415), False, "narrower"), (small(0.84, fingers=2), True, ""),
+    (small(0.83, fingers=2), False, "narrower"), (small(1.0, length=0.15), True, ""),
+    (small(1.0, length=0.145), False, "shorter"), (small(1.0, length=1.0025), False, "grid"),
+    (small(1.0, length=0.35, device="pfet_01v8_lvt"), True, ""),
+    (small(1.0, length=0.3, device="pfet_01v8_lvt"), False, "shorter"),
+    (small(101.0, length=0.5, device="nfet_03v3_nvt"), True, ""),
+    (small(101.5, length=0.5, device="nfet_03v3_nvt"), False, "no model card"),
+    (small(1010.0, length=0.5, device="pfet_g5v0d10v5"), True, ""),
+    (small(1010.5, length=0.5, device="pfet_g5v0d10v5"), False, "no model card"),
 ])
-def test_a_size_below_the_kit_or_off_grid_fails(design, part, drawable):
+def test_a_size_below_the_kit_off_grid_or_off_the_model_cards_fails(design, part, drawable, problem):
     trial = with_part(design, part)
     if drawable:
         size.check_drawable(trial)
     else:
-        with pytest.raises(SizingError, match="cannot draw"):
-            size.check_drawable(trial)
-
-
-@pytest.mark.parametrize("part, drawable", [
-    (small(101.0, length=0.5, device="nfet_03v3_nvt"), True), (small(101.5, length=0.5, device="nfet_03v3_nvt"), False),
-    (small(1010.0, length=0.5, device="pfet_g5v0d10v5"), True),
-    (small(1010.5, length=0.5, device="pfet_g5v0d10v5"), False),
-])
-def test_a_finger_outside_the_model_cards_fails(design, part, drawable):
-    trial = with_part(design, part)
-    if drawable:
-        size.check_drawable(trial)
-    else:
-        with pytest.raises(SizingError, match="no model card"):
+        with pytest.raises(SizingError, match=f"cannot draw.*{problem}"):
             size.check_drawable(trial)
 
 

@@ -119,7 +119,7 @@ These values were chosen by trying the sizing and simulating the result on the s
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at RUNCOMMIT, on the committed sizes (signoff 1.6c, two cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
+These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 4ee6aa7, on the committed sizes (signoff 1.6c, two cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|

@@ -149,5 +149,5 @@ With the lockout switch MLK first drawn in `ldo_dip`, BZ became a net of the top
 
 A booster that answers sooner needs start-up to hold it off, for example a timer released by the ready signal. A first try on the schematic held BZ at VREG until a gate capacitor, reset while NRDY is high, charged from one unit of current (its delay was sized by hand and not measured). It started in 17 us to 32 us with MU of five or six units, but VOUT then overshot by 49 mV to 185 mV at start-up, so it was not kept.
 
-Even inside the cell BZ kept a spine, because MY sat in the bias line of the layout and MU, MZ, MW and MLK in the next. The finger study of the pass devices (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter) found the release overshoot rising by 0.26 mV for each fF on BZ, against at most 0.03 mV per fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes (40 um fingers, tt, extracted). Every device on BZ now shares one line, BZ carries about 36 fF instead of 81 fF to 106 fF, and the overshoot at ss_hot fell to 187.1 mV with fingers of 25 um. The booster answers sooner on start-up too, and start-up at tt and ff_cold now takes 58.9 us and 59.5 us, over its stretch row of 50 us (`godwit:stretch:startup`), where BZ's spine gave 41.5 us at worst (both from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at AFTERRUN).
+Even inside the cell BZ kept a spine, because MY sat in the bias line of the layout and MU, MZ, MW and MLK in the next. The finger study of the pass devices (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter) found the release overshoot rising by 0.26 mV for each fF on BZ, against at most 0.03 mV per fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes (40 um fingers, tt, extracted). Every device on BZ now shares one line, BZ carries about 36 fF instead of 81 fF to 106 fF, and the overshoot at ss_hot fell to 187.1 mV with fingers of 25 um. The booster answers sooner on start-up too, and start-up at tt and ff_cold now takes 58.9 us and 59.5 us, over its stretch row of 50 us (`godwit:stretch:startup`), where BZ's spine gave 41.5 us at worst (both from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 4ee6aa7).
 
