@@ -320,6 +320,122 @@ def test_droop_counts_only_the_dips_after_the_edge(bench, where, span, counts):
     assert figures["droop_mv"] == pytest.approx(300.0 if counts else 50.0, abs=1e-3)
 
 
+# Load pulse train: 15 pulses from 2 us, each 1 us at ihigh between edges of 100 ns and followed by 1 us at
+# 0 A. The last edge starts at 33.9 us, and the recovery is counted from there.
+OPEN_LOOP = standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=0.5)
+LAST_EDGE = 33.9e-6
+
+
+def train_edges(ihigh):
+    """Load edges (start, change) of the pulse train."""
+    return [(2e-6 + 2.2e-6 * pulse + delay, change)
+            for pulse in range(15) for delay, change in ((0.0, ihigh), (1.1e-6, -ihigh))]
+
+
+def open_loop_train_vout(edges, times):
+    """VOUT of the open-loop stand-in at the given times, for load edges (start, change) of 100 ns from 1 V."""
+    vout = np.ones_like(times)
+
+    # Each edge is a ramp of load current into RDIV and CL, less the same ramp 100 ns later
+    for start, change in edges:
+        for delay, sign in ((0.0, 1), (EDGE, -1)):
+            since = np.clip(times - start - delay, 0.0, None)
+            vout -= sign * change / EDGE * RDIV * (since + TAU * np.expm1(-since / TAU))
+    return vout
+
+
+def train_figures(times, vout):
+    """Droop in mV and recovery in us of a train from 1 V, taken as the bench takes them."""
+    train = (times >= 2e-6) & (times <= 35e-6)
+    outside = np.nonzero((np.abs(vout - 1.0) > 0.01) & (times > LAST_EDGE))[0]
+    last = times[outside[-1]] if len(outside) else LAST_EDGE
+    return (1.0 - vout[train].min()) * 1e3, (last - LAST_EDGE) * 1e6
+
+
+@pytest.mark.parametrize("ihigh", [40e-9, 100e-9], ids=["back inside the band", "still outside at the end"])
+def test_pulse_train_figures_match_hand_calculation(ihigh):
+    print(f"pulse_train bench on the stand-in with the loop open, 15 pulses of 0 to {ihigh * 1e9:g} nA")
+    figures, log = run("pulse_train", STANDIN, OPEN_LOOP | {"ihigh": ihigh}, seconds=120)
+    assert not errors(log), errors(log)
+
+    # Superpose the ramps on a grid of 0.1 ns
+    times = np.linspace(0.0, 64e-6, 640001)
+    vout = open_loop_train_vout(train_edges(ihigh), times)
+    droop, recovery = train_figures(times, vout)
+    end = np.interp(63.9e-6, times, vout)
+    print(f"hand: droop {droop:.4f} mV, recovery {recovery:.3f} us, VOUT at 63.9 us {end:.6f} V; bench {figures}")
+    assert figures["v_before"] == pytest.approx(1.0, abs=1e-5)
+    assert figures["pulse_train_droop_mv"] == pytest.approx(droop, rel=0.01)
+    assert figures["pulse_train_recovery_us"] == pytest.approx(recovery, rel=0.01)
+    assert figures["v_before"] - figures["v_end"] == pytest.approx(1.0 - end, rel=0.01)
+
+    # Check that the recovery is a time inside the run, or else the run's last point less 33.9 us
+    if 1.0 - end < 0.01:
+        assert 5 < recovery < 20
+    else:
+        assert figures["pulse_train_recovery_us"] == pytest.approx(64 - 33.9, abs=1e-6)
+
+
+def recovery_after(end, depth):
+    """Recovery in us that a dip or rise of the dips stand-in sets, from the time it passes 10 mV on its way back."""
+    return (end - 20e-9 * 0.01 / abs(depth) - LAST_EDGE) * 1e6
+
+
+# A 300 mV dip before the first edge or after the train's end at 35 us leaves the droop to a 50 mV dip inside
+# the train. A dip that ends before the last edge sets no recovery.
+TRAIN_WINDOWS = {
+    "before the first edge": ((1.92e-6, 1.98e-6, 0.3), (32e-6, 33.85e-6, 0.05), 50.0, 0.0),
+    "after the train": ((20e-6, 21e-6, 0.05), (35.1e-6, 36e-6, 0.3), 50.0, recovery_after(36e-6, 0.3)),
+}
+
+
+@pytest.mark.parametrize("where", TRAIN_WINDOWS)
+def test_pulse_train_droop_and_recovery_windows(where):
+    first, second, droop, recovery = TRAIN_WINDOWS[where]
+    print(f"pulse_train bench on a stand-in that dips 300 mV {where}")
+    figures, log = run("pulse_train", DIPS, dips(first, second), seconds=120)
+    assert not errors(log), errors(log)
+    print(f"bench {figures}, recovery expected {recovery:.4f} us")
+    assert figures["v_before"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["pulse_train_droop_mv"] == pytest.approx(droop, abs=1e-3)
+
+    # The bench's last point outside the band lies within its 2 ns step before the crossing
+    assert figures["pulse_train_recovery_us"] == pytest.approx(recovery, abs=0.002)
+
+
+def test_pulse_train_recovery_band_is_10_mv():
+    print("pulse_train bench on a stand-in that dips 10.5 mV at 40 us and 9.5 mV at 50 us, after the last edge")
+    figures, log = run("pulse_train", DIPS, dips((40e-6, 42e-6, 0.0105), (50e-6, 52e-6, 0.0095)), seconds=120)
+    assert not errors(log), errors(log)
+    print(f"bench {figures}")
+
+    # Counting the 9.5 mV dip would move the recovery to about 18 us
+    assert figures["pulse_train_recovery_us"] == pytest.approx(recovery_after(42e-6, 0.0105), abs=0.002)
+
+
+# Two dips or two rises inside the train, 300 mV and 100 mV in either order. A negative depth makes a rise.
+TRAIN_WORST = {
+    "deeper dip first": (0.3, 0.1),
+    "deeper dip second": (0.1, 0.3),
+    "higher rise first": (-0.3, -0.1),
+    "higher rise second": (-0.1, -0.3),
+}
+
+
+@pytest.mark.parametrize("order", TRAIN_WORST)
+def test_pulse_train_takes_the_worst_of_two(order):
+    first, second = TRAIN_WORST[order]
+    print(f"pulse_train bench on a stand-in with the {order}, {abs(first) * 1e3:g} mV at 10 us and "
+          f"{abs(second) * 1e3:g} mV at 20 us")
+    figures, log = run("pulse_train", DIPS, dips((10e-6, 11e-6, first), (20e-6, 21e-6, second)), seconds=120)
+    assert not errors(log), errors(log)
+    print(f"bench {figures}")
+    worst = max(first, second, key=abs)
+    assert figures["pulse_train_droop_mv"] == pytest.approx(max(worst, 0.0) * 1e3, abs=1e-3)
+    assert figures["v_peak"] == pytest.approx(1.0 - min(worst, 0.0), abs=1e-6)
+    assert figures["pulse_train_recovery_us"] == 0.0
+
+
 # Start-up on a second-order stand-in: VOUT follows 0.6 VIN through R and L into CL
 
 STARTUP = ROOT / "tests" / "cases" / "standin_startup.spice"
@@ -404,7 +520,7 @@ def test_noise_figures_match_hand_calculation():
 
 
 @pytest.mark.parametrize("bench", ["dc", "loop", "psrr", "load", "line", "step", "unload", "rest_step", "restep",
-                                   "startup", "noise"])
+                                   "pulse_train", "startup", "noise"])
 def test_bench_without_the_circuit_fails(bench, tmp_path):
     print(f"{bench} bench with an empty stand-in file")
     empty = tmp_path / "empty.spice"
@@ -412,8 +528,8 @@ def test_bench_without_the_circuit_fails(bench, tmp_path):
     figures, log = run(bench, empty, BASE)
     assert errors(log)
     assert not {"iq_ua", "pm_deg", "psrr_1k_db", "load_reg_mv", "line_reg_mv", "droop_mv", "settle_us", "rise_mv",
-                "unload_overshoot_mv", "unload_recovery_us", "startup_us", "overshoot_mv", "noise_100_nv",
-                "noise_100k_nv"} & set(figures)
+                "unload_overshoot_mv", "unload_recovery_us", "pulse_train_droop_mv", "pulse_train_recovery_us",
+                "startup_us", "overshoot_mv", "noise_100_nv", "noise_100k_nv"} & set(figures)
 
 
 # The nets that every bench holds within -0.1 V to VIN + 0.1 V
@@ -478,6 +594,8 @@ BENCHES = {
     "rest_step": (STANDIN, standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=0.5) | {"ihigh": 0.25e-6},
                   ["v_before", "v_dip", "droop_mv"]),
     "restep": (STANDIN, RING | {"ihigh": 10e-6}, ["v_before", "v_dip", "droop_mv"]),
+    "pulse_train": (STANDIN, OPEN_LOOP | {"ihigh": 40e-9},
+                    ["v_before", "v_dip", "v_peak", "v_end", "pulse_train_droop_mv", "pulse_train_recovery_us"]),
     "startup": (STARTUP, {"s_gain": 0.6, "s_r": 100e3, "s_l": 0.0},
                 ["v_final", "v_peak", "v_late", "v_end", "startup_us", "overshoot_mv"]),
     "noise": (STANDIN, standin(s_ro=1e5) | {"iload": 0.0}, ["noise_100_nv", "noise_100k_nv"]),

@@ -1,6 +1,6 @@
 # SKY130 regulator, operating points of the benches
 
-The eleven benches in `benches/` drive the regulator from an ideal VIN, a 0.5 V reference and a current sink with 50 pF at VOUT, and print their figures as `name = value` lines that sign-off judges. Every figure comes from an operating point, or from a transient that starts at one. A point that ngspice reports as converged can still be false: with KLU on a C-extracted netlist, VFB once settled at -1.7 kV, where the kit's poly resistor model turns negative, and a bench printed plausible figures from that point. Each bench therefore voids its own run when a net of the block lies outside -0.1 V to VIN + 0.1 V where its figures come from.
+The twelve benches in `benches/` drive the regulator from an ideal VIN, a 0.5 V reference and a current sink with 50 pF at VOUT, and print their figures as `name = value` lines that sign-off judges. Every figure comes from an operating point, or from a transient that starts at one. A point that ngspice reports as converged can still be false: with KLU on a C-extracted netlist, VFB once settled at -1.7 kV, where the kit's poly resistor model turns negative, and a bench printed plausible figures from that point. Each bench therefore voids its own run when a net of the block lies outside -0.1 V to VIN + 0.1 V where its figures come from.
 
 ## What each bench holds
 
@@ -10,7 +10,7 @@ The eleven benches in `benches/` drive the regulator from an ideal VIN, a 0.5 V 
 | load | both points, at 0 and 4 mA | |
 | line | the three points, at the corner's VIN, 1.5 V and 1.9 V | |
 | loop, psrr, noise | the operating point from `op` | |
-| step, unload, rest_step, restep | every time point, from the operating point at 0 s to the end | |
+| step, unload, rest_step, restep, pulse_train | every time point, from the operating point at 0 s to the end | |
 | startup | 0 s, and every time point once VIN has reached its final value | the VIN ramp |
 
 The small-signal benches solve the point with `op`, hold it, and reset the circuit before each analysis. The reset makes ngspice solve the analysis's own point afresh, exactly as `op` did. Without it ngspice starts from the last solution, and the loop, supply and noise figures moved by up to 4 ppm.
