@@ -13,7 +13,7 @@ BOLTZMANN_Q = 8.617333e-5
 # Devices by schematic name
 TRANSISTORS = ("M00", "MP", "MT", "M1A", "M1B", "M2A", "M2B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "MB1",
                "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MS1", "MS2", "MS3", "MI1", "MI2", "MH", "MHC", "MI",
-               "MX", "MY", "MU", "MZ", "MW", "MV", "MIB", "MQR", "MVB", "MXR", "MQC", "MQ", "MXD", "MZP", "MYP",
+               "MX", "MY", "MU", "MZ", "MW", "MV", "MVL", "MIB", "MQR", "MVB", "MXR", "MQC", "MQ", "MXD", "MZP", "MYP",
                "MUN", "MZN", "MWN", "MLK", "MLD", "MLN")
 UPPER = ("R1A", "R1B", "R1C", "R1D")
 LOWER = ("R2A", "R2B", "R2C", "R2D")

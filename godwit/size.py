@@ -422,6 +422,7 @@ def size(budget, table, log=print):
     rules.update({name: "carried from the load-release, start-up and rating studies" for name in budget["fixed"]})
     rules.update({name: "carried from the load-sequence study" for name in regulator.DIP_BOOSTER if name in rules})
     rules["MV"] = f"{bias['release_load']:g} x MX, a load on VOUT that the release lifts with BX"
+    rules["MVL"] = "carried from the pulse-train study, a discharge of VOUT while LK is high"
 
     # Bias resistors
     resistors = {}

@@ -84,3 +84,12 @@ N 880 -100 840 -100 {lab=BZ}
 C {lab_pin.sym} 840 -100 0 0 {name=l142 sig_type=std_logic lab=BZ}
 N 920 -100 960 -100 {lab=VREG}
 C {lab_pin.sym} 960 -100 0 1 {name=l143 sig_type=std_logic lab=VREG}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MVL L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1220 -130 1220 -150 {lab=VOUT}
+C {lab_pin.sym} 1220 -150 0 1 {name=l144 sig_type=std_logic lab=VOUT}
+N 1220 -70 1220 -50 {lab=VSS}
+C {lab_pin.sym} 1220 -50 0 1 {name=l145 sig_type=std_logic lab=VSS}
+N 1180 -100 1140 -100 {lab=LK}
+C {lab_pin.sym} 1140 -100 0 0 {name=l146 sig_type=std_logic lab=LK}
+N 1220 -100 1260 -100 {lab=VSS}
+C {lab_pin.sym} 1260 -100 0 1 {name=l147 sig_type=std_logic lab=VSS}

@@ -215,6 +215,7 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | MZ | pfet_01v8 | 2 | 0.5 | 1 | carried from the load-release, start-up and rating studies |
 | MW | pfet_01v8 | 120 | 0.5 | 12 | carried from the load-release, start-up and rating studies |
 | MV | nfet_01v8 | 12 | 1 | 6 | 6 x MX, a load on VOUT that the release lifts with BX |
+| MVL | nfet_01v8 | 12 | 0.5 | 2 | carried from the pulse-train study, a discharge of VOUT while LK is high |
 | MIB | pfet_01v8_lvt | 0.8 | 8 | 1 | 1 x MB3, dip booster replica |
 | MQR | nfet_01v8 | 20 | 0.5 | 4 | carried from the load-sequence study |
 | MVB | nfet_01v8 | 40 | 10 | 4 | carried from the load-sequence study |
