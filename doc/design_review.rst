@@ -275,6 +275,11 @@ The two load sequences of cases H4 and H5 were benched and mended with a booster
      - MLK, MLD and MLN hold E down while BZ is low. MLK sits in the booster cell, so that BZ stays local: drawn in the dip cell, BZ's spine ran beside BX's (27 fF) and the extracted overshoot rose to 206.0 mV at ss_hot.
      - ``unload_overshoot`` on the schematic is within 1 mV of the block without the dip booster. After extraction it is 199.6 mV at ss_hot, met with 0.4 mV to spare, and 169.1 mV to 188.6 mV elsewhere.
 
+   * - S5
+     - A train of 1 us pulses at 4 mA and 0 A pumped VOUT to VREG at ss_hot.
+     - serious
+     - MVL, gated by LK, discharges VOUT while the release booster acts.
+     - The ``pulse_train_*`` rows. The dip misses at ss_cold (``signoff/pending``).
 
 Review of the mended block
 --------------------------

@@ -1,6 +1,6 @@
 # Godwit
 
-Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.7 uA to 7.8 uA at no load at the three corners of the specification after extraction, and 9.7 uA at the slow, hot crossing with low passives (`.ci/run` on a clean clone at 4ee6aa7). `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
+Godwit sizes micropower regulators for implants and carries each design to extracted sign-off. The first design is the low-dropout regulator of the energy-harvesting paper, built on SKY130. It takes an unregulated input of 1.5 V to 1.9 V, drops it through a native NMOS limiter onto an inner rail, and regulates a 1.0 V output for loads of 0 to 4 mA with 50 pF. A folded-cascode amplifier with a sub-threshold PMOS input pair drives a thick-oxide PMOS pass device. Two capacitors from VOUT to the low-impedance nodes of the amplifier's output branch compensate the loop and speed the gate on load steps, a capacitively coupled booster pulls the gate up and loads and discharges the output when the load is released, a second booster of the opposite sense pulls the gate down when the output dips and clamps the first one's input above VSS, and a capacitor across the upper divider resistor adds a zero that keeps the loop stable at no load. The whole block draws 6.7 uA to 7.8 uA at no load at the three corners of the specification after extraction, and 9.7 uA at the slow, hot crossing with low passives (`.ci/run` on a clean clone at 4ee6aa7). `godwit size` sizes every device from a budget and the device tables (`doc/sky130/sizing.md`).
 
 | port | function |
 |---|---|
@@ -54,7 +54,7 @@ The sign-off is not yet within the 12 minutes on two cores that leave room for t
 
 Sign-off extracts the capacitance of the wiring only. With its resistance as well (`parasitics = "rc"` on the cell, `.ci/run` at c9a7c4c with that one line added), extraction took 148 s against 36 s on two cores, a dc run 72 s to 335 s against about 5 s, and a loop run 284 s to 533 s against about 10 s, so the whole sign-off would take many hours, and it was stopped after the tests and the first runs. CI keeps C extraction. On those runs and on `signoff sim` runs of the load, line and dc benches at tt, the figures at tt moved by little: Iq by 0.004 uA, the phase margin at 10 uA by 0.003 degrees, load regulation by 0.5 uV and line regulation by 0.4 uV, while the wiring took 0.7 mV off VREG and 1.3 mV off VG at 4 mA.
 
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low and the two load sequences at the crossings miss their rows, and the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low, the step from rest at the crossings and the dip of the load pulse train at ss_cold miss their rows, and the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
 
 | file | contents |
 |---|---|

@@ -151,3 +151,33 @@ A booster that answers sooner needs start-up to hold it off, for example a timer
 
 Even inside the cell BZ kept a spine, because MY sat in the bias line of the layout and MU, MZ, MW and MLK in the next. The finger study of the pass devices (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter) found the release overshoot rising by 0.26 mV for each fF on BZ, against at most 0.03 mV per fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes (40 um fingers, tt, extracted). Every device on BZ now shares one line, BZ carries about 36 fF instead of 81 fF to 106 fF, and the overshoot at ss_hot fell to 187.1 mV with fingers of 25 um. The booster answers sooner on start-up too, and start-up at tt and ff_cold now takes 58.9 us and 59.5 us, over its stretch row of 50 us (`godwit:stretch:startup`), where BZ's spine gave 41.5 us at worst (both from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 4ee6aa7).
 
+
+## Load pulse train
+
+`benches/pulse_train.sp` applies 15 load pulses from 0 A: each rises to 4 mA in 100 ns, holds 4 mA for 1 us, falls to 0 A in 100 ns and holds 0 A for 1 us. Two rows of the project hold the train to the limits of the same events on their own. `pulse_train_droop` takes the level before the train minus the lowest VOUT during it, at most 400 mV like `restep_droop`. `pulse_train_recovery` takes the time from the start of the last edge until VOUT stays within 10 mV of its level before the train, at most 20 us like `unload_recovery`. The train ends at 0 A and the same VIN, so that level is its final value. The bench also prints the highest VOUT during the train (`v_peak`). The dips form within tens of nanoseconds, so the bench runs at a maximum step of 2 ns.
+
+Each release leaves VG at VREG, and at 0 A only the divider and MV (about 2 uA) discharge the 50 pF. Without a faster path the charge of one release was still on VOUT when the next pulse came, and VOUT was pumped up to VREG over the train, on the schematic at tt, ss_hot, ff_cold and ff_hot and after extraction at ss_hot. The release booster therefore drives a discharge of its own.
+
+| part | connection | size | role |
+|---|---|---|---|
+| MVL | nfet_01v8 from VOUT to VSS, gate on LK | 12/0.5 in 2 fingers | discharges VOUT while the release booster holds LK high |
+
+LK, the gate of the lockout MLN, rises only while BZ is pulled down, so MVL is off at rest and adds nothing to Iq (the dc bench on the schematic gives the same Iq to 0.1 nA at every corner with an LK-gated device of 2 um and 6 um).
+
+### Results after extraction
+
+The figures are from `signoff sim signoff/ldo_sky130.toml pulse_train restep rest_step unload --corner CORNER` on the extracted block at e1fc231, one run per corner. Before is the block without MVL, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at 39715b8. A dash is a run that was not made.
+
+| corner | pulse_train_droop before / after (mV) | pulse_train_recovery before / after (us) | highest VOUT in the train after (V) | restep_droop after (mV) | rest_step_droop after (mV) | unload_overshoot after (mV) |
+|---|---|---|---|---|---|---|
+| tt | 303.4 / 303.4 | 5.1 / 5.5 | 1.194 | 253.5 | 302.8 | 170.9 |
+| ss_hot | 410.4 / 360.6 | 30.1 / 5.0 | 1.208 | 311.0 | 360.8 | 187.1 |
+| ff_cold | - / 259.7 | - / 4.8 | 1.171 | 209.0 | 256.9 | 157.8 |
+| ss_cold | 555.5 / 530.7 | 1.3 / 2.2 | 1.145 | 394.2 | 434.9 | 175.0 |
+| ss_hot_low | - / 390.4 | - / 9.6 | 1.216 | 362.2 | 351.2 | 176.6 |
+| ff_hot | - / 350.3 | - / 6.5 | 1.194 | 387.2 | 347.3 | 175.7 |
+| ff_hot_high | - / 349.7 | - / 6.7 | 1.199 | 373.8 | 334.0 | 174.9 |
+
+A recovery of 30.1 us means VOUT was still outside the band when the run ended. MVL also lowers the step after a release at the crossings, from 421.5 mV at ff_hot (`.ci/run` on a clean clone at 4ee6aa7) to 394.2 mV at ss_cold at worst, because VOUT is back near 1.0 V when the load returns, so `restep_droop_crossings` is now met. The step from rest is unchanged (434.9 mV at ss_cold, `rest_step_droop_crossings`, open).
+
+At ss_cold the train misses 400 mV at 530.7 mV. After 1 us at 0 A, VG is back at the 0 A point there, so every pulse of the train starts like the step from rest, which misses its own row at ss_cold. The row is open in `signoff/pending` with this figure. CI runs the train at tt, ss_hot and ss_cold, and the other four corners were run once, as above.
