@@ -134,12 +134,12 @@ N 550 -380 550 -400 {lab=VFB}
 C {lab_pin.sym} 550 -400 0 1 {name=l904 sig_type=std_logic lab=VFB}
 N 550 -320 550 -300 {lab=VSENSE}
 C {lab_pin.sym} 550 -300 0 1 {name=l905 sig_type=std_logic lab=VSENSE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CCN model=cap_mim_m3_1 W=10.8 L=10.8 MF=6 spiceprefix=X}
 N 700 -380 700 -400 {lab=FB}
 C {lab_pin.sym} 700 -400 0 1 {name=l201 sig_type=std_logic lab=FB}
 N 700 -320 700 -300 {lab=VOUT}
 C {lab_pin.sym} 700 -300 0 1 {name=l202 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -350 0 0 {name=CCP model=cap_mim_m3_1 W=10.8 L=10.8 MF=6 spiceprefix=X}
 N 850 -380 850 -400 {lab=PB}
 C {lab_pin.sym} 850 -400 0 1 {name=l203 sig_type=std_logic lab=PB}
 N 850 -320 850 -300 {lab=VOUT}

@@ -41,8 +41,8 @@ The sizing is 14.9 times faster. The batch lookups alone, timed at 12.6 s in com
 | R1A to R1D, R2A to R2D | four strings of 4 MOhm in parallel for each of R1 and R2 at tt |
 | M00, MP | MP carries 4 mA x 1.3 with VG at the floor of the output branch, VFB + VDSAT(M3B), at every corner and crossing, and the widest need sets it. M00 keeps at most 0.12 V drop at 4 mA everywhere, and of eight widenings the sizing takes the one with the least width of M00 plus three times MP |
 | MV | 6 units of MX on BX: the minimum load at idle, and a load that the release lifts |
-| CCN, CCP | two thirds on PB, and as many units as F10 allows: at most 3 pF at tt, with gm1 at every corner and crossing at least 2 pi x 1 kHz x Cc x 200 / beta, while the least phase margin from 10 uA stays at 55 degrees |
-| MS1, MS2, MS3, MI1, MI2, MH, MHC, MX, MY, MZ, MW, CR, CF | carried from the start-up, load-release and rating studies, because the model has no transients. MS2 is short and MHC holds VBPC, so that a fast VIN ramp can't lift NRDY or VBPC above VREG (`doc/sky130/soa.md`) |
+| CCN, CCP | half on PB, which holds PSRR at 1 kHz at ff_hot over mismatch, and as many units as F10 allows: at most 3 pF at tt, with gm1 at every corner and crossing at least 2 pi x 1 kHz x Cc x 200 / beta, while the least phase margin from 10 uA stays at 55 degrees |
+| MS1, MS2, MS3, MI1, MI2, MH, MHC, MX, MY, MZ, MW, MVL, CR, CF | carried from the start-up, load-release, pulse-train and rating studies, because the model has no transients. MS2 is short and MHC holds VBPC, so that a fast VIN ramp can't lift NRDY or VBPC above VREG (`doc/sky130/soa.md`) |
 
 The model behind the figures solves the operating point from the tables: the bias cell's current from MB1 and MB2 with RB, every mirror copy at its own VDS, VREG behind M00, and the node voltages of the amplifier and MP. The loop gain comes from a nodal solution of every transistor of the signal path (gm, gmb, gds, the drain-to-body conductance, Cgs and Cgd), CCN, CCP, CR into the booster's diode, MV, CF across R1, the divider and the 50 pF load, broken at VSENSE as the loop bench breaks it. VDSAT is the Enz and Vittoz interpolation, 4 UT in weak inversion and VOV/n in strong, with n = 1 + gmb/gm. The offset sum is that of finding F3, with the divider strips' mismatch from the kit's coefficient for res_xhigh_po.
 
@@ -248,8 +248,8 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 
 | part | device | units | pF at tt | rule |
 |---|---|---|---|---|
-| CCN | cap_mim_m3_1 | 4 | 0.96 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 62.5 deg from 10 uA (holds 55 deg) and 39.0 deg at 0 A |
-| CCP | cap_mim_m3_1 | 8 | 1.92 | 0.67 of 12 units on PB, 2.88 pF at tt, within F10, least margin 62.5 deg from 10 uA (holds 55 deg) and 39.0 deg at 0 A |
+| CCN | cap_mim_m3_1 | 6 | 1.44 | 0.50 of 12 units on PB, 2.88 pF at tt, within F10, least margin 62.3 deg from 10 uA (holds 55 deg) and 39.0 deg at 0 A |
+| CCP | cap_mim_m3_1 | 6 | 1.44 | 0.50 of 12 units on PB, 2.88 pF at tt, within F10, least margin 62.3 deg from 10 uA (holds 55 deg) and 39.0 deg at 0 A |
 | CR | cap_mim_m3_1 | 20 | 4.80 | carried from the load-release study |
 | CF | cap_mim_m3_1 | 6 | 1.44 | feed-forward across R1, carried from the start-up and load-release study |
 | CD | cap_mim_m3_1 | 30 | 7.19 | carried from the load-sequence study |
@@ -257,9 +257,9 @@ Made by `godwit size --write --report doc/sky130/sizing.md` with the tables of o
 | figure | unit | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Iq at 0 A | uA | at most 9.5 | 7.08 | 6.61 | 7.57 | 7.05 | 9.49 | 6.68 | 7 | ss_hot_low | 0.0136 |
-| phase margin, least from 10 uA | deg | at least 45 | 71.3 | 73.1 | 69.7 | 71.2 | 62.5 | 73.0 | 72.2 | ss_hot_low | 17.5 |
-| phase margin at 0 A (stretch) | deg | at least 45 | 44.5 | 46.8 | 42.8 | 43.9 | 39.0 | 46.1 | 45.8 | ss_hot_low | -6.02 |
-| unity-gain frequency at 10 uA | kHz | | 160.7 | 142.0 | 188.3 | 191.5 | 193.6 | 133.4 | 137.8 | | |
+| phase margin, least from 10 uA | deg | at least 45 | 71.1 | 72.8 | 69.5 | 71.0 | 62.3 | 72.7 | 71.9 | ss_hot_low | 17.3 |
+| phase margin at 0 A (stretch) | deg | at least 45 | 44.5 | 46.9 | 42.8 | 43.9 | 39.0 | 46.3 | 46.0 | ss_hot_low | -5.97 |
+| unity-gain frequency at 10 uA | kHz | | 161.1 | 142.4 | 188.7 | 191.9 | 194.1 | 133.9 | 138.4 | | |
 | loop gain at 1 kHz, 4 mA | dB | | 43.4 | 41.9 | 45.2 | 45.0 | 46.2 | 41.5 | 41.8 | | |
 | gm1 over the F10 bound |  | at least 1 | 1.24 | 1.12 | 1.41 | 1.37 | 1.56 | 1.1 | 1.13 | ff_hot | 0.103 |
 | DC loop gain at 4 mA | dB | | 92.0 | 89.2 | 92.0 | 77.9 | 87.9 | 88.5 | 92.7 | | |
