@@ -80,7 +80,7 @@ BUDGET_CASES = [
     ("highest_iq_ua = 9.5", "highest_iq_ua = -9.5", "bias.highest_iq_ua", "-9.5"),
     ("booster_idle_na = 10", 'booster_idle_na = "ten"', "bias.booster_idle_na", "'ten'"),
     ("strings = 4", "strings = 1.5", "divider.strings", "1.5"),
-    ("ccp_share = 0.667", "ccp_share = 1.5", "compensation.ccp_share", "1.5"),
+    ("ccp_share = 0.5", "ccp_share = 1.5", "compensation.ccp_share", "1.5"),
     ("largest_units = 16", "largest_units = 0", "compensation.largest_units", "0"),
     ('device = "nfet_03v3_nvt"', 'device = "nfet_nokit"', "limiter.device", "'nfet_nokit'"),
     ("length = 16\ngm_id = 16", "length = 0.01\ngm_id = 16", "role.sink.length", "0.01"),

@@ -33,14 +33,14 @@ The figures are from `pytest tests/test_soa.py -s` and `python -m godwit.cli soa
 
 Every NMOS sits in the substrate, because the block has no deep n-well. Every NMOS body of the regulator is on VSS, so the substrate diodes of its n-type diffusions are its bulk diodes. A junction whose two ends its own wiring ties together (a source on its body) is skipped. A run that lacks a node, a time scale or a number, or a transistor that is neither NMOS nor PMOS, fails the check.
 
-In every state and at every corner and crossing no junction is forward-biased by more than 0.3 V. The worst junction of each transient state over the seven corners is listed below.
+In every state and at every corner and crossing no junction is forward-biased by more than 0.3 V. The worst junction of each transient state over the seven corners is listed below, from `make soa` at d5ea951 (98 s, PASS), where the worst thin pair is 1.919 V (xbias/XMS2, ff_cold, VIN ramp in 100 ns).
 
 | state | worst junction | forward bias | corner, time |
 |---|---|---|---|
-| VIN ramp in 100 ns | xamp/XM1A drain-bulk (FA above VCS) | 0.279 V | ss_cold, 1.162 us |
-| load step and release | xdip/XMUN drain-bulk | 0.001 V | tt, 25.077 us |
-| load step from rest | xdip/XMUN drain-bulk | 0.002 V | ss_hot, 80.066 us |
-| load release and return | xamp/XM4B drain-bulk | 0.084 V | ss_hot, 21.145 us |
+| VIN ramp in 100 ns | xamp/XM1A drain-bulk (FA above VCS) | 0.277 V | ss_cold, 1.162 us |
+| load step and release | xdip/XMUN drain-bulk | 0.001 V | ff_cold, 25.080 us |
+| load step from rest | xamp/XM3B source-bulk | 0.014 V | ss_hot, 80.070 us |
+| load release and return | xamp/XM4B drain-bulk | 0.066 V | ss_hot, 21.144 us |
 
 Before the dip booster, BX followed VOUT to between -0.29 V and -0.58 V on both load sequences and opened the drain junction of xboost/XMX, and XMI and XMY saw 2.11 V to 2.48 V. The booster now holds VOUT within 0.4 V of its level, and the clamp MQC holds BX above VSS (design review, section Load sequences). The pair's drain junction on the fast VIN ramp sets the width of the pair that the offset budget may ask for: at 96 um it opened by 0.365 V at ss_cold, so the budget stops at a VOUT sigma of 3.9 mV (59.4 um in 12 fingers).
 
