@@ -1,6 +1,6 @@
 # Layout of the SKY130 regulator
 
-The block is drawn by Magic from the sizes in `design/sky130/ldo.spice` (`make layout`, `layout/sky130/ldo.tcl`). Every device is a cell of the kit's own generators, and the generator places, wires and flattens them into `build/sky130/ldo.gds`. The block measures 328.71 um by 272.73 um as drawn, an aspect ratio of 1.21, and sign-off reads its area as 89685 um2 (`signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 4ee6aa7). With M00 and MP in fingers of 10 um and two strings in each divider resistor it measured 270.15 um by 310.32 um and 83873 um2 (`.ci/run` on a clean clone at 72495d9). The fingers of 25 um cost little area; the four divider strings, cut into pieces of at most 66 um so that the extracted netlist keeps few resistor devices, made the top line of the block wider (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter, and Choices in the budget).
+The block is drawn by Magic from the sizes in `design/sky130/ldo.spice` (`make layout`, `layout/sky130/ldo.tcl`). Every device is a cell of the kit's own generators, and the generator places, wires and flattens them into `build/sky130/ldo.gds`. The block measures 328.71 um by 272.73 um as drawn, an aspect ratio of 1.21, and sign-off reads its area as 89685 um2 (`signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at f3e9667). With M00 and MP in fingers of 10 um and two strings in each divider resistor it measured 270.15 um by 310.32 um and 83873 um2 (`.ci/run` on a clean clone at 72495d9). The fingers of 25 um cost little area; the four divider strings, cut into pieces of at most 66 um so that the extracted netlist keeps few resistor devices, made the top line of the block wider (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter, and Choices in the budget).
 
 ![The whole block](layout.png)
 
@@ -99,8 +99,8 @@ One figure was worked by hand from the drawn coordinates. The kit steps the pair
 
 ## Opened divider fault
 
-The fault `open_divider` of `signoff/ldo_sky130.toml` applies `tests/faults/open_divider.patch`, which leaves the strip ends of the upper divider strings XR1A to XR1D without their stubs to the VFB track, so the net between the divider strings is open in the layout while the schematic joins them. It is built with `make -B netlist layout`, and sign-off's LVS catches it. The last sign-off (signoff run signoff/ldo_sky130.toml in `.ci/run` on a clean clone at 4ee6aa7) reported that the layout holds 8 poly resistors against 5 in the schematic (parallel ones counted as one) and 35 nets against 31, with VFB and the floating strip ends unmatched.
+The fault `open_divider` of `signoff/ldo_sky130.toml` applies `tests/faults/open_divider.patch`, which leaves the strip ends of the upper divider strings XR1A to XR1D without their stubs to the VFB track, so the net between the divider strings is open in the layout while the schematic joins them. It is built with `make -B netlist layout`, and sign-off's LVS catches it. The last sign-off (signoff run signoff/ldo_sky130.toml in `.ci/run` on a clean clone at f3e9667) reported that the layout holds 8 poly resistors against 5 in the schematic (parallel ones counted as one) and 35 nets against 31, with VFB and the floating strip ends unmatched.
 
 ## Pictures
 
-`make layout-picture` (`layout/sky130/picture.py`) draws `layout.png` and `layout_amplifier.png` with the klayout module from the built GDS, in the kit's layer colours. The amplifier picture is cut to the substrate ring around the amplifier rows. The committed pictures were drawn from the layout at 4ee6aa7.
+`make layout-picture` (`layout/sky130/picture.py`) draws `layout.png` and `layout_amplifier.png` with the klayout module from the built GDS, in the kit's layer colours. The amplifier picture is cut to the substrate ring around the amplifier rows. The committed pictures were drawn from the layout at f3e9667.

@@ -119,31 +119,33 @@ These values were chosen by trying the sizing and simulating the result on the s
 
 ## Results after extraction
 
-These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 4ee6aa7, on the committed sizes (signoff 1.6c, two cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`). The crossings are the four locked corners that the `*_crossings` rows and `vout_dc_crossings` are held at.
+These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at f3e9667, on the committed sizes (signoff 1.6c, eight cores; the same sizes end SIGNOFF OPEN with the list of `signoff/pending`). The crossings are the four locked corners beyond the specification's three. The load pulse train is run at tt, ss_hot and ss_cold only, and its figures at every corner are in `doc/sky130/transient.md`, Load pulse train.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
 | iq, iq_crossings (uA) | at most 10 | 7.24 | 6.74 | 7.83 | 7.05 | 9.68 | 6.83 | 7.22 |
-| iq_mismatch, mean plus three sigma (uA) | at most 10 | | | 9.43 | | 11.32 | | |
-| phase_margin, least from 10 uA (deg) | at least 45 | 71.8 | 72.5 | 71.3 | 70.3 | 60.9 | 75.2 | 74.5 |
-| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -43.9 | -42.9 | -45.0 | -43.0 | -46.9 | -41.3 | -41.8 |
-| psrr_1k_mismatch, mean plus three sigma (dB) | at most -40 | | -41.50 | | | | -40.06 | |
+| iq_mismatch, mean plus three sigma (uA) | at most 10 | | | 9.52 | | 11.40 | | |
+| phase_margin, least from 10 uA (deg) | at least 45 | 72.0 | 72.8 | 71.5 | 70.5 | 61.2 | 75.4 | 74.7 |
+| psrr_1k, psrr_1k_crossings (dB) | at most -40 | -44.9 | -43.9 | -45.9 | -43.3 | -47.7 | -42.3 | -42.9 |
+| psrr_1k_mismatch, mean plus three sigma (dB) | at most -40 | | -42.32 | | | | -40.81 | |
 | load_reg, load_reg_crossings (mV) | at most 5 | 0.63 | 0.62 | 0.65 | 0.74 | 0.63 | 1.52 | 1.51 |
 | line_reg, line_reg_crossings (mV) | at most 5 | 0.18 | 0.13 | 0.28 | 0.39 | 0.13 | 0.19 | 0.19 |
 | vout_dc, vout_dc_crossings (mV) | at most 5 | 0.68 | 0.55 | 0.87 | 0.90 | 0.52 | 1.00 | 0.82 |
-| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.9 (-10.9 below the mean), 10.3 | | | | | | |
-| rest_step_droop, rest_step_droop_crossings (mV) | at most 400 | 302.8 | 360.8 | 256.9 | 434.9 | 351.2 | 347.2 | 334.0 |
-| restep_droop, restep_droop_crossings (mV) | at most 400 | 252.3 | 310.9 | 208.4 | 393.8 | 383.6 | 421.5 | 386.9 |
-| unload_overshoot (mV) | at most 200 | 170.9 | 187.1 | 157.8 | 175.0 | 176.6 | 175.8 | 174.9 |
-| unload_recovery (us) | at most 20 | 13.6 | 15.3 | 11.0 | 9.2 | 15.2 | 15.5 | 15.0 |
-| phase_margin_no_load (stretch, deg) | at least 45 | 43.3 | 44.5 | 43.1 | | | | |
-| step_droop (stretch, mV) | at most 200 | 185.1 | 214.2 | 156.9 | | | | |
-| settling (stretch, us) | at most 7.9 | 1.1 | 1.2 | 1.2 | | | | |
-| noise_100k (stretch, nV/rtHz) | at most 312 | 259.4 | 273.5 | 238.8 | | | | |
-| startup (stretch, us) | at most 50 | 58.9 | 45.8 | 59.5 | | | | |
+| mc_3sigma, mc_every_sample (mV) | at most 15 | 10.1 (-9.8 below the mean), 8.0 | | | | | | |
+| rest_step_droop, rest_step_droop_crossings (mV) | at most 400 | 301.8 | 359.5 | 256.1 | 431.0 | 349.7 | 346.6 | 330.7 |
+| restep_droop, restep_droop_crossings (mV) | at most 400 | 256.8 | 313.0 | 212.6 | 394.5 | 347.3 | 382.9 | 369.5 |
+| pulse_train_droop (mV) | at most 400 | 302.4 | 360.8 | | 595.9 | | | |
+| pulse_train_recovery (us) | at most 20 | 5.5 | 5.4 | | 2.4 | | | |
+| unload_overshoot (mV) | at most 200 | 174.5 | 190.0 | 158.1 | 176.5 | 178.0 | 176.4 | 175.9 |
+| unload_recovery (us) | at most 20 | 13.1 | 15.0 | 10.8 | 8.5 | 13.4 | 13.8 | 13.8 |
+| phase_margin_no_load (stretch, deg) | at least 45 | 43.4 | 44.6 | 43.2 | | | | |
+| step_droop (stretch, mV) | at most 200 | 183.7 | 212.6 | 155.7 | | | | |
+| settling (stretch, us) | at most 7.9 | 1.2 | 1.3 | 1.2 | | | | |
+| noise_100k (stretch, nV/rtHz) | at most 312 | 248.3 | 255.3 | 233.2 | | | | |
+| startup (stretch, us) | at most 50 | 49.7 | 40.1 | 48.3 | | | | |
 | area (stretch, um2) | at most 40000 | 89685 | | | | | | |
 
-Every binding row of the specification that held before these changes still holds. The four rows that the lock added are met in part: `psrr_1k_mismatch` holds with 0.06 dB to spare at ff_hot, and `iq_mismatch`, `rest_step_droop_crossings` and `restep_droop_crossings` miss and stand in `signoff/pending`. The load release keeps 12.9 mV to its row at ss_hot, where the fingers of 10 um with BZ's spine kept 0.4 mV. The step from 0.4 mA and start-up miss their stretch rows at one and two corners, and the phase margin at 0 A and the area miss theirs everywhere.
+Of the locked rows, `iq_mismatch` and `rest_step_droop_crossings` miss and stand in `signoff/pending`, and every other one is met. `psrr_1k_mismatch` keeps 0.81 dB to its row at ff_hot, and the load release keeps 10.0 mV at ss_hot. The project's row `pulse_train_droop` misses at ss_cold and stands in `signoff/pending`. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
 
 ## Hand checks
 

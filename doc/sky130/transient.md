@@ -149,7 +149,7 @@ With the lockout switch MLK first drawn in `ldo_dip`, BZ became a net of the top
 
 A booster that answers sooner needs start-up to hold it off, for example a timer released by the ready signal. A first try on the schematic held BZ at VREG until a gate capacitor, reset while NRDY is high, charged from one unit of current (its delay was sized by hand and not measured). It started in 17 us to 32 us with MU of five or six units, but VOUT then overshot by 49 mV to 185 mV at start-up, so it was not kept.
 
-Even inside the cell BZ kept a spine, because MY sat in the bias line of the layout and MU, MZ, MW and MLK in the next. The finger study of the pass devices (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter) found the release overshoot rising by 0.26 mV for each fF on BZ, against at most 0.03 mV per fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes (40 um fingers, tt, extracted). Every device on BZ now shares one line, BZ carries about 36 fF instead of 81 fF to 106 fF, and the overshoot at ss_hot fell to 187.1 mV with fingers of 25 um. The booster answers sooner on start-up too, and start-up at tt and ff_cold now takes 58.9 us and 59.5 us, over its stretch row of 50 us (`godwit:stretch:startup`), where BZ's spine gave 41.5 us at worst (both from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 4ee6aa7).
+Even inside the cell BZ kept a spine, because MY sat in the bias line of the layout and MU, MZ, MW and MLK in the next. The finger study of the pass devices (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter) found the release overshoot rising by 0.26 mV for each fF on BZ, against at most 0.03 mV per fF on BX, PB, FB, VBP, VBNC, VBPC, NRDY, BD or the folding nodes (40 um fingers, tt, extracted). Every device on BZ now shares one line, BZ carries about 36 fF instead of 81 fF to 106 fF, and the overshoot at ss_hot fell to 187.1 mV with fingers of 25 um. The booster answers sooner on start-up too, and start-up at tt and ff_cold took 58.9 us and 59.5 us, over its stretch row of 50 us, where BZ's spine gave 41.5 us at worst (both from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at 4ee6aa7). With MVL and half of the compensation on PB, start-up takes 49.8 us at tt, 40.1 us at ss_hot and 48.3 us at ff_cold (`.ci/run` on a clean clone at f3e9667), within the stretch row by 0.2 us at tt.
 
 
 ## Load pulse train
@@ -166,18 +166,22 @@ LK, the gate of the lockout MLN, rises only while BZ is pulled down, so MVL is o
 
 ### Results after extraction
 
-The figures are from `signoff sim signoff/ldo_sky130.toml pulse_train restep rest_step unload --corner CORNER` on the extracted block at e1fc231, one run per corner. Before is the block without MVL, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at 39715b8. A dash is a run that was not made.
+The figures after are from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at f3e9667, and for the train at ff_cold, ss_hot_low, ff_hot and ff_hot_high, which CI does not run, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at d5ea951 on the same block. The figures before are from the block without MVL, with two thirds of the compensation on PB, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at 39715b8 for the train and from `.ci/run` on a clean clone at 4ee6aa7 for the other rows. A dash is a run that was not made.
 
-| corner | pulse_train_droop before / after (mV) | pulse_train_recovery before / after (us) | highest VOUT in the train after (V) | restep_droop after (mV) | rest_step_droop after (mV) | unload_overshoot after (mV) |
+| corner | pulse_train_droop (mV) | pulse_train_recovery (us) | highest VOUT in the train (V) | restep_droop (mV) | rest_step_droop (mV) | unload_overshoot (mV) |
 |---|---|---|---|---|---|---|
-| tt | 303.4 / 303.4 | 5.1 / 5.5 | 1.194 | 253.5 | 302.8 | 170.9 |
-| ss_hot | 410.4 / 360.6 | 30.1 / 5.0 | 1.208 | 311.0 | 360.8 | 187.1 |
-| ff_cold | - / 259.7 | - / 4.8 | 1.171 | 209.0 | 256.9 | 157.8 |
-| ss_cold | 555.5 / 530.7 | 1.3 / 2.2 | 1.145 | 394.2 | 434.9 | 175.0 |
-| ss_hot_low | - / 390.4 | - / 9.6 | 1.216 | 362.2 | 351.2 | 176.6 |
-| ff_hot | - / 350.3 | - / 6.5 | 1.194 | 387.2 | 347.3 | 175.7 |
-| ff_hot_high | - / 349.7 | - / 6.7 | 1.199 | 373.8 | 334.0 | 174.9 |
+| tt | 303.4 / 302.4 | 5.1 / 5.5 | 1.195 / 1.186 | - / 256.8 | - / 301.8 | - / 174.5 |
+| ss_hot | 410.4 / 360.8 | 30.1 / 5.4 | 1.514 / 1.198 | - / 313.0 | - / 359.5 | 187.1 / 190.0 |
+| ff_cold | - / 261.6 | - / 4.8 | - / 1.164 | - / 212.6 | - / 256.1 | - / 158.1 |
+| ss_cold | 555.5 / 595.9 | 1.3 / 2.4 | 1.145 / 1.147 | 393.8 / 394.5 | 434.9 / 431.0 | - / 176.5 |
+| ss_hot_low | - / 381.9 | - / 9.6 | - / 1.217 | 383.6 / 347.3 | 351.2 / 349.7 | - / 178.0 |
+| ff_hot | - / 354.9 | - / 6.6 | - / 1.186 | 421.5 / 382.9 | 347.3 / 346.6 | - / 176.4 |
+| ff_hot_high | - / 332.9 | - / 6.8 | - / 1.195 | 386.9 / 369.5 | 334.0 / 330.7 | - / 175.9 |
 
-A recovery of 30.1 us means VOUT was still outside the band when the run ended. MVL also lowers the step after a release at the crossings, from 421.5 mV at ff_hot (`.ci/run` on a clean clone at 4ee6aa7) to 394.2 mV at ss_cold at worst, because VOUT is back near 1.0 V when the load returns, so `restep_droop_crossings` is now met. The step from rest is unchanged (434.9 mV at ss_cold, `rest_step_droop_crossings`, open).
+Each cell gives before / after. A recovery of 30.1 us means VOUT was still outside the band when the run ended. With MVL the step after a release at the crossings is 394.5 mV at worst (ss_cold) instead of 421.5 mV (ff_hot), because VOUT is back near 1.0 V when the load returns, so `restep_droop_crossings` is now met. The step from rest is still over its row at ss_cold (`rest_step_droop_crossings`, open).
 
-At ss_cold the train misses 400 mV at 530.7 mV. After 1 us at 0 A, VG is back at the 0 A point there, so every pulse of the train starts like the step from rest, which misses its own row at ss_cold. The row is open in `signoff/pending` with this figure. CI runs the train at tt, ss_hot and ss_cold, and the other four corners were run once, as above.
+At ss_cold the train misses 400 mV at 595.9 mV. There MVL leaves VOUT 13 mV to 77 mV below 1.0 V when the load returns, with LK still near 0.5 V, so that MLN holds the dip booster back and every pulse dips further than the step from rest (waveform of the extracted block at e1fc231, with two thirds of the compensation on PB). The row is open in `signoff/pending` with this figure. CI runs the train at tt, ss_hot and ss_cold, and the other four corners were run once, as above.
+
+The compensation moved from two thirds on PB to half on PB with MVL, because the new device changed the mismatch draws and `psrr_1k_mismatch` at ff_hot came out at -39.81 dB against -40 dB (`.ci/run` on a clean clone at 2e1d894). With half on PB it is -40.81 dB, and -42.32 dB at ss_hot. Iq over mismatch at ss_hot_low is 11.40 uA at mean plus three sigma (11.32 uA before, open), and Iq at 0 A is unchanged at 7.24 uA at tt and 9.68 uA at ss_hot_low.
+
+A maximum step of 1 ns instead of 2 ns moved the train's dip by 0.4 mV and its recovery by 0.33 us on the extracted block at ss_hot, and the dip by at most 5.4 mV and the recovery by at most 0.14 us over the seven corners on the schematic (both at e1fc231).
