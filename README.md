@@ -24,33 +24,34 @@ Then run the tests, which build the netlists they read first:
 make test
 ```
 
-On two cores the sign-off takes about 24 minutes and the tests about 7 minutes, and the set-up takes as long as pip needs to fetch NumPy, pytest and matplotlib. The sign-off prints nothing while a stage runs. The table gives its stages and benches on two cores before and after M00 and MP were drawn in fingers of 25 um instead of 10 um (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter), both from `.ci/run` on a clean clone pinned to two cores of an 8-core machine while other simulations ran on the other cores: at f7c0c94, the locked rows of the load sequences at the crossings and of Iq and PSRR over mismatch already in, and at 4ee6aa7. The run at f7c0c94 shared the machine with more simulations than the run at 4ee6aa7, so part of its longer time is load. A bench line gives its runs and the span from its first deck to its last log, so the spans overlap. A dash is a stage whose time that run did not record.
+On two cores the sign-off takes about 48 minutes and the tests about 8 minutes, and the set-up takes as long as pip needs to fetch NumPy, pytest and matplotlib. The sign-off prints nothing while a stage runs. The table gives its stages and benches from `.ci/run` on a clean clone pinned to two cores of an 8-core machine while other simulations ran on the other cores: at f7c0c94 with M00 and MP in fingers of 10 um, at 4ee6aa7 with fingers of 25 um (`doc/sky130/sizing.md`, Finger width of the pass device and the limiter), and at ddc8518 with the load pulse train, which takes about 9 minutes a run there, at three corners. The run at f7c0c94 shared the machine with more simulations than the others, so part of its longer time is load. A bench line gives its runs and the span from its first deck to its last log, so the spans overlap. A dash is a stage whose time that run did not record.
 
-| part | 10 um fingers, f7c0c94 | 25 um fingers, 4ee6aa7 |
-|---|---|---|
-| install, sizes, netlist, agreement, layout, layout check | - | 62 s |
-| tests | 325 s | 399 s |
-| sign-off: lock | 1 s | 2 s |
-| sign-off: extraction | 18 s | 22 s |
-| sign-off: LVS | 20 s | 26 s |
-| sign-off: DRC | 40 s | 47 s |
-| sign-off: spec | 3076 s | 1253 s |
-| sign-off: faults | 386 s | 170 s |
-| sign-off, whole | 3462 s | 1424 s |
-| `.ci/run`, whole | 3842 s | 1886 s |
-| bench dc | 134 runs, 1566 s | 134 runs, 734 s |
-| bench line | 7 runs, 229 s | 7 runs, 91 s |
-| bench load | 7 runs, 214 s | 7 runs, 86 s |
-| bench loop | 31 runs, 3030 s | 31 runs, 1210 s |
-| bench noise | 3 runs, 53 s | 3 runs, 14 s |
-| bench psrr | 87 runs, 2038 s | 87 runs, 830 s |
-| bench rest_step | 7 runs, 609 s | 7 runs, 329 s |
-| bench restep | 7 runs, 756 s | 7 runs, 385 s |
-| bench startup | 3 runs, 133 s | 3 runs, 63 s |
-| bench step | 3 runs, 281 s | 3 runs, 103 s |
-| bench unload | 7 runs, 379 s | 7 runs, 154 s |
+| part | 10 um fingers, f7c0c94 | 25 um fingers, 4ee6aa7 | pulse train, ddc8518 |
+|---|---|---|---|
+| install, sizes, netlist, agreement, layout, layout check | - | 62 s | 63 s |
+| tests | 325 s | 399 s | 468 s |
+| sign-off: lock | 1 s | 2 s | 1 s |
+| sign-off: extraction | 18 s | 22 s | 22 s |
+| sign-off: LVS | 20 s | 26 s | 26 s |
+| sign-off: DRC | 40 s | 47 s | 46 s |
+| sign-off: spec | 3076 s | 1253 s | 2655 s |
+| sign-off: faults | 386 s | 170 s | 226 s |
+| sign-off, whole | 3462 s | 1424 s | 2881 s |
+| `.ci/run`, whole | 3842 s | 1886 s | 3413 s |
+| bench dc | 134 runs, 1566 s | 134 runs, 734 s | 134 runs, 877 s |
+| bench line | 7 runs, 229 s | 7 runs, 91 s | 7 runs, 112 s |
+| bench load | 7 runs, 214 s | 7 runs, 86 s | 7 runs, 104 s |
+| bench loop | 31 runs, 3030 s | 31 runs, 1210 s | 31 runs, 2221 s |
+| bench noise | 3 runs, 53 s | 3 runs, 14 s | 3 runs, 18 s |
+| bench psrr | 87 runs, 2038 s | 87 runs, 830 s | 87 runs, 1050 s |
+| bench pulse_train | | | 3 runs, 1123 s |
+| bench rest_step | 7 runs, 609 s | 7 runs, 329 s | 7 runs, 375 s |
+| bench restep | 7 runs, 756 s | 7 runs, 385 s | 7 runs, 445 s |
+| bench startup | 3 runs, 133 s | 3 runs, 63 s | 3 runs, 95 s |
+| bench step | 3 runs, 281 s | 3 runs, 103 s | 3 runs, 159 s |
+| bench unload | 7 runs, 379 s | 7 runs, 154 s | 7 runs, 250 s |
 
-The sign-off is not yet within the 12 minutes on two cores that leave room for the SG13G2 port. The latch-up rules bound the finger at 27 um, so the extracted block keeps 948 devices, and the 200 mismatch runs that the locked rows added to the dc and psrr benches take most of the spec stage.
+The sign-off is not within the 12 minutes on two cores that leave room for the SG13G2 port, and with the pulse train `.ci/run` takes 57 of its 60 minutes there. The latch-up rules bound the finger at 27 um, so the extracted block keeps 948 devices, and the 200 mismatch runs that the locked rows added to the dc and psrr benches take most of the spec stage.
 
 Sign-off extracts the capacitance of the wiring only. With its resistance as well (`parasitics = "rc"` on the cell, `.ci/run` at c9a7c4c with that one line added), extraction took 148 s against 36 s on two cores, a dc run 72 s to 335 s against about 5 s, and a loop run 284 s to 533 s against about 10 s, so the whole sign-off would take many hours, and it was stopped after the tests and the first runs. CI keeps C extraction. On those runs and on `signoff sim` runs of the load, line and dc benches at tt, the figures at tt moved by little: Iq by 0.004 uA, the phase margin at 10 uA by 0.003 degrees, load regulation by 0.5 uV and line regulation by 0.4 uV, while the wiring took 0.7 mV off VREG and 1.3 mV off VG at 4 mA.
 
@@ -72,8 +73,8 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make layout` | draws the layout with Magic into `build/sky130/ldo.gds` | 4 s |
 | `make layoutcheck` | checks the pair, the sinks and the mirror of the built layout for a common centroid, dummies and guard rings (`godwit layoutcheck`, `doc/sky130/layout.md`) | 8 s |
 | `make layout-picture` | draws the block and its amplifier rows from the built layout into `doc/sky130/` | |
-| `make signoff` | netlist, layout and `signoff run signoff/ldo_sky130.toml` | 24 min |
-| `make test` | netlists and layout, then the pytest suite | 7 min |
+| `make signoff` | netlist, layout and `signoff run signoff/ldo_sky130.toml` | 48 min |
+| `make test` | netlists and layout, then the pytest suite | 8 min |
 | `make size` | sizes the regulator from `design/sky130/budget.toml`, writes the sizes into the schematics and the report into `doc/sky130/sizing.md`, then netlists and draws it (`godwit size --write --report`) | |
 | `make size-check` | sizes again and fails unless the schematics hold the sizes (`godwit size --check`) | 25 s |
 | `make tables` | sweeps the device tables of both kits into `tables/` (`godwit tables`, `doc/tables.md`) | 8 min on four cores |
@@ -83,7 +84,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make agreement` | holds the loop equations against ngspice on the agreement amplifier of both kits and writes `doc/agreement.md` | 20 s |
 | `make agreement-check` | the same, writing nothing | 20 s |
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
-| `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`) | 28 min on four cores, with other runs on the other cores |
+| `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`) | 28 min on four cores, with other runs on the other cores, before the pulse-train bench joined the configuration |
 | `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, settled and over the transients (`godwit soa`, `doc/sky130/soa.md`) | 60 s |
 | `make headroom` | lists the signal-path devices that leave saturation at every corner and crossing (`godwit headroom`) | 4 s |
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
