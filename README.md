@@ -55,7 +55,7 @@ The sign-off is not within the 12 minutes on two cores that leave room for the S
 
 Sign-off extracts the capacitance of the wiring only. With its resistance as well (`parasitics = "rc"` on the cell, `.ci/run` at c9a7c4c with that one line added), extraction took 148 s against 36 s on two cores, a dc run 72 s to 335 s against about 5 s, and a loop run 284 s to 533 s against about 10 s, so the whole sign-off would take many hours, and it was stopped after the tests and the first runs. CI keeps C extraction. On those runs and on `signoff sim` runs of the load, line and dc benches at tt, the figures at tt moved by little: Iq by 0.004 uA, the phase margin at 10 uA by 0.003 degrees, load regulation by 0.5 uV and line regulation by 0.4 uV, while the wiring took 0.7 mV off VREG and 1.3 mV off VG at 4 mA.
 
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low, the step from rest at the crossings and the dip of the load pulse train at ss_cold miss their rows, and the halved pass device on load regulation and the cut compensation are not caught. The results are written under `build/signoff/ldo_sky130/`:
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low, the step from rest at the crossings and the dip of the load pulse train at ss_cold miss their rows, and the halved pass device on load regulation and the cut compensation are not caught. The step after a release passes sign-off on its bench's 10 ns step but misses 400 mV at the crossings at a 1 ns step (`doc/sky130/transient.md`, Load pulse train), and stands in `signoff/pending` under the project's key. The results are written under `build/signoff/ldo_sky130/`:
 
 | file | contents |
 |---|---|
@@ -84,8 +84,8 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make agreement` | holds the loop equations against ngspice on the agreement amplifier of both kits and writes `doc/agreement.md` | 20 s |
 | `make agreement-check` | the same, writing nothing | 20 s |
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
-| `make crossings` | runs every bench but the mismatch samples once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md` (`python -m godwit.crossings --write`) | 28 min on four cores, with other runs on the other cores, before the pulse-train bench joined the configuration |
-| `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, settled and over the transients (`godwit soa`, `doc/sky130/soa.md`) | 60 s |
+| `make crossings` | runs every bench but the mismatch samples, start-up and the step after a release once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md`, which says why those two are left out (`python -m godwit.crossings --write`) | 41 min on eight cores with nothing else running, at 5958c92 |
+| `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, in the states that `doc/sky130/soa.md` lists (`godwit soa`, `doc/sky130/soa.md`) | 60 s |
 | `make headroom` | lists the signal-path devices that leave saturation at every corner and crossing (`godwit headroom`) | 4 s |
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
 | `make clean` | removes `build/` and the netlists | |

@@ -133,7 +133,7 @@ These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a 
 | vout_dc, vout_dc_crossings (mV) | at most 5 | 0.68 | 0.55 | 0.87 | 0.90 | 0.52 | 1.00 | 0.82 |
 | mc_3sigma, mc_every_sample (mV) | at most 15 | 10.1 (-9.8 below the mean), 8.0 | | | | | | |
 | rest_step_droop, rest_step_droop_crossings (mV) | at most 400 | 301.8 | 359.5 | 256.1 | 431.0 | 349.7 | 346.6 | 330.7 |
-| restep_droop, restep_droop_crossings (mV) | at most 400 | 256.8 | 313.0 | 212.6 | 394.5 | 347.3 | 382.9 | 369.5 |
+| restep_droop, restep_droop_crossings (mV, at a 10 ns step) | at most 400 | 256.8 | 313.0 | 212.6 | 394.5 | 347.3 | 382.9 | 369.5 |
 | pulse_train_droop (mV) | at most 400 | 302.4 | 360.8 | | 595.9 | | | |
 | pulse_train_recovery (us) | at most 20 | 5.5 | 5.4 | | 2.4 | | | |
 | unload_overshoot (mV) | at most 200 | 174.5 | 190.0 | 158.1 | 176.5 | 178.0 | 176.4 | 175.9 |
@@ -145,7 +145,9 @@ These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a 
 | startup (stretch, us) | at most 50 | 49.7 | 40.1 | 48.3 | | | | |
 | area (stretch, um2) | at most 40000 | 89685 | | | | | | |
 
-Of the locked rows, `iq_mismatch` and `rest_step_droop_crossings` miss and stand in `signoff/pending`, and every other one is met. `psrr_1k_mismatch` keeps 0.81 dB to its row at ff_hot, and the load release keeps 10.0 mV at ss_hot. The project's row `pulse_train_droop` misses at ss_cold and stands in `signoff/pending`. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
+The step after a release misses 400 mV at the crossings. The bench's 10 ns step does not resolve this dip, and its figures at the crossings move by tens of millivolts at a finer step, so they do not show which crossing is worst. Sign-off judges `restep_droop_crossings` on that bench and passes it, so the row stands in `signoff/pending` under the project's key `godwit:bench_step:restep_droop_crossings` (`doc/sky130/transient.md`, Load pulse train).
+
+Of the other locked rows, `iq_mismatch` and `rest_step_droop_crossings` miss and stand in `signoff/pending`, and every other one is met. `psrr_1k_mismatch` keeps 0.81 dB to its row at ff_hot, and the load release keeps 10.0 mV at ss_hot. The project's row `pulse_train_droop` misses at ss_cold and stands in `signoff/pending`. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
 
 ## Hand checks
 

@@ -33,7 +33,7 @@ The figures are from `pytest tests/test_soa.py -s` and `python -m godwit.cli soa
 
 Every NMOS sits in the substrate, because the block has no deep n-well. Every NMOS body of the regulator is on VSS, so the substrate diodes of its n-type diffusions are its bulk diodes. A junction whose two ends its own wiring ties together (a source on its body) is skipped. A run that lacks a node, a time scale or a number, or a transistor that is neither NMOS nor PMOS, fails the check.
 
-In every state and at every corner and crossing no junction is forward-biased by more than 0.3 V. The worst junction of each transient state over the seven corners is listed below, from `make soa` at d5ea951 (98 s, PASS), where the worst thin pair is 1.919 V (xbias/XMS2, ff_cold, VIN ramp in 100 ns).
+In every state and at every corner and crossing no junction is forward-biased by more than 0.3 V. This holds for the states of the table. When VIN is lost, VREG follows it down through M00 while VOUT, VG, RDY, VB and the bias nets keep their charge, and junctions on those nets are then forward-biased by more than 0.3 V until the charge is gone. VOUT discharges into VREG through the drain junction of MP. The worst junction of each transient state over the seven corners is listed below, from `make soa` at d5ea951 (98 s, PASS), where the worst thin pair is 1.919 V (xbias/XMS2, ff_cold, VIN ramp in 100 ns).
 
 | state | worst junction | forward bias | corner, time |
 |---|---|---|---|

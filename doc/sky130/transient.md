@@ -168,7 +168,7 @@ LK, the gate of the lockout MLN, rises only while BZ is pulled down, so MVL is o
 
 The figures after are from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at f3e9667, and for the train at ff_cold, ss_hot_low, ff_hot and ff_hot_high, which CI does not run, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at d5ea951 on the same block. The figures before are from the block without MVL, with two thirds of the compensation on PB, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at 39715b8 for the train and from `.ci/run` on a clean clone at 4ee6aa7 for the other rows. A dash is a run that was not made.
 
-| corner | pulse_train_droop (mV) | pulse_train_recovery (us) | highest VOUT in the train (V) | restep_droop (mV) | rest_step_droop (mV) | unload_overshoot (mV) |
+| corner | pulse_train_droop (mV) | pulse_train_recovery (us) | highest VOUT in the train (V) | restep_droop at a 10 ns step (mV) | rest_step_droop (mV) | unload_overshoot (mV) |
 |---|---|---|---|---|---|---|
 | tt | 303.4 / 302.4 | 5.1 / 5.5 | 1.195 / 1.186 | - / 256.8 | - / 301.8 | - / 174.5 |
 | ss_hot | 410.4 / 360.8 | 30.1 / 5.4 | 1.514 / 1.198 | - / 313.0 | - / 359.5 | 187.1 / 190.0 |
@@ -178,7 +178,7 @@ The figures after are from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on
 | ff_hot | - / 354.9 | - / 6.6 | - / 1.186 | 421.5 / 382.9 | 347.3 / 346.6 | - / 176.4 |
 | ff_hot_high | - / 332.9 | - / 6.8 | - / 1.195 | 386.9 / 369.5 | 334.0 / 330.7 | - / 175.9 |
 
-Each cell gives before / after. A recovery of 30.1 us means VOUT was still outside the band when the run ended. With MVL the step after a release at the crossings is 394.5 mV at worst (ss_cold) instead of 421.5 mV (ff_hot), because VOUT is back near 1.0 V when the load returns, so `restep_droop_crossings` is now met by its bench. That bench runs at a maximum step of 10 ns, and the same deck at 1 ns gives 405.2 mV at ss_cold, over the row, and 271.1 mV to 366.1 mV at the other crossings and 272.5 mV and 328.4 mV at tt and ss_hot (extracted netlist of e1fc231 edited by hand to the compensation of d5ea951, one run each). The step from rest is still over its row at ss_cold (`rest_step_droop_crossings`, open).
+Each cell gives before / after. A recovery of 30.1 us means VOUT was still outside the band when the run ended. With MVL the bench of the step after a release, at its maximum step of 10 ns, gives 394.5 mV at worst over the crossings (ss_cold) instead of 421.5 mV (ff_hot), because VOUT is back near 1.0 V when the load returns, and so meets `restep_droop_crossings`. That step does not resolve the dip, because the two boosters answer each other within tens of nanoseconds after the return. The same deck at 1 ns gives 405.2 mV at ss_cold, over the row, and 271.1 mV to 366.1 mV at the other crossings and 272.5 mV and 328.4 mV at tt and ss_hot (extracted netlist of e1fc231 edited by hand to the compensation of d5ea951, one run each). The row is therefore open in `signoff/pending`, under the project's key because sign-off passes it on the bench's step. The step from rest is still over its row at ss_cold (`rest_step_droop_crossings`, open).
 
 At ss_cold the train misses 400 mV at 595.9 mV. There MVL leaves VOUT 13 mV to 77 mV below 1.0 V when the load returns, with LK still near 0.5 V, so that MLN holds the dip booster back and every pulse dips further than the step from rest (waveform of the extracted block at e1fc231, with two thirds of the compensation on PB). The row is open in `signoff/pending` with this figure. CI runs the train at tt, ss_hot and ss_cold, and the other four corners were run once, as above.
 
