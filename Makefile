@@ -113,7 +113,7 @@ startup: netlist
 CROSSINGS_WHY = at ss_cold xbias.np stands 0.095 V above VIN + 0.1 V at the instant the 10 us ramp ends (11.0 us), \
   where the start-up bench begins to hold the nets, so it voids its run there (godwit:crossings:startup in signoff/pending), \
   and the 10 ns step of the bench of the step after a release does not resolve its dip, whose figures at the crossings \
-  move by tens of millivolts at a finer step (godwit:bench_step:restep_droop_crossings in signoff/pending)
+  move by tens of millivolts at a finer step (godwit:crossings:restep in signoff/pending)
 crossings: layout
 	$(PYTHON) -m godwit.crossings --write --without startup --without restep --why "$(CROSSINGS_WHY)"
 

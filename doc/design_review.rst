@@ -284,7 +284,7 @@ The two load sequences of cases H4 and H5 were benched and mended with a booster
      - The ratings page held every junction within 0.3 V beyond the states it ran, and the 10 ns figures of the step after a release hid its miss at the crossings.
      - minor
      - Both pages now say what was run.
-     - ``godwit:bench_step:restep_droop_crossings`` in ``signoff/pending``.
+     - ``godwit:crossings:restep`` in ``signoff/pending``.
 
 Review of the mended block
 --------------------------

@@ -84,7 +84,7 @@ The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNO
 | `make agreement` | holds the loop equations against ngspice on the agreement amplifier of both kits and writes `doc/agreement.md` | 20 s |
 | `make agreement-check` | the same, writing nothing | 20 s |
 | `make startup` | ramps VIN in 100 ns, 10 us and 1 ms at both loads, every corner and crossing, into `doc/sky130/startup.md` | 2 min 10 s |
-| `make crossings` | runs every bench but the mismatch samples, start-up and the step after a release once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md`, which says why those two are left out (`python -m godwit.crossings --write`) | 41 min on eight cores with nothing else running, at 5958c92 |
+| `make crossings` | runs every bench but the mismatch samples, start-up and the step after a release once at each of the four crossings on the extracted block and writes the crossing study into `doc/sky130/crossings.md`, which says why those two are left out (`python -m godwit.crossings --write`) | 42 min on eight cores with nothing else running, at 10507bd |
 | `make soa` | holds every thin-oxide device against its rating and every junction against 0.3 V of forward bias, in the states that `doc/sky130/soa.md` lists (`godwit soa`, `doc/sky130/soa.md`) | 60 s |
 | `make headroom` | lists the signal-path devices that leave saturation at every corner and crossing (`godwit headroom`) | 4 s |
 | `make kit`, `make kits` | check that the folder of `PDK` (or of both kits) is under `PDK_ROOT`, which every target that runs xschem, Magic or a sweep does first | |
