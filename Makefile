@@ -108,12 +108,9 @@ headroom: netlist
 startup: netlist
 	$(PYTHON) -m godwit.startup --jobs 5 --write
 
-# Run every bench but the mismatch samples once at each crossing on the extracted block, into doc/sky130/crossings.md.
-# Start-up and the step after a release stay out, for the reasons of their rows in signoff/pending.
-CROSSINGS_WHY = at ss_cold xbias.np stands 0.095 V above VIN + 0.1 V at the instant the 10 us ramp ends (11.0 us), \
-  where the start-up bench begins to hold the nets, so it voids its run there (godwit:crossings:startup in signoff/pending), \
-  and the 10 ns step of the bench of the step after a release does not resolve its dip, whose figures at the crossings \
-  move by tens of millivolts at a finer step (godwit:crossings:restep in signoff/pending)
+# Run every bench but the mismatch samples once at each crossing on the extracted block, into doc/sky130/crossings.md
+CROSSINGS_WHY = the start-up bench voids its run at ss_cold (godwit:crossings:startup in signoff/pending) and the \
+  10 ns step of the bench of the step after a release does not resolve its dip (godwit:crossings:restep in signoff/pending)
 crossings: layout
 	$(PYTHON) -m godwit.crossings --write --without startup --without restep --why "$(CROSSINGS_WHY)"
 
