@@ -326,10 +326,10 @@ OPEN_LOOP = standin(s_gm1=0.0, s_ro=1e12, s_gm2=1e-6, s_vset=0.5)
 LAST_EDGE = 33.9e-6
 
 
-def train_edges(ihigh):
-    """Load edges (start, change) of the pulse train."""
-    return [(2e-6 + 2.2e-6 * pulse + delay, change)
-            for pulse in range(15) for delay, change in ((0.0, ihigh), (1.1e-6, -ihigh))]
+def train_edges(ihigh, hold=1e-6):
+    """Load edges (start, change) of the pulse train with the given hold at each level."""
+    return [(2e-6 + (2 * hold + 2 * EDGE) * pulse + delay, change)
+            for pulse in range(15) for delay, change in ((0.0, ihigh), (hold + EDGE, -ihigh))]
 
 
 def open_loop_train_vout(edges, times):
@@ -344,12 +344,14 @@ def open_loop_train_vout(edges, times):
     return vout
 
 
-def train_figures(times, vout):
+def train_figures(times, vout, hold=1e-6):
     """Droop in mV and recovery in us of a train from 1 V, taken as the bench takes them."""
-    train = (times >= 2e-6) & (times <= 35e-6)
-    outside = np.nonzero((np.abs(vout - 1.0) > 0.01) & (times > LAST_EDGE))[0]
-    last = times[outside[-1]] if len(outside) else LAST_EDGE
-    return (1.0 - vout[train].min()) * 1e3, (last - LAST_EDGE) * 1e6
+    period = 2 * hold + 2 * EDGE
+    last_edge = 2e-6 + 14 * period + EDGE + hold
+    train = (times >= 2e-6) & (times <= 2e-6 + 15 * period)
+    outside = np.nonzero((np.abs(vout - 1.0) > 0.01) & (times > last_edge))[0]
+    last = times[outside[-1]] if len(outside) else last_edge
+    return (1.0 - vout[train].min()) * 1e3, (last - last_edge) * 1e6
 
 
 @pytest.mark.parametrize("ihigh", [40e-9, 100e-9], ids=["back inside the band", "still outside at the end"])
@@ -374,6 +376,26 @@ def test_pulse_train_figures_match_hand_calculation(ihigh):
         assert 5 < recovery < 20
     else:
         assert figures["pulse_train_recovery_us"] == pytest.approx(64 - 33.9, abs=1e-6)
+
+
+def test_pulse_train_hold_sets_the_timing():
+    print("pulse_train bench on the stand-in with the loop open, 15 pulses of 0 to 100 nA with 0.7 us at each level")
+    figures, log = run("pulse_train", STANDIN, OPEN_LOOP | {"ihigh": 100e-9, "hold": "0.7u"}, seconds=120)
+    assert not errors(log), errors(log)
+
+    # The last edge starts at 2 + 14 * 1.6 + 0.1 + 0.7 = 25.2 us, and the run ends 30.1 us later
+    hold, last_edge = 0.7e-6, 25.2e-6
+    times = np.linspace(0.0, last_edge + 30.1e-6, 553001)
+    vout = open_loop_train_vout(train_edges(100e-9, hold), times)
+    droop, recovery = train_figures(times, vout, hold)
+    end = np.interp(last_edge + 30e-6, times, vout)
+    print(f"hand: droop {droop:.4f} mV, recovery {recovery:.3f} us, VOUT at 55.2 us {end:.6f} V; bench {figures}")
+    assert figures["pulse_train_droop_mv"] == pytest.approx(droop, rel=0.01)
+    assert figures["v_before"] - figures["v_end"] == pytest.approx(1.0 - end, rel=0.01)
+
+    # VOUT is still outside the band at the end, so the recovery is the run's last point less the last edge
+    assert 1.0 - end > 0.01
+    assert figures["pulse_train_recovery_us"] == pytest.approx(30.1, abs=1e-6)
 
 
 def recovery_after(end, depth):
