@@ -51,11 +51,11 @@ On two cores the sign-off takes about 48 minutes and the tests about 8 minutes, 
 | bench step | 3 runs, 281 s | 3 runs, 103 s | 3 runs, 159 s |
 | bench unload | 7 runs, 379 s | 7 runs, 154 s | 7 runs, 250 s |
 
-The sign-off is not within the 12 minutes on two cores that leave room for the SG13G2 port, and with the pulse train `.ci/run` takes 57 of its 60 minutes there. The latch-up rules bound the finger at 27 um, so the extracted block keeps 948 devices, and the 200 mismatch runs that the locked rows added to the dc and psrr benches take most of the spec stage.
+The sign-off is not within the 12 minutes on two cores that leave room for the SG13G2 port, and with the pulse train `.ci/run` takes 57 of its 60 minutes there. CI now runs the train at 0.4 us at each level in place of 1 us, and in the sweep of its timings each such run took 320 s to 337 s against 418 s to 538 s for the train of 1 us at tt, ss_hot and ff_cold (eight cores, `doc/sky130/transient.md`, Trains at other timings); the two-core time was not measured again. The latch-up rules bound the finger at 27 um, so the extracted block keeps 948 devices, and the 200 mismatch runs that the locked rows added to the dc and psrr benches take most of the spec stage.
 
 Sign-off extracts the capacitance of the wiring only. With its resistance as well (`parasitics = "rc"` on the cell, `.ci/run` at c9a7c4c with that one line added), extraction took 148 s against 36 s on two cores, a dc run 72 s to 335 s against about 5 s, and a loop run 284 s to 533 s against about 10 s, so the whole sign-off would take many hours, and it was stopped after the tests and the first runs. CI keeps C extraction. On those runs and on `signoff sim` runs of the load, line and dc benches at tt, the figures at tt moved by little: Iq by 0.004 uA, the phase margin at 10 uA by 0.003 degrees, load regulation by 0.5 uV and line regulation by 0.4 uV, while the wiring took 0.7 mV off VREG and 1.3 mV off VG at 4 mA.
 
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low, the step from rest at the crossings and the dip of the load pulse train at ss_cold miss their rows, and the halved pass device on load regulation and the cut compensation are not caught. The step after a release passes sign-off on its bench's 10 ns step but misses 400 mV at the crossings at a 1 ns step (`doc/sky130/transient.md`, Load pulse train), and stands in `signoff/pending` under the project's key. The results are written under `build/signoff/ldo_sky130/`:
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low and the step from rest at the crossings miss their rows, the load pulse train at 0.4 us at each level misses its dip and recovery rows, and the halved pass device on load regulation and the cut compensation are not caught. The step after a release passes sign-off on its bench's 10 ns step but misses 400 mV at the crossings at a 1 ns step (`doc/sky130/transient.md`, Load pulse train), and stands in `signoff/pending` under the project's key. The results are written under `build/signoff/ldo_sky130/`:
 
 | file | contents |
 |---|---|

@@ -154,7 +154,7 @@ Even inside the cell BZ kept a spine, because MY sat in the bias line of the lay
 
 ## Load pulse train
 
-`benches/pulse_train.sp` applies 15 load pulses from 0 A: each rises to 4 mA in 100 ns, holds 4 mA for 1 us, falls to 0 A in 100 ns and holds 0 A for 1 us. Two rows of the project hold the train to the limits of the same events on their own. `pulse_train_droop` takes the level before the train minus the lowest VOUT during it, at most 400 mV like `restep_droop`. `pulse_train_recovery` takes the time from the start of the last edge until VOUT stays within 10 mV of its level before the train, at most 20 us like `unload_recovery`. The train ends at 0 A and the same VIN, so that level is its final value. The bench also prints the highest VOUT during the train (`v_peak`). The dips form within tens of nanoseconds, so the bench runs at a maximum step of 2 ns.
+`benches/pulse_train.sp` applies 15 load pulses from 0 A: each rises to 4 mA in 100 ns, holds 4 mA for 1 us, falls to 0 A in 100 ns and holds 0 A for 1 us. The project holds the train to the limits of the same events on their own. The dip, `pulse_train_droop_mv`, is the level before the train minus the lowest VOUT during it, at most 400 mV like `restep_droop`. The recovery, `pulse_train_recovery_us`, is the time from the start of the last edge until VOUT stays within 10 mV of its level before the train, at most 20 us like `unload_recovery`. The train ends at 0 A and the same VIN, so that level is its final value. The bench also prints the highest VOUT during the train (`v_peak`). The dips form within tens of nanoseconds, so the bench runs at a maximum step of 2 ns.
 
 Each release leaves VG at VREG, and at 0 A only the divider and MV (about 2 uA) discharge the 50 pF. Without a faster path the charge of one release was still on VOUT when the next pulse came, and VOUT was pumped up to VREG over the train, on the schematic at tt, ss_hot, ff_cold and ff_hot and after extraction at ss_hot. The release booster therefore drives a discharge of its own.
 
@@ -168,7 +168,7 @@ LK, the gate of the lockout MLN, rises only while BZ is pulled down, so MVL is o
 
 The figures after are from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a clean clone at f3e9667, and for the train at ff_cold, ss_hot_low, ff_hot and ff_hot_high, which CI does not run, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at d5ea951 on the same block. The figures before are from the block without MVL, with two thirds of the compensation on PB, from `signoff sim signoff/ldo_sky130.toml pulse_train --corner CORNER` at 39715b8 for the train and from `.ci/run` on a clean clone at 4ee6aa7 for the other rows. A dash is a run that was not made.
 
-| corner | pulse_train_droop (mV) | pulse_train_recovery (us) | highest VOUT in the train (V) | restep_droop at a 10 ns step (mV) | rest_step_droop (mV) | unload_overshoot (mV) |
+| corner | dip of the train (mV) | recovery of the train (us) | highest VOUT in the train (V) | restep_droop at a 10 ns step (mV) | rest_step_droop (mV) | unload_overshoot (mV) |
 |---|---|---|---|---|---|---|
 | tt | 303.4 / 302.4 | 5.1 / 5.5 | 1.195 / 1.186 | - / 256.8 | - / 301.8 | - / 174.5 |
 | ss_hot | 410.4 / 360.8 | 30.1 / 5.4 | 1.514 / 1.198 | - / 313.0 | - / 359.5 | 187.1 / 190.0 |
@@ -180,8 +180,64 @@ The figures after are from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on
 
 Each cell gives before / after. A recovery of 30.1 us means VOUT was still outside the band when the run ended. With MVL the bench of the step after a release, at its maximum step of 10 ns, gives 394.5 mV at worst over the crossings (ss_cold) instead of 421.5 mV (ff_hot), because VOUT is back near 1.0 V when the load returns, and so meets `restep_droop_crossings`. That step does not resolve the dip, because the two boosters answer each other within tens of nanoseconds after the return. The same deck at 1 ns gives 405.2 mV at ss_cold, over the row, and 271.1 mV to 366.1 mV at the other crossings and 272.5 mV and 328.4 mV at tt and ss_hot (extracted netlist of e1fc231 edited by hand to the compensation of d5ea951, one run each). The row is therefore open in `signoff/pending`, under the project's key because sign-off passes it on the bench's step. The step from rest is still over its row at ss_cold (`rest_step_droop_crossings`, open).
 
-At ss_cold the train misses 400 mV at 595.9 mV. There MVL leaves VOUT 13 mV to 77 mV below 1.0 V when the load returns, with LK still near 0.5 V, so that MLN holds the dip booster back and every pulse dips further than the step from rest (waveform of the extracted block at e1fc231, with two thirds of the compensation on PB). The row is open in `signoff/pending` with this figure. CI runs the train at tt, ss_hot and ss_cold, and the other four corners were run once, as above.
+At ss_cold this train dips 595.9 mV, over 400 mV. There MVL leaves VOUT 13 mV to 77 mV below 1.0 V when the load returns, with LK still near 0.5 V, so that MLN holds the dip booster back and every pulse dips further than the step from rest (waveform of the extracted block at e1fc231, with two thirds of the compensation on PB). CI no longer runs this train: it runs the train at its worst timing in its place (Trains at other timings).
 
 The compensation moved from two thirds on PB to half on PB with MVL, because the new device changed the mismatch draws and `psrr_1k_mismatch` at ff_hot came out at -39.81 dB against -40 dB (`.ci/run` on a clean clone at 2e1d894). With half on PB it is -40.81 dB, and -42.32 dB at ss_hot. Iq over mismatch at ss_hot_low is 11.40 uA at mean plus three sigma (11.32 uA before, open), and Iq at 0 A is unchanged at 7.24 uA at tt and 9.68 uA at ss_hot_low.
 
 A maximum step of 1 ns instead of 2 ns moved the train's dip by 0.4 mV and its recovery by 0.33 us on the extracted block at ss_hot, and the dip by at most 5.4 mV and the recovery by at most 0.14 us over the seven corners on the schematic (both at e1fc231).
+
+### Trains at other timings
+
+The bench takes the time at each level as the parameter `hold` (1 us by default, the train above), with both levels held equally, so the period is twice the hold plus 200 ns. The rows `pulse_train_fast_droop` and `pulse_train_fast_recovery` hold the train at 0.4 us at each level (a period of 1.0 us) to the same limits, at tt, ss_hot and ss_cold. CI runs the train at that timing only, in place of the train above, because the hour of CI on two cores does not hold both. The figures of the train above in the table before are from `.ci/run` at f3e9667.
+
+The period was swept once outside CI from 1.0 us to 3.0 us in steps of 0.2 us at every corner, with `signoff sim signoff/ldo_sky130.toml pulse_train -j 8 --corner tt,ss_hot,ff_cold,ss_cold,ss_hot_low,ff_hot,ff_hot_high --at hold=0.4u,0.5u,0.6u,0.7u,0.8u,0.9u,1u,1.1u,1.2u,1.3u,1.4u` at aef659f on the extracted block (77 runs). The worst timing of each corner is the one whose run voids, or else the one with the longest recovery, and of those the deepest dip:
+
+| corner | worst period (us) | hold (us) | dip (mV) | highest VOUT (V) | VOUT 30 us after the last edge (V) | recovery (us) |
+|---|---|---|---|---|---|---|
+| tt | 1.0 | 0.4 | 424.5 | 1.699 | 1.042 | 30.1 |
+| ss_hot | 1.2 | 0.5 | 491.9 | 1.502 | 1.043 | 30.1 |
+| ff_cold | 1.0 | 0.4 | 386.6 | 1.750 | 0.948 | 30.1 |
+| ss_cold | 1.0 | 0.4 | void: xdut.bx | | | |
+| ss_hot_low | 1.0 | 0.4 | 463.3 | 1.500 | 1.018 | 30.1 |
+| ff_hot | 1.0 | 0.4 | 465.4 | 1.501 | 1.037 | 30.1 |
+| ff_hot_high | 1.2 | 0.5 | 412.6 | 1.815 | 1.094 | 30.1 |
+
+The 1.0 us period is the worst timing at tt, ff_cold, ss_cold, ss_hot_low and ff_hot. At ss_hot and ff_hot_high the 1.2 us period dips 4.9 mV and 9.8 mV deeper, and both timings end outside the band there, so CI runs 0.4 us at each level. A recovery of 30.1 us means that VOUT was still outside the band 30.1 us after the last edge, where the run ends. A void is a run where a net of the block left -0.1 V to VIN + 0.1 V, so that the bench printed no figure. Each timing of the sweep gave:
+
+Dip of the train in mV, by period in us:
+
+| corner | 1.0 | 1.2 | 1.4 | 1.6 | 1.8 | 2.0 | 2.2 | 2.4 | 2.6 | 2.8 | 3.0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 424 | 408 | 392 | 338 | 322 | 311 | 302 | 302 | 302 | 302 | 302 |
+| ss_hot | 487 | 492 | 477 | 458 | 446 | 371 | 361 | 359 | 359 | 359 | 359 |
+| ff_cold | 387 | 368 | 325 | 298 | 277 | 267 | 262 | 259 | 260 | 256 | 281 |
+| ss_cold | void | void | void | void | void | void | 596 | 498 | 487 | 475 | 455 |
+| ss_hot_low | 463 | 455 | 350 | 350 | 354 | 350 | 382 | 418 | 435 | 440 | 440 |
+| ff_hot | 465 | 443 | 453 | 446 | 443 | 369 | 355 | 348 | 348 | 348 | 350 |
+| ff_hot_high | 403 | 413 | 392 | 383 | 342 | 336 | 333 | 357 | 344 | 354 | 363 |
+
+Recovery in us, by period in us:
+
+| corner | 1.0 | 1.2 | 1.4 | 1.6 | 1.8 | 2.0 | 2.2 | 2.4 | 2.6 | 2.8 | 3.0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 30.1 | 29.9 | 30.1 | 5.5 | 5.5 | 5.5 | 5.5 | 5.5 | 5.5 | 5.6 | 5.6 |
+| ss_hot | 30.1 | 30.1 | 30.1 | 30.1 | 27.1 | 4.9 | 5.4 | 5.6 | 5.7 | 5.8 | 5.8 |
+| ff_cold | 30.1 | 30.1 | 4.7 | 4.7 | 4.7 | 4.8 | 4.8 | 4.8 | 9.0 | 9.5 | 9.4 |
+| ss_cold | void | void | void | void | void | void | 2.4 | 1.0 | 2.9 | 2.7 | 4.0 |
+| ss_hot_low | 30.1 | 26.0 | 8.3 | 9.0 | 9.3 | 9.5 | 9.6 | 9.8 | 10.0 | 9.7 | 9.2 |
+| ff_hot | 30.1 | 30.1 | 30.1 | 30.1 | 30.1 | 6.4 | 6.6 | 6.7 | 6.8 | 6.9 | 6.9 |
+| ff_hot_high | 30.1 | 30.1 | 30.1 | 25.3 | 6.4 | 6.6 | 6.8 | 6.7 | 7.1 | 13.6 | 7.1 |
+
+Highest VOUT during the train in V, by period in us:
+
+| corner | 1.0 | 1.2 | 1.4 | 1.6 | 1.8 | 2.0 | 2.2 | 2.4 | 2.6 | 2.8 | 3.0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.70 | 1.70 | 1.67 | 1.18 | 1.17 | 1.18 | 1.19 | 1.19 | 1.20 | 1.20 | 1.20 |
+| ss_hot | 1.50 | 1.50 | 1.50 | 1.50 | 1.46 | 1.20 | 1.20 | 1.20 | 1.21 | 1.21 | 1.21 |
+| ff_cold | 1.75 | 1.66 | 1.15 | 1.15 | 1.15 | 1.15 | 1.16 | 1.17 | 1.18 | 1.17 | 1.17 |
+| ss_cold | void | void | void | void | void | void | 1.15 | 1.14 | 1.14 | 1.14 | 1.14 |
+| ss_hot_low | 1.50 | 1.50 | 1.20 | 1.22 | 1.23 | 1.22 | 1.22 | 1.21 | 1.21 | 1.21 | 1.22 |
+| ff_hot | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.18 | 1.19 | 1.19 | 1.20 | 1.20 | 1.20 |
+| ff_hot_high | 1.86 | 1.81 | 1.73 | 1.45 | 1.18 | 1.19 | 1.20 | 1.20 | 1.20 | 1.20 | 1.20 |
+
+With a short hold the train pumps VOUT up. After each dip at the return of the load, BX, the release booster's input, stays below its rest level for microseconds, because one unit of MI recharges CR (at ss_hot with 0.7 us at each level, BX is at 0.50 V at the first release and 0.31 V at the last, against 0.52 V at rest, in the sign-off deck at hold 0.7u run with ngspice on the extracted block at c771406). The next release then meets a later booster, VOUT rises further, and VG is left at VREG while VOUT is above 1.0 V. The next return starts from VG at VREG and dips deeper. At ss_cold the train drives BX below -0.1 V at every period up to 2.0 us. The train is not mended: the two rows stand in `signoff/pending` with the attempts, which are recorded in the commit message that set their reasons.
