@@ -134,8 +134,8 @@ These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a 
 | mc_3sigma, mc_every_sample (mV) | at most 15 | 10.1 (-9.8 below the mean), 8.0 | | | | | | |
 | rest_step_droop, rest_step_droop_crossings (mV) | at most 400 | 301.8 | 359.5 | 256.1 | 431.0 | 349.7 | 346.6 | 330.7 |
 | restep_droop, restep_droop_crossings (mV, at a 10 ns step) | at most 400 | 256.8 | 313.0 | 212.6 | 394.5 | 347.3 | 382.9 | 369.5 |
-| pulse_train_droop (mV) | at most 400 | 302.4 | 360.8 | | 595.9 | | | |
-| pulse_train_recovery (us) | at most 20 | 5.5 | 5.4 | | 2.4 | | | |
+| dip of the train of 1 us at each level (mV) | at most 400 | 302.4 | 360.8 | | 595.9 | | | |
+| recovery of that train (us) | at most 20 | 5.5 | 5.4 | | 2.4 | | | |
 | unload_overshoot (mV) | at most 200 | 174.5 | 190.0 | 158.1 | 176.5 | 178.0 | 176.4 | 175.9 |
 | unload_recovery (us) | at most 20 | 13.1 | 15.0 | 10.8 | 8.5 | 13.4 | 13.8 | 13.8 |
 | phase_margin_no_load (stretch, deg) | at least 45 | 43.4 | 44.6 | 43.2 | | | | |
@@ -144,6 +144,8 @@ These figures come from `signoff run signoff/ldo_sky130.toml` in `.ci/run` on a 
 | noise_100k (stretch, nV/rtHz) | at most 312 | 248.3 | 255.3 | 233.2 | | | | |
 | startup (stretch, us) | at most 50 | 49.7 | 40.1 | 48.3 | | | | |
 | area (stretch, um2) | at most 40000 | 89685 | | | | | | |
+
+The train of 1 us at each level ran in CI at f3e9667. CI now runs the train at 0.4 us at each level in its place, under the rows `pulse_train_fast_droop` and `pulse_train_fast_recovery`, which miss at tt, ss_hot and ss_cold and stand in `signoff/pending` (`doc/sky130/transient.md`, Trains at other timings).
 
 The step after a release misses 400 mV at the crossings. The bench's 10 ns step does not resolve this dip, and its figures at the crossings move by tens of millivolts at a finer step, so they do not show which crossing is worst. Sign-off judges `restep_droop_crossings` on that bench and passes it, so the row stands in `signoff/pending` under the project's key `godwit:crossings:restep` (`doc/sky130/transient.md`, Load pulse train).
 
