@@ -240,4 +240,4 @@ Highest VOUT during the train in V, by period in us:
 | ff_hot | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.18 | 1.19 | 1.19 | 1.20 | 1.20 | 1.20 |
 | ff_hot_high | 1.86 | 1.81 | 1.73 | 1.45 | 1.18 | 1.19 | 1.20 | 1.20 | 1.20 | 1.20 | 1.20 |
 
-With a short hold the train pumps VOUT up. After each dip at the return of the load, BX, the release booster's input, stays below its rest level for microseconds, because one unit of MI recharges CR (at ss_hot with 0.7 us at each level, BX is at 0.50 V at the first release and 0.31 V at the last, against 0.52 V at rest, in the sign-off deck at hold 0.7u run with ngspice on the extracted block at c771406). The next release then meets a later booster, VOUT rises further, and VG is left at VREG while VOUT is above 1.0 V. The next return starts from VG at VREG and dips deeper. At ss_cold the train drives BX below -0.1 V at every period up to 2.0 us. The train is not mended: the two rows stand in `signoff/pending` with the attempts, which are recorded in the commit message that set their reasons.
+With a short hold the train pumps VOUT up. After each dip at the return of the load, BX, the release booster's input, stays below its rest level for microseconds, because one unit of MI recharges CR (at ss_hot with 0.7 us at each level, BX is at 0.50 V at the first release and 0.31 V at the last, against 0.52 V at rest, in the sign-off deck at hold 0.7u run with ngspice on the extracted block at c771406). The next release then meets a later booster, VOUT rises further, and VG is left at VREG while VOUT is above 1.0 V. The next return starts from VG at VREG and dips deeper. At ss_cold the train drives BX below -0.1 V at every period up to 2.0 us. The train is not mended: the two rows stand in `signoff/pending` with the attempts, which are recorded in the commit message of 2f3f498.
