@@ -354,48 +354,43 @@ def train_figures(times, vout, hold=1e-6):
     return (1.0 - vout[train].min()) * 1e3, (last - last_edge) * 1e6
 
 
-@pytest.mark.parametrize("ihigh", [40e-9, 100e-9], ids=["back inside the band", "still outside at the end"])
-def test_pulse_train_figures_match_hand_calculation(ihigh):
-    print(f"pulse_train bench on the stand-in with the loop open, 15 pulses of 0 to {ihigh * 1e9:g} nA")
-    figures, log = run("pulse_train", STANDIN, OPEN_LOOP | {"ihigh": ihigh}, seconds=120)
+# (ihigh, hold): back inside the band, and still outside at the end, at the hold of 1 us and at 0.7 us
+TRAIN_CASES = {
+    "back inside the band": (40e-9, 1e-6),
+    "still outside at the end": (100e-9, 1e-6),
+    "0.7 us at each level": (100e-9, 0.7e-6),
+}
+
+
+@pytest.mark.parametrize("case", TRAIN_CASES)
+def test_pulse_train_figures_match_hand_calculation(case):
+    ihigh, hold = TRAIN_CASES[case]
+    print(f"pulse_train bench on the stand-in with the loop open, 15 pulses of 0 to {ihigh * 1e9:g} nA, "
+          f"{hold * 1e6:g} us at each level")
+    figures, log = run("pulse_train", STANDIN, OPEN_LOOP | {"ihigh": ihigh, "hold": hold}, seconds=120)
     assert not errors(log), errors(log)
 
+    # The run ends 30.1 us after the start of the last edge (33.9 us at the hold of 1 us)
+    last_edge = 2e-6 + 14 * (2 * hold + 2 * EDGE) + EDGE + hold
+    stop = last_edge + 30.1e-6
+
     # Superpose the ramps on a grid of 0.1 ns
-    times = np.linspace(0.0, 64e-6, 640001)
-    vout = open_loop_train_vout(train_edges(ihigh), times)
-    droop, recovery = train_figures(times, vout)
-    end = np.interp(63.9e-6, times, vout)
-    print(f"hand: droop {droop:.4f} mV, recovery {recovery:.3f} us, VOUT at 63.9 us {end:.6f} V; bench {figures}")
+    times = np.linspace(0.0, stop, round(stop / 1e-10) + 1)
+    vout = open_loop_train_vout(train_edges(ihigh, hold), times)
+    droop, recovery = train_figures(times, vout, hold)
+    end = np.interp(stop - 0.1e-6, times, vout)
+    print(f"hand: droop {droop:.4f} mV, recovery {recovery:.3f} us, VOUT at {(stop - 0.1e-6) * 1e6:.1f} us {end:.6f} V; "
+          f"bench {figures}")
     assert figures["v_before"] == pytest.approx(1.0, abs=1e-5)
     assert figures["pulse_train_droop_mv"] == pytest.approx(droop, rel=0.01)
     assert figures["pulse_train_recovery_us"] == pytest.approx(recovery, rel=0.01)
     assert figures["v_before"] - figures["v_end"] == pytest.approx(1.0 - end, rel=0.01)
 
-    # Check that the recovery is a time inside the run, or else the run's last point less 33.9 us
+    # Check that the recovery is a time inside the run, or else the run's last point less the last edge
     if 1.0 - end < 0.01:
         assert 5 < recovery < 20
     else:
-        assert figures["pulse_train_recovery_us"] == pytest.approx(64 - 33.9, abs=1e-6)
-
-
-def test_pulse_train_hold_sets_the_timing():
-    print("pulse_train bench on the stand-in with the loop open, 15 pulses of 0 to 100 nA with 0.7 us at each level")
-    figures, log = run("pulse_train", STANDIN, OPEN_LOOP | {"ihigh": 100e-9, "hold": "0.7u"}, seconds=120)
-    assert not errors(log), errors(log)
-
-    # The last edge starts at 2 + 14 * 1.6 + 0.1 + 0.7 = 25.2 us, and the run ends 30.1 us later
-    hold, last_edge = 0.7e-6, 25.2e-6
-    times = np.linspace(0.0, last_edge + 30.1e-6, 553001)
-    vout = open_loop_train_vout(train_edges(100e-9, hold), times)
-    droop, recovery = train_figures(times, vout, hold)
-    end = np.interp(last_edge + 30e-6, times, vout)
-    print(f"hand: droop {droop:.4f} mV, recovery {recovery:.3f} us, VOUT at 55.2 us {end:.6f} V; bench {figures}")
-    assert figures["pulse_train_droop_mv"] == pytest.approx(droop, rel=0.01)
-    assert figures["v_before"] - figures["v_end"] == pytest.approx(1.0 - end, rel=0.01)
-
-    # VOUT is still outside the band at the end, so the recovery is the run's last point less the last edge
-    assert 1.0 - end > 0.01
-    assert figures["pulse_train_recovery_us"] == pytest.approx(30.1, abs=1e-6)
+        assert figures["pulse_train_recovery_us"] == pytest.approx(30.1, abs=1e-6)
 
 
 def recovery_after(end, depth):

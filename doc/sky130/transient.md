@@ -188,7 +188,7 @@ A maximum step of 1 ns instead of 2 ns moved the train's dip by 0.4 mV and its r
 
 ### Trains at other timings
 
-The bench takes the time at each level as the parameter `hold` (1 us by default, the train above), with both levels held equally, so the period is twice the hold plus 200 ns. The rows `pulse_train_fast_droop` and `pulse_train_fast_recovery` hold the train at 0.4 us at each level (a period of 1.0 us) to the same limits, at tt, ss_hot and ss_cold. CI runs the train at that timing only, in place of the train above, because the hour of CI on two cores does not hold both. The figures of the train above in the table before are from `.ci/run` at f3e9667.
+The bench takes the time at each level as the parameter `hold` (1 us by default, the train above), with both levels held equally, so the period is twice the hold plus 200 ns. The rows `pulse_train_fast_droop` and `pulse_train_fast_recovery` hold the train at 0.4 us at each level (a period of 1.0 us) to the same limits, at tt, ss_hot and ss_cold. CI runs the train at that timing only, in place of the train above, because the hour of CI on two cores does not hold both.
 
 The period was swept once outside CI from 1.0 us to 3.0 us in steps of 0.2 us at every corner, with `signoff sim signoff/ldo_sky130.toml pulse_train -j 8 --corner tt,ss_hot,ff_cold,ss_cold,ss_hot_low,ff_hot,ff_hot_high --at hold=0.4u,0.5u,0.6u,0.7u,0.8u,0.9u,1u,1.1u,1.2u,1.3u,1.4u` at aef659f on the extracted block (77 runs). The worst timing of each corner is the one whose run voids, or else the one with the longest recovery, and of those the deepest dip:
 
