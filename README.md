@@ -51,7 +51,7 @@ On two cores the sign-off takes about 48 minutes and the tests about 8 minutes, 
 | bench step | 3 runs, 281 s | 3 runs, 103 s | 3 runs, 159 s |
 | bench unload | 7 runs, 379 s | 7 runs, 154 s | 7 runs, 250 s |
 
-The sign-off is not within the 12 minutes on two cores that leave room for the SG13G2 port, and with the pulse train `.ci/run` takes 57 of its 60 minutes there. CI now runs the train at 0.4 us at each level in place of 1 us, and in the sweep of its timings each such run took 320 s to 337 s against 418 s to 538 s for the train of 1 us at tt, ss_hot and ff_cold (eight cores, `doc/sky130/transient.md`, Trains at other timings); the two-core time was not measured again. The latch-up rules bound the finger at 27 um, so the extracted block keeps 948 devices, and the 200 mismatch runs that the locked rows added to the dc and psrr benches take most of the spec stage.
+The sign-off is not within the 12 minutes on two cores that leave room for the SG13G2 port, and with the pulse train `.ci/run` takes 57 of its 60 minutes there. CI now runs the train at 0.4 us at each level in place of 1 us, and in the sweep of its timings at aef659f each such run took 320 s to 337 s against 418 s to 538 s for the train of 1 us at tt, ss_hot and ff_cold (eight cores, `doc/sky130/transient.md`, Trains at other timings); the two-core time was not measured again. The latch-up rules bound the finger at 27 um, so the extracted block keeps 948 devices, and the 200 mismatch runs that the locked rows added to the dc and psrr benches take most of the spec stage.
 
 Sign-off extracts the capacitance of the wiring only. With its resistance as well (`parasitics = "rc"` on the cell, `.ci/run` at c9a7c4c with that one line added), extraction took 148 s against 36 s on two cores, a dc run 72 s to 335 s against about 5 s, and a loop run 284 s to 533 s against about 10 s, so the whole sign-off would take many hours, and it was stopped after the tests and the first runs. CI keeps C extraction. On those runs and on `signoff sim` runs of the load, line and dc benches at tt, the figures at tt moved by little: Iq by 0.004 uA, the phase margin at 10 uA by 0.003 degrees, load regulation by 0.5 uV and line regulation by 0.4 uV, while the wiring took 0.7 mV off VREG and 1.3 mV off VG at 4 mA.
 
