@@ -286,7 +286,7 @@ The two load sequences of cases H4 and H5 were benched and mended with a booster
      - Both pages now say what was run.
      - ``godwit:crossings:restep`` in ``signoff/pending``.
    * - S7
-     - Holding 0.8 us or less, the pulse train pumps VOUT towards VREG at six corners; holding 0.9 us or less, it voids at ss_cold (sweep at aef659f).
+     - Holding 0.8 us or less, the pulse train pumps VOUT towards VIN at six corners; holding 0.9 us or less, it fails at ss_cold, where BX falls below -0.1 V and the run voids (sweep at aef659f).
      - serious
      - Not mended; CI runs the worst timing.
      - ``pulse_train_fast_*`` in ``signoff/pending``.

@@ -55,7 +55,7 @@ The sign-off is not within the 12 minutes on two cores that leave room for the S
 
 Sign-off extracts the capacitance of the wiring only. With its resistance as well (`parasitics = "rc"` on the cell, `.ci/run` at c9a7c4c with that one line added), extraction took 148 s against 36 s on two cores, a dc run 72 s to 335 s against about 5 s, and a loop run 284 s to 533 s against about 10 s, so the whole sign-off would take many hours, and it was stopped after the tests and the first runs. CI keeps C extraction. On those runs and on `signoff sim` runs of the load, line and dc benches at tt, the figures at tt moved by little: Iq by 0.004 uA, the phase margin at 10 uA by 0.003 degrees, load regulation by 0.5 uV and line regulation by 0.4 uV, while the wiring took 0.7 mV off VREG and 1.3 mV off VG at 4 mA.
 
-The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low and the step from rest at the crossings miss their rows, the load pulse train at 0.4 us at each level misses its dip and recovery rows, and the halved pass device on load regulation and the cut compensation are not caught. The step after a release passes sign-off on its bench's 10 ns step but misses 400 mV at the crossings at a 1 ns step (`doc/sky130/transient.md`, Load pulse train), and stands in `signoff/pending` under the project's key. The results are written under `build/signoff/ldo_sky130/`:
+The last line of the sign-off decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason, and today the regulator ends `SIGNOFF OPEN`: Iq over mismatch at ss_hot_low and the step from rest at the crossings miss their rows, a train of load pulses misses its dip or recovery row at some corner at every timing swept, and with 0.8 us or less at each level it pumps VOUT up towards VIN (`doc/sky130/transient.md`, Trains at other timings), and the halved pass device on load regulation and the cut compensation are not caught. The step after a release passes sign-off on its bench's 10 ns step but misses 400 mV at the crossings at a 1 ns step (`doc/sky130/transient.md`, Load pulse train), and stands in `signoff/pending` under the project's key. The results are written under `build/signoff/ldo_sky130/`:
 
 | file | contents |
 |---|---|

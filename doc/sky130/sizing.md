@@ -149,7 +149,7 @@ The train of 1 us at each level ran in CI at f3e9667. CI now runs the train at 0
 
 The step after a release misses 400 mV at the crossings. The bench's 10 ns step does not resolve this dip, and its figures at the crossings move by tens of millivolts at a finer step, so they do not show which crossing is worst. Sign-off judges `restep_droop_crossings` on that bench and passes it, so the row stands in `signoff/pending` under the project's key `godwit:crossings:restep` (`doc/sky130/transient.md`, Load pulse train).
 
-Of the other locked rows, `iq_mismatch` and `rest_step_droop_crossings` miss and stand in `signoff/pending`, and every other one is met. `psrr_1k_mismatch` keeps 0.81 dB to its row at ff_hot, and the load release keeps 10.0 mV at ss_hot. The project's row `pulse_train_droop` misses at ss_cold and stands in `signoff/pending`. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
+Of the other locked rows, `iq_mismatch` and `rest_step_droop_crossings` miss and stand in `signoff/pending`, and every other one is met. `psrr_1k_mismatch` keeps 0.81 dB to its row at ff_hot, and the load release keeps 10.0 mV at ss_hot. The step from 0.4 mA misses its stretch row at ss_hot, and the phase margin at 0 A and the area miss theirs everywhere.
 
 ## Hand checks
 

@@ -190,19 +190,19 @@ A maximum step of 1 ns instead of 2 ns moved the train's dip by 0.4 mV and its r
 
 The bench takes the time at each level as the parameter `hold` (1 us by default, the train above), with both levels held equally, so the period is twice the hold plus 200 ns. The rows `pulse_train_fast_droop` and `pulse_train_fast_recovery` hold the train at 0.4 us at each level (a period of 1.0 us) to the same limits, at tt, ss_hot and ss_cold. CI runs the train at that timing only, in place of the train above, because the hour of CI on two cores does not hold both.
 
-The period was swept once outside CI from 1.0 us to 3.0 us in steps of 0.2 us at every corner, with `signoff sim signoff/ldo_sky130.toml pulse_train -j 8 --corner tt,ss_hot,ff_cold,ss_cold,ss_hot_low,ff_hot,ff_hot_high --at hold=0.4u,0.5u,0.6u,0.7u,0.8u,0.9u,1u,1.1u,1.2u,1.3u,1.4u` at aef659f on the extracted block (77 runs). The worst timing of each corner is the one whose run voids, or else the one with the longest recovery, and of those the deepest dip:
+The period was swept once outside CI from 1.0 us to 3.0 us in steps of 0.2 us at every corner, with `signoff sim signoff/ldo_sky130.toml pulse_train -j 8 --corner tt,ss_hot,ff_cold,ss_cold,ss_hot_low,ff_hot,ff_hot_high --at hold=0.4u,0.5u,0.6u,0.7u,0.8u,0.9u,1u,1.1u,1.2u,1.3u,1.4u` at aef659f on the extracted block (77 runs). The worst timing of each corner is the one whose run fails and voids, or else the one with the longest recovery, and of those the deepest dip:
 
 | corner | worst period (us) | hold (us) | dip (mV) | highest VOUT (V) | VOUT 30 us after the last edge (V) | recovery (us) |
 |---|---|---|---|---|---|---|
 | tt | 1.0 | 0.4 | 424.5 | 1.699 | 1.042 | 30.1 |
 | ss_hot | 1.2 | 0.5 | 491.9 | 1.502 | 1.043 | 30.1 |
 | ff_cold | 1.0 | 0.4 | 386.6 | 1.750 | 0.948 | 30.1 |
-| ss_cold | 1.0 | 0.4 | void: xdut.bx | | | |
+| ss_cold | 1.0 | 0.4 | fails (void: xdut.bx) | | | |
 | ss_hot_low | 1.0 | 0.4 | 463.3 | 1.500 | 1.018 | 30.1 |
 | ff_hot | 1.0 | 0.4 | 465.4 | 1.501 | 1.037 | 30.1 |
 | ff_hot_high | 1.2 | 0.5 | 412.6 | 1.815 | 1.094 | 30.1 |
 
-The 1.0 us period is the worst timing at tt, ff_cold, ss_cold, ss_hot_low and ff_hot. At ss_hot and ff_hot_high the 1.2 us period dips 4.9 mV and 9.8 mV deeper, and both timings end outside the band there, so CI runs 0.4 us at each level. A recovery of 30.1 us means that VOUT was still outside the band 30.1 us after the last edge, where the run ends. A void is a run where a net of the block left -0.1 V to VIN + 0.1 V, so that the bench printed no figure. Each timing of the sweep gave:
+The 1.0 us period is the worst timing at tt, ff_cold, ss_cold, ss_hot_low and ff_hot. At ss_hot and ff_hot_high the 1.2 us period dips 4.9 mV and 9.8 mV deeper, and both timings end outside the band there, so CI runs 0.4 us at each level. A recovery of 30.1 us means that VOUT was still outside the band 30.1 us after the last edge, where the run ends. A void is a run where a net of the block left -0.1 V to VIN + 0.1 V, so that the bench printed no figure. Every void of the sweep is at ss_cold, where the train drives BX below -0.1 V; the train fails both rows there, and the void is why no figure is given. Each timing of the sweep gave:
 
 Dip of the train in mV, by period in us:
 
@@ -211,7 +211,7 @@ Dip of the train in mV, by period in us:
 | tt | 424 | 408 | 392 | 338 | 322 | 311 | 302 | 302 | 302 | 302 | 302 |
 | ss_hot | 487 | 492 | 477 | 458 | 446 | 371 | 361 | 359 | 359 | 359 | 359 |
 | ff_cold | 387 | 368 | 325 | 298 | 277 | 267 | 262 | 259 | 260 | 256 | 281 |
-| ss_cold | void | void | void | void | void | void | 596 | 498 | 487 | 475 | 455 |
+| ss_cold | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | 596 | 498 | 487 | 475 | 455 |
 | ss_hot_low | 463 | 455 | 350 | 350 | 354 | 350 | 382 | 418 | 435 | 440 | 440 |
 | ff_hot | 465 | 443 | 453 | 446 | 443 | 369 | 355 | 348 | 348 | 348 | 350 |
 | ff_hot_high | 403 | 413 | 392 | 383 | 342 | 336 | 333 | 357 | 344 | 354 | 363 |
@@ -223,7 +223,7 @@ Recovery in us, by period in us:
 | tt | 30.1 | 29.9 | 30.1 | 5.5 | 5.5 | 5.5 | 5.5 | 5.5 | 5.5 | 5.6 | 5.6 |
 | ss_hot | 30.1 | 30.1 | 30.1 | 30.1 | 27.1 | 4.9 | 5.4 | 5.6 | 5.7 | 5.8 | 5.8 |
 | ff_cold | 30.1 | 30.1 | 4.7 | 4.7 | 4.7 | 4.8 | 4.8 | 4.8 | 9.0 | 9.5 | 9.4 |
-| ss_cold | void | void | void | void | void | void | 2.4 | 1.0 | 2.9 | 2.7 | 4.0 |
+| ss_cold | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | 2.4 | 1.0 | 2.9 | 2.7 | 4.0 |
 | ss_hot_low | 30.1 | 26.0 | 8.3 | 9.0 | 9.3 | 9.5 | 9.6 | 9.8 | 10.0 | 9.7 | 9.2 |
 | ff_hot | 30.1 | 30.1 | 30.1 | 30.1 | 30.1 | 6.4 | 6.6 | 6.7 | 6.8 | 6.9 | 6.9 |
 | ff_hot_high | 30.1 | 30.1 | 30.1 | 25.3 | 6.4 | 6.6 | 6.8 | 6.7 | 7.1 | 13.6 | 7.1 |
@@ -235,9 +235,9 @@ Highest VOUT during the train in V, by period in us:
 | tt | 1.70 | 1.70 | 1.67 | 1.18 | 1.17 | 1.18 | 1.19 | 1.19 | 1.20 | 1.20 | 1.20 |
 | ss_hot | 1.50 | 1.50 | 1.50 | 1.50 | 1.46 | 1.20 | 1.20 | 1.20 | 1.21 | 1.21 | 1.21 |
 | ff_cold | 1.75 | 1.66 | 1.15 | 1.15 | 1.15 | 1.15 | 1.16 | 1.17 | 1.18 | 1.17 | 1.17 |
-| ss_cold | void | void | void | void | void | void | 1.15 | 1.14 | 1.14 | 1.14 | 1.14 |
+| ss_cold | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | fails (void: xdut.bx) | 1.15 | 1.14 | 1.14 | 1.14 | 1.14 |
 | ss_hot_low | 1.50 | 1.50 | 1.20 | 1.22 | 1.23 | 1.22 | 1.22 | 1.21 | 1.21 | 1.21 | 1.22 |
 | ff_hot | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.18 | 1.19 | 1.19 | 1.20 | 1.20 | 1.20 |
 | ff_hot_high | 1.86 | 1.81 | 1.73 | 1.45 | 1.18 | 1.19 | 1.20 | 1.20 | 1.20 | 1.20 | 1.20 |
 
-With a short hold the train pumps VOUT up. After each dip at the return of the load, BX, the release booster's input, stays below its rest level for microseconds, because one unit of MI recharges CR (at ss_hot with 0.7 us at each level, BX is at 0.50 V at the first release and 0.31 V at the last, against 0.52 V at rest, in the sign-off deck at hold 0.7u run with ngspice on the extracted block at c771406). The next release then meets a later booster, VOUT rises further, and VG is left at VREG while VOUT is above 1.0 V. The next return starts from VG at VREG and dips deeper. At ss_cold the train drives BX below -0.1 V at every period up to 2.0 us. The train is not mended: the two rows stand in `signoff/pending` with the attempts, which are recorded in the commit message of 2f3f498.
+With a short hold the train pumps VOUT up. After each dip at the return of the load, BX, the release booster's input, stays below its rest level for microseconds, because one unit of MI recharges CR (at ss_hot with 0.7 us at each level, BX is at 0.50 V at the first release and 0.31 V at the last, against 0.52 V at rest, in the sign-off deck at hold 0.7u run with ngspice on the extracted block at c771406). The next release then meets a later booster, VOUT rises further, and VG is left at VREG while VOUT is above 1.0 V. The next return starts from VG at VREG and dips deeper. At ss_cold the train fails at every period up to 2.0 us, because it drives BX below -0.1 V, and its dip misses 400 mV at every longer period swept. The train is not mended: the two rows stand in `signoff/pending` with the attempts, which are recorded in the commit message of 2f3f498.
