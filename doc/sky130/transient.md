@@ -202,7 +202,7 @@ The period was swept once outside CI from 1.0 us to 3.0 us in steps of 0.2 us at
 | ff_hot | 1.0 | 0.4 | 465.4 | 1.501 | 1.037 | 30.1 |
 | ff_hot_high | 1.2 | 0.5 | 412.6 | 1.815 | 1.094 | 30.1 |
 
-The 1.0 us period is the worst timing at tt, ff_cold, ss_cold, ss_hot_low and ff_hot. At ss_hot and ff_hot_high the 1.2 us period dips 4.9 mV and 9.8 mV deeper, and both timings end outside the band there, so CI runs 0.4 us at each level. A recovery of 30.1 us means that VOUT was still outside the band 30.1 us after the last edge, where the run ends. A void is a run where a net of the block left -0.1 V to VIN + 0.1 V, so that the bench printed no figure. Every void of the sweep is at ss_cold, where the train drives BX below -0.1 V; the train fails both rows there, and the void is why no figure is given. Each timing of the sweep gave:
+The 1.0 us period is the worst timing at tt, ff_cold, ss_cold, ss_hot_low and ff_hot. At ss_hot and ff_hot_high the 1.2 us period dips 4.9 mV and 9.8 mV deeper, and both timings end outside the band there, so CI runs 0.4 us at each level. A recovery of 30.1 us means that VOUT was still outside the band 30.1 us after the last edge, where the run ends. A void is a run where a net of the block left -0.1 V to VIN + 0.1 V, so that the bench printed no figure. Each timing of the sweep gave:
 
 Dip of the train in mV, by period in us:
 
